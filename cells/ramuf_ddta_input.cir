@@ -1,0 +1,61 @@
+* ============================================================================
+* ramuf_ddta_input.cir    MI-MOST input pair with FVF tail
+* ============================================================================
+.subckt ramuf_ddta_input VDD VSS VBP RSTN Y1 Y2 Y3 YF VBN O1
+*.PININFO VDD:B VSS:B VBP:B RSTN:I Y1:I Y2:I Y3:I YF:I VBN:O O1:O
+
+* local bias, 5 uA reference sunk at VBP
+XMB1 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* unit PMOS copy feeds the NMOS diode
+XMB2 VBN VBP VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMB3 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* current sources, 5 uA each
+XM4 O1 VBP VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM5 FV VBP VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* MI-MOST pair, weak inversion for gm; lvt keeps the tail node near 0.4 V
+XM1 O1 G1 X VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM2 FV G2 X VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* FVF tail in strong inversion, Vgs 0.75 V leaves M2 0.35 V of Vds
+XM3 X FV VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* input capacitors, 0.5 pF each
+XCY1 G1 Y1 sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
+XCY3 G1 Y3 sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
+XCY2 G2 Y2 sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
+XCYF G2 YF sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
+
+* pseudo-resistor of Y1, private n-well at its middle node
+XMRY1A Y1 MY1 MY1 MY1 sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMRY1B G1 MY1 MY1 MY1 sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* reset switch, on while RSTN is low
+XMSY1 Y1 RSTN G1 MY1 sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* pseudo-resistor of Y3, private n-well at its middle node
+XMRY3A Y3 MY3 MY3 MY3 sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMRY3B G1 MY3 MY3 MY3 sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* reset switch, on while RSTN is low
+XMSY3 Y3 RSTN G1 MY3 sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* pseudo-resistor of Y2, private n-well at its middle node
+XMRY2A Y2 MY2 MY2 MY2 sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMRY2B G2 MY2 MY2 MY2 sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* reset switch, on while RSTN is low
+XMSY2 Y2 RSTN G2 MY2 sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* pseudo-resistor of YF, private n-well at its middle node
+XMRYFA YF MYF MYF MYF sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMRYFB G2 MYF MYF MYF sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* reset switch, on while RSTN is low
+XMSYF YF RSTN G2 MYF sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* wire loads
+Cw_ib VBP VSS 3f
+Cw_vbn VBN VSS 2.5f
+Cw_o1 O1 VSS 3f
+Cw_fv FV VSS 2.5f
+Cw_x X VSS 2.5f
+Cw_g1 G1 VSS 3.5f
+Cw_g2 G2 VSS 3.5f
+Cw_my1 MY1 VSS 3f
+Cw_my2 MY2 VSS 3f
+Cw_my3 MY3 VSS 3f
+Cw_myf MYF VSS 3f
+.ends

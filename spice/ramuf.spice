@@ -1,0 +1,45 @@
+* ============================================================================
+* ramuf.spice    Ramuf universal filter, five DDTAs and two capacitors
+* ============================================================================
+
+.subckt ramuf VDD VSS IBIAS VCM VIN LP HP BP BS AP TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 RST_N
+
+* ----------------------------------------------------------------------------
+* Bias and reset buffer
+* ----------------------------------------------------------------------------
+xbias VDD VSS IBIAS RST_N RSTN IB_BS IB_HP IB_BP IB_LP IB_AP ramuf_bias
+
+* ----------------------------------------------------------------------------
+* DDTAs, named by their output
+* ----------------------------------------------------------------------------
+*     supply  bias   reset vcm y1   y2   y3  z    w  o   trim
+xbs  VDD VSS IB_BS RSTN VCM VIN  X1   VCM Z_BS BS VCM TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 ramuf_ddta
+xhp  VDD VSS IB_HP RSTN VCM Z_BS X2   VCM Z_HP HP X1  TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 ramuf_ddta
+xbp  VDD VSS IB_BP RSTN VCM X1   VCM  VCM Z_BP BP X2  TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 ramuf_ddta
+xlp  VDD VSS IB_LP RSTN VCM X2   VCM  VCM Z_LP LP VCM TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 ramuf_ddta
+xap  VDD VSS IB_AP RSTN VCM Z_BS Z_BP VCM Z_AP AP VCM TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 ramuf_ddta
+
+* ----------------------------------------------------------------------------
+* Integrating capacitors
+* ----------------------------------------------------------------------------
+* Four units of 9.78 pF give 39.1 pF, which the o terminal and the two
+* MI-MOST inputs on each node bring to 40 pF.
+xc1a X1 VSS sky130_fd_pr__cap_mim_m3_1 W=69.8 L=69.8
+xc1b X1 VSS sky130_fd_pr__cap_mim_m3_1 W=69.8 L=69.8
+xc1c X1 VSS sky130_fd_pr__cap_mim_m3_1 W=69.8 L=69.8
+xc1d X1 VSS sky130_fd_pr__cap_mim_m3_1 W=69.8 L=69.8
+xc2a X2 VSS sky130_fd_pr__cap_mim_m3_1 W=69.8 L=69.8
+xc2b X2 VSS sky130_fd_pr__cap_mim_m3_1 W=69.8 L=69.8
+xc2c X2 VSS sky130_fd_pr__cap_mim_m3_1 W=69.8 L=69.8
+xc2d X2 VSS sky130_fd_pr__cap_mim_m3_1 W=69.8 L=69.8
+
+* ----------------------------------------------------------------------------
+* Estimated wire loads
+* ----------------------------------------------------------------------------
+cw_x1   X1   VSS 20f
+cw_x2   X2   VSS 20f
+cw_zbs  Z_BS VSS 10f
+cw_zbp  Z_BP VSS 10f
+cw_rstn RSTN VSS 30f
+
+.ends ramuf
