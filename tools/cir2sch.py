@@ -11,12 +11,13 @@ Every device pin is tied to its net by a label, so the schematic holds no
 wires. The outputs are generated and carry a line saying so.
 """
 
+import os
 import re
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-KIT_SYMBOLS = Path("/opt/pdk/sky130A/libs.tech/xschem")
+KIT_SYMBOLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/xschem"
 DEVICE_SYMBOLS = Path("/usr/local/share/xschem/xschem_library")
 
 # kit model to symbol
