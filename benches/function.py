@@ -12,7 +12,7 @@ from ramuf.spicedata import read_raw
 
 raw = read_raw(Path(os.environ["SIGNOFF_DIR"]) / "function.raw").plot("ac")
 freq = raw.scale.real
-outputs = {kind: raw[f"v({kind})"] for kind in ("lp", "hp", "bp", "bs", "ap")}
+outputs = {kind: raw[f"r_{kind}"] for kind in ("lp", "hp", "bp", "bs", "ap")}
 fo, q, results = match_all(freq, outputs)
 
 for kind, result in results.items():

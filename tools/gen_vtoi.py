@@ -7,9 +7,9 @@ import sys
 from collections import defaultdict
 
 S = dict(
-    mp_w=8, mp_l=2,          # mirror PMOS
+    mp_w=16, mp_l=2,         # mirror PMOS
     cd_w=20, cd_l=10,        # drive node MOS capacitor
-    mpc_w=8, mpc_l=0.5,      # PMOS cascodes
+    mpc_w=16, mpc_l=1,       # PMOS cascodes
     mn_w=2, mn_l=2, mn_n=2,  # sinks, lines per side
     mnc_w=4, mnc_l=0.5,      # NMOS cascodes
     pair_w=4, pair_l=0.5,
@@ -17,12 +17,12 @@ S = dict(
     tail_w=1, tail_l=2,
     bn_w=0.42, bn_l=8,       # cascode_n diode
     bnsrc_w=1,               # PMOS copy feeding it (L=2)
-    bp_w=1, bp_l=4,          # cascode_p diode
+    bp_w=0.5, bp_l=5,        # cascode_p diode
     bpsrc_w=0.5,             # NMOS copy feeding it (L=2)
     sw_p_w=25, sw_p_n=4, sw_p_l=0.35,
     sw_n_w=5, sw_n_l=0.42,
     ru_l=3.225,
-    cf=None,                 # (w, l) of a MIM on F, or None
+    cf=(16, 16),             # (w, l) of a MIM on F, or None
 )
 for arg in sys.argv[2:]:
     k, v = arg.split("=")
@@ -72,12 +72,12 @@ mos("XM5", "ota_tail", "VBN", "VSS", "VSS", "nfet_01v8", S["tail_w"], S["tail_l"
 blank()
 
 rule("Rset current mirror")
-comment("long channel, strong inversion")
+comment("long channel, strong inversion, Vov 0.21 V")
 mos("XM6", "source_f", "drive", "VDD", "VDD", "pfet_01v8_lvt", S["mp_w"], S["mp_l"])
 mos("XM7", "source_o", "drive", "VDD", "VDD", "pfet_01v8_lvt", S["mp_w"], S["mp_l"])
 comment("loop compensation")
 mos("XM56", "VDD", "drive", "VDD", "VDD", "pfet_01v8", S["cd_w"], S["cd_l"])
-comment("drains held equal")
+comment("drains held equal; L=1 gives Ro near 50 Mohm at O")
 mos("XM8", "F", "cascode_p", "source_f", "VDD", "pfet_01v8_lvt", S["mpc_w"], S["mpc_l"])
 mos("XM9", "O", "cascode_p", "source_o", "VDD", "pfet_01v8_lvt", S["mpc_w"], S["mpc_l"])
 comment(f"I0 sinks, VBN copies at {5 * S['mn_w'] * S['mn_n'] / 2:g} uA per side")
@@ -98,7 +98,7 @@ comment("long diode, sink drains near 0.25 V")
 mos(f"XM{k}", "cascode_n", "cascode_n", "VSS", "VSS", "nfet_01v8", S["bn_w"], S["bn_l"]); k += 1
 comment(f"VBN copy at {5 * S['bpsrc_w'] / 2:g} uA")
 mos(f"XM{k}", "cascode_p", "VBN", "VSS", "VSS", "nfet_01v8", S["bpsrc_w"], 2); k += 1
-comment("long diode, mirror drains near VDD - 0.3 V")
+comment("long diode, mirror drains near VDD - 0.43 V")
 mos(f"XM{k}", "cascode_p", "cascode_p", "VDD", "VDD", "pfet_01v8_lvt", S["bp_w"], S["bp_l"]); k += 1
 blank()
 
@@ -130,6 +130,7 @@ blank()
 
 if S["cf"]:
     rule("lead on F")
+    comment("0.5 pF leads o by Cf/C1 at fo, which cancels the DDA lag of the damping loop")
     w, l = S["cf"]
     lines.append(f"XC1 F VSS sky130_fd_pr__cap_mim_m3_1 W={fmt(w)} L={fmt(l)}")
     terms["F"] += 1
