@@ -2,6 +2,7 @@
 * function.sp    AC response of the five outputs
 * ============================================================================
 .include $ROOT/benches/harness.inc
+.include $ROOT/benches/supplies.inc
 VIN  vin_src 0 dc {vcm} ac 1
 VRST rst_src 0 {vdd}
 

@@ -1,7 +1,8 @@
 * ============================================================================
 * harness.inc    Ramuf pins, bench sources and output loads
 * ============================================================================
-* The deck defines VIN (from vin_src) and may override the parameters below.
+* The deck drives vdd, vcm_src, ibias, vin_src and rst_src; steady benches
+* take the first three from supplies.inc.
 
 .include $ROOT/build/ramuf_ddta.spice
 .include $ROOT/spice/ramuf.spice
@@ -9,22 +10,20 @@
 .param code=12 vcm=0.9 ibias=5u
 
 * ----------------------------------------------------------------------------
-* Supplies and references
+* VCM source resistance
 * ----------------------------------------------------------------------------
-VDD  vdd     0   {vdd}
-VCMS vcm_src 0   {vcm}
 RCM  vcm_src vcm 100
-IIB  vdd     ibias {ibias}
 
 * ----------------------------------------------------------------------------
 * Input, trim and reset through their source resistances
 * ----------------------------------------------------------------------------
+* trim bits follow VDD, so they stay legal during a supply ramp
 RIN  vin_src vin 1k
-VT0  t0_src 0 {vdd*(code%2)}
-VT1  t1_src 0 {vdd*(floor(code/2)%2)}
-VT2  t2_src 0 {vdd*(floor(code/4)%2)}
-VT3  t3_src 0 {vdd*(floor(code/8)%2)}
-VT4  t4_src 0 {vdd*(floor(code/16)%2)}
+ET0  t0_src 0 vdd 0 {(code%2)}
+ET1  t1_src 0 vdd 0 {(floor(code/2)%2)}
+ET2  t2_src 0 vdd 0 {(floor(code/4)%2)}
+ET3  t3_src 0 vdd 0 {(floor(code/8)%2)}
+ET4  t4_src 0 vdd 0 {(floor(code/16)%2)}
 RT0  t0_src trim0 1k
 RT1  t1_src trim1 1k
 RT2  t2_src trim2 1k
