@@ -44,9 +44,9 @@ VERIFY_TOL_PCT = 1.5
 TRIM_TEMP_C    = 27.0
 TRIM_VDD       = 1.8
 
-# BP fo over AP crossing of the typical schematic at 80 kHz. 1.03 stands
-# until the typical schematic's own ratio is measured; pass that to trim().
-K_AP           = 1.03
+# BP fo over AP crossing of the typical schematic, scaled to 80 kHz: BP fo
+# 79.867 kHz against a crossing of 78.347 kHz at code 12 (function bench, tt).
+K_AP           = 1.0198
 
 
 class Die(Protocol):

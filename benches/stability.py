@@ -1,0 +1,343 @@
+#!/usr/bin/env python3
+# ============================================================================
+# stability.py    Loop phase margins of the five DDTAs in the filter
+# ============================================================================
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "python"))
+
+from ramuf.ngspice import SimulationError, run_ngspice
+from ramuf.spicedata import SpiceDataError, read_raw
+
+DDTA_NETLIST = ROOT / "build" / "ramuf_ddta.spice"
+FILTER_NETLIST = ROOT / "spice" / "ramuf.spice"
+HARNESS = ROOT / "benches" / "harness.inc"
+SUPPLIES = ROOT / "benches" / "supplies.inc"
+
+# Sweep
+POINTS_PER_DECADE = 40
+START_HZ = 10
+STOP_HZ = 1e9
+
+# loop: leaf cell, its feedback pin, the leaf pin that drives the wire, probe net
+LOOPS = {
+    "dda":      ("ramuf_ddta_input",    "YF",  ("ramuf_ddta_classab", "Z"),    "Z_YF"),
+    "follower": ("ramuf_ddta_follower", "INN", ("ramuf_ddta_follower", "OUT"), "W_INN"),
+    "vtoi":     ("ramuf_ddta_vtoi",     "FB",  ("ramuf_ddta_vtoi", "F"),       "F_FB"),
+}
+MIN_DC_GAIN_DB = 6
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ============================================================================
+# Netlist handling
+# ============================================================================
+
+
+def read_text(path):
+    try:
+        return Path(path).read_text()
+    except OSError as exc:
+        raise BenchError(f"cannot read {path}: {exc.strerror or exc}") from None
+
+
+def logical_lines(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def subckt_ports(text, name, source):
+    for line in logical_lines(text):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == name.lower():
+            return [word.upper() for word in words[2:] if "=" not in word and word.lower() != "params:"]
+    raise BenchError(f"{source} holds no subcircuit {name}")
+
+
+def probed_ddta(ddta_text, leaf_ports):
+    """ramuf_ddta with a zero-volt probe and a current injection on each loop wire."""
+    lines = logical_lines(ddta_text)
+    start = [i for i, line in enumerate(lines) if re.match(r"\s*\.subckt\s+ramuf_ddta\s", line, re.I)]
+    if len(start) != 1:
+        raise BenchError(f"{DDTA_NETLIST} holds {len(start)} subcircuits ramuf_ddta, not one")
+    end = next((i for i in range(start[0], len(lines)) if re.match(r"\s*\.ends\b", lines[i], re.I)), None)
+    if end is None:
+        raise BenchError(f"{DDTA_NETLIST}: ramuf_ddta has no .ends")
+
+    # instances of each leaf
+    instances = {}
+    for index in range(start[0] + 1, end):
+        words = lines[index].split()
+        if words and words[0][0].lower() == "x":
+            instances.setdefault(words[-1].lower(), []).append(index)
+
+    def pin_net(cell, pin):
+        where = instances.get(cell.lower(), [])
+        if len(where) != 1:
+            raise BenchError(f"ramuf_ddta holds {len(where)} instances of {cell}, not one")
+        ports = leaf_ports[cell]
+        words = lines[where[0]].split()
+        pins = words[1:-1]
+        if len(pins) != len(ports):
+            raise BenchError(f"ramuf_ddta: {words[0]} has {len(pins)} pins, {cell} has {len(ports)}")
+        return where[0], ports.index(pin) + 1, pins[ports.index(pin)]
+
+    probes = []
+    nets = {}
+    for loop, (cell, feedback_pin, (driver_cell, driver_pin), probe_net) in LOOPS.items():
+        index, position, net = pin_net(cell, feedback_pin)
+        _, _, driven = pin_net(driver_cell, driver_pin)
+        if net.upper() != driven.upper():
+            raise BenchError(
+                f"ramuf_ddta: {cell} pin {feedback_pin} is on {net}, not on {driven} "
+                f"driven by {driver_cell} pin {driver_pin}"
+            )
+        words = lines[index].split()
+        words[position] = probe_net
+        lines[index] = " ".join(words)
+        probes.append(f"Vloop_{loop} {probe_net} {net} dc 0 ac 0")
+        probes.append(f"Iloop_{loop} 0 {probe_net} dc 0 ac 0")
+        nets[loop] = net.lower()
+
+    body = lines[start[0] : end] + ["* loop probes"] + probes + [lines[end]]
+    return "\n".join(body) + "\n", nets
+
+
+def filter_instances(filter_text):
+    names = []
+    for line in logical_lines(filter_text):
+        words = line.split()
+        if words and words[0][0].lower() == "x" and words[-1].lower() == "ramuf_ddta":
+            names.append(words[0].lower())
+    if len(names) != 5:
+        raise BenchError(f"{FILTER_NETLIST} holds {len(names)} DDTAs, not five")
+    return names
+
+
+def inlined_harness(probed_path):
+    out = []
+    seen = set()
+    for line in read_text(HARNESS).splitlines():
+        match = re.match(r"\s*\.include\s+(\S+)", line, re.I)
+        if not match:
+            out.append(line)
+            continue
+        target = match.group(1).replace("$ROOT", str(ROOT))
+        if Path(target).resolve() == DDTA_NETLIST.resolve():
+            out.append(f".include {probed_path}")
+            seen.add("ddta")
+        elif Path(target).resolve() == FILTER_NETLIST.resolve():
+            out.append(f".include {FILTER_NETLIST}")
+            seen.add("filter")
+        else:
+            raise BenchError(f"{HARNESS}: unexpected include {match.group(1)}")
+    if seen != {"ddta", "filter"}:
+        raise BenchError(f"{HARNESS} no longer includes both the DDTA and the filter")
+    return "\n".join(out)
+
+
+# ============================================================================
+# Deck
+# ============================================================================
+
+
+def deck(header, cells, probed_path, vdd, instances, nets):
+    supplies = read_text(SUPPLIES)
+    if "{vdd}" not in supplies:
+        raise BenchError(f"{SUPPLIES} no longer sets the supply from {{vdd}}")
+    supplies = supplies.replace("{vdd}", vdd)
+
+    saves = []
+    runs = []
+    sweep = f"ac dec {POINTS_PER_DECADE} {START_HZ} {STOP_HZ:g}"
+    for instance in instances:
+        for loop, (_, _, _, probe_net) in LOOPS.items():
+            prefix = f"xdut.{instance}"
+            source = f"v.{prefix}.vloop_{loop}"
+            injection = f"i.{prefix}.iloop_{loop}"
+            return_node = f"{prefix}.{nets[loop]}"
+            probe_node = f"{prefix}.{probe_net.lower()}"
+            tag = f"{loop}_{instance[1:]}"
+            saves += [return_node, probe_node, f"{source}#branch"]
+            runs += [
+                f"alter @{source}[acmag]=1",
+                sweep,
+                f"let va = v({return_node})",
+                f"let vb = v({probe_node})",
+                f"write {tag}_v.raw va vb",
+                f"alter @{source}[acmag]=0",
+                f"alter @{injection}[acmag]=1",
+                sweep,
+                f"let ip = i({source})",
+                f"write {tag}_i.raw ip",
+                f"alter @{injection}[acmag]=0",
+            ]
+
+    op_nodes = [f"v(xdut.{instance}.{net})" for instance in instances for net in nets.values()]
+    return "\n".join(
+        [
+            "* " + "=" * 76,
+            "* stability.sp    Loop gains of the DDTAs inside the filter",
+            "* " + "=" * 76,
+            f".include {header}",
+            f".include {cells}",
+            inlined_harness(probed_path),
+            supplies,
+            "VIN  vin_src 0 dc {vcm} ac 0",
+            "VRST rst_src 0 " + vdd,
+            "",
+            ".control",
+            "save " + " ".join(saves),
+            "op",
+            "write op.raw " + " ".join(op_nodes),
+            *runs,
+            ".endc",
+            ".end",
+            "",
+        ]
+    )
+
+
+# ============================================================================
+# Loop gain and margin
+# ============================================================================
+
+
+def loop_gain(folder, tag):
+    """Return ratio T by double injection, positive at DC for negative feedback."""
+    voltage = read_raw(folder / f"{tag}_v.raw").plot("ac")
+    current = read_raw(folder / f"{tag}_i.raw").plot("ac")
+    freq = voltage.scale.real
+    if len(freq) != len(current.scale) or not np.allclose(freq, current.scale.real):
+        raise BenchError(f"{tag}: the two runs have different frequency points")
+    va, vb, ip = voltage["va"], voltage["vb"], current["ip"]
+
+    # The probe runs from the return net to the feedback pin and the current
+    # enters the pin side, so the wire carries -ip and the pin takes 1 - ip.
+    with np.errstate(divide="ignore", invalid="ignore"):
+        tv = -va / vb
+        ti = ip / (1 - ip)
+        gain = (tv * ti - 1) / (tv + ti + 2)
+    if not np.all(np.isfinite(gain)):
+        raise BenchError(f"{tag}: loop gain is not finite at every frequency")
+    return freq, gain
+
+
+def margin(tag, freq, gain):
+    magnitude_db = 20 * np.log10(np.abs(gain))
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    if magnitude_db[0] < MIN_DC_GAIN_DB:
+        raise BenchError(f"{tag}: |T| is {magnitude_db[0]:.1f} dB at {freq[0]:g} Hz, no loop to judge")
+    if abs(phase[0]) > 90:
+        raise BenchError(f"{tag}: T has {phase[0]:.0f} deg at {freq[0]:g} Hz, the loop is not negative feedback")
+
+    above = magnitude_db > 0
+    crossings = np.nonzero(above[:-1] != above[1:])[0]
+    if len(crossings) == 0:
+        raise BenchError(f"{tag}: |T| never crosses 1 between {freq[0]:g} and {freq[-1]:g} Hz")
+    if len(crossings) > 1:
+        where = ", ".join(f"{freq[i]:.4g}" for i in crossings)
+        raise BenchError(f"{tag}: |T| crosses 1 {len(crossings)} times, near {where} Hz")
+
+    # interpolation in log frequency
+    i = crossings[0]
+    fraction = magnitude_db[i] / (magnitude_db[i] - magnitude_db[i + 1])
+    log_f = math.log10(freq[i]) + fraction * (math.log10(freq[i + 1]) - math.log10(freq[i]))
+    phase_at = phase[i] + fraction * (phase[i + 1] - phase[i])
+    return 180 + phase_at, 10**log_f, magnitude_db[0]
+
+
+# ============================================================================
+# Main
+# ============================================================================
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        cells = Path(os.environ["SIGNOFF_NETLIST"])
+        vdd = os.environ["SIGNOFF_VDD"]
+    except KeyError as exc:
+        raise BenchError(f"{exc.args[0]} is not set") from None
+    for path in (header, cells, DDTA_NETLIST, FILTER_NETLIST, HARNESS, SUPPLIES):
+        if not path.is_file():
+            raise BenchError(f"missing file {path}")
+    try:
+        float(vdd)
+    except ValueError:
+        raise BenchError(f"SIGNOFF_VDD is not a number: {vdd!r}") from None
+
+    # Probed DDTA
+    cell_text = read_text(cells)
+    leaf_ports = {}
+    for cell, _, (driver_cell, _), _ in LOOPS.values():
+        for name in (cell, driver_cell):
+            leaf_ports[name] = subckt_ports(cell_text, name, cells)
+    probed_path = folder / "ramuf_ddta_probed.spice"
+    probed_text, nets = probed_ddta(read_text(DDTA_NETLIST), leaf_ports)
+    probed_path.write_text(probed_text)
+    instances = filter_instances(read_text(FILTER_NETLIST))
+
+    # Simulation
+    run_ngspice(deck(header, cells, probed_path, vdd, instances, nets), folder, "stability.sp", "stability.log")
+
+    # Operating point
+    op = read_raw(folder / "op.raw").plot(0)
+    for instance in instances:
+        levels = " ".join(
+            f"{net}={op[f'v(xdut.{instance}.{net})'].real[0]:.3f}" for net in nets.values()
+        )
+        print(f"# op {instance}: {levels} V")
+
+    # Margins
+    results = {loop: {} for loop in LOOPS}
+    failures = []
+    for loop in LOOPS:
+        for instance in instances:
+            tag = f"{loop}_{instance[1:]}"
+            try:
+                freq, gain = loop_gain(folder, tag)
+                results[loop][instance] = margin(tag, freq, gain)
+            except BenchError as exc:
+                failures.append(str(exc))
+    for message in failures:
+        print(f"stability: {message}", file=sys.stderr)
+    if failures:
+        return 1
+
+    for loop in LOOPS:
+        for instance in instances:
+            phase_margin, crossing, dc_db = results[loop][instance]
+            name = instance[1:]
+            print(f"# {loop} {name}: T(dc) {dc_db:.1f} dB")
+            print(f"pm_{loop}_{name}_deg = {phase_margin:.2f}")
+            print(f"ugf_{loop}_{name}_mhz = {crossing / 1e6:.4f}")
+    for loop in LOOPS:
+        worst = min(instances, key=lambda instance: results[loop][instance][0])
+        print(f"# least {loop} margin in {worst}")
+        print(f"pm_{loop}_deg = {results[loop][worst][0]:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, SimulationError, SpiceDataError, OSError) as exc:
+        print(f"stability: {exc}", file=sys.stderr)
+        sys.exit(1)

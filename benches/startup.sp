@@ -1,0 +1,32 @@
+* ============================================================================
+* startup.sp    Power-up settling with VCM before and with VDD
+* ============================================================================
+.include $ROOT/benches/harness.inc
+
+* ----------------------------------------------------------------------------
+* Power-up timing
+* ----------------------------------------------------------------------------
+* vcm_early is VCM before VDD starts: 0.9 V for the first order, 0 V for the
+* second, where VCM rides up with VDD.
+.param ton=10u tramp=10u vcm_early={vcm}
+.param trst={ton + 0.9*tramp + 20u}
+
+VDD  vdd     0 pwl(0 0 {ton} 0 {ton + tramp} {vdd})
+VCMS vcm_src 0 pwl(0 0 1u {vcm_early} {ton} {vcm_early} {ton + tramp} {vcm})
+VIN  vin_src vcm_src 0
+VIBS vbias   0 pwl(0 0 {ton} 0 {ton + tramp} {vdd})
+IIB  vbias   ibias pwl(0 0 {ton} 0 {ton + tramp} {ibias})
+VRST rst_src 0 pwl(0 0 {trst} 0 {trst + 10n} {vdd})
+
+.control
+save v(vdd) v(lp) v(hp) v(bp) v(bs) v(ap)
+tran 20n 300u 0 100n uic
+write startup_vcm_first.raw v(vdd) v(lp) v(hp) v(bp) v(bs) v(ap)
+
+alterparam vcm_early=0
+reset
+save v(vdd) v(lp) v(hp) v(bp) v(bs) v(ap)
+tran 20n 300u 0 100n uic
+write startup_vcm_with.raw v(vdd) v(lp) v(hp) v(bp) v(bs) v(ap)
+.endc
+.end
