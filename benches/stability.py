@@ -156,43 +156,15 @@ def inlined_harness(probed_path):
 # ============================================================================
 
 
-def deck(header, cells, probed_path, vdd, instances, nets):
+def circuit(title, header, cells, probed_path, vdd):
     supplies = read_text(SUPPLIES)
     if "{vdd}" not in supplies:
         raise BenchError(f"{SUPPLIES} no longer sets the supply from {{vdd}}")
     supplies = supplies.replace("{vdd}", vdd)
-
-    saves = []
-    runs = []
-    sweep = f"ac dec {POINTS_PER_DECADE} {START_HZ} {STOP_HZ:g}"
-    for instance in instances:
-        for loop, (_, _, _, probe_net) in LOOPS.items():
-            prefix = f"xdut.{instance}"
-            source = f"v.{prefix}.vloop_{loop}"
-            injection = f"i.{prefix}.iloop_{loop}"
-            return_node = f"{prefix}.{nets[loop]}"
-            probe_node = f"{prefix}.{probe_net.lower()}"
-            tag = f"{loop}_{instance[1:]}"
-            saves += [return_node, probe_node, f"{source}#branch"]
-            runs += [
-                f"alter @{source}[acmag]=1",
-                sweep,
-                f"let va = v({return_node})",
-                f"let vb = v({probe_node})",
-                f"write {tag}_v.raw va vb",
-                f"alter @{source}[acmag]=0",
-                f"alter @{injection}[acmag]=1",
-                sweep,
-                f"let ip = i({source})",
-                f"write {tag}_i.raw ip",
-                f"alter @{injection}[acmag]=0",
-            ]
-
-    op_nodes = [f"v(xdut.{instance}.{net})" for instance in instances for net in nets.values()]
     return "\n".join(
         [
             "* " + "=" * 76,
-            "* stability.sp    Loop gains of the DDTAs inside the filter",
+            f"* {title}",
             "* " + "=" * 76,
             f".include {header}",
             f".include {cells}",
@@ -201,10 +173,45 @@ def deck(header, cells, probed_path, vdd, instances, nets):
             "VIN  vin_src 0 dc {vcm} ac 0",
             "VRST rst_src 0 " + vdd,
             "",
+        ]
+    )
+
+
+def operating_point_deck(netlist):
+    return netlist + "\n".join([".control", "op", "write op.raw all", ".endc", ".end", ""])
+
+
+def loop_deck(netlist, nodesets, instances):
+    saves = []
+    runs = []
+    sweep = f"ac dec {POINTS_PER_DECADE} {START_HZ} {STOP_HZ:g}"
+    for instance in instances:
+        for loop, (_, _, _, probe_net) in LOOPS.items():
+            prefix = f"xdut.{instance}"
+            source = f"v.{prefix}.vloop_{loop}"
+            injection = f"i.{prefix}.iloop_{loop}"
+            probe_node = f"{prefix}.{probe_net.lower()}"
+            tag = f"{loop}_{instance[1:]}"
+            saves += [probe_node, f"{source}#branch"]
+            runs += [
+                f"alter @{source}[acmag]=1",
+                sweep,
+                f"let vb = v({probe_node})",
+                f"write {tag}_v.raw vb",
+                f"alter @{source}[acmag]=0",
+                f"alter @{injection}[acmag]=1",
+                sweep,
+                f"let ip = i({source})",
+                f"write {tag}_i.raw ip",
+                f"alter @{injection}[acmag]=0",
+            ]
+    return netlist + "\n".join(
+        [
+            "* operating point found by the first deck",
+            *nodesets,
+            "",
             ".control",
             "save " + " ".join(saves),
-            "op",
-            "write op.raw " + " ".join(op_nodes),
             *runs,
             ".endc",
             ".end",
@@ -225,12 +232,12 @@ def loop_gain(folder, tag):
     freq = voltage.scale.real
     if len(freq) != len(current.scale) or not np.allclose(freq, current.scale.real):
         raise BenchError(f"{tag}: the two runs have different frequency points")
-    va, vb, ip = voltage["va"], voltage["vb"], current["ip"]
+    vb, ip = voltage["vb"], current["ip"]
 
-    # The probe runs from the return net to the feedback pin and the current
-    # enters the pin side, so the wire carries -ip and the pin takes 1 - ip.
+    # The probe steps 1 V from the return net up to the feedback pin, and the
+    # injected current enters on the pin side, so the pin takes 1 - ip.
     with np.errstate(divide="ignore", invalid="ignore"):
-        tv = -va / vb
+        tv = (1 - vb) / vb
         ti = ip / (1 - ip)
         gain = (tv * ti - 1) / (tv + ti + 2)
     if not np.all(np.isfinite(gain)):
@@ -294,16 +301,29 @@ def main():
     probed_path.write_text(probed_text)
     instances = filter_instances(read_text(FILTER_NETLIST))
 
-    # Simulation
-    run_ngspice(deck(header, cells, probed_path, vdd, instances, nets), folder, "stability.sp", "stability.log")
-
     # Operating point
+    netlist = circuit("stability_op.sp    Operating point of the filter with loop probes", header, cells, probed_path, vdd)
+    run_ngspice(operating_point_deck(netlist), folder, "stability_op.sp", "stability_op.log", ["op.raw"])
     op = read_raw(folder / "op.raw").plot(0)
     for instance in instances:
         levels = " ".join(
-            f"{net}={op[f'v(xdut.{instance}.{net})'].real[0]:.3f}" for net in nets.values()
+            f"{nets[loop]}={op[f'v(xdut.{instance}.{LOOPS[loop][3].lower()})'].real[0]:.3f}" for loop in LOOPS
         )
         print(f"# op {instance}: {levels} V")
+
+    # Loop gains
+    # Every ac analysis solves the operating point again, and the filter needs
+    # gmin stepping from scratch, so each starts from the first deck's solution.
+    nodesets = [
+        f".nodeset {name}={op[name].real[0]:.9g}"
+        for name in op.names
+        if name.lower().startswith("v(") and "#" not in name
+    ]
+    if not nodesets:
+        raise BenchError(f"{folder / 'op.raw'} holds no node voltages")
+    netlist = circuit("stability_ac.sp    Loop gains of the DDTAs inside the filter", header, cells, probed_path, vdd)
+    tags = [f"{loop}_{instance[1:]}_{run}.raw" for loop in LOOPS for instance in instances for run in "vi"]
+    run_ngspice(loop_deck(netlist, nodesets, instances), folder, "stability_ac.sp", "stability_ac.log", tags)
 
     # Margins
     results = {loop: {} for loop in LOOPS}

@@ -30,6 +30,8 @@ def settle_time(time, value, final, start):
     if not outside.any():
         return start
     last = np.flatnonzero(outside)[-1]
+    if last == len(time) - 1:
+        return None
     # crossing back into the band between the last sample outside and the next
     error = np.abs(value - final) - BAND
     fraction = error[last] / (error[last] - error[last + 1])
@@ -64,7 +66,11 @@ for order, name in ORDERS.items():
         if abs(drift) > DRIFT:
             failures.append(f"{order}: {output} still moving, {drift * 1e3:+.2f} mV over the last {SEGMENT * 1e6:.0f} us")
             continue
-        settled = max(settled, settle_time(time, value, final, t90))
+        crossing = settle_time(time, value, final, t90)
+        if crossing is None:
+            failures.append(f"{order}: {output} outside the band at the end of the run")
+            continue
+        settled = max(settled, crossing)
         print(f"# {order} {output}: {final:.4f} V, drift {drift * 1e3:+.3f} mV")
 
     settle = (settled - t90) * 1e6

@@ -13,7 +13,6 @@ VRST rst_src 0 {vdd}
 
 .control
 save v(lp) v(vcm) v(vin)
-op
 tran 50n 500u 0 50n
 linearize v(lp) v(vcm) v(vin)
 let lp_out = v(lp) - v(vcm)

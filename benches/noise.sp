@@ -1,0 +1,16 @@
+* ============================================================================
+* noise.sp    LP output noise from 1 to 100 kHz
+* ============================================================================
+.include $ROOT/benches/harness.inc
+.include $ROOT/benches/supplies.inc
+
+VIN  vin_src 0 dc {vcm} ac 1
+VRST rst_src 0 {vdd}
+
+.control
+noise v(lp, vcm) vin dec 100 1k 100k
+setplot noise2
+let lp_noise_uvrms = 1e6*onoise_total
+echo "lp_noise_uvrms = $&lp_noise_uvrms"
+.endc
+.end

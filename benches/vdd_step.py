@@ -1,0 +1,102 @@
+# ============================================================================
+# vdd_step.py    Supply current and settling across supply steps
+# ============================================================================
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
+
+from ramuf.spicedata import read_raw
+
+OUTPUTS = ("lp", "hp", "bp", "bs", "ap")
+BAND = 20e-3
+WINDOW = 20e-6
+DRIFT = 1e-3
+
+
+def window_mean(time, value, stop):
+    inside = (time >= stop - WINDOW) & (time <= stop)
+    return np.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0])
+
+
+def settle_time(time, value, final, start, stop):
+    """First time in start..stop from which value stays within BAND of final."""
+    error = np.abs(value - final) - BAND
+    outside = (error > 0) & (time >= start) & (time <= stop)
+    if not outside.any():
+        return start
+    last = np.flatnonzero(outside)[-1]
+    if time[last + 1] > stop:
+        return None
+    fraction = error[last] / (error[last] - error[last + 1])
+    return time[last] + fraction * (time[last + 1] - time[last])
+
+
+folder = Path(os.environ["SIGNOFF_DIR"])
+plot = read_raw(folder / "vdd_step.raw").plot("tran")
+time = plot.scale.real
+vdd = plot["v(vdd)"].real
+idd = -plot["i(vdd)"].real
+end = time[-1]
+
+# Supply edges, found on the waveform
+high = vdd.max()
+peak = np.flatnonzero(vdd > high - 1e-3)[0]
+fall = peak + np.flatnonzero(vdd[peak:] < high - 0.5e-3)[0]
+low = vdd[fall:].min()
+bottom = fall + np.flatnonzero(vdd[fall:] < low + 0.5e-3)[0]
+rise = bottom + np.flatnonzero(vdd[bottom:] > low + 0.5e-3)[0]
+t_fall = time[fall - 1]
+t_rise = time[rise - 1]
+if not (t_fall + 3 * WINDOW < t_rise and t_rise + 3 * WINDOW < end):
+    sys.exit(f"supply edges at {t_fall * 1e6:.1f} and {t_rise * 1e6:.1f} us leave no room to settle")
+print(f"# VDD {high:.3f} V, falls to {low:.3f} V at {t_fall * 1e6:.1f} us, rises at {t_rise * 1e6:.1f} us")
+
+# Outputs settled at the end of each phase
+failures = []
+settle = {"fall": t_fall, "rise": t_rise}
+for output in OUTPUTS:
+    value = plot[f"v({output})"].real
+    for step, start, stop in (("fall", t_fall, t_rise), ("rise", t_rise, end)):
+        final = window_mean(time, value, stop)
+        drift = final - window_mean(time, value, stop - WINDOW)
+        if abs(drift) > DRIFT:
+            failures.append(f"{output} still moving before the end of the {step} phase, {drift * 1e3:+.2f} mV")
+            continue
+        settled = settle_time(time, value, final, start, stop)
+        if settled is None:
+            failures.append(f"{output} outside the band at the end of the {step} phase")
+            continue
+        settle[step] = max(settle[step], settled)
+        print(f"# {output} after the {step}: {final:.4f} V, drift {drift * 1e3:+.3f} mV")
+
+# Supply current, steady and after each step
+reference = read_raw(folder / "vdd_step_low.raw").plot("tran")
+ref_time = reference.scale.real
+ref_vdd = reference["v(vdd)"].real
+if abs(ref_vdd[-1] - low) > 1e-3:
+    failures.append(f"reference run ends at {ref_vdd[-1]:.3f} V, not at {low:.3f} V")
+idd_low_ref = window_mean(ref_time, -reference["i(vdd)"].real, ref_time[-1])
+idd_before = window_mean(time, idd, t_fall)
+idd_low = window_mean(time, idd, t_rise)
+idd_after = window_mean(time, idd, end)
+
+if failures:
+    for failure in failures:
+        print(failure, file=sys.stderr)
+    sys.exit(1)
+
+fall_settle = (settle["fall"] - t_fall) * 1e6
+rise_settle = (settle["rise"] - t_rise) * 1e6
+print(f"idd_high_ua = {idd_before * 1e6:.2f}")
+print(f"idd_low_ua = {idd_low * 1e6:.2f}")
+print(f"idd_low_steady_ua = {idd_low_ref * 1e6:.2f}")
+print(f"idd_back_ua = {idd_after * 1e6:.2f}")
+print(f"idd_fall_ratio = {idd_low / idd_low_ref:.4f}")
+print(f"idd_rise_ratio = {idd_after / idd_before:.4f}")
+print(f"fall_settle_us = {fall_settle:.2f}")
+print(f"rise_settle_us = {rise_settle:.2f}")
+print(f"settle_us = {max(fall_settle, rise_settle):.2f}")
