@@ -1,0 +1,93 @@
+# ============================================================================
+# l1_gate_offset.py    Floating-gate offsets of the filter at three temperatures
+# ============================================================================
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "python"))
+
+from ramuf.ngspice import run_ngspice
+from ramuf.spicedata import read_log_values
+
+TEMPERATURES = (-40, 27, 105)
+
+# ramuf_ddta pins, and the macro pins that the harness names in lower case
+DDTA_PINS = "VDD VSS VBP RSTN VCM Y1 Y2 Y3 Z W O T0 T1 T2 T3 T4".split()
+MACRO_PINS = {"VIN": "vin", "VCM": "vcm"}
+
+DECK = """\
+* gate_offset_{temp}.sp    Filter operating point at {temp} C
+.include {header}
+.temp {temp}
+.include {netlist}
+{harness}
+VIN  vin_src 0 dc {{vcm}}
+VRST rst_src 0 {{vdd}}
+
+.control
+op
+{prints}
+.endc
+.end
+"""
+
+
+def environment(name: str) -> str:
+    value = os.environ.get(name)
+    if not value:
+        raise SystemExit(f"l1_gate_offset: {name} is not set; run this bench through signoff")
+    return value
+
+
+def net(name: str) -> str:
+    return MACRO_PINS.get(name, f"xdut.{name.lower()}")
+
+
+def gates() -> list[tuple[str, str, tuple[str, str]]]:
+    """(label, gate node, its two input nets) for both gates of every DDTA."""
+    found = []
+    for line in (ROOT / "spice" / "ramuf.spice").read_text().splitlines():
+        words = line.split()
+        if len(words) != len(DDTA_PINS) + 2 or words[-1] != "ramuf_ddta":
+            continue
+        instance = words[0].lower()
+        pins = dict(zip(DDTA_PINS, words[1:-1]))
+        found.append((f"{instance}_g1", f"xdut.{instance}.xin.g1", (net(pins["Y1"]), net(pins["Y3"]))))
+        found.append((f"{instance}_g2", f"xdut.{instance}.xin.g2", (net(pins["Y2"]), net(pins["Z"]))))
+    if len(found) != 10:
+        raise SystemExit(f"l1_gate_offset: expected five ramuf_ddta instances, found {len(found) // 2}")
+    return found
+
+
+def main() -> int:
+    folder = Path(environment("SIGNOFF_DIR"))
+    harness = (ROOT / "benches" / "harness.inc").read_text() + (ROOT / "benches" / "supplies.inc").read_text()
+    harness = harness.replace("$ROOT", str(ROOT))
+    table = gates()
+
+    prints = []
+    for label, gate, (first, second) in table:
+        prints.append(f"let {label} = 1e3*(v({gate}) - (v({first}) + v({second}))/2)")
+        prints.append(f'echo "{label} = $&{label}"')
+
+    worst_all = 0.0
+    for temp in TEMPERATURES:
+        name = f"gate_offset_{temp}"
+        deck = DECK.format(temp=temp, header=environment("SIGNOFF_HEADER"),
+                           netlist=environment("SIGNOFF_NETLIST"), harness=harness,
+                           prints="\n".join(prints))
+        result = run_ngspice(deck, folder, deck_name=f"{name}.sp", log_name=f"{name}.log", raw_files=[])
+        values = read_log_values(result.log, [label for label, _, _ in table])
+        label, worst = max(values.items(), key=lambda item: abs(item[1]))
+        print(f"# {temp} C: worst gate {label}, {worst:+.3f} mV")
+        tag = f"m{-temp}" if temp < 0 else f"{temp}"
+        print(f"gate_offset_{tag}_mv = {abs(worst):.4g}")
+        worst_all = max(worst_all, abs(worst))
+    print(f"gate_offset_mv = {worst_all:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
