@@ -5,6 +5,7 @@
 LEAVES   := ramuf_ddta_input ramuf_ddta_classab ramuf_ddta_follower ramuf_ddta_vtoi ramuf_bias
 CELLS    := $(LEAVES) ramuf_ddta
 PYTHON   ?= python3
+AWK      ?= gawk
 XSCHEM   ?= xschem
 SIGNOFF  ?= signoff
 
@@ -43,7 +44,7 @@ build/%.spice: xschem/%.sch xschemrc
 	$(XSCHEM) -n -s -q -x --rcfile xschemrc \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o build/xschem_out -N $*.spice $< > build/xschem_out/$*.log 2>&1
-	awk 'BEGIN{IGNORECASE=1} /^\.subckt $* /{keep=1} keep{print} keep && /^\.ends/{exit}' \
+	$(AWK) 'BEGIN{IGNORECASE=1} /^\.subckt $* /{keep=1} keep{print} keep && /^\.ends/{exit}' \
 	  build/xschem_out/$*.spice > $@
 	@grep -qi '^\.ends' $@ || { echo "netlist of $* is incomplete"; exit 1; }
 

@@ -18,7 +18,7 @@ from ramuf.spicedata import SpiceDataError, read_raw
 
 DDTA_NETLIST = ROOT / "build" / "ramuf_ddta.spice"
 FILTER_NETLIST = ROOT / "spice" / "ramuf.spice"
-HARNESS = ROOT / "benches" / "harness.inc"
+BLOCKS = ROOT / "benches" / "stability.inc"
 SUPPLIES = ROOT / "benches" / "supplies.inc"
 
 # Sweep
@@ -118,37 +118,15 @@ def probed_ddta(ddta_text, leaf_ports):
     return "\n".join(body) + "\n", nets
 
 
-def filter_instances(filter_text):
+def ddta_instances(text, source):
     names = []
-    for line in logical_lines(filter_text):
+    for line in logical_lines(text):
         words = line.split()
         if words and words[0][0].lower() == "x" and words[-1].lower() == "ramuf_ddta":
             names.append(words[0].lower())
     if len(names) != 5:
-        raise BenchError(f"{FILTER_NETLIST} holds {len(names)} DDTAs, not five")
+        raise BenchError(f"{source} holds {len(names)} DDTAs, not five")
     return names
-
-
-def inlined_harness(probed_path):
-    out = []
-    seen = set()
-    for line in read_text(HARNESS).splitlines():
-        match = re.match(r"\s*\.include\s+(\S+)", line, re.I)
-        if not match:
-            out.append(line)
-            continue
-        target = match.group(1).replace("$ROOT", str(ROOT))
-        if Path(target).resolve() == DDTA_NETLIST.resolve():
-            out.append(f".include {probed_path}")
-            seen.add("ddta")
-        elif Path(target).resolve() == FILTER_NETLIST.resolve():
-            out.append(f".include {FILTER_NETLIST}")
-            seen.add("filter")
-        else:
-            raise BenchError(f"{HARNESS}: unexpected include {match.group(1)}")
-    if seen != {"ddta", "filter"}:
-        raise BenchError(f"{HARNESS} no longer includes both the DDTA and the filter")
-    return "\n".join(out)
 
 
 # ============================================================================
@@ -168,7 +146,8 @@ def circuit(title, header, cells, probed_path, vdd):
             "* " + "=" * 76,
             f".include {header}",
             f".include {cells}",
-            inlined_harness(probed_path),
+            f".include {probed_path}",
+            read_text(BLOCKS),
             supplies,
             "VIN  vin_src 0 dc {vcm} ac 0",
             "VRST rst_src 0 " + vdd,
@@ -187,10 +166,9 @@ def loop_deck(netlist, nodesets, instances):
     sweep = f"ac dec {POINTS_PER_DECADE} {START_HZ} {STOP_HZ:g}"
     for instance in instances:
         for loop, (_, _, _, probe_net) in LOOPS.items():
-            prefix = f"xdut.{instance}"
-            source = f"v.{prefix}.vloop_{loop}"
-            injection = f"i.{prefix}.iloop_{loop}"
-            probe_node = f"{prefix}.{probe_net.lower()}"
+            source = f"v.{instance}.vloop_{loop}"
+            injection = f"i.{instance}.iloop_{loop}"
+            probe_node = f"{instance}.{probe_net.lower()}"
             tag = f"{loop}_{instance[1:]}"
             saves += [probe_node, f"{source}#branch"]
             runs += [
@@ -225,14 +203,25 @@ def loop_deck(netlist, nodesets, instances):
 # ============================================================================
 
 
+def only_vector(plot):
+    if len(plot.names) != 2:
+        raise BenchError(f"{plot.path}: expected one vector besides frequency, found {', '.join(plot.names)}")
+    return plot[plot.names[1]]
+
+
+def settled_by_transient(result):
+    if re.search(r"transient op", result.log_text, re.I):
+        raise BenchError(f"{result.log}: the operating point came from a transient, not a DC solution")
+
+
 def loop_gain(folder, tag):
-    """Return ratio T by double injection, positive at DC for negative feedback."""
+    """Return ratio T by double injection, positive real at DC for negative feedback."""
     voltage = read_raw(folder / f"{tag}_v.raw").plot("ac")
     current = read_raw(folder / f"{tag}_i.raw").plot("ac")
     freq = voltage.scale.real
     if len(freq) != len(current.scale) or not np.allclose(freq, current.scale.real):
         raise BenchError(f"{tag}: the two runs have different frequency points")
-    vb, ip = voltage["vb"], current["ip"]
+    vb, ip = only_vector(voltage), only_vector(current)
 
     # The probe steps 1 V from the return net up to the feedback pin, and the
     # injected current enters on the pin side, so the pin takes 1 - ip.
@@ -246,6 +235,7 @@ def loop_gain(folder, tag):
 
 
 def margin(tag, freq, gain):
+    """Phase margin as 180 deg plus the phase of T where |T| falls through 1."""
     magnitude_db = 20 * np.log10(np.abs(gain))
     phase = np.degrees(np.unwrap(np.angle(gain)))
     if magnitude_db[0] < MIN_DC_GAIN_DB:
@@ -282,7 +272,7 @@ def main():
         vdd = os.environ["SIGNOFF_VDD"]
     except KeyError as exc:
         raise BenchError(f"{exc.args[0]} is not set") from None
-    for path in (header, cells, DDTA_NETLIST, FILTER_NETLIST, HARNESS, SUPPLIES):
+    for path in (header, cells, DDTA_NETLIST, FILTER_NETLIST, BLOCKS, SUPPLIES):
         if not path.is_file():
             raise BenchError(f"missing file {path}")
     try:
@@ -299,21 +289,24 @@ def main():
     probed_path = folder / "ramuf_ddta_probed.spice"
     probed_text, nets = probed_ddta(read_text(DDTA_NETLIST), leaf_ports)
     probed_path.write_text(probed_text)
-    instances = filter_instances(read_text(FILTER_NETLIST))
+    instances = ddta_instances(read_text(BLOCKS), BLOCKS)
+    if sorted(instances) != sorted(ddta_instances(read_text(FILTER_NETLIST), FILTER_NETLIST)):
+        raise BenchError(f"the DDTAs of {BLOCKS} are not those of {FILTER_NETLIST}")
 
     # Operating point
-    netlist = circuit("stability_op.sp    Operating point of the filter with loop probes", header, cells, probed_path, vdd)
-    run_ngspice(operating_point_deck(netlist), folder, "stability_op.sp", "stability_op.log", ["op.raw"])
+    netlist = circuit("stability_op.sp    Operating point of the probed DDTAs", header, cells, probed_path, vdd)
+    result = run_ngspice(operating_point_deck(netlist), folder, "stability_op.sp", "stability_op.log", ["op.raw"])
+    settled_by_transient(result)
     op = read_raw(folder / "op.raw").plot(0)
     for instance in instances:
         levels = " ".join(
-            f"{nets[loop]}={op[f'v(xdut.{instance}.{LOOPS[loop][3].lower()})'].real[0]:.3f}" for loop in LOOPS
+            f"{nets[loop]}={op[f'v({instance}.{LOOPS[loop][3].lower()})'].real[0]:.3f}" for loop in LOOPS
         )
         print(f"# op {instance}: {levels} V")
 
     # Loop gains
-    # Every ac analysis solves the operating point again, and the filter needs
-    # gmin stepping from scratch, so each starts from the first deck's solution.
+    # Every ac analysis solves the operating point again, and from scratch the
+    # deck needs gmin stepping, so each run starts from the first deck's answer.
     nodesets = [
         f".nodeset {name}={op[name].real[0]:.9g}"
         for name in op.names
@@ -321,9 +314,10 @@ def main():
     ]
     if not nodesets:
         raise BenchError(f"{folder / 'op.raw'} holds no node voltages")
-    netlist = circuit("stability_ac.sp    Loop gains of the DDTAs inside the filter", header, cells, probed_path, vdd)
+    netlist = circuit("stability_ac.sp    Loop gains of the probed DDTAs", header, cells, probed_path, vdd)
     tags = [f"{loop}_{instance[1:]}_{run}.raw" for loop in LOOPS for instance in instances for run in "vi"]
-    run_ngspice(loop_deck(netlist, nodesets, instances), folder, "stability_ac.sp", "stability_ac.log", tags)
+    result = run_ngspice(loop_deck(netlist, nodesets, instances), folder, "stability_ac.sp", "stability_ac.log", tags)
+    settled_by_transient(result)
 
     # Margins
     results = {loop: {} for loop in LOOPS}
@@ -336,23 +330,22 @@ def main():
                 results[loop][instance] = margin(tag, freq, gain)
             except BenchError as exc:
                 failures.append(str(exc))
-    for message in failures:
-        print(f"stability: {message}", file=sys.stderr)
-    if failures:
-        return 1
-
+    # Figures
     for loop in LOOPS:
-        for instance in instances:
-            phase_margin, crossing, dc_db = results[loop][instance]
+        for instance, (phase_margin, crossing, dc_db) in results[loop].items():
             name = instance[1:]
-            print(f"# {loop} {name}: T(dc) {dc_db:.1f} dB")
+            print(f"# {loop} {name}: T {dc_db:.1f} dB at {START_HZ} Hz")
             print(f"pm_{loop}_{name}_deg = {phase_margin:.2f}")
             print(f"ugf_{loop}_{name}_mhz = {crossing / 1e6:.4f}")
     for loop in LOOPS:
+        if len(results[loop]) != len(instances):
+            continue
         worst = min(instances, key=lambda instance: results[loop][instance][0])
         print(f"# least {loop} margin in {worst}")
         print(f"pm_{loop}_deg = {results[loop][worst][0]:.2f}")
-    return 0
+    for message in failures:
+        print(f"stability: {message}", file=sys.stderr)
+    return 1 if failures else 0
 
 
 if __name__ == "__main__":

@@ -7,7 +7,8 @@
 * Power-up timing
 * ----------------------------------------------------------------------------
 * vcm_early is VCM before VDD starts: 0.9 V for the first order, 0 V for the
-* second, where VCM rides up with VDD.
+* second, where VCM rides up with VDD. VCM takes 1 us to reach vcm_early
+* because uic starts every node at 0 V.
 .param ton=10u tramp=10u vcm_early={vcm}
 .param trst={ton + 0.9*tramp + 20u}
 

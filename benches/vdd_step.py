@@ -95,8 +95,11 @@ print(f"idd_high_ua = {idd_before * 1e6:.2f}")
 print(f"idd_low_ua = {idd_low * 1e6:.2f}")
 print(f"idd_low_steady_ua = {idd_low_ref * 1e6:.2f}")
 print(f"idd_back_ua = {idd_after * 1e6:.2f}")
-print(f"idd_fall_ratio = {idd_low / idd_low_ref:.4f}")
-print(f"idd_rise_ratio = {idd_after / idd_before:.4f}")
+fall_ratio = idd_low / idd_low_ref
+rise_ratio = idd_after / idd_before
+print(f"idd_fall_ratio = {fall_ratio:.4f}")
+print(f"idd_rise_ratio = {rise_ratio:.4f}")
+print(f"idd_ratio = {max(fall_ratio, rise_ratio, key=lambda ratio: abs(np.log(ratio))):.4f}")
 print(f"fall_settle_us = {fall_settle:.2f}")
 print(f"rise_settle_us = {rise_settle:.2f}")
 print(f"settle_us = {max(fall_settle, rise_settle):.2f}")

@@ -18,7 +18,7 @@ VIN  vin_src vcm_src 0
 EIBS vbias   0 vdd 0 1
 IIB  vbias   ibias pwl(0 0 {ton} 0 {ton + tramp} {ibias})
 
-* RST_N driven from the macro's own supply, so it tracks the steps
+* RST_N high follows VDD through the steps
 VREL release 0 pwl(0 0 {trst} 0 {trst + 10n} 1)
 BRST rst_src 0 v = v(vdd)*v(release)
 

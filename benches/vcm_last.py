@@ -1,0 +1,105 @@
+# ============================================================================
+# vcm_last.py    Settling and floating-gate offset after a late VCM
+# ============================================================================
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
+
+from ramuf.spicedata import read_raw
+
+OUTPUTS = ("lp", "hp", "bp", "bs", "ap")
+BAND = 20e-3
+SEGMENT = 50e-6
+DRIFT = 1e-3
+
+# MI-MOST gates and the inputs that couple into each, per DDTA
+GATES = {
+    "xbs": (("vin", "vcm"), ("xdut.x1", "xdut.z_bs")),
+    "xhp": (("xdut.z_bs", "vcm"), ("xdut.x2", "xdut.z_hp")),
+    "xbp": (("xdut.x1", "vcm"), ("vcm", "xdut.z_bp")),
+    "xlp": (("xdut.x2", "vcm"), ("vcm", "xdut.z_lp")),
+    "xap": (("xdut.z_bs", "vcm"), ("xdut.z_bp", "xdut.z_ap")),
+}
+
+
+def segment_mean(time, value, start, stop):
+    inside = (time >= start) & (time <= stop)
+    return np.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0])
+
+
+def settle_time(time, value, final, start):
+    """First time after start from which value stays within BAND of final."""
+    error = np.abs(value - final) - BAND
+    outside = (error > 0) & (time >= start)
+    if not outside.any():
+        return start
+    last = np.flatnonzero(outside)[-1]
+    if last == len(time) - 1:
+        return None
+    fraction = error[last] / (error[last] - error[last + 1])
+    return time[last] + fraction * (time[last + 1] - time[last])
+
+
+plot = read_raw(Path(os.environ["SIGNOFF_DIR"]) / "vcm_last.raw").plot("tran")
+time = plot.scale.real
+end = time[-1]
+
+
+def voltage(node):
+    return plot[f"v({node})"].real
+
+
+def final(node):
+    return segment_mean(time, voltage(node), end - SEGMENT, end)
+
+
+# Reset release at the RST_N pin
+reset = voltage("rst_n")
+half = 0.5 * voltage("vdd")[-1]
+rising = np.flatnonzero((reset[:-1] < half) & (reset[1:] >= half))
+if len(rising) != 1:
+    sys.exit(f"RST_N crosses {half:.2f} V upward {len(rising)} times, expected once")
+index = rising[0]
+release = np.interp(half, reset[index : index + 2], time[index : index + 2])
+vcm_end = segment_mean(time, voltage("vcm"), end - SEGMENT, end)
+vcm_ready = time[np.flatnonzero(np.abs(voltage("vcm") - vcm_end) > 1e-3)[-1] + 1]
+print(f"# VCM within 1 mV at {vcm_ready * 1e6:.1f} us, RST_N released at {release * 1e6:.2f} us")
+if end < release + 3 * SEGMENT:
+    sys.exit(f"run ends {end * 1e6:.0f} us, too short to judge settling")
+
+# Outputs after release
+failures = []
+settled = release
+for output in OUTPUTS:
+    value = voltage(output)
+    level = final(output)
+    drift = level - segment_mean(time, value, end - 2 * SEGMENT, end - SEGMENT)
+    if abs(drift) > DRIFT:
+        failures.append(f"{output} still moving, {drift * 1e3:+.2f} mV over the last {SEGMENT * 1e6:.0f} us")
+        continue
+    crossing = settle_time(time, value, level, release)
+    if crossing is None:
+        failures.append(f"{output} outside the band at the end of the run")
+        continue
+    settled = max(settled, crossing)
+    print(f"# {output}: {level:.4f} V, drift {drift * 1e3:+.3f} mV")
+
+# Floating gates against the mean of their inputs
+worst = 0.0
+for ddta, pairs in GATES.items():
+    for gate, inputs in zip(("g1", "g2"), pairs):
+        offset = final(f"xdut.{ddta}.xin.{gate}") - 0.5 * (final(inputs[0]) + final(inputs[1]))
+        print(f"# {ddta} {gate}: {offset * 1e3:+.2f} mV")
+        worst = max(worst, abs(offset))
+
+if failures:
+    for failure in failures:
+        print(failure, file=sys.stderr)
+    sys.exit(1)
+
+print(f"settle_us = {(settled - release) * 1e6:.2f}")
+print(f"fg_offset_mv = {worst * 1e3:.2f}")
