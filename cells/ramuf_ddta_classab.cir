@@ -29,7 +29,9 @@ XMD4 VBB VBB NA VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=2.5 nf=1 ad=0.725 as=0.7
 XMD6 VBB VBP VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Miller capacitor, 0.6 pF
-XCC O1 Z sky130_fd_pr__cap_mim_m3_1 W=17.17 L=17.17
+XCC CZ Z sky130_fd_pr__cap_mim_m3_1 W=17.17 L=17.17
+* nulling resistor, about 9 kohm, puts a left-half-plane zero near the output pole
+XRZ O1 CZ VSS sky130_fd_pr__res_high_po_1p41 L=28
 
 * wire loads
 Cw_n6 N6 VSS 3f
@@ -37,4 +39,5 @@ Cw_vba VBA VSS 2.5f
 Cw_vbb VBB VSS 2.5f
 Cw_pa PA VSS 2f
 Cw_na NA VSS 2f
+Cw_cz CZ VSS 2f
 .ends

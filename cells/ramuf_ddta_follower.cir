@@ -40,8 +40,8 @@ XM25 classp classp stackp VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=2 nf=1 ad=0.58
 XM26 classn biasp VDD VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM27 stackn stackn VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.64 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 XM28 classn classn stackn VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* zero nulling
-XM29 zero VSS gatep VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* zero nulling, L=1.5 holds 60 degrees at ff and -40 C
+XM29 zero VSS gatep VDD sky130_fd_pr__pfet_01v8_lvt L=1.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * Miller
 XC1 OUT zero sky130_fd_pr__cap_mim_m3_1 W=50 L=50
 * wire loads

@@ -22,16 +22,16 @@ xap  VDD VSS IB_AP RSTN VCM Z_BS Z_BP VCM Z_AP AP VCM TRIM0 TRIM1 TRIM2 TRIM3 TR
 * ----------------------------------------------------------------------------
 * Integrating capacitors
 * ----------------------------------------------------------------------------
-* Four units of 9.78 pF give 39.1 pF, which the o terminal and the two
-* MI-MOST inputs on each node bring to 40 pF.
-xc1a X1 VSS sky130_fd_pr__cap_mim_m3_1 W=69.8 L=69.8
-xc1b X1 VSS sky130_fd_pr__cap_mim_m3_1 W=69.8 L=69.8
-xc1c X1 VSS sky130_fd_pr__cap_mim_m3_1 W=69.8 L=69.8
-xc1d X1 VSS sky130_fd_pr__cap_mim_m3_1 W=69.8 L=69.8
-xc2a X2 VSS sky130_fd_pr__cap_mim_m3_1 W=69.8 L=69.8
-xc2b X2 VSS sky130_fd_pr__cap_mim_m3_1 W=69.8 L=69.8
-xc2c X2 VSS sky130_fd_pr__cap_mim_m3_1 W=69.8 L=69.8
-xc2d X2 VSS sky130_fd_pr__cap_mim_m3_1 W=69.8 L=69.8
+* Four units of 9.6 pF give 38.5 pF, which the o terminal, its lead capacitor and the two
+* MI-MOST inputs on each node bring to 40 pF at the typical corner.
+xc1a X1 VSS sky130_fd_pr__cap_mim_m3_1 W=69.2 L=69.2
+xc1b X1 VSS sky130_fd_pr__cap_mim_m3_1 W=69.2 L=69.2
+xc1c X1 VSS sky130_fd_pr__cap_mim_m3_1 W=69.2 L=69.2
+xc1d X1 VSS sky130_fd_pr__cap_mim_m3_1 W=69.2 L=69.2
+xc2a X2 VSS sky130_fd_pr__cap_mim_m3_1 W=69.2 L=69.2
+xc2b X2 VSS sky130_fd_pr__cap_mim_m3_1 W=69.2 L=69.2
+xc2c X2 VSS sky130_fd_pr__cap_mim_m3_1 W=69.2 L=69.2
+xc2d X2 VSS sky130_fd_pr__cap_mim_m3_1 W=69.2 L=69.2
 
 * ----------------------------------------------------------------------------
 * Estimated wire loads

@@ -8,7 +8,7 @@ from collections import defaultdict
 
 S = dict(
     mp_w=16, mp_l=2,         # mirror PMOS
-    cd_w=20, cd_l=10,        # drive node MOS capacitor
+    cd_w=40, cd_l=10,        # drive node MOS capacitor
     mpc_w=16, mpc_l=1,       # PMOS cascodes
     mn_w=2, mn_l=2, mn_n=2,  # sinks, lines per side
     mnc_w=4, mnc_l=0.5,      # NMOS cascodes
@@ -22,7 +22,7 @@ S = dict(
     sw_p_w=25, sw_p_n=4, sw_p_l=0.35,
     sw_n_w=5, sw_n_l=0.42,
     ru_l=3.225,
-    cf=(16, 16),             # (w, l) of a MIM on F, or None
+    cf=(17, 17),             # (w, l) of the Z to O lead MIM, or None
 )
 for arg in sys.argv[2:]:
     k, v = arg.split("=")
@@ -129,11 +129,13 @@ for bit, *_ in seg[::-1]:
 blank()
 
 if S["cf"]:
-    rule("lead on F")
-    comment("0.5 pF leads o by Cf/C1 at fo, which cancels the DDA lag of the damping loop")
+    rule("lead from Z to O")
+    comment("Cf adds s Cf z to o, a lead of Cf/C1 at fo that cancels the DDA lag of the damping loop.")
+    comment("It sits outside the V-to-I loop, which a capacitor on F would slow.")
     w, l = S["cf"]
-    lines.append(f"XC1 F VSS sky130_fd_pr__cap_mim_m3_1 W={fmt(w)} L={fmt(l)}")
-    terms["F"] += 1
+    lines.append(f"XC1 O Z sky130_fd_pr__cap_mim_m3_1 W={fmt(w)} L={fmt(l)}")
+    terms["O"] += 1
+    terms["Z"] += 1
     blank()
 
 rule("wire loads")
