@@ -43,12 +43,14 @@ idd = -plot["i(vdd)"].real
 end = time[-1]
 
 # Supply edges, found on the waveform
+# An edge starts where VDD leaves a flat level by 1 mV, so a sample late on
+# the power-up ramp is never taken for the fall.
 high = vdd.max()
-peak = np.flatnonzero(vdd > high - 1e-3)[0]
-fall = peak + np.flatnonzero(vdd[peak:] < high - 0.5e-3)[0]
+top = np.flatnonzero(vdd >= high - 1e-4)[0]
+fall = top + np.flatnonzero(vdd[top:] < high - 1e-3)[0]
 low = vdd[fall:].min()
-bottom = fall + np.flatnonzero(vdd[fall:] < low + 0.5e-3)[0]
-rise = bottom + np.flatnonzero(vdd[bottom:] > low + 0.5e-3)[0]
+bottom = fall + np.flatnonzero(vdd[fall:] <= low + 1e-4)[0]
+rise = bottom + np.flatnonzero(vdd[bottom:] > low + 1e-3)[0]
 t_fall = time[fall - 1]
 t_rise = time[rise - 1]
 if not (t_fall + 3 * WINDOW < t_rise and t_rise + 3 * WINDOW < end):
