@@ -87,7 +87,7 @@ of them. This raised the BP peak about 1 % above the notch, and BS erred by
 1.9 dB near 0.95 fo. A 0.58 pF MIM from z to o in every V-to-I cell adds
 s Cf z to the o current, a lead of Cf/C1 at fo, which is independent of the
 code. The first trial placed it from F to ground, where it cut the V-to-I
-loop margin to 17 to 28 degrees, so it now sits outside that loop. The lead
+loop margin to 17 to 28 degrees, so it now sits outside that loop. The phase lead
 also acts in the loop through C2 and lowers Q to 0.973. The integrating
 capacitors were redrawn (38.5 pF per node) for the added load, which puts
 fo at 80.0 kHz at code 12. BS now meets its form by 0.74 dB against 1 dB.

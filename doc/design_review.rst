@@ -32,7 +32,7 @@ command given under the table.
      - The V-to-I cell forces z across Rset in its own loop and mirrors only
        the Rset current. Net y-to-o phase of xhp and xbp within 0.3 degrees.
      - ``r1_phase`` prints io/vy phase at 80 kHz into 40 pF:
-       +0.34 degrees, from a DDA lag of 0.40 degrees and the lead capacitor. ``function_tt``,
+       +0.34 degrees, from a DDA lag of 0.40 degrees and the z-to-o capacitor. ``function_tt``,
        ``q_trim``.
    * - R2
      - A BS rule of 1 dB down to -30 dB spans only +-1.6 % at Q = 1, so a

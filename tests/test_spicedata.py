@@ -2,8 +2,10 @@
 # test_spicedata.py    Raw file, wrdata and log readers
 # ============================================================================
 
+import atexit
 import importlib.util
 import shutil
+import tempfile
 from pathlib import Path
 
 import numpy as np
@@ -24,20 +26,20 @@ def _generator():
 GENERATOR = _generator()
 PLOTS = GENERATOR.plots()
 
+# The raw cases are written afresh for each session, so no raw file is kept
+RAW = Path(tempfile.mkdtemp(prefix="ramuf_raw_cases_"))
+atexit.register(shutil.rmtree, RAW, ignore_errors=True)
+GENERATOR.write(RAW)
+
 
 # ============================================================================
 # Raw files
 # ============================================================================
 
 
-def test_generated_cases_are_current():
-    for name, data in GENERATOR.files().items():
-        assert (CASES / name).read_bytes() == data, f"{name}: rerun tests/cases/make_raw.py"
-
-
 @pytest.mark.parametrize("name", ["ac_ascii.raw", "ac_binary.raw"])
 def test_complex_ac_plot(name):
-    raw = read_raw(CASES / name)
+    raw = read_raw(RAW / name)
     assert len(raw.plots) == 1
     plot = raw.plot("ac")
     assert plot.is_complex and plot.plotname == "AC Analysis"
@@ -54,7 +56,7 @@ def test_complex_ac_plot(name):
 
 @pytest.mark.parametrize("name", ["multi_ascii.raw", "multi_binary.raw"])
 def test_several_plots(name):
-    raw = read_raw(CASES / name)
+    raw = read_raw(RAW / name)
     assert [p.plotname for p in raw.plots] == ["Operating Point", "AC Analysis", "Transient Analysis"]
     assert raw.plot("op")["v(out)"][0] == pytest.approx(0.9, rel=1e-15)
     tran = raw.plot("tran")
@@ -68,7 +70,7 @@ def test_several_plots(name):
 
 
 def test_ascii_and_binary_agree():
-    ascii_raw, binary_raw = read_raw(CASES / "multi_ascii.raw"), read_raw(CASES / "multi_binary.raw")
+    ascii_raw, binary_raw = read_raw(RAW / "multi_ascii.raw"), read_raw(RAW / "multi_binary.raw")
     for a, b in zip(ascii_raw.plots, binary_raw.plots):
         assert a.names == b.names
         for name in a.names:
@@ -76,13 +78,13 @@ def test_ascii_and_binary_agree():
 
 
 def test_real_noise_plot():
-    plot = read_raw(CASES / "noise_binary.raw").plot("noise")
+    plot = read_raw(RAW / "noise_binary.raw").plot("noise")
     assert not plot.is_complex
     np.testing.assert_allclose(plot["onoise_spectrum"], [3e-8, 2e-8, 5e-9], rtol=1e-15)
 
 
 def test_missing_vector_or_plot():
-    raw = read_raw(CASES / "ac_binary.raw")
+    raw = read_raw(RAW / "ac_binary.raw")
     with pytest.raises(SpiceDataError, match=r"ac_binary\.raw: no vector 'v\(nope\)' in any plot"):
         raw["v(nope)"]
     with pytest.raises(SpiceDataError, match=r"ac_binary\.raw: no vector 'v\(nope\)' in plot 'AC Analysis'"):
@@ -108,8 +110,8 @@ def test_missing_vector_or_plot():
 )
 def test_broken_raw_files_raise(name, fault):
     with pytest.raises(SpiceDataError, match=rf"{name}: .*{fault}") as caught:
-        read_raw(CASES / name)
-    assert str(CASES / name) in str(caught.value)
+        read_raw(RAW / name)
+    assert str(RAW / name) in str(caught.value)
 
 
 # ============================================================================
@@ -152,7 +154,7 @@ def test_wrdata_errors():
     with pytest.raises(SpiceDataError, match=r"wrdata_ac_vecnames\.txt: no vector 'v\(zz\)'"):
         read_wrdata(CASES / "wrdata_ac_vecnames.txt", names=["v(zz)"])
     with pytest.raises(SpiceDataError, match=r"bad_empty\.raw: empty wrdata table"):
-        read_wrdata(CASES / "bad_empty.raw")
+        read_wrdata(RAW / "bad_empty.raw")
 
 
 # ============================================================================
