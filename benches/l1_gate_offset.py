@@ -1,11 +1,11 @@
 # ============================================================================
 # l1_gate_offset.py    Floating-gate offsets of the filter at three temperatures
 # ============================================================================
-import os
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+from command import ROOT, environment, filter_harness
+
 sys.path.insert(0, str(ROOT / "python"))
 
 from ramuf.ngspice import run_ngspice
@@ -34,13 +34,6 @@ op
 """
 
 
-def environment(name: str) -> str:
-    value = os.environ.get(name)
-    if not value:
-        raise SystemExit(f"l1_gate_offset: {name} is not set; run this bench through signoff")
-    return value
-
-
 def net(name: str) -> str:
     return MACRO_PINS.get(name, f"xdut.{name.lower()}")
 
@@ -63,8 +56,7 @@ def gates() -> list[tuple[str, str, tuple[str, str]]]:
 
 def main() -> int:
     folder = Path(environment("SIGNOFF_DIR"))
-    harness = (ROOT / "benches" / "harness.inc").read_text() + (ROOT / "benches" / "supplies.inc").read_text()
-    harness = harness.replace("$ROOT", str(ROOT))
+    harness = filter_harness()
     table = gates()
 
     prints = []

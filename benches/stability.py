@@ -2,7 +2,6 @@
 # ============================================================================
 # stability.py    Loop phase margins of the five DDTAs in the filter
 # ============================================================================
-import math
 import os
 import re
 import sys
@@ -13,6 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
+from ramuf.loop import LoopError, double_injection, phase_margin
 from ramuf.ngspice import SimulationError, run_ngspice
 from ramuf.spicedata import SpiceDataError, read_raw
 
@@ -215,48 +215,24 @@ def settled_by_transient(result):
 
 
 def loop_gain(folder, tag):
-    """Return ratio T by double injection, positive real at DC for negative feedback."""
+    """Return ratio T of one loop from its voltage and current runs."""
     voltage = read_raw(folder / f"{tag}_v.raw").plot("ac")
     current = read_raw(folder / f"{tag}_i.raw").plot("ac")
     freq = voltage.scale.real
     if len(freq) != len(current.scale) or not np.allclose(freq, current.scale.real):
         raise BenchError(f"{tag}: the two runs have different frequency points")
-    vb, ip = only_vector(voltage), only_vector(current)
-
-    # The probe steps 1 V from the return net up to the feedback pin, and the
-    # injected current enters on the pin side, so the pin takes 1 - ip.
-    with np.errstate(divide="ignore", invalid="ignore"):
-        tv = (1 - vb) / vb
-        ti = ip / (1 - ip)
-        gain = (tv * ti - 1) / (tv + ti + 2)
-    if not np.all(np.isfinite(gain)):
-        raise BenchError(f"{tag}: loop gain is not finite at every frequency")
-    return freq, gain
+    try:
+        return freq, double_injection(only_vector(voltage), only_vector(current))
+    except LoopError as exc:
+        raise BenchError(f"{tag}: {exc}") from None
 
 
 def margin(tag, freq, gain):
-    """Phase margin as 180 deg plus the phase of T where |T| falls through 1."""
-    magnitude_db = 20 * np.log10(np.abs(gain))
-    phase = np.degrees(np.unwrap(np.angle(gain)))
-    if magnitude_db[0] < MIN_DC_GAIN_DB:
-        raise BenchError(f"{tag}: |T| is {magnitude_db[0]:.1f} dB at {freq[0]:g} Hz, no loop to judge")
-    if abs(phase[0]) > 90:
-        raise BenchError(f"{tag}: T has {phase[0]:.0f} deg at {freq[0]:g} Hz, the loop is not negative feedback")
-
-    above = magnitude_db > 0
-    crossings = np.nonzero(above[:-1] != above[1:])[0]
-    if len(crossings) == 0:
-        raise BenchError(f"{tag}: |T| never crosses 1 between {freq[0]:g} and {freq[-1]:g} Hz")
-    if len(crossings) > 1:
-        where = ", ".join(f"{freq[i]:.4g}" for i in crossings)
-        raise BenchError(f"{tag}: |T| crosses 1 {len(crossings)} times, near {where} Hz")
-
-    # interpolation in log frequency
-    i = crossings[0]
-    fraction = magnitude_db[i] / (magnitude_db[i] - magnitude_db[i + 1])
-    log_f = math.log10(freq[i]) + fraction * (math.log10(freq[i + 1]) - math.log10(freq[i]))
-    phase_at = phase[i] + fraction * (phase[i + 1] - phase[i])
-    return 180 + phase_at, 10**log_f, magnitude_db[0]
+    try:
+        phase, crossing = phase_margin(freq, gain, MIN_DC_GAIN_DB)
+    except LoopError as exc:
+        raise BenchError(f"{tag}: {exc}") from None
+    return phase, crossing, 20 * np.log10(abs(gain[0]))
 
 
 # ============================================================================

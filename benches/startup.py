@@ -9,6 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
 
+from ramuf.settling import settle_time, window_mean
 from ramuf.spicedata import read_raw
 
 OUTPUTS = ("lp", "hp", "bp", "bs", "ap")
@@ -16,26 +17,6 @@ BAND = 20e-3
 SEGMENT = 50e-6
 DRIFT = 1e-3
 ORDERS = {"vcm_first": "startup_vcm_first.raw", "vcm_with": "startup_vcm_with.raw"}
-
-
-def segment_mean(time, value, start, stop):
-    inside = (time >= start) & (time <= stop)
-    return np.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0])
-
-
-def settle_time(time, value, final, start):
-    """First time after start from which value stays within BAND of final."""
-    outside = np.abs(value - final) > BAND
-    outside[time < start] = False
-    if not outside.any():
-        return start
-    last = np.flatnonzero(outside)[-1]
-    if last == len(time) - 1:
-        return None
-    # crossing back into the band between the last sample outside and the next
-    error = np.abs(value - final) - BAND
-    fraction = error[last] / (error[last] - error[last + 1])
-    return time[last] + fraction * (time[last + 1] - time[last])
 
 
 folder = Path(os.environ["SIGNOFF_DIR"])
@@ -60,13 +41,13 @@ for order, name in ORDERS.items():
     settled = t90
     for output in OUTPUTS:
         value = plot[f"v({output})"].real
-        previous = segment_mean(time, value, end - 2 * SEGMENT, end - SEGMENT)
-        final = segment_mean(time, value, end - SEGMENT, end)
+        previous = window_mean(time, value, end - 2 * SEGMENT, end - SEGMENT)
+        final = window_mean(time, value, end - SEGMENT, end)
         drift = final - previous
         if abs(drift) > DRIFT:
             failures.append(f"{order}: {output} still moving, {drift * 1e3:+.2f} mV over the last {SEGMENT * 1e6:.0f} us")
             continue
-        crossing = settle_time(time, value, final, t90)
+        crossing = settle_time(time, value, final, t90, BAND)
         if crossing is None:
             failures.append(f"{order}: {output} outside the band at the end of the run")
             continue

@@ -2,11 +2,11 @@
 # trim.py    Production trim, then BP fo and Q at the trimmed code
 # ============================================================================
 import math
-import os
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+from command import ROOT, environment, filter_harness
+
 sys.path.insert(0, str(ROOT / "python"))
 
 from ramuf.trim import RESET_CODE, TRIM_TEMP_C, TRIM_VDD, trim
@@ -36,13 +36,6 @@ write {raw} r_bp r_ap
 """
 
 
-def environment(name: str) -> str:
-    value = os.environ.get(name)
-    if not value:
-        raise SystemExit(f"trim: {name} is not set; run this bench through signoff")
-    return value
-
-
 class SimulatedDie:
     """The filter at one set of conditions, measured by one ngspice run per code."""
 
@@ -54,9 +47,7 @@ class SimulatedDie:
         self.runs = 0
         self.header = environment("SIGNOFF_HEADER")
         self.netlist = environment("SIGNOFF_NETLIST")
-        harness = (ROOT / "benches" / "harness.inc").read_text()
-        supplies = (ROOT / "benches" / "supplies.inc").read_text()
-        self.harness = (harness + supplies).replace("$ROOT", str(ROOT))
+        self.harness = filter_harness()
 
     def set_code(self, code: int) -> None:
         self.code = int(code)

@@ -9,6 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
 
+from ramuf.settling import settle_time, window_mean
 from ramuf.spicedata import read_raw
 
 OUTPUTS = ("lp", "hp", "bp", "bs", "ap")
@@ -26,24 +27,6 @@ GATES = {
 }
 
 
-def segment_mean(time, value, start, stop):
-    inside = (time >= start) & (time <= stop)
-    return np.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0])
-
-
-def settle_time(time, value, final, start):
-    """First time after start from which value stays within BAND of final."""
-    error = np.abs(value - final) - BAND
-    outside = (error > 0) & (time >= start)
-    if not outside.any():
-        return start
-    last = np.flatnonzero(outside)[-1]
-    if last == len(time) - 1:
-        return None
-    fraction = error[last] / (error[last] - error[last + 1])
-    return time[last] + fraction * (time[last + 1] - time[last])
-
-
 plot = read_raw(Path(os.environ["SIGNOFF_DIR"]) / "vcm_last.raw").plot("tran")
 time = plot.scale.real
 end = time[-1]
@@ -54,7 +37,7 @@ def voltage(node):
 
 
 def final(node):
-    return segment_mean(time, voltage(node), end - SEGMENT, end)
+    return window_mean(time, voltage(node), end - SEGMENT, end)
 
 
 # Reset release at the RST_N pin
@@ -65,7 +48,7 @@ if len(rising) != 1:
     sys.exit(f"RST_N crosses {half:.2f} V upward {len(rising)} times, expected once")
 index = rising[0]
 release = np.interp(half, reset[index : index + 2], time[index : index + 2])
-vcm_end = segment_mean(time, voltage("vcm"), end - SEGMENT, end)
+vcm_end = window_mean(time, voltage("vcm"), end - SEGMENT, end)
 vcm_ready = time[np.flatnonzero(np.abs(voltage("vcm") - vcm_end) > 1e-3)[-1] + 1]
 print(f"# VCM within 1 mV at {vcm_ready * 1e6:.1f} us, RST_N released at {release * 1e6:.2f} us")
 if end < release + 3 * SEGMENT:
@@ -77,11 +60,11 @@ settled = release
 for output in OUTPUTS:
     value = voltage(output)
     level = final(output)
-    drift = level - segment_mean(time, value, end - 2 * SEGMENT, end - SEGMENT)
+    drift = level - window_mean(time, value, end - 2 * SEGMENT, end - SEGMENT)
     if abs(drift) > DRIFT:
         failures.append(f"{output} still moving, {drift * 1e3:+.2f} mV over the last {SEGMENT * 1e6:.0f} us")
         continue
-    crossing = settle_time(time, value, level, release)
+    crossing = settle_time(time, value, level, release, BAND)
     if crossing is None:
         failures.append(f"{output} outside the band at the end of the run")
         continue

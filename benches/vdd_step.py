@@ -9,6 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
 
+from ramuf.settling import settle_time, window_mean
 from ramuf.spicedata import read_raw
 
 OUTPUTS = ("lp", "hp", "bp", "bs", "ap")
@@ -17,22 +18,8 @@ WINDOW = 20e-6
 DRIFT = 1e-3
 
 
-def window_mean(time, value, stop):
-    inside = (time >= stop - WINDOW) & (time <= stop)
-    return np.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0])
-
-
-def settle_time(time, value, final, start, stop):
-    """First time in start..stop from which value stays within BAND of final."""
-    error = np.abs(value - final) - BAND
-    outside = (error > 0) & (time >= start) & (time <= stop)
-    if not outside.any():
-        return start
-    last = np.flatnonzero(outside)[-1]
-    if time[last + 1] > stop:
-        return None
-    fraction = error[last] / (error[last] - error[last + 1])
-    return time[last] + fraction * (time[last + 1] - time[last])
+def mean_before(time, value, stop):
+    return window_mean(time, value, stop - WINDOW, stop)
 
 
 folder = Path(os.environ["SIGNOFF_DIR"])
@@ -63,12 +50,12 @@ settle = {"fall": t_fall, "rise": t_rise}
 for output in OUTPUTS:
     value = plot[f"v({output})"].real
     for step, start, stop in (("fall", t_fall, t_rise), ("rise", t_rise, end)):
-        final = window_mean(time, value, stop)
-        drift = final - window_mean(time, value, stop - WINDOW)
+        final = mean_before(time, value, stop)
+        drift = final - mean_before(time, value, stop - WINDOW)
         if abs(drift) > DRIFT:
             failures.append(f"{output} still moving before the end of the {step} phase, {drift * 1e3:+.2f} mV")
             continue
-        settled = settle_time(time, value, final, start, stop)
+        settled = settle_time(time, value, final, start, BAND, stop)
         if settled is None:
             failures.append(f"{output} outside the band at the end of the {step} phase")
             continue
@@ -81,10 +68,10 @@ ref_time = reference.scale.real
 ref_vdd = reference["v(vdd)"].real
 if abs(ref_vdd[-1] - low) > 1e-3:
     failures.append(f"reference run ends at {ref_vdd[-1]:.3f} V, not at {low:.3f} V")
-idd_low_ref = window_mean(ref_time, -reference["i(vdd)"].real, ref_time[-1])
-idd_before = window_mean(time, idd, t_fall)
-idd_low = window_mean(time, idd, t_rise)
-idd_after = window_mean(time, idd, end)
+idd_low_ref = mean_before(ref_time, -reference["i(vdd)"].real, ref_time[-1])
+idd_before = mean_before(time, idd, t_fall)
+idd_low = mean_before(time, idd, t_rise)
+idd_after = mean_before(time, idd, end)
 
 if failures:
     for failure in failures:

@@ -44,10 +44,10 @@ node) sit about 0.5 V apart. L = 1 um reduced it. A gate offset of 6.3 mV
 
 The first class-AB stage ran at half its present quiescent current and gave
 43 degrees at ss. Doubling the output current raised it to 58 degrees. The
-lead capacitor of note 2.3 then loaded z by 0.58 pF and the margin of xbs at
-ss and -40 C fell to 47 degrees. A 9 kohm res_high_po in series with the
-Miller capacitor adds a left-half-plane zero, and xbs now holds 65 degrees
-there and 74 degrees at tt.
+lead capacitor of note 2.3 then loaded z by about 0.5 pF and the margin of
+xbs at ss and -40 C fell to 47 degrees. A 9 kohm res_high_po in series with
+the Miller capacitor adds a left-half-plane zero, and the least DDA margin is
+now 63.6 degrees there (CI run) and 72.9 degrees at tt (stability bench).
 
 1.5 Follower margin at ff and -40 C
 -----------------------------------

@@ -74,7 +74,7 @@ rows, met and unmet, is printed by `make test`, and unmet rows stand in
 | LP THD, 10 kHz, 200 mV, tt 27 C | 0.0085 % | 1 % | `thd` |
 | LP noise, 1 to 100 kHz, tt 105 C | 316 uVrms, not met | 150 uVrms | `noise` |
 | supply current, tt | 410 uA, not met | 400 uA | `supply` |
-| least phase margin, DDA / follower / V-to-I, tt 27 C | 73.7 / 68.9 / 61.7 degrees | 55 degrees | `stability` |
+| least phase margin, DDA / follower / V-to-I, tt 27 C | 72.9 / 68.9 / 61.7 degrees | 55 degrees | `stability` |
 | start-up settling, tt, worst of -40 and 105 C | 24.3 us | 1000 us | `startup` |
 
 ## 4 Getting started
