@@ -14,10 +14,11 @@ S = dict(
     mnc_w=4, mnc_l=0.5,      # NMOS cascodes
     pair_w=4, pair_l=0.5,
     load_w=0.5, load_l=1,
+    load_model="pfet_01v8_lvt",
     tail_w=1, tail_l=2,
     bn_w=0.42, bn_l=8,       # cascode_n diode
     bnsrc_w=1,               # PMOS copy feeding it (L=2)
-    bp_w=0.5, bp_l=5,        # cascode_p diode
+    bp_w=0.5, bp_l=4,        # cascode_p diode
     bpsrc_w=0.5,             # NMOS copy feeding it (L=2)
     sw_p_w=25, sw_p_n=4, sw_p_l=0.35,
     sw_n_w=5, sw_n_l=0.42,
@@ -64,9 +65,9 @@ rule("loop amplifier")
 comment("low threshold pair, keeps the tail in saturation with Z at 0.65 V")
 mos("XM1", "ota_mirror", "FB", "ota_tail", "VSS", "nfet_01v8_lvt", S["pair_w"], S["pair_l"])
 mos("XM2", "drive", "Z", "ota_tail", "VSS", "nfet_01v8_lvt", S["pair_w"], S["pair_l"])
-comment("load mirror")
-mos("XM3", "ota_mirror", "ota_mirror", "VDD", "VDD", "pfet_01v8", S["load_w"], S["load_l"])
-mos("XM4", "drive", "ota_mirror", "VDD", "VDD", "pfet_01v8", S["load_w"], S["load_l"])
+comment("load mirror, low threshold so its gate sits near the Rset mirror's")
+mos("XM3", "ota_mirror", "ota_mirror", "VDD", "VDD", S["load_model"], S["load_w"], S["load_l"])
+mos("XM4", "drive", "ota_mirror", "VDD", "VDD", S["load_model"], S["load_w"], S["load_l"])
 comment(f"tail, VBN copy at {5 * S['tail_w'] / 2:g} uA")
 mos("XM5", "ota_tail", "VBN", "VSS", "VSS", "nfet_01v8", S["tail_w"], S["tail_l"])
 blank()
@@ -77,7 +78,7 @@ mos("XM6", "source_f", "drive", "VDD", "VDD", "pfet_01v8_lvt", S["mp_w"], S["mp_
 mos("XM7", "source_o", "drive", "VDD", "VDD", "pfet_01v8_lvt", S["mp_w"], S["mp_l"])
 comment("loop compensation")
 mos("XM56", "VDD", "drive", "VDD", "VDD", "pfet_01v8", S["cd_w"], S["cd_l"])
-comment("drains held equal; L=1 gives Ro near 50 Mohm at O")
+comment("drains held equal; L=1 gives Ro near 40 Mohm at O")
 mos("XM8", "F", "cascode_p", "source_f", "VDD", "pfet_01v8_lvt", S["mpc_w"], S["mpc_l"])
 mos("XM9", "O", "cascode_p", "source_o", "VDD", "pfet_01v8_lvt", S["mpc_w"], S["mpc_l"])
 comment(f"I0 sinks, VBN copies at {5 * S['mn_w'] * S['mn_n'] / 2:g} uA per side")
@@ -98,7 +99,7 @@ comment("long diode, sink drains near 0.25 V")
 mos(f"XM{k}", "cascode_n", "cascode_n", "VSS", "VSS", "nfet_01v8", S["bn_w"], S["bn_l"]); k += 1
 comment(f"VBN copy at {5 * S['bpsrc_w'] / 2:g} uA")
 mos(f"XM{k}", "cascode_p", "VBN", "VSS", "VSS", "nfet_01v8", S["bpsrc_w"], 2); k += 1
-comment("long diode, mirror drains near VDD - 0.43 V")
+comment("long diode, mirror drains near VDD - 0.38 V")
 mos(f"XM{k}", "cascode_p", "cascode_p", "VDD", "VDD", "pfet_01v8_lvt", S["bp_w"], S["bp_l"]); k += 1
 blank()
 

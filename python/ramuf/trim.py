@@ -45,7 +45,7 @@ TRIM_TEMP_C    = 27.0
 TRIM_VDD       = 1.8
 
 # BP fo over AP crossing of the typical schematic, scaled to 80 kHz: BP fo
-# 80.017 kHz against a crossing of 78.497 kHz at code 12 (function bench, tt).
+# 79.688 kHz against a crossing of 78.171 kHz at code 12 (function bench, tt).
 K_AP           = 1.0198
 
 
