@@ -28,8 +28,8 @@ were moved to ``pfet_01v8_lvt``, which restored a loop gain near 44 dB.
 The local loop that forces z across Rset first showed a phase margin of 38
 degrees. A PMOS capacitor on the mirror gate node (``drive``) now sets the
 dominant pole. Its area was raised again when the mirror was widened
-(note 2.1), and the loop holds 61.7 degrees at tt and at least 57 degrees
-over the corners and temperatures of the stability bench.
+(note 2.1), and the stability bench finds 61.5 degrees at tt and 55.5
+degrees at ss and -40 C, its least.
 
 1.3 Input pair offset from drain-induced barrier lowering
 ---------------------------------------------------------
@@ -56,8 +56,8 @@ The follower held only 53.4 degrees at ff and -40 C. The triode PMOS in
 series with its Miller capacitor was lengthened from 1 to 1.5 um, which
 gives 61 degrees there and 69 degrees at tt.
 
-2 Filter response
-=================
+2 Filter and power-up
+=====================
 
 2.1 Lossy integrators from a starved mirror
 -------------------------------------------
@@ -67,7 +67,7 @@ and every output lagged. The o current of xbp led z by 5.9 degrees at 20 kHz,
 falling as 1/f, which is the signature of a finite output resistance on the
 40 pF node. The Rset mirror had 3 mV of Vds above Vdsat, so o saw about
 3 Mohm. The cascode bias was lowered, the mirror and its cascode were widened
-to 16 um and the cascode lengthened to 1 um, which gives about 50 Mohm and
+to 16 um and the cascode lengthened to 1 um, which gives about 40 Mohm and
 takes the low-frequency lead below 0.3 degrees.
 
 2.2 VCM moves with the signal
@@ -90,7 +90,30 @@ code. The first trial placed it from F to ground, where it cut the V-to-I
 loop margin to 17 to 28 degrees, so it now sits outside that loop. The phase lead
 also acts in the loop through C2 and lowers Q to 0.973. The integrating
 capacitors were redrawn (38.5 pF per node) for the added load, which puts
-fo at 80.0 kHz at code 12. BS now meets its form by 0.74 dB against 1 dB.
+fo at 79.7 kHz at code 12. BS now meets its form by 0.77 dB against 1 dB
+(function bench).
+
+2.4 V-to-I loop out of range at 1.62 V
+--------------------------------------
+
+At 1.62 V, LP distortion reached 3.3 % at every temperature (thd bench at ss,
+and at tt with VDD at 1.62 V). The cascode bias of the Rset mirror sat
+0.52 V below VDD, so the cascode left saturation once z rose 0.1 V above
+VCM. The loop amplifier's standard-threshold PMOS load also took about 1 V,
+which left its input pair without drain voltage near the top of the swing
+and gave a systematic offset of 7.4 mV. The cascode diode was shortened to
+put the mirror drains 0.38 V below VDD, and the load moved to low-threshold
+PMOS whose gate sits near the mirror's. THD is now 0.29 % or less at every
+corner and temperature, and the loop offset is below 1 mV at 27 C.
+
+2.5 Power-up with a late VCM
+----------------------------
+
+When RST_N is released 20 us after VDD while VCM still ramps, LP stays at
+0.32 V, BS at 0.58 V and AP at 0.66 V for at least 1 ms at -40 C, with
+floating-gate offsets up to 102 mV. The port rule for RST_N now counts from
+the last of VDD, VCM, IBIAS and the VIN common mode to settle, and the
+vcm_last bench holds the gate offset below 10 mV under that rule.
 
 3 Open
 ======
@@ -98,7 +121,7 @@ fo at 80.0 kHz at code 12. BS now meets its form by 0.74 dB against 1 dB.
 3.1 Supply current (open)
 -------------------------
 
-The supply bench reads 410 uA at tt against 400 uA. Each DDTA takes about
+The supply bench reads 408 uA at tt against 400 uA. Each DDTA takes about
 81 uA: input stage 20 uA, class-AB stage 24 uA, V-to-I 25 uA and follower
 12 uA. Halving the input stage's VBN branch with a 1 um diode raised the
 total to 454 uA instead, because the narrow diode sets a higher VBN for
@@ -113,32 +136,20 @@ the power is flicker noise of the I0 sinks of the V-to-I cells of xhp and
 xbp (nfet 2 by 2 um), whose noise reaches the integrating nodes directly.
 The sinks need far more gate area at a lower transconductance.
 
-3.3 Output offsets and slow-corner distortion (open)
-----------------------------------------------------
+3.3 Output offsets (open)
+-------------------------
 
-The systematic gate offset of note 1.3 (12.5 mV at z) and an offset of
-7.4 mV in the V-to-I loop amplifier (its PMOS load does not match the
-mirror's gate voltage) add up through the two integrators. The operating
-point of the function deck puts LP 68 mV above VCM at 27 C and 96 mV at
-105 C, and the start-up bench finds 152 mV at ff and 105 C. At ss,
-1.62 V and -40 C, THD reaches 3.3 % because the V-to-I sense node F swings
-from 0.73 to 1.54 V: the loop amplifier leaves its input range near the top,
-where its PMOS load takes 1 V. The same block bench at code 0 finds F 51 mV
-above z at 1.62 V and tt.
+The MI-MOST pair keeps the systematic gate offset of note 1.3 (12.5 mV at
+z), and every DDA adds it on the way to LP. The operating point of the
+function deck puts LP 54 mV above VCM at 27 C and 82 mV at 105 C. Equal drain
+voltages for M1 and M2 (a cascode or level shift on one side) would remove
+the cause.
 
 3.4 Trim switch resistance (open)
 ---------------------------------
 
 At code 0 the five closed segment switches take 1.45 % of Rset at 1.62 V
-and 1.37 % at 1.8 V (tt), against the 0.3 % planned, so Rset(0) moves by
-1.1 % between the two supplies. The PMOS switches need about five times
-their present width, or a gate drive below VSS.
-
-3.5 Power-up with a late VCM
-----------------------------
-
-When RST_N is released 20 us after VDD while VCM still ramps, LP stays at
-0.32 V, BS at 0.58 V and AP at 0.66 V for at least 1 ms at -40 C, with
-floating-gate offsets up to 102 mV. The port rule for RST_N now counts from
-the last of VDD, VCM, IBIAS and the VIN common mode to settle, and the
-vcm_last bench holds the gate offset below 10 mV under that rule.
+and 1.37 % at 1.8 V (tt, l5_rset bench), against the 0.3 % planned. Rset(0)
+moves by only 0.07 % between the two supplies, but the switch share itself
+varies with process and temperature. The PMOS switches need about five
+times their present width, or a gate drive below VSS.

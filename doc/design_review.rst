@@ -32,7 +32,7 @@ command given under the table.
      - The V-to-I cell forces z across Rset in its own loop and mirrors only
        the Rset current. Net y-to-o phase of xhp and xbp within 0.3 degrees.
      - ``r1_phase`` prints io/vy phase at 80 kHz into 40 pF:
-       +0.34 degrees, from a DDA lag of 0.40 degrees and the z-to-o capacitor. ``function_tt``,
+       +0.36 degrees, from a DDA lag of 0.40 degrees and the z-to-o capacitor. ``function_tt``,
        ``q_trim``.
    * - R2
      - A BS rule of 1 dB down to -30 dB spans only +-1.6 % at Q = 1, so a
@@ -55,7 +55,7 @@ command given under the table.
        13 gave 77 kHz.
      - medium
      - C1 and C2 are drawn so that each node totals 40 pF with its loads.
-     - ``trim`` prints ``code``: 12 at tt, 2 at ss.
+     - ``trim`` prints ``code``: 12 at tt, 1 at ss.
    * - R5
      - With the gates near 0.9 V and a weak-inversion FVF tail, M2 keeps
        0.1 V of Vds at rest and none at the LP peak.
@@ -70,7 +70,7 @@ command given under the table.
      - Each pseudo-resistor and its switch sit in a private n-well tied to
        their middle node.
      - ``l1_gate_offset`` prints the worst gate offset from its inputs'
-       mean: 0.020, 0.018 and 0.0004 mV at -40, 27 and 105 C.
+       mean: 0.020, 0.023 and 0.0006 mV at -40, 27 and 105 C.
    * - L2
      - A crossing finder on the wrapped AP phase finds no -180 degree sign
        change.
@@ -83,7 +83,7 @@ command given under the table.
      - high
      - RST_N closes a switch across every pseudo-resistor for at least 20 us
        after power-up.
-     - ``startup`` at -40 and 105 C in both orders: 22.8 and 24.3 us at tt.
+     - ``startup`` at -40 and 105 C in both orders: 21.6 and 24.0 us at tt.
        ``noise`` at 105 C.
    * - L4
      - At the kit's extremes the code formula gives 30.6 (ff) or -1 (slow),
@@ -91,14 +91,14 @@ command given under the table.
      - medium
      - Rset = (37 + code) Ru, clamp to 0 to 31 with a flag, verify within
        +-1.5 %, start from reset.
-     - ``trim`` prints ``code`` and ``clamped`` at every corner (2 at ss,
+     - ``trim`` prints ``code`` and ``clamped`` at every corner (1 at ss,
        27 at ff); pytest with fo_mid of 103 and 55 kHz.
    * - L5
      - The NMOS half of a transmission gate is off at the VCM end at 1.62 V,
        so fo moves -0.8 % at ss.
      - medium
      - Closed switches below 0.3 % of Rset(0), carried by the PMOS.
-     - ``l5_rset`` prints Rset(0) at 1.62 and 1.8 V: 37.31 and 36.92 kohm,
+     - ``l5_rset`` prints Rset(0) at 1.62 and 1.8 V: 36.85 and 36.83 kohm,
        switches 1.45 and 1.37 % of Rset(0). The 0.3 % is not met yet.
    * - B1
      - Every capacitance that the o current carries leads the path by Cz/C,
@@ -151,17 +151,18 @@ with what the simulation showed and how it is covered.
        the supply at reset, so a later step from 1.98 to 1.62 V starves the
        stage that drives z.
      - Does not hold for this design. The class-AB control is a DC-coupled
-       translinear loop, so the output current follows the supply: 14.5 uA
+       translinear loop, so the output current follows the supply. A probe on
+       the xlp output pair in a copy of the ``vdd_step`` deck read 14.5 uA
        at 1.98 V and 11.2 uA at 1.62 V, as after a power-up at that supply.
      - ``vdd_step`` at -40 C, rows ``vdd_step_idd`` (ratio 0.997 and 1.000
-       at tt) and ``vdd_step_settle`` (5.9 us).
+       at tt) and ``vdd_step_settle`` (7.3 us).
    * - 2
      - RST_N timed from VDD alone releases the floating gates while a slow
        VCM still ramps, which leaves wrong charge on them.
      - Held. With the bad timing, LP stays at 0.32 V for at least 1 ms at
        -40 C. RST_N must now stay low until 20 us after VDD, VCM, IBIAS and
        the VIN common mode have all settled.
-     - ``vcm_last`` at -40 C, rows ``vcm_last`` (gate offset 0.56 mV at
+     - ``vcm_last`` at -40 C, rows ``vcm_last`` (gate offset 0.47 mV at
        tt) and ``vcm_last_settle``.
    * - 3
      - A fixed k_ap gives the wrong code away from 80 kHz, so the verify

@@ -66,16 +66,16 @@ rows, met and unmet, is printed by `make test`, and unmet rows stand in
 | figure | value | limit | run |
 |---|---|---|---|
 | outputs matching their ideal form, tt | 5 of 5 | 5 | `function` at tt |
-| BP fo at code 12, tt | 80.02 kHz | - | `function` at tt |
+| BP fo at code 12, tt | 79.69 kHz | - | `function` at tt |
 | Q, tt | 0.973 | 0.9 to 1.1 | `function` at tt |
-| BS depth, tt | -36.3 dB | -30 dB | `function` at tt |
-| trimmed BP fo, 27 C and the corner's supply (tt / ss / ff) | 80.02 / 80.90 / 80.07 kHz | 77.6 to 82.4 kHz | `trim` |
-| trimmed code (tt / ss / ff) | 12 / 2 / 27 | 0 to 31 | `trim` |
-| LP THD, 10 kHz, 200 mV, tt 27 C | 0.0085 % | 1 % | `thd` |
+| BS depth, tt | -36.1 dB | -30 dB | `function` at tt |
+| trimmed BP fo, 27 C and the corner's supply (tt / ss / ff) | 79.69 / 81.18 / 79.86 kHz | 77.6 to 82.4 kHz | `trim` |
+| trimmed code (tt / ss / ff) | 12 / 1 / 27 | 0 to 31 | `trim` |
+| LP THD, 10 kHz, 200 mV, tt 27 C | 0.014 % | 1 % | `thd` |
 | LP noise, 1 to 100 kHz, tt 105 C | 316 uVrms, not met | 150 uVrms | `noise` |
-| supply current, tt | 410 uA, not met | 400 uA | `supply` |
-| least phase margin, DDA / follower / V-to-I, tt 27 C | 72.9 / 68.9 / 61.7 degrees | 55 degrees | `stability` |
-| start-up settling, tt, worst of -40 and 105 C | 24.3 us | 1000 us | `startup` |
+| supply current, tt | 408 uA, not met | 400 uA | `supply` |
+| least phase margin, DDA / follower / V-to-I, tt 27 C | 72.9 / 68.9 / 61.5 degrees | 55 degrees | `stability` |
+| start-up settling, tt, worst of -40 and 105 C | 24.0 us | 1000 us | `startup` |
 
 ## 4 Getting started
 
