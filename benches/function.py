@@ -5,16 +5,20 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
 
-from ramuf.response import match_all
+from ramuf.response import KINDS, match_all, output_delay
 from ramuf.spicedata import read_raw
 
-raw = read_raw(Path(os.environ["SIGNOFF_DIR"]) / "function.raw").plot("ac")
+folder = Path(os.environ["SIGNOFF_DIR"])
+raw = read_raw(folder / "function.raw").plot("ac")
 freq = raw.scale.real
-outputs = {kind: raw[f"r_{kind}"] for kind in ("lp", "hp", "bp", "bs", "ap")}
+outputs = {kind: raw[f"r_{kind}"] for kind in KINDS}
 fo, q, results = match_all(freq, outputs)
 
+# Shape against the ideal
 for kind, result in results.items():
     state = "ok" if result.ok else result.why
     print(f"# {kind}: {result.mag_err_db:.2f} dB, {result.phase_err_deg:.1f} deg, {state}")
@@ -22,3 +26,20 @@ print(f"bs_depth_db = {results['bs'].bs_depth_db:.2f}")
 print(f"fo_khz = {fo / 1e3:.4f}")
 print(f"q = {q:.4f}")
 print(f"responses_ok = {sum(1 for r in results.values() if r.ok)}")
+
+# Output delay
+delays = {kind: output_delay(kind, freq, outputs[kind], fo, q) for kind in KINDS}
+for kind, delay in delays.items():
+    print(f"# {kind} delay {delay * 1e9:.1f} ns")
+print(f"delay_ns = {max(delays.values()) * 1e9:.2f}")
+
+# VCM movement in the compared band
+band = (freq >= 0.2 * fo) & (freq <= 2 * fo)
+print(f"vcm_movement_pct = {100 * np.max(np.abs(raw['vcm_wobble'][band])):.3f}")
+
+# Output offsets at the operating point
+op = read_raw(folder / "function_op.raw").plot(0)
+vcm = op["v(vcm)"].real[0]
+offsets = {kind: 1e3 * (op[f"v({kind})"].real[0] - vcm) for kind in KINDS}
+print("# offsets from VCM: " + ", ".join(f"{kind} {value:+.2f} mV" for kind, value in offsets.items()))
+print(f"offset_mv = {max(abs(value) for value in offsets.values()):.3f}")

@@ -8,6 +8,7 @@ VRST rst_src 0 {vdd}
 
 .control
 op
+write function_op.raw v(lp) v(hp) v(bp) v(bs) v(ap) v(vcm)
 ac dec 1000 5k 500k
 * outputs and input both taken against the VCM pin, which carries the Rset returns
 let vi = v(vin) - v(vcm)

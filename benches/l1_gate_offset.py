@@ -13,6 +13,14 @@ from ramuf.spicedata import read_log_values
 
 TEMPERATURES = (-40, 27, 105)
 
+# Private n-well of each pseudo-resistor, drawn area and perimeter. The well's
+# junction to the substrate is in no device model and no extraction, so the
+# kit's ps2nw diode is added to every well here.
+WELL_AREA_UM2 = 20.0
+WELL_PERIMETER_UM = 18.0
+WELLS = ("my1", "my2", "my3", "myf")
+PS2NW = "sky130_fd_pr__model__parasitic__diode_ps2nw"
+
 # ramuf_ddta pins, and the macro pins that the harness names in lower case
 DDTA_PINS = "VDD VSS VBP RSTN VCM Y1 Y2 Y3 Z W O T0 T1 T2 T3 T4".split()
 MACRO_PINS = {"VIN": "vin", "VCM": "vcm"}
@@ -23,6 +31,9 @@ DECK = """\
 .temp {temp}
 .include {netlist}
 {harness}
+.include {pdk}/sky130A/libs.tech/ngspice/parasitics/{ps2nw}.model.spice
+.param {ps2nw}__ajunction_mult={area_mult} {ps2nw}__pjunction_mult={perimeter_mult}
+{wells}
 VIN  vin_src 0 dc {{vcm}}
 VRST rst_src 0 {{vdd}}
 
@@ -54,10 +65,37 @@ def gates() -> list[tuple[str, str, tuple[str, str]]]:
     return found
 
 
+def junction_multipliers(process: str) -> tuple[str, str]:
+    """The corner's ps2nw capacitance multipliers from the kit's own corner file."""
+    path = Path(environment("PDK_ROOT")) / "sky130A" / "libs.tech" / "ngspice" / "corners" / process / "nonfet.spice"
+    values = {}
+    for line in path.read_text().splitlines():
+        words = line.replace("+", " ").split()
+        if len(words) >= 3 and words[0].startswith(PS2NW + "__") and words[1] == "=":
+            values[words[0][len(PS2NW) + 2:]] = words[2]
+    try:
+        return values["ajunction_mult"], values["pjunction_mult"]
+    except KeyError:
+        raise SystemExit(f"l1_gate_offset: {path} gives no ps2nw multipliers") from None
+
+
+def well_diodes(table) -> str:
+    lines = []
+    for label, gate, _ in table:
+        if label.endswith("_g1"):
+            instance = gate.rsplit(".", 2)[0]
+            for well in WELLS:
+                name = f"dwell_{instance.split('.')[-1]}_{well}"
+                lines.append(f"{name} 0 {instance}.xin.{well} {PS2NW} area={WELL_AREA_UM2} pj={WELL_PERIMETER_UM}")
+    return "\n".join(lines)
+
+
 def main() -> int:
     folder = Path(environment("SIGNOFF_DIR"))
     harness = filter_harness()
     table = gates()
+    area_mult, perimeter_mult = junction_multipliers(environment("SIGNOFF_PROCESS"))
+    wells = well_diodes(table)
 
     prints = []
     for label, gate, (first, second) in table:
@@ -69,6 +107,8 @@ def main() -> int:
         name = f"gate_offset_{temp}"
         deck = DECK.format(temp=temp, header=environment("SIGNOFF_HEADER"),
                            netlist=environment("SIGNOFF_NETLIST"), harness=harness,
+                           pdk=environment("PDK_ROOT"), ps2nw=PS2NW, area_mult=area_mult,
+                           perimeter_mult=perimeter_mult, wells=wells,
                            prints="\n".join(prints))
         result = run_ngspice(deck, folder, deck_name=f"{name}.sp", log_name=f"{name}.log", raw_files=[])
         values = read_log_values(result.log, [label for label, _, _ in table])

@@ -1,18 +1,20 @@
 * ============================================================================
-* stability.inc    Five DDTAs on their filter loads, outer loops open
+* stability.inc    The filter with an injection at each y1
 * ============================================================================
-* The deck includes ramuf_ddta and the leaf cells, and drives vdd, vcm_src,
-* ibias, vin_src and rst_src.
+* Same DDTAs, capacitors and loads as spice/ramuf.spice and the harness, with
+* a series source at the y3 input of every DDTA, which the deck turns on one
+* at a time. The sources sit on y3, which every DDTA takes from VCM. Another
+* DDTA's input capacitor carries part of any drive on its gate back into the
+* z that feeds it, so two sources on together would spoil each other's
+* closed-loop response. The deck drives vdd, vcm_src, ibias and
+* rst_src.
 
 .param code=12 vcm=0.9 ibias=5u
 
 * ----------------------------------------------------------------------------
-* VCM, input, trim and reset
+* Pins through their source resistances
 * ----------------------------------------------------------------------------
-* VCM is driven stiff. Through the filter bench's 100 ohm, the o and Rset
-* currents of the DDTAs tied to VCM would reach their own inputs, and with
-* the yf wire open that path turns the low-frequency loop gain positive.
-VCMW vcm_src vcm 0
+RCM  vcm_src vcm 100
 RIN  vin_src vin 1k
 ET0  t0_src 0 vdd 0 {(code%2)}
 ET1  t1_src 0 vdd 0 {(floor(code/2)%2)}
@@ -27,38 +29,52 @@ RT4  t4_src trim4 1k
 RRST rst_src rst_n 1k
 
 * ----------------------------------------------------------------------------
-* Bias and the five DDTAs
+* Injections
+* ----------------------------------------------------------------------------
+VJBS y3_bs vcm dc 0 ac 0
+VJHP y3_hp vcm dc 0 ac 0
+VJBP y3_bp vcm dc 0 ac 0
+VJLP y3_lp vcm dc 0 ac 0
+VJAP y3_ap vcm dc 0 ac 0
+
+* ----------------------------------------------------------------------------
+* Bias and DDTAs
 * ----------------------------------------------------------------------------
 xbias vdd 0 ibias rst_n rstn ib_bs ib_hp ib_bp ib_lp ib_ap ramuf_bias
-
-* The y inputs that take X1 and X2 in the filter sit at VCM, so the biquad
-* loop is open and each DDTA's own loops are the only ones left.
-*     supply bias  reset vcm y1   y2   y3  z    w  o   trim
-xbs  vdd 0 ib_bs rstn  vcm vin  vcm  vcm z_bs bs vcm trim0 trim1 trim2 trim3 trim4 ramuf_ddta
-xhp  vdd 0 ib_hp rstn  vcm z_bs vcm  vcm z_hp hp x1  trim0 trim1 trim2 trim3 trim4 ramuf_ddta
-xbp  vdd 0 ib_bp rstn  vcm vcm  vcm  vcm z_bp bp x2  trim0 trim1 trim2 trim3 trim4 ramuf_ddta
-xlp  vdd 0 ib_lp rstn  vcm vcm  vcm  vcm z_lp lp vcm trim0 trim1 trim2 trim3 trim4 ramuf_ddta
-xap  vdd 0 ib_ap rstn  vcm z_bs z_bp vcm z_ap ap vcm trim0 trim1 trim2 trim3 trim4 ramuf_ddta
+*     supply bias  reset vcm y1   y2   y3    z    w  o   trim
+xbs  vdd 0 ib_bs rstn  vcm vin  x1   y3_bs z_bs bs vcm trim0 trim1 trim2 trim3 trim4 ramuf_ddta
+xhp  vdd 0 ib_hp rstn  vcm z_bs x2   y3_hp z_hp hp x1  trim0 trim1 trim2 trim3 trim4 ramuf_ddta
+xbp  vdd 0 ib_bp rstn  vcm x1   vcm  y3_bp z_bp bp x2  trim0 trim1 trim2 trim3 trim4 ramuf_ddta
+xlp  vdd 0 ib_lp rstn  vcm x2   vcm  y3_lp z_lp lp vcm trim0 trim1 trim2 trim3 trim4 ramuf_ddta
+xap  vdd 0 ib_ap rstn  vcm z_bs z_bp y3_ap z_ap ap vcm trim0 trim1 trim2 trim3 trim4 ramuf_ddta
 
 * ----------------------------------------------------------------------------
-* Cap nodes and pin loads
+* Integrating capacitors and wire loads
 * ----------------------------------------------------------------------------
-* With the biquad open nothing sets the DC of X1 and X2, so an inductor holds
-* each at VCM. The two nodes must drive no input, because each is an open
-* integrator with a 25 Hz tank that would close a loop through VCM.
-C1   x1 0 40p
-C2   x2 0 40p
-L1   x1 vcm 1e6
-L2   x2 vcm 1e6
-CW_ZBS z_bs 0 10f
-CW_ZBP z_bp 0 10f
-CLP  lp 0 5p
-CHP  hp 0 5p
-CBP  bp 0 5p
-CBS  bs 0 5p
-CAP  ap 0 5p
-RLP  lp vcm 1meg
-RHP  hp vcm 1meg
-RBP  bp vcm 1meg
-RBS  bs vcm 1meg
-RAP  ap vcm 1meg
+xc1a x1 0 sky130_fd_pr__cap_mim_m3_1 W=69.2 L=69.2
+xc1b x1 0 sky130_fd_pr__cap_mim_m3_1 W=69.2 L=69.2
+xc1c x1 0 sky130_fd_pr__cap_mim_m3_1 W=69.2 L=69.2
+xc1d x1 0 sky130_fd_pr__cap_mim_m3_1 W=69.2 L=69.2
+xc2a x2 0 sky130_fd_pr__cap_mim_m3_1 W=69.2 L=69.2
+xc2b x2 0 sky130_fd_pr__cap_mim_m3_1 W=69.2 L=69.2
+xc2c x2 0 sky130_fd_pr__cap_mim_m3_1 W=69.2 L=69.2
+xc2d x2 0 sky130_fd_pr__cap_mim_m3_1 W=69.2 L=69.2
+cw_x1   x1   0 20f
+cw_x2   x2   0 20f
+cw_zbs  z_bs 0 10f
+cw_zbp  z_bp 0 10f
+cw_rstn rstn 0 30f
+
+* ----------------------------------------------------------------------------
+* Pin loads
+* ----------------------------------------------------------------------------
+CLP lp 0 5p
+CHP hp 0 5p
+CBP bp 0 5p
+CBS bs 0 5p
+CAP ap 0 5p
+RLP lp vcm 1meg
+RHP hp vcm 1meg
+RBP bp vcm 1meg
+RBS bs vcm 1meg
+RAP ap vcm 1meg

@@ -1,5 +1,5 @@
 # ============================================================================
-# startup.py    Settling time after power-up, both VCM orders
+# startup.py    Settling after power-up against the operating point
 # ============================================================================
 import os
 import sys
@@ -9,50 +9,42 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
 
-from ramuf.settling import settle_time, window_mean
+from ramuf.settling import settle_time
 from ramuf.spicedata import read_raw
 
 OUTPUTS = ("lp", "hp", "bp", "bs", "ap")
 BAND = 20e-3
-SEGMENT = 50e-6
-DRIFT = 1e-3
 ORDERS = {"vcm_first": "startup_vcm_first.raw", "vcm_with": "startup_vcm_with.raw"}
 
-
 folder = Path(os.environ["SIGNOFF_DIR"])
+op = read_raw(folder / "startup_op.raw").plot(0)
+target = {output: op[f"v({output})"].real[0] for output in OUTPUTS}
+print("# operating point: " + ", ".join(f"{output} {value:.4f} V" for output, value in target.items()))
+
 worst = None
 failures = []
-
 for order, name in ORDERS.items():
     plot = read_raw(folder / name).plot("tran")
     time = plot.scale.real
     vdd = plot["v(vdd)"].real
-    end = time[-1]
 
     # VDD at 90 %
     above = np.flatnonzero(vdd >= 0.9 * vdd[-1])
     first = above[0]
     t90 = np.interp(0.9 * vdd[-1], vdd[first - 1 : first + 1], time[first - 1 : first + 1])
-    if end < t90 + 3 * SEGMENT:
-        failures.append(f"{order}: run ends {end * 1e6:.0f} us, too short to judge settling")
-        continue
 
-    # Operating point and drift at the end of the run
+    # Each output into the band around its operating point
     settled = t90
     for output in OUTPUTS:
         value = plot[f"v({output})"].real
-        previous = window_mean(time, value, end - 2 * SEGMENT, end - SEGMENT)
-        final = window_mean(time, value, end - SEGMENT, end)
-        drift = final - previous
-        if abs(drift) > DRIFT:
-            failures.append(f"{order}: {output} still moving, {drift * 1e3:+.2f} mV over the last {SEGMENT * 1e6:.0f} us")
-            continue
-        crossing = settle_time(time, value, final, t90, BAND)
+        crossing = settle_time(time, value, target[output], t90, BAND)
         if crossing is None:
-            failures.append(f"{order}: {output} outside the band at the end of the run")
+            failures.append(f"{order}: {output} ends at {value[-1]:.4f} V, outside "
+                            f"{BAND * 1e3:.0f} mV of its operating point {target[output]:.4f} V")
             continue
         settled = max(settled, crossing)
-        print(f"# {order} {output}: {final:.4f} V, drift {drift * 1e3:+.3f} mV")
+        print(f"# {order} {output}: {value[-1]:.4f} V at the end, "
+              f"{1e3 * (value[-1] - target[output]):+.2f} mV from the operating point")
 
     settle = (settled - t90) * 1e6
     print(f"# {order}: VDD at 90 % at {t90 * 1e6:.2f} us, settled {settle:.1f} us later")
@@ -60,7 +52,7 @@ for order, name in ORDERS.items():
 
 if failures:
     for failure in failures:
-        print(failure, file=sys.stderr)
+        print(f"startup: {failure}", file=sys.stderr)
     sys.exit(1)
 
 print(f"settle_us = {worst:.2f}")

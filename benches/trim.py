@@ -9,7 +9,7 @@ from command import ROOT, environment, filter_harness
 
 sys.path.insert(0, str(ROOT / "python"))
 
-from ramuf.trim import RESET_CODE, TRIM_TEMP_C, TRIM_VDD, trim
+from ramuf.trim import K_AP, RESET_CODE, TRIM_TEMP_C, TRIM_VDD, trim
 from ramuf.ngspice import run_ngspice
 from ramuf.response import ap_crossing, bp_fo_q
 from ramuf.spicedata import read_raw
@@ -93,6 +93,7 @@ def main() -> int:
         "clamped":          int(record.clamped),
         "ap_crossing_khz":  crossing / 1e3,
         "bp_over_ap":       fo / crossing,
+        "k_ap_error_pct":   100 * (fo / crossing / K_AP - 1),
         "trim_fo_est_khz":  record.fo_khz,
         "trim_error_pct":   record.error_pct,
         "verify_ok":        int(record.verify_ok),

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from ramuf.loop import LoopError, double_injection, phase_margin
+from ramuf.loop import LoopError, follower_loop_gain, phase_margin
 
 FREQ = np.logspace(1, 9, 8 * 40 + 1)
 A0 = 1000.0
@@ -22,22 +22,6 @@ def _two_pole(freq, a0=A0, p1=P1, p2=P2):
 def _exact_margin(p2):
     crossing = brentq(lambda f: abs(_two_pole(f, p2=p2)) - 1, 1e3, 1e10)
     return 180 + np.degrees(np.angle(_two_pole(crossing, p2=p2))), crossing
-
-
-def _probe_runs(amplifier, z_source, z_load):
-    """vb and ip of a driver -A v_b behind z_source into a pin loaded by z_load."""
-    vb = (z_load / (z_source + z_load)) / (1 + amplifier * z_load / (z_source + z_load))
-    v = 1 / (1 / z_load + (1 + amplifier) / z_source)
-    ip = v * (1 + amplifier) / z_source
-    return vb, ip
-
-
-@pytest.mark.parametrize("z_source, z_load", [(1e3, 1e9), (50e3, 100e3), (10.0, 1e4)])
-def test_double_injection_gives_the_loaded_gain(z_source, z_load):
-    amplifier = _two_pole(FREQ)
-    vb, ip = _probe_runs(amplifier, z_source, z_load)
-    expected = amplifier * z_load / (z_source + z_load)
-    assert np.allclose(double_injection(vb, ip), expected, rtol=1e-9)
 
 
 def test_margin_of_two_poles():
@@ -76,6 +60,46 @@ def test_several_crossings_raise():
         phase_margin(FREQ, gain)
 
 
-def test_mismatched_runs_raise():
-    with pytest.raises(LoopError, match="one length"):
-        double_injection(np.ones(3), np.ones(4))
+def test_mismatched_lengths_raise():
+    with pytest.raises(LoopError, match="length"):
+        phase_margin(FREQ[:-1], _two_pole(FREQ))
+
+
+# ============================================================================
+# Loop gain from the closed-loop response
+# ============================================================================
+
+
+def test_follower_loop_gain_inverts_the_closed_loop():
+    gain = _two_pole(FREQ)
+    np.testing.assert_allclose(follower_loop_gain(gain / (1 + gain)), gain, rtol=1e-6)
+
+
+def test_follower_loop_gain_gives_the_two_pole_margin():
+    gain = _two_pole(FREQ)
+    margin, crossing = phase_margin(FREQ, follower_loop_gain(gain / (1 + gain)))
+    expected, expected_crossing = _exact_margin(P2)
+    assert margin == pytest.approx(expected, abs=0.05)
+    assert crossing == pytest.approx(expected_crossing, rel=1e-3)
+
+
+def test_follower_loop_gain_of_positive_feedback_has_the_wrong_sign():
+    gain = _two_pole(FREQ)
+    # H = T / (1 - T) for a loop closed with the wrong sign
+    flipped = follower_loop_gain(gain / (1 - gain))
+    assert np.real(flipped[0]) < 0
+
+
+def test_follower_loop_gain_refuses_a_unity_response():
+    with pytest.raises(LoopError):
+        follower_loop_gain(np.array([0.5, 1.0, 0.2]))
+
+
+def test_phase_margin_accepts_a_lagging_start_when_told():
+    # a third pole at 200 kHz puts the phase near -111 degrees at 100 kHz
+    band = FREQ >= 1e5
+    gain = _two_pole(FREQ[band]) / (1 + 1j * FREQ[band] / 2e5)
+    with pytest.raises(LoopError):
+        phase_margin(FREQ[band], gain)
+    margin, _ = phase_margin(FREQ[band], gain, max_start_lag_deg=135)
+    assert 0 < margin < 90

@@ -16,6 +16,7 @@ from ramuf.response import (
     ideal,
     match,
     match_all,
+    output_delay,
     phase_crossing,
     responses_ok,
 )
@@ -277,3 +278,48 @@ def test_ap_with_two_poles_at_5mhz_k_ap_converts_to_bp_fo():
     # Fixed k_ap on the slow die
     fo_bp, f_ap = die(57.7e3)
     assert abs(k_ap * f_ap / fo_bp - 1) > 1.5e-3
+
+
+# ============================================================================
+# Output delay
+# ============================================================================
+
+
+@pytest.mark.parametrize("kind", ["lp", "hp", "bp", "bs", "ap"])
+@pytest.mark.parametrize("delay", [40e-9, 160e-9])
+def test_output_delay_finds_a_pure_delay(kind, delay):
+    f = sweep(80e3)
+    h = biquad(kind, f, 80e3, 1.0) * np.exp(-2j * np.pi * f * delay)
+    assert output_delay(kind, f, h, 80e3, 1.0) == pytest.approx(delay, rel=1e-6)
+
+
+def test_output_delay_of_a_lead_is_negative():
+    f = sweep(80e3)
+    h = biquad("lp", f, 80e3, 1.0) * np.exp(2j * np.pi * f * 50e-9)
+    assert output_delay("lp", f, h, 80e3, 1.0) == pytest.approx(-50e-9, rel=1e-6)
+
+
+def test_output_delay_of_an_ideal_output_is_zero():
+    f = sweep(80e3)
+    assert abs(output_delay("hp", f, biquad("hp", f, 80e3, 1.0), 80e3, 1.0)) < 1e-15
+
+
+def test_output_delay_of_a_pole_is_its_time_constant():
+    # a 10 MHz pole lags by about 1/(2 pi 10 MHz) = 15.9 ns at low frequency
+    f = sweep(80e3)
+    h = biquad("bp", f, 80e3, 1.0, extra_poles_hz=(10e6,))
+    assert output_delay("bp", f, h, 80e3, 1.0) == pytest.approx(15.9e-9, rel=0.01)
+
+
+def test_output_delay_refuses_a_band_outside_the_sweep():
+    f = sweep(80e3, lo=3.0, hi=10.0)
+    with pytest.raises(ResponseError):
+        output_delay("lp", f, biquad("lp", f, 80e3, 1.0), 80e3, 1.0)
+
+
+def test_output_delay_refuses_nan():
+    f = sweep(80e3)
+    h = biquad("lp", f, 80e3, 1.0)
+    h[10] = np.nan
+    with pytest.raises(ResponseError):
+        output_delay("lp", f, h, 80e3, 1.0)

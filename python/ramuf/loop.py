@@ -1,5 +1,5 @@
 # ============================================================================
-# loop.py    Loop gain by double injection and phase margin
+# loop.py    Loop gain and phase margin
 # ============================================================================
 
 from __future__ import annotations
@@ -8,38 +8,30 @@ import math
 
 import numpy as np
 
-__all__ = ["LoopError", "double_injection", "phase_margin"]
+__all__ = ["LoopError", "follower_loop_gain", "phase_margin"]
 
 
 class LoopError(ValueError):
     pass
 
 
-def double_injection(vb, ip) -> np.ndarray:
-    """Return ratio T from a voltage run and a current run at one break.
-
-    vb: pin-side voltage with a 1 V series probe from the driving net to the
-    pin. ip: current through that probe, from pin to driver, with 1 A
-    injected on the pin side. T is positive real at DC for negative feedback.
-    """
-    vb = np.asarray(vb, dtype=complex)
-    ip = np.asarray(ip, dtype=complex)
-    if vb.shape != ip.shape or vb.ndim != 1 or vb.size == 0:
-        raise LoopError(f"vb and ip must be 1-D of one length, got {vb.shape} and {ip.shape}")
+def follower_loop_gain(h) -> np.ndarray:
+    """Return ratio T of a unity-gain loop from its closed-loop response H = T / (1 + T)."""
+    h = np.asarray(h, dtype=complex)
+    if h.ndim != 1 or h.size == 0:
+        raise LoopError(f"h must be 1-D and not empty, got shape {h.shape}")
     with np.errstate(divide="ignore", invalid="ignore"):
-        voltage_ratio = (1 - vb) / vb
-        current_ratio = ip / (1 - ip)
-        gain = (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
+        gain = h / (1 - h)
     if not np.all(np.isfinite(gain)):
-        raise LoopError("loop gain is not finite at every frequency")
+        raise LoopError("closed-loop response is not finite, or exactly 1, somewhere")
     return gain
 
 
-def phase_margin(freq, gain, min_dc_db: float = 6.0) -> tuple[float, float]:
+def phase_margin(freq, gain, min_dc_db: float = 6.0, max_start_lag_deg: float = 90.0) -> tuple[float, float]:
     """(margin in degrees, unity-gain frequency) where |T| falls through 1.
 
-    The loop must have min_dc_db of gain and a phase within 90 degrees of
-    zero at the first frequency, and exactly one unity crossing.
+    The loop must have min_dc_db of gain and a phase within max_start_lag_deg
+    of zero at the first frequency, and exactly one unity crossing.
     """
     freq = np.asarray(freq, dtype=float)
     gain = np.asarray(gain, dtype=complex)
@@ -49,7 +41,7 @@ def phase_margin(freq, gain, min_dc_db: float = 6.0) -> tuple[float, float]:
     phase = np.degrees(np.unwrap(np.angle(gain)))
     if magnitude_db[0] < min_dc_db:
         raise LoopError(f"|T| is {magnitude_db[0]:.1f} dB at {freq[0]:g} Hz, no loop to judge")
-    if abs(phase[0]) > 90:
+    if abs(phase[0]) > max_start_lag_deg:
         raise LoopError(f"T has {phase[0]:.0f} deg at {freq[0]:g} Hz, the loop is not negative feedback")
 
     above = magnitude_db > 0

@@ -22,6 +22,7 @@ __all__ = [
     "responses_ok",
     "phase_crossing",
     "ap_crossing",
+    "output_delay",
 ]
 
 KINDS = ("lp", "hp", "bp", "bs", "ap")
@@ -289,3 +290,32 @@ def ap_crossing(freq, h_ap) -> float:
     """Frequency where the AP phase crosses -180 degrees."""
     f, h = _arrays(freq, h_ap, "ap_crossing")
     return phase_crossing(f, np.degrees(np.angle(h)), -180.0)
+
+
+# ============================================================================
+# Output delay
+# ============================================================================
+
+
+def output_delay(kind: str, freq, h, fo: float, q: float) -> float:
+    """Pure delay (s) that best explains the phase of an output against its
+    ideal form, by least squares over the compared band of the match rule.
+
+    A lag gives a positive delay. The phase difference is unwrapped from the
+    low end of the band, so the lag must stay below 180 degrees there.
+    """
+    key = kind.lower()
+    if key not in KINDS:
+        raise ValueError(f"unknown output kind {kind!r}; expected one of {', '.join(KINDS)}")
+    f, h = _arrays(freq, h, f"output_delay {key}")
+    if not (math.isfinite(fo) and math.isfinite(q) and fo > 0 and q > 0):
+        raise ResponseError(f"output_delay {key}: fo and Q must be positive (fo={fo}, Q={q})")
+    target = ideal(key, f, fo, q)
+    selected = (f >= BAND_LOW * fo) & (f <= BAND_HIGH * fo)
+    if key != "ap":
+        selected &= _db(target) > FLOOR_DB
+    if np.count_nonzero(selected) < 3:
+        raise ResponseError(f"output_delay {key}: fewer than 3 samples in 0.2..2 fo")
+    lag = -np.unwrap(np.angle(h[selected] / target[selected]))
+    omega = 2.0 * np.pi * f[selected]
+    return float(np.sum(omega * lag) / np.sum(omega * omega))
