@@ -9,7 +9,7 @@ XIN VDD VSS VBP RSTN Y1 Y2 Y3 Z VBN O1 ramuf_ddta_input
 * class-AB stage drives z
 XAB VDD VSS VBP VBN O1 Z ramuf_ddta_classab
 * w follower, loop closed here
-XFOL VDD VSS VBP VBN Z W W ramuf_ddta_follower
+XFOL VDD VSS VBN Z W W ramuf_ddta_follower
 * V-to-I loop closed at F
 XVI VDD VSS VCM VBP VBN Z F F O T0 T1 T2 T3 T4 ramuf_ddta_vtoi
 

@@ -8,29 +8,26 @@ V {}
 S {}
 E {}
 L 4 -120 -20 120 -20 {}
-L 4 -120 80 120 80 {}
-L 4 -120 -20 -120 80 {}
-L 4 120 -20 120 80 {}
+L 4 -120 60 120 60 {}
+L 4 -120 -20 -120 60 {}
+L 4 120 -20 120 60 {}
 B 5 137.5 -2.5 142.5 2.5 {name=VDD dir=inout}
 L 4 120 0 140 0 {}
 T {VDD} 115 -6 0 1 0.2 0.2 {}
 B 5 137.5 17.5 142.5 22.5 {name=VSS dir=inout}
 L 4 120 20 140 20 {}
 T {VSS} 115 14 0 1 0.2 0.2 {}
-B 5 -142.5 -2.5 -137.5 2.5 {name=VBP dir=in}
+B 5 -142.5 -2.5 -137.5 2.5 {name=VBN dir=in}
 L 4 -140 0 -120 0 {}
-T {VBP} -115 -6 0 0 0.2 0.2 {}
-B 5 -142.5 17.5 -137.5 22.5 {name=VBN dir=in}
+T {VBN} -115 -6 0 0 0.2 0.2 {}
+B 5 -142.5 17.5 -137.5 22.5 {name=INP dir=in}
 L 4 -140 20 -120 20 {}
-T {VBN} -115 14 0 0 0.2 0.2 {}
-B 5 -142.5 37.5 -137.5 42.5 {name=INP dir=in}
+T {INP} -115 14 0 0 0.2 0.2 {}
+B 5 -142.5 37.5 -137.5 42.5 {name=INN dir=in}
 L 4 -140 40 -120 40 {}
-T {INP} -115 34 0 0 0.2 0.2 {}
-B 5 -142.5 57.5 -137.5 62.5 {name=INN dir=in}
-L 4 -140 60 -120 60 {}
-T {INN} -115 54 0 0 0.2 0.2 {}
+T {INN} -115 34 0 0 0.2 0.2 {}
 B 5 137.5 37.5 142.5 42.5 {name=OUT dir=out}
 L 4 120 40 140 40 {}
 T {OUT} 115 34 0 1 0.2 0.2 {}
-T {@symname} -115 85 0 0 0.25 0.25 {}
+T {@symname} -115 65 0 0 0.25 0.25 {}
 T {@name} -115 -40 0 0 0.25 0.25 {}
