@@ -1,8 +1,8 @@
 * ============================================================================
 * ramuf_ddta_input.cir    MI-MOST input pair with FVF tail
 * ============================================================================
-.subckt ramuf_ddta_input VDD VSS VBP RSTN Y1 Y2 Y3 YF VBN O1
-*.PININFO VDD:B VSS:B VBP:B RSTN:I Y1:I Y2:I Y3:I YF:I VBN:O O1:O
+.subckt ramuf_ddta_input VDD VSS VBP RSTN Y1 Y2 Y3 YF VBN O1 VBA
+*.PININFO VDD:B VSS:B VBP:B RSTN:I Y1:I Y2:I Y3:I YF:I VBN:O O1:O VBA:I
 
 * local bias, 5 uA reference sunk at VBP
 XMB1 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -10,14 +10,17 @@ XMB1 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.5
 XMB2 VBN VBP VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMB3 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* current sources, 5 uA each
-XM4 O1 VBP VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM5 FV VBP VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* MI-MOST pair, weak inversion for gm; lvt keeps the tail node near 0.4 V
+* FVF source, 5 uA
+XM5 D5 VBP VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* twice MA at twice its current and in its own well like MA, so D5 sits at G9 like the drain of MF
+XMC5 FV VBA D5 D5 sky130_fd_pr__pfet_01v8_lvt L=0.5 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* MI-MOST pair, weak inversion for gm; lvt keeps the tail node near 0.35 V
+* M1 draws its standing current from MF in the class-AB stage
 XM1 O1 G1 X VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XM2 FV G2 X VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* FVF tail in strong inversion, Vgs 0.75 V leaves M2 0.35 V of Vds
-XM3 X FV VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* FVF tail, equal to M6 at the same current, so FV and O1 rest at one level
+XM3 X FV VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * input capacitors, 0.5 pF each
 XCY1 G1 Y1 sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
@@ -51,6 +54,7 @@ Cw_ib VBP VSS 3f
 Cw_vbn VBN VSS 2.5f
 Cw_o1 O1 VSS 3f
 Cw_fv FV VSS 2.5f
+Cw_d5 D5 VSS 2f
 Cw_x X VSS 2.5f
 Cw_g1 G1 VSS 3.5f
 Cw_g2 G2 VSS 3.5f

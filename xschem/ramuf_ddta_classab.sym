@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -120 -20 120 -20 {}
-L 4 -120 60 120 60 {}
-L 4 -120 -20 -120 60 {}
-L 4 120 -20 120 60 {}
+L 4 -120 80 120 80 {}
+L 4 -120 -20 -120 80 {}
+L 4 120 -20 120 80 {}
 B 5 137.5 -2.5 142.5 2.5 {name=VDD dir=inout}
 L 4 120 0 140 0 {}
 T {VDD} 115 -6 0 1 0.2 0.2 {}
@@ -29,5 +29,8 @@ T {O1} -115 34 0 0 0.2 0.2 {}
 B 5 137.5 37.5 142.5 42.5 {name=Z dir=out}
 L 4 120 40 140 40 {}
 T {Z} 115 34 0 1 0.2 0.2 {}
-T {@symname} -115 65 0 0 0.25 0.25 {}
+B 5 137.5 57.5 142.5 62.5 {name=VBA dir=out}
+L 4 120 60 140 60 {}
+T {VBA} 115 54 0 1 0.2 0.2 {}
+T {@symname} -115 85 0 0 0.25 0.25 {}
 T {@name} -115 -40 0 0 0.25 0.25 {}

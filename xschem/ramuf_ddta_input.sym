@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -120 -20 120 -20 {}
-L 4 -120 100 120 100 {}
-L 4 -120 -20 -120 100 {}
-L 4 120 -20 120 100 {}
+L 4 -120 120 120 120 {}
+L 4 -120 -20 -120 120 {}
+L 4 120 -20 120 120 {}
 B 5 137.5 -2.5 142.5 2.5 {name=VDD dir=inout}
 L 4 120 0 140 0 {}
 T {VDD} 115 -6 0 1 0.2 0.2 {}
@@ -41,5 +41,8 @@ T {VBN} 115 54 0 1 0.2 0.2 {}
 B 5 137.5 77.5 142.5 82.5 {name=O1 dir=out}
 L 4 120 80 140 80 {}
 T {O1} 115 74 0 1 0.2 0.2 {}
-T {@symname} -115 105 0 0 0.25 0.25 {}
+B 5 -142.5 97.5 -137.5 102.5 {name=VBA dir=in}
+L 4 -140 100 -120 100 {}
+T {VBA} -115 94 0 0 0.2 0.2 {}
+T {@symname} -115 125 0 0 0.25 0.25 {}
 T {@name} -115 -40 0 0 0.25 0.25 {}
