@@ -18,7 +18,7 @@ TEMPERATURES = (-40, 27, 105)
 # kit's ps2nw diode is added to every well here.
 WELL_AREA_UM2 = 20.0
 WELL_PERIMETER_UM = 18.0
-WELLS = ("my1", "my2", "my3", "myf")
+WELLS = ("Y1", "Y2", "Y3", "Z")
 PS2NW = "sky130_fd_pr__model__parasitic__diode_ps2nw"
 
 # ramuf_ddta pins, and the macro pins that the harness names in lower case
@@ -49,19 +49,24 @@ def net(name: str) -> str:
     return MACRO_PINS.get(name, f"xdut.{name.lower()}")
 
 
-def gates() -> list[tuple[str, str, tuple[str, str]]]:
-    """(label, gate node, its two input nets) for both gates of every DDTA."""
+def instances() -> list[tuple[str, dict[str, str]]]:
+    """(instance, {pin: net}) of the five DDTAs of the filter."""
     found = []
     for line in (ROOT / "spice" / "ramuf.spice").read_text().splitlines():
         words = line.split()
-        if len(words) != len(DDTA_PINS) + 2 or words[-1] != "ramuf_ddta":
-            continue
-        instance = words[0].lower()
-        pins = dict(zip(DDTA_PINS, words[1:-1]))
+        if len(words) == len(DDTA_PINS) + 2 and words[-1] == "ramuf_ddta":
+            found.append((words[0].lower(), dict(zip(DDTA_PINS, words[1:-1]))))
+    if len(found) != 5:
+        raise SystemExit(f"l1_gate_offset: expected five ramuf_ddta instances, found {len(found)}")
+    return found
+
+
+def gates() -> list[tuple[str, str, tuple[str, str]]]:
+    """(label, gate node, its two input nets) for both gates of every DDTA."""
+    found = []
+    for instance, pins in instances():
         found.append((f"{instance}_g1", f"xdut.{instance}.xin.g1", (net(pins["Y1"]), net(pins["Y3"]))))
         found.append((f"{instance}_g2", f"xdut.{instance}.xin.g2", (net(pins["Y2"]), net(pins["Z"]))))
-    if len(found) != 10:
-        raise SystemExit(f"l1_gate_offset: expected five ramuf_ddta instances, found {len(found) // 2}")
     return found
 
 
@@ -79,14 +84,13 @@ def junction_multipliers(process: str) -> tuple[str, str]:
         raise SystemExit(f"l1_gate_offset: {path} gives no ps2nw multipliers") from None
 
 
-def well_diodes(table) -> str:
+def well_diodes() -> str:
+    """One ps2nw diode for each private well, on the y input that the well is tied to."""
     lines = []
-    for label, gate, _ in table:
-        if label.endswith("_g1"):
-            instance = gate.rsplit(".", 2)[0]
-            for well in WELLS:
-                name = f"dwell_{instance.split('.')[-1]}_{well}"
-                lines.append(f"{name} 0 {instance}.xin.{well} {PS2NW} area={WELL_AREA_UM2} pj={WELL_PERIMETER_UM}")
+    for instance, pins in instances():
+        for well in WELLS:
+            lines.append(f"dwell_{instance}_{well.lower()} 0 {net(pins[well])} {PS2NW} "
+                         f"area={WELL_AREA_UM2} pj={WELL_PERIMETER_UM}")
     return "\n".join(lines)
 
 
@@ -95,7 +99,7 @@ def main() -> int:
     harness = filter_harness()
     table = gates()
     area_mult, perimeter_mult = junction_multipliers(environment("SIGNOFF_PROCESS"))
-    wells = well_diodes(table)
+    wells = well_diodes()
 
     prints = []
     for label, gate, (first, second) in table:

@@ -28,26 +28,29 @@ XCY3 G1 Y3 sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
 XCY2 G2 Y2 sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
 XCYF G2 YF sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
 
-* pseudo-resistor of Y1, private n-well at its middle node
-XMRY1A Y1 MY1 MY1 MY1 sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMRY1B G1 MY1 MY1 MY1 sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Each pseudo-resistor and its switch sit in a private n-well tied to their y input,
+* which supplies the well's junction leakage. A well on the middle node sent that
+* leakage through the gate-side half and moved the gate by 33 mV at ff and 105 C.
+* pseudo-resistor of Y1
+XMRY1A Y1 MY1 MY1 Y1 sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMRY1B G1 MY1 MY1 Y1 sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * reset switch, on while RSTN is low
-XMSY1 Y1 RSTN G1 MY1 sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* pseudo-resistor of Y3, private n-well at its middle node
-XMRY3A Y3 MY3 MY3 MY3 sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMRY3B G1 MY3 MY3 MY3 sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSY1 Y1 RSTN G1 Y1 sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* pseudo-resistor of Y3
+XMRY3A Y3 MY3 MY3 Y3 sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMRY3B G1 MY3 MY3 Y3 sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * reset switch, on while RSTN is low
-XMSY3 Y3 RSTN G1 MY3 sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* pseudo-resistor of Y2, private n-well at its middle node
-XMRY2A Y2 MY2 MY2 MY2 sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMRY2B G2 MY2 MY2 MY2 sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSY3 Y3 RSTN G1 Y3 sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* pseudo-resistor of Y2
+XMRY2A Y2 MY2 MY2 Y2 sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMRY2B G2 MY2 MY2 Y2 sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * reset switch, on while RSTN is low
-XMSY2 Y2 RSTN G2 MY2 sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* pseudo-resistor of YF, private n-well at its middle node
-XMRYFA YF MYF MYF MYF sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMRYFB G2 MYF MYF MYF sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSY2 Y2 RSTN G2 Y2 sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* pseudo-resistor of YF
+XMRYFA YF MYF MYF YF sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMRYFB G2 MYF MYF YF sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * reset switch, on while RSTN is low
-XMSYF YF RSTN G2 MYF sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSYF YF RSTN G2 YF sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * wire loads
 Cw_ib VBP VSS 3f
