@@ -1,52 +1,33 @@
 # ============================================================================
-# Makefile    Schematics, netlists and tests of the Ramuf filter
+# Makefile    Netlists, tests and records of the Ramuf filter
 # ============================================================================
 
-LEAVES   := ramuf_ddta_input ramuf_ddta_classab ramuf_ddta_follower ramuf_ddta_vtoi ramuf_bias
-CELLS    := $(LEAVES) ramuf_ddta
 PYTHON   ?= python3
 AWK      ?= gawk
 XSCHEM   ?= xschem
 SIGNOFF  ?= signoff
 
-SCHEMATICS := $(CELLS:%=xschem/%.sch)
-NETLISTS   := $(CELLS:%=build/%.spice)
+CROSSINGS := ss_high_vdd ff_low_vdd ss_low_rc ff_high_rc
 
-.PHONY: all schematics netlists test signoff bode clean
-.SECONDARY:
+.PHONY: all netlists test bode crossings clean
 
 all: netlists
 
 # ----------------------------------------------------------------------------
-# Schematics from the cell sources
+# DDTA netlist exported from its xschem sheet
 # ----------------------------------------------------------------------------
-schematics: $(SCHEMATICS)
+# The leaf symbols carry their hand-written cells as spice_sym_def includes,
+# so only the DDTA's own .subckt is kept.
+netlists: build/ramuf_ddta.spice
 
-cells/ramuf_ddta_vtoi.cir: tools/gen_vtoi.py
-	$(PYTHON) tools/gen_vtoi.py $@
-
-xschem/%.sch: cells/%.cir tools/cir2sch.py
-	@mkdir -p xschem
-	$(PYTHON) tools/cir2sch.py $<
-
-# the DDTA places the leaf symbols
-xschem/ramuf_ddta.sch: $(LEAVES:%=xschem/%.sch)
-
-# ----------------------------------------------------------------------------
-# Netlists exported by xschem
-# ----------------------------------------------------------------------------
-netlists: $(NETLISTS)
-
-# xschem writes the leaf subcircuits into a parent's netlist too, so only
-# the cell's own .subckt is kept
-build/%.spice: xschem/%.sch xschemrc
+build/ramuf_ddta.spice: xschem/ramuf_ddta.sch $(wildcard xschem/*.sym) $(wildcard cells/*.cir) xschemrc
 	@mkdir -p build/xschem_out $(HOME)/.xschem
 	$(XSCHEM) -n -s -q -x --rcfile xschemrc \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' \
-	  -o build/xschem_out -N $*.spice $< > build/xschem_out/$*.log 2>&1
-	$(AWK) 'BEGIN{IGNORECASE=1} /^\.subckt $* /{keep=1} keep{print} keep && /^\.ends/{exit}' \
-	  build/xschem_out/$*.spice > $@
-	@grep -qi '^\.ends' $@ || { echo "netlist of $* is incomplete"; exit 1; }
+	  -o build/xschem_out -N ramuf_ddta.spice $< > build/xschem_out/ramuf_ddta.log 2>&1
+	$(AWK) 'BEGIN{IGNORECASE=1} /^\.subckt ramuf_ddta /{keep=1} keep{print} keep && /^\.ends/{exit}' \
+	  build/xschem_out/ramuf_ddta.spice > $@
+	@grep -qi '^\.ends' $@ || { echo "netlist of ramuf_ddta is incomplete"; exit 1; }
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
@@ -60,6 +41,18 @@ test: netlists
 
 bode: netlists
 	$(PYTHON) tools/bode.py
+
+# ----------------------------------------------------------------------------
+# Crossings of process, supply and passives, recorded outside CI
+# ----------------------------------------------------------------------------
+crossings: netlists
+	@mkdir -p build
+	for corner in $(CROSSINGS); do \
+	  for bench in function trim; do \
+	    $(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner \
+	      --out build/crossings/$$bench.$$corner 2>&1 | tee -a build/crossings.log; \
+	  done; \
+	done
 
 clean:
 	rm -rf build

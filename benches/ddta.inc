@@ -24,7 +24,7 @@ VT4  t4 0 {vdd*(floor(code/16)%2)}
 * Bias cell and the DDTA under test
 * ----------------------------------------------------------------------------
 XB   vdd 0 ibias rst_n rstn ib ib_u2 ib_u3 ib_u4 ib_u5 ramuf_bias
-XDUT vdd 0 ib rstn vcm y1 y2 y3 z w o t0 t1 t2 t3 t4 ramuf_ddta
+XDUT vdd 0 ib rstn vcm vdd y1 y2 y3 z w o t0 t1 t2 t3 t4 ramuf_ddta
 * unused bias outputs held where their DDTAs would hold them
 VU2 vdd ib_u2 0.9
 VU3 vdd ib_u3 0.9

@@ -22,7 +22,7 @@ WELLS = ("Y1", "Y2", "Y3", "Z")
 PS2NW = "sky130_fd_pr__model__parasitic__diode_ps2nw"
 
 # ramuf_ddta pins, and the macro pins that the harness names in lower case
-DDTA_PINS = "VDD VSS VBP RSTN VCM Y1 Y2 Y3 Z W O T0 T1 T2 T3 T4".split()
+DDTA_PINS = "VDD VSS VBP RSTN VCM EN Y1 Y2 Y3 Z W O T0 T1 T2 T3 T4".split()
 MACRO_PINS = {"VIN": "vin", "VCM": "vcm"}
 
 DECK = """\

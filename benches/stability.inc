@@ -41,12 +41,13 @@ VJAP y3_ap vcm dc 0 ac 0
 * Bias and DDTAs
 * ----------------------------------------------------------------------------
 xbias vdd 0 ibias rst_n rstn ib_bs ib_hp ib_bp ib_lp ib_ap ramuf_bias
-*     supply bias  reset vcm y1   y2   y3    z    w  o   trim
-xbs  vdd 0 ib_bs rstn  vcm vin  x1   y3_bs z_bs bs vcm trim0 trim1 trim2 trim3 trim4 ramuf_ddta
-xhp  vdd 0 ib_hp rstn  vcm z_bs x2   y3_hp z_hp hp x1  trim0 trim1 trim2 trim3 trim4 ramuf_ddta
-xbp  vdd 0 ib_bp rstn  vcm x1   vcm  y3_bp z_bp bp x2  trim0 trim1 trim2 trim3 trim4 ramuf_ddta
-xlp  vdd 0 ib_lp rstn  vcm x2   vcm  y3_lp z_lp lp vcm trim0 trim1 trim2 trim3 trim4 ramuf_ddta
-xap  vdd 0 ib_ap rstn  vcm z_bs z_bp y3_ap z_ap ap vcm trim0 trim1 trim2 trim3 trim4 ramuf_ddta
+* The V-to-I cells of xbs, xlp and xap are off, as in the filter.
+*     supply bias  reset vcm en  y1   y2   y3    z    w  o   trim
+xbs  vdd 0 ib_bs rstn  vcm 0   vin  x1   y3_bs z_bs bs vcm trim0 trim1 trim2 trim3 trim4 ramuf_ddta
+xhp  vdd 0 ib_hp rstn  vcm vdd z_bs x2   y3_hp z_hp hp x1  trim0 trim1 trim2 trim3 trim4 ramuf_ddta
+xbp  vdd 0 ib_bp rstn  vcm vdd x1   vcm  y3_bp z_bp bp x2  trim0 trim1 trim2 trim3 trim4 ramuf_ddta
+xlp  vdd 0 ib_lp rstn  vcm 0   x2   vcm  y3_lp z_lp lp vcm trim0 trim1 trim2 trim3 trim4 ramuf_ddta
+xap  vdd 0 ib_ap rstn  vcm 0   z_bs z_bp y3_ap z_ap ap vcm trim0 trim1 trim2 trim3 trim4 ramuf_ddta
 
 * ----------------------------------------------------------------------------
 * Integrating capacitors and wire loads

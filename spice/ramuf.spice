@@ -12,12 +12,14 @@ xbias VDD VSS IBIAS RST_N RSTN IB_BS IB_HP IB_BP IB_LP IB_AP ramuf_bias
 * ----------------------------------------------------------------------------
 * DDTAs, named by their output
 * ----------------------------------------------------------------------------
-*     supply  bias   reset vcm y1   y2   y3  z    w  o   trim
-xbs  VDD VSS IB_BS RSTN VCM VIN  X1   VCM Z_BS BS VCM TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 ramuf_ddta
-xhp  VDD VSS IB_HP RSTN VCM Z_BS X2   VCM Z_HP HP X1  TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 ramuf_ddta
-xbp  VDD VSS IB_BP RSTN VCM X1   VCM  VCM Z_BP BP X2  TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 ramuf_ddta
-xlp  VDD VSS IB_LP RSTN VCM X2   VCM  VCM Z_LP LP VCM TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 ramuf_ddta
-xap  VDD VSS IB_AP RSTN VCM Z_BS Z_BP VCM Z_AP AP VCM TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 ramuf_ddta
+* The V-to-I cells of xbs, xlp and xap are off: their o terminals go to VCM
+* and serve no response, so they would only draw current and return it there.
+*     supply  bias   reset vcm en  y1   y2   y3  z    w  o   trim
+xbs  VDD VSS IB_BS RSTN VCM VSS VIN  X1   VCM Z_BS BS VCM TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 ramuf_ddta
+xhp  VDD VSS IB_HP RSTN VCM VDD Z_BS X2   VCM Z_HP HP X1  TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 ramuf_ddta
+xbp  VDD VSS IB_BP RSTN VCM VDD X1   VCM  VCM Z_BP BP X2  TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 ramuf_ddta
+xlp  VDD VSS IB_LP RSTN VCM VSS X2   VCM  VCM Z_LP LP VCM TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 ramuf_ddta
+xap  VDD VSS IB_AP RSTN VCM VSS Z_BS Z_BP VCM Z_AP AP VCM TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 ramuf_ddta
 
 * ----------------------------------------------------------------------------
 * Integrating capacitors

@@ -2,32 +2,34 @@ v {xschem version=3.4.5 file_version=1.2}
 G {}
 K {type=subcircuit
 format="@name @pinlist @symname"
-template="name=x1"
+template="name=XFOL"
+spice_sym_def=".include cells/ramuf_ddta_follower.cir"
 }
 V {}
 S {}
 E {}
-L 4 -120 -20 120 -20 {}
-L 4 -120 60 120 60 {}
-L 4 -120 -20 -120 60 {}
-L 4 120 -20 120 60 {}
-B 5 137.5 -2.5 142.5 2.5 {name=VDD dir=inout}
-L 4 120 0 140 0 {}
-T {VDD} 115 -6 0 1 0.2 0.2 {}
-B 5 137.5 17.5 142.5 22.5 {name=VSS dir=inout}
-L 4 120 20 140 20 {}
-T {VSS} 115 14 0 1 0.2 0.2 {}
-B 5 -142.5 -2.5 -137.5 2.5 {name=VBN dir=in}
-L 4 -140 0 -120 0 {}
-T {VBN} -115 -6 0 0 0.2 0.2 {}
-B 5 -142.5 17.5 -137.5 22.5 {name=INP dir=in}
-L 4 -140 20 -120 20 {}
-T {INP} -115 14 0 0 0.2 0.2 {}
-B 5 -142.5 37.5 -137.5 42.5 {name=INN dir=in}
-L 4 -140 40 -120 40 {}
-T {INN} -115 34 0 0 0.2 0.2 {}
-B 5 137.5 37.5 142.5 42.5 {name=OUT dir=out}
-L 4 120 40 140 40 {}
-T {OUT} 115 34 0 1 0.2 0.2 {}
-T {@symname} -115 65 0 0 0.25 0.25 {}
-T {@name} -115 -40 0 0 0.25 0.25 {}
+L 4 -100 -80 100 -80 {}
+L 4 100 -80 100 80 {}
+L 4 100 80 -100 80 {}
+L 4 -100 80 -100 -80 {}
+L 4 0 -100 0 -80 {}
+L 4 0 80 0 100 {}
+L 4 -120 -40 -100 -40 {}
+L 4 -120 0 -100 0 {}
+L 4 -120 40 -100 40 {}
+L 4 100 0 120 0 {}
+B 5 -2.5 -102.5 2.5 -97.5 {name=VDD dir=inout}
+B 5 -2.5 97.5 2.5 102.5 {name=VSS dir=inout}
+B 5 -122.5 -42.5 -117.5 -37.5 {name=VBN dir=in}
+B 5 -122.5 -2.5 -117.5 2.5 {name=INP dir=in}
+B 5 -122.5 37.5 -117.5 42.5 {name=INN dir=in}
+B 5 117.5 -2.5 122.5 2.5 {name=OUT dir=out}
+T {VDD} 4 -76 0 0 0.15 0.15 {}
+T {VSS} 4 62 0 0 0.15 0.15 {}
+T {VBN} -96 -48 0 0 0.15 0.15 {}
+T {INP} -96 -8 0 0 0.15 0.15 {}
+T {INN} -96 32 0 0 0.15 0.15 {}
+T {OUT} 96 -8 0 1 0.15 0.15 {}
+T {follower} -36 -30 0 0 0.2 0.2 {}
+T {@name} 104 -100 0 0 0.2 0.2 {}
+T {@symname} -100 84 0 0 0.15 0.15 {}
