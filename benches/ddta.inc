@@ -33,3 +33,11 @@ VU5 vdd ib_u5 0.9
 * next stage's MI-MOST input on w
 CW w 0 5p
 RW w vcm 1meg
+
+* ----------------------------------------------------------------------------
+* Operating point aid
+* ----------------------------------------------------------------------------
+* Only their pseudo-resistors tie the MI-MOST gates to DC, so ngspice's
+* operating point starts them at VCM; from 0 V it fails and falls back to a
+* transient that leaves them charged.
+.nodeset v(xdut.xin.g1)={vcm} v(xdut.xin.g2)={vcm}

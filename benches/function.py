@@ -10,9 +10,11 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
 
 from ramuf.response import KINDS, match_all, output_delay
+from ramuf.ngspice import check_operating_point
 from ramuf.spicedata import read_raw
 
 folder = Path(os.environ["SIGNOFF_DIR"])
+check_operating_point(folder / "run.log")
 raw = read_raw(folder / "function.raw").plot("ac")
 freq = raw.scale.real
 outputs = {kind: raw[f"r_{kind}"] for kind in KINDS}

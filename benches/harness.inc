@@ -45,3 +45,15 @@ RHP hp vcm 1meg
 RBP bp vcm 1meg
 RBS bs vcm 1meg
 RAP ap vcm 1meg
+
+* ----------------------------------------------------------------------------
+* Operating point aid
+* ----------------------------------------------------------------------------
+* Only their pseudo-resistors tie the MI-MOST gates to DC, so ngspice's
+* operating point starts them at VCM; from 0 V it fails and falls back to a
+* transient that leaves them charged.
+.nodeset v(xdut.xbs.xin.g1)={vcm} v(xdut.xbs.xin.g2)={vcm}
+.nodeset v(xdut.xhp.xin.g1)={vcm} v(xdut.xhp.xin.g2)={vcm}
+.nodeset v(xdut.xbp.xin.g1)={vcm} v(xdut.xbp.xin.g2)={vcm}
+.nodeset v(xdut.xlp.xin.g1)={vcm} v(xdut.xlp.xin.g2)={vcm}
+.nodeset v(xdut.xap.xin.g1)={vcm} v(xdut.xap.xin.g2)={vcm}

@@ -52,14 +52,14 @@ xap  vdd 0 ib_ap rstn  vcm 0   z_bs z_bp y3_ap z_ap ap vcm trim0 trim1 trim2 tri
 * ----------------------------------------------------------------------------
 * Integrating capacitors and wire loads
 * ----------------------------------------------------------------------------
-xc1a x1 0 sky130_fd_pr__cap_mim_m3_1 W=69.2 L=69.2
-xc1b x1 0 sky130_fd_pr__cap_mim_m3_1 W=69.2 L=69.2
-xc1c x1 0 sky130_fd_pr__cap_mim_m3_1 W=69.2 L=69.2
-xc1d x1 0 sky130_fd_pr__cap_mim_m3_1 W=69.2 L=69.2
-xc2a x2 0 sky130_fd_pr__cap_mim_m3_1 W=69.2 L=69.2
-xc2b x2 0 sky130_fd_pr__cap_mim_m3_1 W=69.2 L=69.2
-xc2c x2 0 sky130_fd_pr__cap_mim_m3_1 W=69.2 L=69.2
-xc2d x2 0 sky130_fd_pr__cap_mim_m3_1 W=69.2 L=69.2
+xc1a x1 0 sky130_fd_pr__cap_mim_m3_1 W=69 L=69
+xc1b x1 0 sky130_fd_pr__cap_mim_m3_1 W=69 L=69
+xc1c x1 0 sky130_fd_pr__cap_mim_m3_1 W=69 L=69
+xc1d x1 0 sky130_fd_pr__cap_mim_m3_1 W=69 L=69
+xc2a x2 0 sky130_fd_pr__cap_mim_m3_1 W=69 L=69
+xc2b x2 0 sky130_fd_pr__cap_mim_m3_1 W=69 L=69
+xc2c x2 0 sky130_fd_pr__cap_mim_m3_1 W=69 L=69
+xc2d x2 0 sky130_fd_pr__cap_mim_m3_1 W=69 L=69
 cw_x1   x1   0 20f
 cw_x2   x2   0 20f
 cw_zbs  z_bs 0 10f
@@ -79,3 +79,15 @@ RHP hp vcm 1meg
 RBP bp vcm 1meg
 RBS bs vcm 1meg
 RAP ap vcm 1meg
+
+* ----------------------------------------------------------------------------
+* Operating point aid
+* ----------------------------------------------------------------------------
+* Only their pseudo-resistors tie the MI-MOST gates to DC, so ngspice's
+* operating point starts them at VCM; from 0 V it fails and falls back to a
+* transient that leaves them charged.
+.nodeset v(xbs.xin.g1)={vcm} v(xbs.xin.g2)={vcm}
+.nodeset v(xhp.xin.g1)={vcm} v(xhp.xin.g2)={vcm}
+.nodeset v(xbp.xin.g1)={vcm} v(xbp.xin.g2)={vcm}
+.nodeset v(xlp.xin.g1)={vcm} v(xlp.xin.g2)={vcm}
+.nodeset v(xap.xin.g1)={vcm} v(xap.xin.g2)={vcm}

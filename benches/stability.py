@@ -11,15 +11,20 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
 from ramuf.loop import LoopError, follower_loop_gain, phase_margin
+from ramuf.ngspice import check_operating_point
 from ramuf.spicedata import read_raw
 
 DDTA_NETLIST = ROOT / "build" / "ramuf_ddta.spice"
 FILTER = ROOT / "benches" / "stability.inc"
 
-# Margins are judged from 100 kHz up, where every loop still has tens of dB.
-# Below it H is so close to 1 that a mismatch of the MI-MOST input couplings
-# of a few parts in 1e4 decides T = H / (1 - H).
-BAND_START_HZ = 100e3
+# Margins are judged from 1 MHz, where every loop still has 20 dB or more, to
+# 100 MHz. Lower down the injection runs round the biquad, which cancels the
+# DDA's input near fo, and H comes so close to 1 that a mismatch of the
+# MI-MOST input couplings of a few parts in 1e4 decides T = H / (1 - H).
+# Above the band the loops are far below unity and H is parasitic
+# feedthrough, not loop gain.
+BAND_START_HZ = 1e6
+BAND_STOP_HZ = 100e6
 MIN_GAIN_DB = 10
 MAX_START_LAG_DEG = 135
 
@@ -58,7 +63,7 @@ def node(plot, name):
 
 
 def margin(tag, freq, closed_loop):
-    band = freq >= BAND_START_HZ
+    band = (freq >= BAND_START_HZ) & (freq <= BAND_STOP_HZ)
     try:
         gain = follower_loop_gain(closed_loop[band])
         return phase_margin(freq[band], gain, MIN_GAIN_DB, MAX_START_LAG_DEG)
@@ -67,6 +72,7 @@ def margin(tag, freq, closed_loop):
 
 
 folder = Path(os.environ["SIGNOFF_DIR"])
+check_operating_point(folder / "run.log")
 ports = ddta_ports()
 results = {"dda": {}, "follower": {}, "vtoi": {}}
 

@@ -10,6 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
 
 from ramuf.settling import settle_time
+from ramuf.ngspice import check_operating_point
 from ramuf.spicedata import read_raw
 
 OUTPUTS = ("lp", "hp", "bp", "bs", "ap")
@@ -17,6 +18,7 @@ BAND = 20e-3
 ORDERS = {"vcm_first": "startup_vcm_first.raw", "vcm_with": "startup_vcm_with.raw"}
 
 folder = Path(os.environ["SIGNOFF_DIR"])
+check_operating_point(folder / "run.log")
 op = read_raw(folder / "startup_op.raw").plot(0)
 target = {output: op[f"v({output})"].real[0] for output in OUTPUTS}
 print("# operating point: " + ", ".join(f"{output} {value:.4f} V" for output, value in target.items()))

@@ -9,6 +9,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
 
 from ramuf.distortion import harmonics
+from ramuf.ngspice import check_operating_point
 from ramuf.spicedata import read_raw
 
 FUNDAMENTAL = 10e3
@@ -16,7 +17,9 @@ SETTLE      = 100e-6
 PERIODS     = 4
 HARMONICS   = 10
 
-tran = read_raw(Path(os.environ["SIGNOFF_DIR"]) / "thd.raw").plot("tran")
+folder = Path(os.environ["SIGNOFF_DIR"])
+check_operating_point(folder / "run.log")
+tran = read_raw(folder / "thd.raw").plot("tran")
 time = tran.scale.real
 
 # Spectra

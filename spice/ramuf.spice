@@ -24,16 +24,16 @@ xap  VDD VSS IB_AP RSTN VCM VSS Z_BS Z_BP VCM Z_AP AP VCM TRIM0 TRIM1 TRIM2 TRIM
 * ----------------------------------------------------------------------------
 * Integrating capacitors
 * ----------------------------------------------------------------------------
-* Four units of 9.6 pF give 38.5 pF, which the o terminal, its lead capacitor and the two
+* Four units of 9.6 pF give 38.3 pF, which the o terminal, its lead capacitor and the two
 * MI-MOST inputs on each node bring to 40 pF at the typical corner.
-xc1a X1 VSS sky130_fd_pr__cap_mim_m3_1 W=69.2 L=69.2
-xc1b X1 VSS sky130_fd_pr__cap_mim_m3_1 W=69.2 L=69.2
-xc1c X1 VSS sky130_fd_pr__cap_mim_m3_1 W=69.2 L=69.2
-xc1d X1 VSS sky130_fd_pr__cap_mim_m3_1 W=69.2 L=69.2
-xc2a X2 VSS sky130_fd_pr__cap_mim_m3_1 W=69.2 L=69.2
-xc2b X2 VSS sky130_fd_pr__cap_mim_m3_1 W=69.2 L=69.2
-xc2c X2 VSS sky130_fd_pr__cap_mim_m3_1 W=69.2 L=69.2
-xc2d X2 VSS sky130_fd_pr__cap_mim_m3_1 W=69.2 L=69.2
+xc1a X1 VSS sky130_fd_pr__cap_mim_m3_1 W=69 L=69
+xc1b X1 VSS sky130_fd_pr__cap_mim_m3_1 W=69 L=69
+xc1c X1 VSS sky130_fd_pr__cap_mim_m3_1 W=69 L=69
+xc1d X1 VSS sky130_fd_pr__cap_mim_m3_1 W=69 L=69
+xc2a X2 VSS sky130_fd_pr__cap_mim_m3_1 W=69 L=69
+xc2b X2 VSS sky130_fd_pr__cap_mim_m3_1 W=69 L=69
+xc2c X2 VSS sky130_fd_pr__cap_mim_m3_1 W=69 L=69
+xc2d X2 VSS sky130_fd_pr__cap_mim_m3_1 W=69 L=69
 
 * ----------------------------------------------------------------------------
 * Estimated wire loads

@@ -6,7 +6,7 @@ import shutil
 
 import pytest
 
-from ramuf.ngspice import SimulationError, error_lines, run_ngspice
+from ramuf.ngspice import SimulationError, check_operating_point, error_lines, run_ngspice
 
 needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 
@@ -41,7 +41,8 @@ def test_good_run(tmp_path):
     run = run_ngspice(GOOD, tmp_path, raw_files=["out.raw"])
     assert run.raw_files == [tmp_path / "out.raw"]
     assert "half = 0.5" in run.log_text
-    assert (tmp_path / ".spiceinit").read_text() == "set num_threads=1\n"
+    assert (tmp_path / ".spiceinit").read_text().splitlines() == [
+        "set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck"]
     assert run_ngspice(GOOD, tmp_path / "again").raw_files == [tmp_path / "again" / "out.raw"]
 
 
@@ -69,3 +70,37 @@ def test_missing_raw_raises(tmp_path):
     assert not (tmp_path / "out.raw").exists()
     with pytest.raises(SimulationError, match="left no raw file in"):
         run_ngspice(deck, tmp_path / "fresh")
+
+
+FALLBACK = """* op that needs the transient fallback
+.options itl1=3 gminsteps=0 srcsteps=0 noopiter
+V1 a 0 5
+R1 a b 1k
+D1 b 0 dmod
+D2 b c dmod
+R2 c 0 1meg
+.model dmod d is=1e-14
+.control
+op
+print v(b)
+.endc
+.end
+"""
+
+
+@needs_ngspice
+def test_transient_fallback_of_the_operating_point_raises(tmp_path):
+    with pytest.raises(SimulationError, match="transient fallback"):
+        run_ngspice(FALLBACK, tmp_path, raw_files=[])
+
+
+def test_check_operating_point_reads_the_log(tmp_path):
+    good = tmp_path / "good.log"
+    good.write_text("Note: Starting dynamic gmin stepping\nNote: True gmin stepping completed\n")
+    check_operating_point(good)
+    bad = tmp_path / "bad.log"
+    bad.write_text("Warning: source stepping failed\nNote: Transient op started\n")
+    with pytest.raises(SimulationError, match="transient fallback"):
+        check_operating_point(bad)
+    with pytest.raises(SimulationError, match="cannot read"):
+        check_operating_point(tmp_path / "missing.log")

@@ -51,6 +51,26 @@ def error_lines(text: str) -> list[str]:
     return [line for line in text.splitlines() if any(p.search(line) for p in _ERROR_PATTERNS)]
 
 
+def fell_back(log_text: str) -> bool:
+    """True when an operating point came from ngspice's transient fallback,
+    which leaves floating nodes wherever its ramp put them."""
+    return re.search(r"^\s*Note: Transient op started", log_text, re.M) is not None
+
+
+def check_operating_point(log) -> None:
+    """Raise SimulationError when the run in `log` fell back to a transient operating point."""
+    log = Path(log)
+    try:
+        text = log.read_text(errors="replace")
+    except OSError as exc:
+        raise SimulationError(f"cannot read {log}: {exc}", log) from None
+    if fell_back(text):
+        raise SimulationError(f"an operating point in {log} came from ngspice's transient fallback", log)
+
+
+SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
+
+
 def run_ngspice(
     deck_text: str,
     folder,
@@ -71,10 +91,8 @@ def run_ngspice(
     log = folder / log_name
     deck.write_text(deck_text)
 
-    # One thread
-    spiceinit = folder / ".spiceinit"
-    if not spiceinit.exists():
-        spiceinit.write_text("set num_threads=1\n")
+    # One thread and the kit's own settings, as signoff gives its decks
+    (folder / ".spiceinit").write_text(SPICEINIT)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
 
     # Stale raw files
@@ -103,6 +121,8 @@ def run_ngspice(
     errors = error_lines(text)
     if errors:
         raise SimulationError(f"ngspice reported an error on {deck}: {errors[0].strip()}", log, tail)
+    if fell_back(text):
+        raise SimulationError(f"the operating point of {deck} came from ngspice's transient fallback", log, tail)
     if raw_files is None:
         written = sorted(
             path for path in folder.glob("*.raw")

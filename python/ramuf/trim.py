@@ -45,8 +45,8 @@ TRIM_TEMP_C    = 27.0
 TRIM_VDD       = 1.8
 
 # BP fo over AP crossing of the typical schematic, scaled to 80 kHz: BP fo
-# 79.688 kHz against a crossing of 78.171 kHz at code 12 (function bench, tt).
-K_AP           = 1.0198
+# 80.007 kHz against a crossing of 79.892 kHz at code 12 (function bench, tt).
+K_AP           = 1.0014
 
 
 class Die(Protocol):
