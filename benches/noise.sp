@@ -8,9 +8,10 @@ VIN  vin_src 0 dc {vcm} ac 1
 VRST rst_src 0 {vdd}
 
 .control
-noise v(lp, vcm) vin dec 100 1k 100k
+noise v(lp, vcm) vin dec 100 1k 100k 1
 setplot noise2
 let lp_noise_uvrms = 1e6*onoise_total
 echo "lp_noise_uvrms = $&lp_noise_uvrms"
+print all > noise_contributions.txt
 .endc
 .end
