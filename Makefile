@@ -9,16 +9,19 @@ SIGNOFF  ?= signoff
 
 CROSSINGS := ss_high_vdd ff_low_vdd ss_low_rc ff_high_rc
 
-.PHONY: all netlists test bode crossings clean
+LEAVES := ramuf_ddta_input ramuf_ddta_classab ramuf_ddta_follower ramuf_ddta_vtoi
+MAGIC  ?= magic
 
-all: netlists
+.PHONY: all netlists layout test bode crossings clean
+
+all: netlists layout
 
 # ----------------------------------------------------------------------------
 # DDTA netlist exported from its xschem sheet
 # ----------------------------------------------------------------------------
 # The leaf symbols carry their hand-written cells as spice_sym_def includes,
 # so only the DDTA's own .subckt is kept.
-netlists: build/ramuf_ddta.spice
+netlists: build/ramuf_ddta.spice build/ramuf_ddta_cells.spice
 
 build/ramuf_ddta.spice: xschem/ramuf_ddta.sch $(wildcard xschem/*.sym) $(wildcard cells/*.cir) xschemrc
 	@mkdir -p build/xschem_out $(HOME)/.xschem
@@ -29,10 +32,26 @@ build/ramuf_ddta.spice: xschem/ramuf_ddta.sch $(wildcard xschem/*.sym) $(wildcar
 	  build/xschem_out/ramuf_ddta.spice > $@
 	@grep -qi '^\.ends' $@ || { echo "netlist of ramuf_ddta is incomplete"; exit 1; }
 
+# the DDTA with its leaves, for LVS
+build/ramuf_ddta_cells.spice: build/ramuf_ddta.spice $(LEAVES:%=cells/%.cir)
+	cat $^ > $@
+
+# ----------------------------------------------------------------------------
+# DDTA layout drawn by its Magic script
+# ----------------------------------------------------------------------------
+layout: build/layout/ramuf_ddta.gds
+
+build/layout/ramuf_ddta.gds: layout/ramuf_ddta.tcl
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && $(MAGIC) -dnull -noconsole \
+	  -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	  ../../layout/ramuf_ddta.tcl > magic.log 2>&1
+	@test -s $@ || { echo "magic wrote no $@; see build/layout/magic.log"; exit 1; }
+
 # ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
-test: netlists
+test: netlists layout
 	$(PYTHON) -m pytest -q tests
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \

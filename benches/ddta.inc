@@ -34,10 +34,3 @@ VU5 vdd ib_u5 0.9
 CW w 0 5p
 RW w vcm 1meg
 
-* ----------------------------------------------------------------------------
-* Operating point aid
-* ----------------------------------------------------------------------------
-* Only their pseudo-resistors tie the MI-MOST gates to DC, so ngspice's
-* operating point starts them and z at VCM; from 0 V it fails and falls back
-* to a transient that leaves the gates charged.
-.nodeset v(xdut.xin.g1)={vcm} v(xdut.xin.g2)={vcm} v(z)={vcm}

@@ -53,10 +53,10 @@ RAP ap vcm 1meg
 * sets the integrating nodes, so ngspice's operating point starts them and the
 * z nodes at VCM; from 0 V it fails and falls back to a transient that leaves
 * the gates charged.
-.nodeset v(xdut.xbs.xin.g1)={vcm} v(xdut.xbs.xin.g2)={vcm}
-.nodeset v(xdut.xhp.xin.g1)={vcm} v(xdut.xhp.xin.g2)={vcm}
-.nodeset v(xdut.xbp.xin.g1)={vcm} v(xdut.xbp.xin.g2)={vcm}
-.nodeset v(xdut.xlp.xin.g1)={vcm} v(xdut.xlp.xin.g2)={vcm}
-.nodeset v(xdut.xap.xin.g1)={vcm} v(xdut.xap.xin.g2)={vcm}
+.nodeset v(xdut.xbs.xin_g1)={vcm} v(xdut.xbs.xin_g2)={vcm}
+.nodeset v(xdut.xhp.xin_g1)={vcm} v(xdut.xhp.xin_g2)={vcm}
+.nodeset v(xdut.xbp.xin_g1)={vcm} v(xdut.xbp.xin_g2)={vcm}
+.nodeset v(xdut.xlp.xin_g1)={vcm} v(xdut.xlp.xin_g2)={vcm}
+.nodeset v(xdut.xap.xin_g1)={vcm} v(xdut.xap.xin_g2)={vcm}
 .nodeset v(xdut.x1)={vcm} v(xdut.x2)={vcm}
 .nodeset v(xdut.z_bs)={vcm} v(xdut.z_hp)={vcm} v(xdut.z_bp)={vcm} v(xdut.z_lp)={vcm} v(xdut.z_ap)={vcm}

@@ -13,11 +13,11 @@ from ramuf.spicedata import read_log_values
 
 TEMPERATURES = (-40, 27, 105)
 
-# Private n-well of each pseudo-resistor, drawn area and perimeter. The well's
-# junction to the substrate is in no device model and no extraction, so the
-# kit's ps2nw diode is added to every well here.
-WELL_AREA_UM2 = 20.0
-WELL_PERIMETER_UM = 18.0
+# Private n-well of each pseudo-resistor, area and perimeter as drawn by
+# layout/ramuf_ddta.tcl. The well's junction to the substrate is in no device
+# model and no extraction, so the kit's ps2nw diode is added to every well here.
+WELL_AREA_UM2 = 13.94
+WELL_PERIMETER_UM = 16.86
 WELLS = ("Y1", "Y2", "Y3", "Z")
 PS2NW = "sky130_fd_pr__model__parasitic__diode_ps2nw"
 
@@ -65,8 +65,8 @@ def gates() -> list[tuple[str, str, tuple[str, str]]]:
     """(label, gate node, its two input nets) for both gates of every DDTA."""
     found = []
     for instance, pins in instances():
-        found.append((f"{instance}_g1", f"xdut.{instance}.xin.g1", (net(pins["Y1"]), net(pins["Y3"]))))
-        found.append((f"{instance}_g2", f"xdut.{instance}.xin.g2", (net(pins["Y2"]), net(pins["Z"]))))
+        found.append((f"{instance}_g1", f"xdut.{instance}.xin_g1", (net(pins["Y1"]), net(pins["Y3"]))))
+        found.append((f"{instance}_g2", f"xdut.{instance}.xin_g2", (net(pins["Y2"]), net(pins["Z"]))))
     return found
 
 

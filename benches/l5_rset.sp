@@ -18,7 +18,7 @@ foreach supply 1.62 1.8
   let rset = (v(xdut.f) - v(vcm))/(i(vcms) - i(vio))
   let kohm = rset/1e3
   * every segment is bypassed at code 0, so r37 to VCM is the closed switches alone
-  let share = 100*(v(xdut.xvi.r37) - v(vcm))/(v(xdut.f) - v(vcm))
+  let share = 100*(v(xdut.xvi_r37) - v(vcm))/(v(xdut.f) - v(vcm))
   let loop_error = 1e3*(v(xdut.f) - v(z))
   echo "# VDD $supply V: Rset(0) $&kohm kohm, switches $&share %, F - Z $&loop_error mV"
 end

@@ -87,10 +87,10 @@ RAP ap vcm 1meg
 * sets the integrating nodes, so ngspice's operating point starts them and the
 * z nodes at VCM; from 0 V it fails and falls back to a transient that leaves
 * the gates charged.
-.nodeset v(xbs.xin.g1)={vcm} v(xbs.xin.g2)={vcm}
-.nodeset v(xhp.xin.g1)={vcm} v(xhp.xin.g2)={vcm}
-.nodeset v(xbp.xin.g1)={vcm} v(xbp.xin.g2)={vcm}
-.nodeset v(xlp.xin.g1)={vcm} v(xlp.xin.g2)={vcm}
-.nodeset v(xap.xin.g1)={vcm} v(xap.xin.g2)={vcm}
+.nodeset v(xbs.xin_g1)={vcm} v(xbs.xin_g2)={vcm}
+.nodeset v(xhp.xin_g1)={vcm} v(xhp.xin_g2)={vcm}
+.nodeset v(xbp.xin_g1)={vcm} v(xbp.xin_g2)={vcm}
+.nodeset v(xlp.xin_g1)={vcm} v(xlp.xin_g2)={vcm}
+.nodeset v(xap.xin_g1)={vcm} v(xap.xin_g2)={vcm}
 .nodeset v(x1)={vcm} v(x2)={vcm}
 .nodeset v(z_bs)={vcm} v(z_hp)={vcm} v(z_bp)={vcm} v(z_lp)={vcm} v(z_ap)={vcm}

@@ -75,7 +75,7 @@ for output in OUTPUTS:
 worst = 0.0
 for ddta, pairs in GATES.items():
     for gate, inputs in zip(("g1", "g2"), pairs):
-        offset = final(f"xdut.{ddta}.xin.{gate}") - 0.5 * (final(inputs[0]) + final(inputs[1]))
+        offset = final(f"xdut.{ddta}.xin_{gate}") - 0.5 * (final(inputs[0]) + final(inputs[1]))
         print(f"# {ddta} {gate}: {offset * 1e3:+.2f} mV")
         worst = max(worst, abs(offset))
 

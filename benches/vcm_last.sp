@@ -20,9 +20,9 @@ VRST rst_src 0 pwl(0 0 {trst} 0 {trst + 10n} {vdd})
 .control
 save v(vdd) v(vcm) v(vin) v(rst_n) v(lp) v(hp) v(bp) v(bs) v(ap)
 +    v(xdut.x1) v(xdut.x2) v(xdut.z_bs) v(xdut.z_hp) v(xdut.z_bp) v(xdut.z_lp) v(xdut.z_ap)
-+    v(xdut.xbs.xin.g1) v(xdut.xbs.xin.g2) v(xdut.xhp.xin.g1) v(xdut.xhp.xin.g2)
-+    v(xdut.xbp.xin.g1) v(xdut.xbp.xin.g2) v(xdut.xlp.xin.g1) v(xdut.xlp.xin.g2)
-+    v(xdut.xap.xin.g1) v(xdut.xap.xin.g2)
++    v(xdut.xbs.xin_g1) v(xdut.xbs.xin_g2) v(xdut.xhp.xin_g1) v(xdut.xhp.xin_g2)
++    v(xdut.xbp.xin_g1) v(xdut.xbp.xin_g2) v(xdut.xlp.xin_g1) v(xdut.xlp.xin_g2)
++    v(xdut.xap.xin_g1) v(xdut.xap.xin_g2)
 tran 20n 300u 0 100n uic
 write vcm_last.raw all
 .endc

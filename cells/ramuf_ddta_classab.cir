@@ -33,13 +33,4 @@ XMD6 VBB PA VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=2.5 nf=1 ad=0.725 as=0.7
 XCC CZ Z sky130_fd_pr__cap_mim_m3_1 W=12.5 L=12.5
 * nulling resistor, about 23 kohm: a zero well below the output pole holds the margin at ss and -40 C
 XRZ G9 CZ VSS sky130_fd_pr__res_high_po_1p41 L=100
-
-* wire loads
-Cw_g9 G9 VSS 3f
-Cw_vba VBA VSS 2.5f
-Cw_vbb VBB VSS 2.5f
-Cw_pa PA VSS 2.5f
-Cw_na NA VSS 2f
-Cw_n5 N5 VSS 1f
-Cw_cz CZ VSS 2f
 .ends

@@ -28,13 +28,4 @@ XRZC rz2   rz3  VSS sky130_fd_pr__res_high_po_1p41 L=32
 XRZD rz3   zero VSS sky130_fd_pr__res_high_po_1p41 L=32
 * 0.9 pF over the pair's 57 uS sets the z to w delay, 18 ns at tt
 XCC zero OUT sky130_fd_pr__cap_mim_m3_1 W=21 L=21
-
-* wire loads
-Cw_mirror mirror VSS 3f
-Cw_tail   tail   VSS 3f
-Cw_gatep  gatep  VSS 4f
-Cw_rz1    rz1    VSS 1f
-Cw_rz2    rz2    VSS 1f
-Cw_rz3    rz3    VSS 1f
-Cw_zero   zero   VSS 2f
 .ends

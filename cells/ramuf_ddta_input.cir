@@ -35,34 +35,20 @@ XCYF G2 YF sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
 XMRY1A Y1 MY1 MY1 Y1 sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMRY1B G1 MY1 MY1 Y1 sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * reset switch, on while RSTN is low
-XMSY1 Y1 RSTN G1 Y1 sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMSY1 Y1 RSTN G1 Y1 sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * pseudo-resistor of Y3
 XMRY3A Y3 MY3 MY3 Y3 sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMRY3B G1 MY3 MY3 Y3 sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * reset switch, on while RSTN is low
-XMSY3 Y3 RSTN G1 Y3 sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMSY3 Y3 RSTN G1 Y3 sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * pseudo-resistor of Y2
 XMRY2A Y2 MY2 MY2 Y2 sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMRY2B G2 MY2 MY2 Y2 sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * reset switch, on while RSTN is low
-XMSY2 Y2 RSTN G2 Y2 sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMSY2 Y2 RSTN G2 Y2 sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * pseudo-resistor of YF
 XMRYFA YF MYF MYF YF sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMRYFB G2 MYF MYF YF sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * reset switch, on while RSTN is low
-XMSYF YF RSTN G2 YF sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-
-* wire loads
-Cw_ib VBP VSS 3f
-Cw_vbn VBN VSS 2.5f
-Cw_o1 O1 VSS 3f
-Cw_fv FV VSS 2.5f
-Cw_d5 D5 VSS 2f
-Cw_x X VSS 2.5f
-Cw_g1 G1 VSS 3.5f
-Cw_g2 G2 VSS 3.5f
-Cw_my1 MY1 VSS 3f
-Cw_my2 MY2 VSS 3f
-Cw_my3 MY3 VSS 3f
-Cw_myf MYF VSS 3f
+XMSYF YF RSTN G2 YF sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends

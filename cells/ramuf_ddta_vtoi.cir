@@ -187,102 +187,5 @@ XM49 r67 T0 VCM VCM sky130_fd_pr__pfet_01v8_lvt L=0.35 W=208 nf=8 ad=30.16 as=37
 * ----------------------------------------------------------------------------
 * Cf adds s Cf z to o, a lead of Cf/C1 at fo that cancels the DDA lag of the damping loop.
 * It sits outside the V-to-I loop, which a capacitor on F would slow.
-XC1 O Z sky130_fd_pr__cap_mim_m3_1 W=17 L=17
-
-* ----------------------------------------------------------------------------
-* wire loads
-* ----------------------------------------------------------------------------
-Cw_F          F          VSS 2.5f
-Cw_ota_tail   ota_tail   VSS 2.5f
-Cw_diode_fb   diode_fb   VSS 3f
-Cw_diode_z    diode_z    VSS 3.5f
-Cw_drain_fb   drain_fb   VSS 1.5f
-Cw_drain_z    drain_z    VSS 1.5f
-Cw_pull_up    pull_up    VSS 2f
-Cw_copy_z     copy_z     VSS 1.5f
-Cw_turn       turn       VSS 3f
-Cw_turn_drain turn_drain VSS 1.5f
-Cw_pull_down  pull_down  VSS 2f
-Cw_gate_p     gate_p     VSS 5f
-Cw_gate_n     gate_n     VSS 5f
-Cw_comp_p     comp_p     VSS 2f
-Cw_comp_n     comp_n     VSS 2f
-Cw_bias_a     bias_a     VSS 3f
-Cw_bias_b     bias_b     VSS 3f
-Cw_stack_p    stack_p    VSS 2.5f
-Cw_stack_n    stack_n    VSS 2.5f
-Cw_source_f   source_f   VSS 2f
-Cw_source_o   source_o   VSS 2f
-Cw_sink_f     sink_f     VSS 2f
-Cw_sink_o     sink_o     VSS 2f
-Cw_vbn_on     vbn_on     VSS 3f
-Cw_vbp_on     vbp_on     VSS 2f
-Cw_en_n       en_n       VSS 2f
-Cw_r1         r1         VSS 2f
-Cw_r2         r2         VSS 2f
-Cw_r3         r3         VSS 2f
-Cw_r4         r4         VSS 2f
-Cw_r5         r5         VSS 2f
-Cw_r6         r6         VSS 2f
-Cw_r7         r7         VSS 2f
-Cw_r8         r8         VSS 2f
-Cw_r9         r9         VSS 2f
-Cw_r10        r10        VSS 2f
-Cw_r11        r11        VSS 2f
-Cw_r12        r12        VSS 2f
-Cw_r13        r13        VSS 2f
-Cw_r14        r14        VSS 2f
-Cw_r15        r15        VSS 2f
-Cw_r16        r16        VSS 2f
-Cw_r17        r17        VSS 2f
-Cw_r18        r18        VSS 2f
-Cw_r19        r19        VSS 2f
-Cw_r20        r20        VSS 2f
-Cw_r21        r21        VSS 2f
-Cw_r22        r22        VSS 2f
-Cw_r23        r23        VSS 2f
-Cw_r24        r24        VSS 2f
-Cw_r25        r25        VSS 2f
-Cw_r26        r26        VSS 2f
-Cw_r27        r27        VSS 2f
-Cw_r28        r28        VSS 2f
-Cw_r29        r29        VSS 2f
-Cw_r30        r30        VSS 2f
-Cw_r31        r31        VSS 2f
-Cw_r32        r32        VSS 2f
-Cw_r33        r33        VSS 2f
-Cw_r34        r34        VSS 2f
-Cw_r35        r35        VSS 2f
-Cw_r36        r36        VSS 2f
-Cw_r37        r37        VSS 6.5f
-Cw_r38        r38        VSS 2f
-Cw_r39        r39        VSS 2f
-Cw_r40        r40        VSS 2f
-Cw_r41        r41        VSS 2f
-Cw_r42        r42        VSS 2f
-Cw_r43        r43        VSS 2f
-Cw_r44        r44        VSS 2f
-Cw_r45        r45        VSS 2f
-Cw_r46        r46        VSS 2f
-Cw_r47        r47        VSS 2f
-Cw_r48        r48        VSS 2f
-Cw_r49        r49        VSS 2f
-Cw_r50        r50        VSS 2f
-Cw_r51        r51        VSS 2f
-Cw_r52        r52        VSS 2f
-Cw_r53        r53        VSS 12f
-Cw_r54        r54        VSS 2f
-Cw_r55        r55        VSS 2f
-Cw_r56        r56        VSS 2f
-Cw_r57        r57        VSS 2f
-Cw_r58        r58        VSS 2f
-Cw_r59        r59        VSS 2f
-Cw_r60        r60        VSS 2f
-Cw_r61        r61        VSS 12f
-Cw_r62        r62        VSS 2f
-Cw_r63        r63        VSS 2f
-Cw_r64        r64        VSS 2f
-Cw_r65        r65        VSS 12f
-Cw_r66        r66        VSS 2f
-Cw_r67        r67        VSS 12f
+XC1 O Z sky130_fd_pr__cap_mim_m3_1 W=15.4 L=15.4
 .ends

@@ -44,9 +44,10 @@ VERIFY_TOL_PCT = 1.5
 TRIM_TEMP_C    = 27.0
 TRIM_VDD       = 1.8
 
-# BP fo over AP crossing of the typical schematic, scaled to 80 kHz: BP fo
-# 80.007 kHz against a crossing of 79.892 kHz at code 12 (function bench, tt).
-K_AP           = 1.0014
+# BP fo over AP crossing of the typical filter with the extracted DDTA, scaled
+# to 80 kHz: BP fo 79.900 kHz against a crossing of 79.656 kHz at code 12
+# (function bench, tt).
+K_AP           = 1.0031
 
 
 class Die(Protocol):

@@ -1,0 +1,1365 @@
+# ============================================================================
+# ramuf_ddta.tcl    DDTA layout from the kit's device generators
+# ============================================================================
+
+snap internal
+drc off
+
+# shapes
+proc rect {layer x0 y0 x1 y1} {
+    box [format %.3fum [expr {min($x0, $x1)}]] [format %.3fum [expr {min($y0, $y1)}]] \
+        [format %.3fum [expr {max($x0, $x1)}]] [format %.3fum [expr {max($y0, $y1)}]]
+    paint $layer
+}
+
+proc wire {layer width x0 y0 x1 y1} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {min($x0, $x1) - $half}] [expr {min($y0, $y1) - $half}] \
+        [expr {max($x0, $x1) + $half}] [expr {max($y0, $y1) + $half}]
+}
+
+# cut boxes: width, height, upper metal and its margin
+array set cut {
+    via1 {0.28 0.32 {}     0}
+    via2 {0.28 0.37 metal3 0.025}
+    via3 {0.32 0.38 metal4 0.005}
+}
+
+proc via {type x y} {
+    lassign $::cut($type) width height upper margin
+    if {$upper ne ""} {
+        rect $upper [expr {$x - $width/2 - $margin}] [expr {$y - $height/2 - $margin}] \
+            [expr {$x + $width/2 + $margin}] [expr {$y + $height/2 + $margin}]
+    }
+    rect $type [expr {$x - $width/2}] [expr {$y - $height/2}] [expr {$x + $width/2}] [expr {$y + $height/2}]
+}
+
+# Pad metal3 between via2 and via3: a bare landing is under the 0.24 um2 minimum area.
+proc stack {x y low high} {
+    for {set level $low} {$level < $high} {incr level} {
+        if {$level == 3 && $low < 3} {
+            rect metal3 [expr {$x - 0.26}] [expr {$y - 0.26}] [expr {$x + 0.26}] [expr {$y + 0.26}]
+        }
+        via via$level $x $y
+    }
+}
+
+proc track {y x0 x1} {
+    wire metal3 0.46 $x0 $y $x1 $y
+}
+
+proc drop {x y0 y1} {
+    wire metal2 0.28 $x $y0 $x $y1
+    via via2 $x $y1
+}
+
+proc pin {layer name x0 y0 x1 y1} {
+    rect $layer $x0 $y0 $x1 $y1
+    label $name FreeSans 0.1 0 0 0 c $layer
+    port make
+}
+
+# The dnwell lies 1.03 beyond the hole and its nwell ring 0.4 beyond the dnwell.
+proc deep_well {x0 y0 x1 y1} {
+    rect dnwell [expr {$x0 - 1.03}] [expr {$y0 - 1.03}] [expr {$x1 + 1.03}] [expr {$y1 + 1.03}]
+    rect nwell  [expr {$x0 - 1.43}] [expr {$y0 - 1.43}] [expr {$x1 + 1.43}] [expr {$y1 + 1.43}]
+    box [format %.3fum $x0] [format %.3fum $y0] [format %.3fum $x1] [format %.3fum $y1]
+    erase nwell
+}
+
+# devices
+proc place {type name x y args} {
+    box ${x}um ${y}um ${x}um ${y}um
+    magic::gencell sky130::$type $name {*}$args
+    select cell $name
+    set scale [cif scale out]
+    lassign [box values] x0 y0 x1 y1
+    set half_width  [expr {($x1 - $x0) * $scale / 2.0}]
+    set half_height [expr {($y1 - $y0) * $scale / 2.0}]
+    move to [format %.3fum [expr {$x - $half_width}]] [format %.3fum [expr {$y - $half_height}]]
+    select clear
+    return [list $half_width $half_height]
+}
+
+# Offsets are from Magic's cell box, which for an nfet is its pwell, 0.055 beyond the GDS box.
+proc mos {type name x y flip args} {
+    set size [dict merge {nf 1} $args]
+    dict with size {}
+    if {$nf > 1 && $l < 0.26} {
+        error "$name: fingers under 0.26 um get gate contacts on both sides"
+    }
+    lassign [place $type $name $x $y topc 1 botc 0 viagb 100 {*}$args] half_width half_height
+    set sign 1
+    if {$flip} {
+        select cell $name
+        upsidedown
+        select clear
+        set sign -1
+    }
+    set pad [expr {[string match *pfet* $type] ? 0.78 : 0.775}]
+    set pitch [expr {$l + 0.29}]
+    set stripes {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        lappend stripes [expr {$x + ($i - $nf/2.0) * $pitch}]
+    }
+    set near [expr {$y - $sign * ($half_height - 0.74)}]
+    return [dict create x $x y $y half_width $half_width sign $sign w $w l $l pitch $pitch \
+        stripes $stripes guard [expr {$y - $sign * ($half_height - 0.265)}] \
+        gate [expr {$y + $sign * ($half_height - $pad)}] near $near far [expr {$near + $sign * $w}]]
+}
+
+# Run the guard metal1 to the tap ends, so that guards shared by two cells join, and make it
+# a via landing along its length, so that a via beside a source bridge leaves no notch.
+proc mos_tie {device} {
+    dict with device {}
+    rect metal1 [expr {$x - $half_width + 0.15}] [expr {$guard - 0.16}] \
+        [expr {$x + $half_width - 0.15}] [expr {$guard + 0.16}]
+    foreach {source drain} $stripes {
+        rect metal1 [expr {$source - 0.115}] $guard [expr {$source + 0.115}] $near
+    }
+}
+
+proc mos_gate {device} {
+    dict with device {}
+    set first [lindex $stripes 0]
+    set half [expr {max($l - 0.04, 0.29) / 2}]
+    set edge [expr {$gate - $sign * 0.115}]
+    rect metal1 [expr {$first - 0.14}] $edge [expr {[lindex $stripes end] - $pitch/2 + $half}] \
+        [expr {$gate + $sign * 0.115}]
+    rect via1 [expr {$first - 0.14}] $edge [expr {$first + 0.14}] [expr {$edge + $sign * 0.32}]
+    return [list $first [expr {$edge + $sign * 0.16}]]
+}
+
+# Bars narrower than 0.32 leave their end cuts short of the 0.085 enclosure. With both
+# terminals routed, give one the guard half (part near) and the other the gate half (part far);
+# half bars need w of 0.9 and l of 0.17 or more.
+proc mos_strap {device parity {part full}} {
+    dict with device {}
+    if {$part ne "full" && ($w < 0.9 || $l < 0.17)} {
+        error "mos_strap: half bars need w >= 0.9 and l >= 0.17"
+    }
+    set chosen {}
+    foreach {even odd} $stripes {
+        lappend chosen [expr {$parity ? $odd : $even}]
+    }
+    set chosen [lsearch -all -inline -not $chosen {}]
+    set middle [expr {($near + $far) / 2}]
+    set low  [expr {$part eq "far"  ? $middle + $sign * 0.07 : $near + $sign * 0.1}]
+    set high [expr {$part eq "near" ? $middle - $sign * 0.07 : $far - $sign * 0.1}]
+    foreach stripe $chosen {
+        rect via1 [expr {$stripe - 0.16}] $low [expr {$stripe + 0.16}] $high
+    }
+    if {[llength $chosen] > 1} {
+        set across [expr {($low + $high) / 2}]
+        rect metal2 [lindex $chosen 0] [expr {$across - 0.14}] [lindex $chosen end] [expr {$across + 0.14}]
+    }
+    return [list [lindex $chosen end] [expr {$part eq "near" ? $low : $high}]]
+}
+
+proc res {name x y l nx} {
+    place sky130_fd_pr__res_high_po_1p41 $name $x $y l $l nx $nx viagl 100
+    set bodies {}
+    for {set i 0} {$i < $nx} {incr i} {
+        lappend bodies [expr {$x + ($i - ($nx - 1) / 2.0) * 1.89}]
+    }
+    return [dict create bodies $bodies top [expr {$y + $l/2 + 1.0}] bottom [expr {$y - $l/2 - 1.0}] \
+        guard [expr {[lindex $bodies 0] - 1.27}]]
+}
+
+proc mim {name x y w l} {
+    lassign [place sky130_fd_pr__cap_mim_m3_1 $name $x $y w $w l $l] half_width half_height
+    return [dict create top [expr {$y + $half_height}] plate [expr {$y + $half_height - 0.395}] \
+        strip [expr {$x + $half_width - 1.2}]]
+}
+
+proc mos_guard {device} {
+    dict with device {}
+    rect metal1 [expr {$x - $half_width + 0.15}] [expr {$guard - 0.16}] \
+        [expr {$x + $half_width - 0.15}] [expr {$guard + 0.16}]
+}
+
+# A dummy ties both terminals to its guard and its gate to the guard-side terminal.
+proc mos_dummy {device} {
+    mos_tie $device
+    dict with device {}
+    lassign $stripes source drain
+    rect metal1 [expr {$drain - 0.115}] $guard [expr {$drain + 0.115}] $near
+    rect metal1 [expr {$source - 0.115}] $far $x [expr {$gate + $sign * 0.115}]
+}
+
+proc climb {x y0 y1} {
+    wire metal2 0.28 $x $y0 $x $y1
+    stack $x $y1 2 4
+}
+
+# Both halves and the switch share one ring: the well is the ring's outline.
+proc pseudo_resistor {suffix x y flip} {
+    set half   [mos sky130_fd_pr__pfet_01v8 xmry${suffix}a $x                  $y $flip w 0.42 l 0.5]
+    set other  [mos sky130_fd_pr__pfet_01v8 xmry${suffix}b [expr {$x + 1.93}]  $y $flip w 0.42 l 0.5]
+    set switch [mos sky130_fd_pr__pfet_01v8_lvt xmsy${suffix}  [expr {$x + 3.785}] $y $flip w 0.42 l 0.35]
+    mos_tie $half
+    mos_guard $other
+    mos_tie $switch
+    dict with half {}
+    set middle [expr {($near + $far) / 2}]
+    set diode  [lindex [dict get $half stripes] 1]
+    lassign [dict get $other stripes] source drain
+    set closing [lindex [dict get $switch stripes] 1]
+    set reset   [dict get $switch x]
+
+    # middle node: both gates, one drain and one source
+    rect metal1 [expr {$x - 0.23}] [expr {$gate - 0.115}] [expr {[dict get $other x] + 0.23}] \
+        [expr {$gate + 0.115}]
+    foreach stripe [list $diode $source] {
+        rect metal1 [expr {$stripe - 0.115}] $far [expr {$stripe + 0.115}] $gate
+    }
+
+    # gate side to the plate stack
+    set plate [expr {$reset + 1.0}]
+    via via1 $drain $middle
+    via via1 $closing $middle
+    wire metal2 0.28 $drain $middle $plate $middle
+    stack $plate $middle 2 4
+
+    via via1 $reset $gate
+    set input [expr {$x - 0.55}]
+    stack $input $guard 1 3
+    return [dict create input $input guard $guard plate $plate middle $middle reset $reset gate $gate \
+        sign $sign]
+}
+
+proc gate_bar {device x0 x1} {
+    set gate [dict get $device gate]
+    rect metal1 $x0 [expr {$gate - 0.115}] $x1 [expr {$gate + 0.115}]
+}
+
+# The gate bar runs over every finger and any further x given, and each drain is
+# joined up to it: no gate via, so a drop can leave from the first stripe.
+proc mos_diode {device args} {
+    dict with device {}
+    set half [expr {max($l - 0.04, 0.29) / 2}]
+    set drains {}
+    foreach {source drain} $stripes {
+        if {$drain ne ""} {
+            lappend drains $drain
+        }
+    }
+    set ends [list [expr {[lindex $stripes 0] + $pitch / 2 - $half}] \
+        [expr {[lindex $stripes end] - $pitch / 2 + $half}] [expr {[lindex $drains end] + 0.115}] {*}$args]
+    gate_bar $device [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends]
+    foreach drain $drains {
+        rect metal1 [expr {$drain - 0.115}] $far [expr {$drain + 0.115}] $gate
+    }
+}
+
+# Cell boxes in a row overlap by 0.53 where devices of one height share a ring, and by 0.03
+# where heights differ, which keeps the two rings' taps 0.33 apart.
+proc advance {edge_name l nf overlap} {
+    upvar $edge_name edge
+    set width [expr {$nf * ($l + 0.29) + 1.67}]
+    set centre [expr {$edge - $overlap + $width / 2}]
+    set edge [expr {$edge - $overlap + $width}]
+    return $centre
+}
+
+# a device whose guard lies on a row's tie line
+proc mos_row {type name x line flip args} {
+    set w [dict get $args w]
+    set half_height [expr {($w + ([string match *pfet* $type] ? 1.84 : 1.79)) / 2}]
+    set y [expr {$flip ? $line - $half_height + 0.265 : $line + $half_height - 0.265}]
+    mos sky130_fd_pr__$type $name $x $y $flip {*}$args
+}
+
+# right end of a device's gate contacts
+proc gate_end {device} {
+    dict with device {}
+    expr {[lindex $stripes end] - $pitch / 2 + max($l - 0.04, 0.29) / 2}
+}
+
+# one guard metal1 from the first device of a row to the last, over ring gaps
+proc tie_line {first last} {
+    set guard [dict get $first guard]
+    rect metal1 [expr {[dict get $first x] - [dict get $first half_width] + 0.15}] [expr {$guard - 0.16}] \
+        [expr {[dict get $last x] + [dict get $last half_width] - 0.15}] [expr {$guard + 0.16}]
+}
+
+# drain of one device to the source of the next, across their ring
+proc bridge {lower upper} {
+    set middle [expr {([dict get $lower near] + [dict get $lower far]) / 2}]
+    rect metal1 [expr {[lindex [dict get $lower stripes] end] - 0.115}] [expr {$middle - 0.2}] \
+        [expr {[lindex [dict get $upper stripes] 0] + 0.115}] [expr {$middle + 0.2}]
+}
+
+# Drop from (x, y) onto the net's track, and let the track reach x.
+proc land {net x y} {
+    global channel ends
+    drop $x $y $channel($net)
+    lappend ends($net) $x
+}
+
+proc draw_follower {} {
+    # floor plan
+    set sinks 24.8
+    set pair  33.0
+    set loads 43.8
+    set vdd   46.58
+
+    set channel(lower,VBN)    27.4
+    set channel(lower,OUT)    28.2
+    set channel(lower,tail)   29.0
+    set channel(upper,INN)    36.8
+    set channel(upper,INP)    37.6
+    set channel(upper,gatep)  38.4
+    set channel(upper,mirror) 39.2
+    set channel(upper,OUT)    40.0
+
+    # devices
+    set cc  [mim xcc 11.43 10.7 21 21]
+    set rz  [res xrz 27.815 21.4 32 4]
+    set m5  [mos sky130_fd_pr__nfet_01v8     xm5   2.5   $sinks 0 w 2   l 2]
+    set m7a [mos sky130_fd_pr__nfet_01v8     xm7a  5.93  $sinks 0 w 2   l 2]
+    set m7b [mos sky130_fd_pr__nfet_01v8     xm7b  9.36  $sinks 0 w 2   l 2]
+    set m7c [mos sky130_fd_pr__nfet_01v8     xm7c 12.79  $sinks 0 w 2   l 2]
+    set m1  [mos sky130_fd_pr__nfet_01v8_lvt xm1   5.8   $pair  0 w 5   l 1   nf 4]
+    set m2  [mos sky130_fd_pr__nfet_01v8_lvt xm2  12.1   $pair  0 w 5   l 1   nf 4]
+    set m3  [mos sky130_fd_pr__pfet_01v8_lvt xm3   5.8   $loads 1 w 4   l 1   nf 4]
+    set m4  [mos sky130_fd_pr__pfet_01v8_lvt xm4  12.1   $loads 1 w 4   l 1   nf 4]
+    set m6  [mos sky130_fd_pr__pfet_01v8_lvt xm6  18.415 $loads 1 w 4.5 l 0.5 nf 4]
+
+    # wells
+    deep_well 1.94 29.16 19.4 36.84
+    rect nwell 0.51 36.84 20.83 46.97
+
+    # sources on the body
+    foreach device [list $m1 $m2 $m3 $m4 $m6 $m5 $m7a $m7b $m7c] {
+        mos_tie $device
+    }
+
+    # gates
+    foreach {device side net} [list $m5 lower VBN $m7a lower VBN $m7b lower VBN $m7c lower VBN \
+            $m1 upper INN $m2 upper INP $m3 upper mirror $m4 upper mirror $m6 upper gatep] {
+        lassign [mos_gate $device] x y
+        drop $x $y $channel($side,$net)
+    }
+
+    # drains
+    foreach {device side net} [list $m5 lower tail $m7a lower OUT $m7b lower OUT $m7c lower OUT \
+            $m1 upper mirror $m2 upper gatep $m3 upper mirror $m4 upper gatep $m6 upper OUT] {
+        lassign [mos_strap $device 1] x y
+        drop $x $y $channel($side,$net)
+    }
+
+    # pair body to the tail
+    foreach device [list $m1 $m2] {
+        set x [dict get $device x]
+        via via1 $x [dict get $device guard]
+        drop $x [dict get $device guard] $channel(lower,tail)
+    }
+
+    # Miller resistor
+    lassign [dict get $rz bodies] body1 body2 body3 body4
+    set top    [dict get $rz top]
+    set bottom [dict get $rz bottom]
+    wire metal1 0.5 $body1 $bottom $body2 $bottom
+    wire metal1 0.5 $body2 $top    $body3 $top
+    wire metal1 0.5 $body3 $bottom $body4 $bottom
+    stack $body1 $top 1 3
+    stack $body4 $top 1 4
+
+    # zero to the top plate, clear of the bottom plate's metal4 strip
+    set above [expr {[dict get $cc top] + 0.7}]
+    wire metal4 0.5 $body4 $top   $body4 $above
+    wire metal4 0.5 $body4 $above 18.0   $above
+    wire metal4 0.5 18.0   $above 18.0   [expr {[dict get $cc plate] - 0.5}]
+
+    # output to the bottom plate
+    set strip [dict get $cc strip]
+    set landing [expr {[dict get $cc plate] - 1.3}]
+    wire metal2 0.28 $strip $channel(upper,OUT) $strip $landing
+    foreach y [list $channel(lower,OUT) $channel(upper,OUT) $landing] {
+        via via2 $strip $y
+    }
+
+    # tracks
+    track $channel(lower,VBN)    0.5 [lindex [dict get $m7c stripes] 0]
+    track $channel(lower,OUT)    [lindex [dict get $m7a stripes] 1] $strip
+    track $channel(lower,tail)   [lindex [dict get $m5 stripes] 1] [dict get $m2 x]
+    track $channel(upper,INN)    0.5 [lindex [dict get $m1 stripes] 0]
+    track $channel(upper,INP)    0.5 [lindex [dict get $m2 stripes] 0]
+    track $channel(upper,gatep)  [lindex [dict get $m2 stripes] 3] $body1
+    track $channel(upper,mirror) [lindex [dict get $m3 stripes] 0] [lindex [dict get $m4 stripes] 0]
+    track $channel(upper,OUT)    [lindex [dict get $m6 stripes] 3] $strip
+
+    # rails
+    set vss [dict get $m5 guard]
+    wire metal3 1.0 2.0 $vdd 21.0 $vdd
+    wire metal3 1.0 0.5 $vss [dict get $rz guard] $vss
+    foreach device [list $m3 $m4 $m6] {
+        stack [dict get $device x] [dict get $device guard] 1 3
+    }
+    foreach device [list $m5 $m7a $m7b $m7c] {
+        stack [dict get $device x] $vss 1 3
+    }
+    stack [dict get $rz guard] $vss 1 3
+
+    # ports
+    pin metal3 VDD 2.0 [expr {$vdd - 0.5}] 3.0 [expr {$vdd + 0.5}]
+    pin metal3 VSS 0.5 [expr {$vss - 0.5}] 1.5 [expr {$vss + 0.5}]
+    foreach net {VBN INP INN} side {lower upper upper} {
+        pin metal3 $net 0.5 [expr {$channel($side,$net) - 0.23}] 1.0 [expr {$channel($side,$net) + 0.23}]
+    }
+    pin metal3 OUT [expr {$strip - 0.5}] [expr {$channel(upper,OUT) - 0.23}] $strip [expr {$channel(upper,OUT) + 0.23}]
+
+    # The cell is written before it is saved: saving under a path renames it.
+}
+
+proc draw_input {} {
+    # floor plan
+    set vss         0.5
+    set left        1.0
+    set gap         1.2
+    set unit_width  17.52
+    set unit_height 16.06
+
+    # Keep other metal3 1.2 from a bottom plate and 1.34 from its capm (capm.2b, capm.11):
+    # that sets the gap, the wells' distance from the plates and the risers'.
+    set well_y(lower) [expr {$vss + 3.4}]
+    set array_bottom  [expr {$well_y(lower) + 1.7}]
+    set row_y(lower)  [expr {$array_bottom + $unit_height / 2}]
+    set row_y(upper)  [expr {$row_y(lower) + $unit_height + $gap}]
+    set array_top     [expr {$row_y(upper) + $unit_height / 2}]
+    set well_y(upper) [expr {$array_top + 1.7}]
+    set vdd           [expr {$well_y(upper) + 3.4}]
+
+    set column_x(left)  [expr {$left + $unit_width / 2}]
+    set column_x(right) [expr {$column_x(left) + $unit_width + $gap}]
+    set riser(G1)       [expr {$column_x(right) + $unit_width / 2 + 1.45}]
+    set riser(G2)       [expr {$riser(G1) + 0.8}]
+    set block           [expr {$riser(G2) + 0.8}]
+    set width           [expr {$block + 22.5}]
+
+    foreach {row sign} {upper 1 lower -1} {
+        set near_y($row)  [expr {$well_y($row) + $sign * 1.0}]
+        set reset_y($row) [expr {$well_y($row) + $sign * 1.6}]
+        set far_y($row)   [expr {$well_y($row) + $sign * 2.0}]
+        set input_y($row) [expr {$well_y($row) + $sign * 2.3}]
+    }
+
+    set channel(G2)  [expr {$vss + 7.3}]
+    set channel(G1)  [expr {$vss + 8.2}]
+    set channel(O1)  [expr {$vss + 9.1}]
+    set channel(FV)  [expr {$vss + 10.0}]
+    set channel(VBN) [expr {$vss + 10.9}]
+    set channel(VBA) [expr {$vdd - 9.0}]
+    set channel(D5)  [expr {$vdd - 8.2}]
+    set channel(VBP) [expr {$vdd - 7.4}]
+
+    # input capacitors
+    foreach {name side level} {xcy1 left upper  xcy2 right upper  xcyf left lower  xcy3 right lower} {
+        mim $name $column_x($side) $row_y($level) 15.66 15.66
+    }
+
+    # pseudo-resistors
+    foreach {suffix side level flip} {1 left upper 0  2 right upper 0  f left lower 1  3 right lower 1} {
+        set resistor($suffix) [pseudo_resistor $suffix [expr {$column_x($side) - 2.5}] $well_y($level) $flip]
+    }
+
+    # pair in common centroid, tail and VBN diode
+    set pair_y [expr {$vss + 3.13}]
+    set x [expr {$block + 1.215}]
+    foreach name {dummy_left m1a m2a m2b m1b dummy_right} {
+        set $name [mos sky130_fd_pr__nfet_01v8_lvt x$name $x $pair_y 0 w 5 l 1]
+        set x [expr {$x + 2.43}]
+    }
+    # Keep the tail and the diode off their neighbours' rings: a ring shared by devices of
+    # different heights gets two offset rows of tap contacts, under the licon spacing.
+    set m3  [mos sky130_fd_pr__nfet_01v8 xm3  [expr {$x + 0.5}]  [expr {$vss + 2.63}] 0 w 4 l 1]
+    set mb3 [mos sky130_fd_pr__nfet_01v8 xmb3 [expr {$x + 3.93}] [expr {$vss + 1.63}] 0 w 2 l 2]
+
+    # VBP mirror and the cascode in its own well
+    set x [expr {$block + 1.715}]
+    foreach name {mb2 mb1 m5} {
+        set $name [mos sky130_fd_pr__pfet_01v8 x$name $x [expr {$vdd - 2.655}] 1 w 4 l 2]
+        set x [expr {$x + 3.43}]
+    }
+    set mc5 [mos sky130_fd_pr__pfet_01v8_lvt xmc5 [expr {$x + 1.545}] [expr {$vdd - 3.155}] 1 w 5 l 0.5 nf 2]
+
+    # sources on the body
+    foreach device [list $m3 $mb3 $mb2 $mb1 $m5 $mc5] {
+        mos_tie $device
+    }
+    foreach device [list $m1a $m2a $m2b $m1b] {
+        mos_guard $device
+    }
+    mos_dummy $dummy_left
+    mos_dummy $dummy_right
+
+    # pair sources to the tail drain
+    set tail [expr {$vss + 1.5}]
+    foreach device [list $m1a $m2a $m2b $m1b] {
+        mos_strap $device 0 near
+    }
+    lassign [mos_strap $m3 1 near] tail_drain
+    wire metal2 0.28 [lindex [dict get $m1a stripes] 0] $tail $tail_drain $tail
+
+    # pair gates and drains
+    foreach {device net} [list $m1a G1 $m2a G2 $m2b G2 $m1b G1] {
+        lassign [mos_gate $device] x y
+        climb $x $y $channel($net)
+    }
+    foreach {device net} [list $m1a O1 $m2a FV $m2b FV $m1b O1] {
+        lassign [mos_strap $device 1 far] x y
+        drop $x $y $channel($net)
+    }
+
+    # tail gate and VBN diode
+    lassign [mos_gate $m3] x y
+    drop $x $y $channel(FV)
+    lassign [mos_gate $mb3] x y
+    drop $x $y $channel(VBN)
+    lassign [mos_strap $mb3 1] x y
+    drop $x $y $channel(VBN)
+
+    # VBP mirror
+    foreach device [list $mb2 $mb1 $m5] {
+        lassign [mos_gate $device] x y
+        drop $x $y $channel(VBP)
+    }
+    lassign [mos_strap $mb1 1] x y
+    drop $x $y $channel(VBP)
+    lassign [mos_strap $m5 1] x y
+    drop $x $y $channel(D5)
+
+    # VBN copy down to the diode
+    lassign [mos_strap $mb2 1] vbn_x y
+    drop $vbn_x $y $channel(VBN)
+
+    # cascode: gate, sources and the drain down to the tail gate
+    lassign [mos_gate $mc5] x y
+    drop $x $y $channel(VBA)
+    lassign [mos_strap $mc5 0 near] source_x y
+    drop $source_x $y $channel(D5)
+    lassign [mos_strap $mc5 1 far] fv_x y
+    drop $fv_x $y $channel(FV)
+
+    # pseudo-resistors to plates, reset and inputs
+    foreach suffix {1 2 f 3} {
+        set unit $resistor($suffix)
+        dict with unit {}
+        set row [expr {$sign > 0 ? "upper" : "lower"}]
+        wire metal3 0.5 $input $guard $input [expr {$guard - $sign * 1.0}]
+        wire metal4 0.5 $plate $middle $plate [expr {$guard - $sign * 1.5}]
+        wire metal2 0.28 $reset $gate $reset $reset_y($row)
+    }
+    wire metal2 0.28 [dict get $resistor(1) reset] $reset_y(upper) [dict get $resistor(2) reset] $reset_y(upper)
+    wire metal2 0.28 [dict get $resistor(f) reset] $reset_y(lower) [dict get $resistor(3) reset] $reset_y(lower)
+    wire metal2 0.4  0.2 $reset_y(lower) 0.2 $reset_y(upper)
+    wire metal2 0.28 0.2 $reset_y(upper) [dict get $resistor(1) reset] $reset_y(upper)
+    wire metal2 0.28 0.2 $reset_y(lower) [dict get $resistor(f) reset] $reset_y(lower)
+
+    # Y2 and Y3 over their wells to the left edge
+    foreach {suffix row} {2 upper 3 lower} {
+        set x [dict get $resistor($suffix) input]
+        wire metal3 0.5 $x [dict get $resistor($suffix) guard] $x $input_y($row)
+        track $input_y($row) 0.23 $x
+    }
+
+    # gates: far tracks from the left column, near tracks from the right
+    foreach {suffix row net reach} {1 upper G1 far  2 upper G2 near  f lower G2 far  3 lower G1 near} {
+        set x [dict get $resistor($suffix) plate]
+        set y [set ${reach}_y($row)]
+        wire metal4 0.5 $x [dict get $resistor($suffix) middle] $x $y
+        wire metal4 0.5 $x $y $riser($net) $y
+        via via3 $riser($net) $y
+    }
+    wire metal3 0.46 $riser(G1) $far_y(upper)  $riser(G1) $near_y(lower)
+    wire metal3 0.46 $riser(G2) $near_y(upper) $riser(G2) $far_y(lower)
+    foreach {net last} [list G1 $m1b G2 $m2b] {
+        wire metal4 0.5 $riser($net) $channel($net) [lindex [dict get $last stripes] 0] $channel($net)
+        via via3 $riser($net) $channel($net)
+    }
+
+    # tracks
+    set edge [expr {$width - 0.23}]
+    track $channel(O1)  [lindex [dict get $m1a stripes] 1] $edge
+    track $channel(FV)  [lindex [dict get $m2a stripes] 1] [lindex [dict get $m3 stripes] 0]
+    track $channel(VBN) $vbn_x $edge
+    track $channel(VBP) [lindex [dict get $mb2 stripes] 0] $edge
+    track $channel(D5)  [lindex [dict get $m5 stripes] 1] $source_x
+    track $channel(VBA) [lindex [dict get $mc5 stripes] 0] $edge
+
+    # rails
+    rect metal3 0 [expr {$vss - 0.5}] $width [expr {$vss + 0.5}]
+    rect metal3 0 [expr {$vdd - 0.5}] $width [expr {$vdd + 0.5}]
+    foreach device [list $dummy_left $m1a $m2a $m2b $m1b $dummy_right $m3 $mb3] {
+        stack [dict get $device x] $vss 1 3
+    }
+    foreach device [list $mb2 $mb1 $m5] {
+        stack [dict get $device x] $vdd 1 3
+    }
+
+    # ports
+    pin metal3 VDD 0 [expr {$vdd - 0.5}] 1.0 [expr {$vdd + 0.5}]
+    pin metal3 VSS 0 [expr {$vss - 0.5}] 1.0 [expr {$vss + 0.5}]
+    pin metal3 Y2 0 [expr {$input_y(upper) - 0.23}] 0.5 [expr {$input_y(upper) + 0.23}]
+    pin metal3 Y3 0 [expr {$input_y(lower) - 0.23}] 0.5 [expr {$input_y(lower) + 0.23}]
+    foreach {net row} {Y1 upper YF lower} {
+        pin metal3 $net 0 [expr {$row_y($row) - 0.5}] [expr {$left + 0.2}] [expr {$row_y($row) + 0.5}]
+    }
+    set middle [expr {($row_y(upper) + $row_y(lower)) / 2}]
+    pin metal2 RSTN 0 [expr {$middle - 0.5}] 0.4 [expr {$middle + 0.5}]
+    foreach net {VBP VBA VBN O1} {
+        pin metal3 $net [expr {$width - 0.5}] [expr {$channel($net) - 0.23}] $width [expr {$channel($net) + 0.23}]
+    }
+
+    # The cell is written before it is saved: saving under a path renames it.
+}
+
+proc draw_classab {} {
+    # floor plan
+    set vss   0.5
+    set vdd   41.0
+    set width 30.5
+
+    # Keep other metal3 1.34 from the capm: Magic counts the Z track as unrelated metal3
+    # although it joins the bottom plate. The plate's right margin lies over M6's drain.
+    set cap_x 22.995
+    set cap_y 22.1
+    set cap_half_width  7.18
+    set cap_half_height 6.45
+
+    set riser(G9)  9.3
+    set riser(O1)  9.9
+    set riser(VBA) 10.5
+    set riser(VBB) 11.1
+
+    set channel(NA)    7.0
+    set channel(VBB,n) 7.8
+    set channel(G9,n)  8.6
+    set channel(VBN)   9.4
+    set channel(O1,n)  10.2
+    set channel(VBA,n) 11.0
+    set channel(Z)     30.0
+    set channel(G9)    30.8
+    set channel(O1)    31.6
+    set channel(VBA)   32.4
+    set channel(PA)    33.2
+    set channel(VBB)   34.0
+    set channel(VBP)   34.8
+
+    # Miller capacitor and nulling resistor
+    set cc [mim xcc $cap_x $cap_y 12.5 12.5]
+    set rz [res xrz 4.615 15.355 25 4]
+
+    # output pair and the class-AB control, each row one orientation
+    set upper [expr {$vdd - 1.905}]
+    set ma  [mos sky130_fd_pr__pfet_01v8_lvt xma  2.025  $upper 1 w 2.5 l 0.5 nf 2]
+    set mf  [mos sky130_fd_pr__pfet_01v8     xmf  6.93   [expr {$vdd - 2.655}] 1 w 4 l 2]
+    set m9  [mos sky130_fd_pr__pfet_01v8_lvt xm9  13.3   $upper 1 w 2.5 l 0.5 nf 4]
+    set md1 [mos sky130_fd_pr__pfet_01v8_lvt xmd1 16.415 $upper 1 w 2.5 l 0.5]
+    set md6 [mos sky130_fd_pr__pfet_01v8_lvt xmd6 18.345 $upper 1 w 2.5 l 0.5]
+    set md2 [mos sky130_fd_pr__pfet_01v8_lvt xmd2 22.5   $upper 1 w 2.5 l 0.5 nf 2]
+
+    set md5b [mos sky130_fd_pr__nfet_01v8     xmd5b 14.18 [expr {$vss + 1.63}]  0 w 2   l 2]
+    set md5a [mos sky130_fd_pr__nfet_01v8     xmd5a 17.61 [expr {$vss + 1.63}]  0 w 2   l 2]
+    set mb   [mos sky130_fd_pr__nfet_01v8_lvt xmb   20.79 [expr {$vss + 1.88}]  0 w 2.5 l 0.5]
+    set md4  [mos sky130_fd_pr__nfet_01v8_lvt xmd4  22.72 [expr {$vss + 1.88}]  0 w 2.5 l 0.5]
+    set md3  [mos sky130_fd_pr__nfet_01v8     xmd3  25.4  [expr {$vss + 1.13}]  0 w 1   l 1]
+    set m6   [mos sky130_fd_pr__nfet_01v8     xm6   28.33 [expr {$vss + 2.63}]  0 w 4   l 1]
+
+    # one VDD well under the feed and the output row
+    rect nwell [expr {[dict get $mf x] + 1.98}] [expr {$vdd - 4.075}] \
+        [expr {[dict get $m9 x] - 2.415}] [expr {$vdd + 0.265}]
+
+    # sources on the body
+    foreach device [list $ma $mf $m9 $md1 $md6 $md2 $md5b $m6 $md3] {
+        mos_tie $device
+    }
+    foreach device [list $md5a $mb $md4] {
+        mos_guard $device
+    }
+
+    # diodes and shared gates
+    mos_diode $md1 [expr {[dict get $md6 x] + 0.23}]
+    mos_diode $md2
+    mos_diode $md4 [expr {[dict get $mb x] - 0.23}]
+    mos_diode $md3
+    lassign [mos_gate $md5b] x y
+    drop $x $y $channel(VBN)
+    gate_bar $md5b [dict get $md5b x] [expr {[dict get $md5a x] + 0.98}]
+
+    # series VBN units
+    set middle [expr {([dict get $md5a near] + [dict get $md5a far]) / 2}]
+    rect metal1 [expr {[lindex [dict get $md5b stripes] 1] - 0.115}] [expr {$middle - 0.2}] \
+        [expr {[lindex [dict get $md5a stripes] 0] + 0.115}] [expr {$middle + 0.2}]
+    lassign [mos_strap $md5a 1] x y
+    drop $x $y $channel(VBA,n)
+
+    # lower row drains and gates
+    foreach {device parity net} [list $mb 0 O1,n $mb 1 G9,n $md4 0 NA $md4 1 VBB,n $md3 1 NA] {
+        lassign [mos_strap $device $parity] x y
+        drop $x $y $channel($net)
+    }
+    lassign [mos_gate $m6] x y
+    drop $x $y $channel(O1,n)
+
+    # output up to the bottom plate, beside its capm
+    lassign [mos_strap $m6 1] strip y
+    set landing [expr {$cap_y - $cap_half_height + 1.0}]
+    drop $strip $y $landing
+
+    # upper row
+    lassign [mos_gate $ma] x y
+    drop $x $y $channel(VBA)
+    lassign [mos_strap $ma 1 far] x y
+    drop $x $y $channel(O1)
+    lassign [mos_strap $ma 0 near] x y
+    drop $x $y $channel(G9)
+    lassign [mos_gate $mf] x y
+    drop $x $y $channel(VBP)
+    lassign [mos_strap $mf 1] x y
+    drop $x $y $channel(G9)
+    lassign [mos_gate $m9] x y
+    drop $x $y $channel(G9)
+    lassign [mos_strap $m9 1] x y
+    drop $x $y $channel(Z)
+    lassign [mos_strap $md1 1] x y
+    drop $x $y $channel(PA)
+    lassign [mos_strap $md6 1] x y
+    drop $x $y $channel(VBB)
+    lassign [mos_strap $md2 1 far] x y
+    drop $x $y $channel(VBA)
+    lassign [mos_strap $md2 0 near] x y
+    drop $x $y $channel(PA)
+
+    # nulling resistor: G9 end up to its track, zero end to the top plate
+    lassign [dict get $rz bodies] body1 body2 body3 body4
+    set top    [dict get $rz top]
+    set bottom [dict get $rz bottom]
+    wire metal1 0.5 $body1 $bottom $body2 $bottom
+    wire metal1 0.5 $body2 $top    $body3 $top
+    wire metal1 0.5 $body3 $bottom $body4 $bottom
+    via via1 $body1 $top
+    drop $body1 $top $channel(G9)
+    stack $body4 $top 1 4
+    wire metal4 0.5 $body4 $top $body4 $cap_y
+    wire metal4 0.5 $body4 $cap_y [expr {$cap_x - $cap_half_width + 1.0}] $cap_y
+
+    # output into the top of the bottom plate
+    wire metal3 0.5 $strip $channel(Z) $strip [expr {[dict get $cc top] - 0.3}]
+
+    # risers between the channels
+    foreach net {G9 O1 VBA VBB} {
+        wire metal2 0.28 $riser($net) $channel($net,n) $riser($net) $channel($net)
+        via via2 $riser($net) $channel($net,n)
+        via via2 $riser($net) $channel($net)
+    }
+
+    # tracks
+    set edge [expr {$width - 0.23}]
+    track $channel(NA)    [lindex [dict get $md4 stripes] 0] [lindex [dict get $md3 stripes] 1]
+    track $channel(VBB,n) $riser(VBB)                        [lindex [dict get $md4 stripes] 1]
+    track $channel(G9,n)  $riser(G9)                         [lindex [dict get $mb stripes] 1]
+    track $channel(VBN)   0.23                               [lindex [dict get $md5b stripes] 0]
+    track $channel(O1,n)  $riser(O1)                         [lindex [dict get $m6 stripes] 0]
+    track $channel(VBA,n) $riser(VBA)                        [lindex [dict get $md5a stripes] 1]
+    track $channel(Z)     [lindex [dict get $m9 stripes] 3]  $edge
+    track $channel(G9)    $body1                             [lindex [dict get $m9 stripes] 0]
+    track $channel(O1)    0.23                               $riser(O1)
+    track $channel(VBA)   0.23                               [dict get $md2 x]
+    track $channel(PA)    [lindex [dict get $md1 stripes] 1] [lindex [dict get $md2 stripes] 2]
+    track $channel(VBB)   $riser(VBB)                        [lindex [dict get $md6 stripes] 1]
+    track $channel(VBP)   0.23                               [lindex [dict get $mf stripes] 0]
+
+    # rails
+    rect metal3 0 [expr {$vss - 0.5}] $width [expr {$vss + 0.5}]
+    rect metal3 0 [expr {$vdd - 0.5}] $width [expr {$vdd + 0.5}]
+    foreach device [list $md5b $md5a $mb $md4 $md3 $m6] {
+        stack [dict get $device x] $vss 1 3
+    }
+    stack [dict get $rz guard] $vss 1 3
+    foreach device [list $mf $m9 $md1 $md6] {
+        stack [dict get $device x] $vdd 1 3
+    }
+
+    # ports
+    pin metal3 VDD 0 [expr {$vdd - 0.5}] 1.0 [expr {$vdd + 0.5}]
+    pin metal3 VSS 0 [expr {$vss - 0.5}] 1.0 [expr {$vss + 0.5}]
+    foreach net {VBP VBA O1 VBN} {
+        pin metal3 $net 0 [expr {$channel($net) - 0.23}] 0.5 [expr {$channel($net) + 0.23}]
+    }
+    pin metal3 Z [expr {$width - 0.5}] [expr {$channel(Z) - 0.23}] $width [expr {$channel(Z) + 0.23}]
+
+    # The cell is written before it is saved: saving under a path renames it.
+}
+
+proc draw_vtoi {} {
+    global channel ends
+    # floor plan: rails, the two rows' tie lines, switches and capacitors
+    set width    138.0
+    set vss      0.5
+    set vdd      76.4
+    set ground   10.0
+    set supply   55.6
+    set cascodes [expr {$supply - 5.84}]
+    set switch_y 25.12
+    set jog      50.2
+    set cap_y    59.5
+
+    # Where a rising and a falling drop share an x, the falling one's track lies higher:
+    # diode_fb over gate_p, diode_z over FB, turn over Z.
+    set channel(F)        20.4
+    set channel(vbn_on)   20.4
+    set channel(FB)       21.2
+    set channel(en_n)     21.2
+    set channel(O)        22.0
+    set channel(vbp_on)   22.0
+    set channel(Z)        22.8
+    set channel(gate_p)   23.6
+    set channel(diode_z)  24.4
+    set channel(turn)     25.2
+    set channel(diode_fb) 26.0
+    set channel(gate_n)   26.8
+    set channel(bias_a)   27.6
+    set channel(bias_b)   28.4
+    set channel(VBN)      29.2
+    set channel(VBP)      30.0
+    set channel(EN)       30.8
+
+    set channel(r37) 9.9
+    set channel(r53) 10.7
+    set channel(r61) 9.9
+    set channel(r65) 10.7
+    set channel(r67) 9.9
+    set channel(VCM) 10.7
+
+    set channel(T0) 39.6
+    set channel(T1) 40.4
+    set channel(T2) 41.2
+    set channel(T3) 42.0
+    set channel(T4) 42.8
+
+    # Rset: 68 units in series between two dummies. F and VCM sit on bottom heads, which puts
+    # every tap, all odd, on a top junction.
+    set rset [res xrset 67.0 4.55 3.225 70]
+    set bodies [dict get $rset bodies]
+    set head(top)    [dict get $rset top]
+    set head(bottom) [dict get $rset bottom]
+    for {set k 1} {$k < 68} {incr k} {
+        set y [expr {$k % 2 ? $head(top) : $head(bottom)}]
+        wire metal1 0.5 [lindex $bodies $k] $y [lindex $bodies [expr {$k + 1}]] $y
+    }
+
+    # dummies to VSS
+    set rset_guard [dict get $rset guard]
+    foreach y [list $head(top) $head(bottom)] {
+        wire metal1 0.5 $rset_guard $y [lindex $bodies 0] $y
+    }
+    set last [lindex $bodies 69]
+    wire metal1 0.5 $last $head(bottom) $last $head(top)
+    via via1 $last $head(bottom)
+    drop $last $head(bottom) $vss
+    stack $rset_guard $vss 1 3
+
+    # ends and taps
+    via via1 [lindex $bodies 1] $head(bottom)
+    land F [lindex $bodies 1] $head(bottom)
+    via via1 [lindex $bodies 68] $head(bottom)
+    land VCM [lindex $bodies 68] $head(bottom)
+    foreach k {37 53 61 65 67} {
+        set x [expr {([lindex $bodies $k] + [lindex $bodies [expr {$k + 1}]]) / 2}]
+        via via1 $x $head(top)
+        land r$k $x $head(top)
+    }
+
+    # segment switches 8.06 apart, for the 1.27 between wells on different nets;
+    # drain, body and gate each onto its track
+    set x 98.76
+    foreach {name drain body gate stripe offset} {
+        xm45 r37 r53 T4 1  2.84
+        xm46 r53 r61 T3 1  2.84
+        xm47 r61 r65 T2 1  2.84
+        xm48 r65 r67 T1 1 -3.04
+        xm49 r67 VCM T0 5  2.84
+    } {
+        set switch [mos sky130_fd_pr__pfet_01v8_lvt $name $x $switch_y 0 w 26 l 0.35 nf 8]
+        mos_tie $switch
+        mos_strap $switch 1
+        land $drain [lindex [dict get $switch stripes] $stripe] [expr {[dict get $switch near] + 0.1}]
+        set body_x [expr {$x + $offset}]
+        via via1 $body_x [dict get $switch guard]
+        land $body $body_x [dict get $switch guard]
+        lassign [mos_gate $switch] gate_x gate_y
+        land $gate $gate_x $gate_y
+        set x [expr {$x + 8.06}]
+    }
+
+    # lower row: Rset mirror, class-AB stack, loop pair and tail, fold, enable
+    set edge 4.5
+    set m28 [mos_row nfet_01v8_lvt xm28 [advance edge 4   1 0]    $ground 0 w 8 l 4]
+    set m30 [mos_row nfet_01v8_lvt xm30 [advance edge 0.5 1 0.53] $ground 0 w 8 l 0.5]
+    set m29 [mos_row nfet_01v8_lvt xm29 [advance edge 4   1 0.53] $ground 0 w 8 l 4]
+    set m31 [mos_row nfet_01v8_lvt xm31 [advance edge 0.5 1 0.53] $ground 0 w 8 l 0.5]
+    set m21 [mos_row nfet_01v8_lvt xm21 [advance edge 4   2 0.53] $ground 0 w 8 l 4 nf 2]
+    set m22 [mos_row nfet_01v8_lvt xm22 [advance edge 1   4 0.03] $ground 0 w 2 l 1 nf 4]
+    set m17 [mos_row nfet_01v8_lvt xm17 [advance edge 1   1 0.53] $ground 0 w 2 l 1]
+    set m1  [mos_row nfet_01v8_lvt xm1  [advance edge 1   1 0.03] $ground 0 w 8 l 1]
+    set m2  [mos_row nfet_01v8_lvt xm2  [advance edge 1   1 0.53] $ground 0 w 8 l 1]
+    set m3  [mos_row nfet_01v8     xm3  [advance edge 2   1 0.03] $ground 0 w 2 l 2]
+    set m20 [mos_row nfet_01v8     xm20 [advance edge 2   1 0.53] $ground 0 w 2 l 2]
+    set m12 [mos_row nfet_01v8_lvt xm12 [advance edge 1   1 0.03] $ground 0 w 3 l 1]
+    set m13 [mos_row nfet_01v8     xm13 [advance edge 0.5 1 0.03] $ground 0 w 4 l 0.5]
+    set m14 [mos_row nfet_01v8_lvt xm14 [advance edge 1   2 0.03] $ground 0 w 3 l 1 nf 2]
+    set m15 [mos_row nfet_01v8     xm15 [advance edge 0.5 2 0.03] $ground 0 w 4 l 0.5 nf 2]
+
+    # enable group: the taller XM43, the other PMOS, the NMOS, each well kind 0.4 apart
+    set m43 [mos_row pfet_01v8 xm43 [advance edge 0.15 1 -0.4] $ground 0 w 0.84 l 0.15]
+    foreach name {xm35 xm36 xm38 xm39 xm40} overlap {0.03 0.53 0.53 0.53 0.53} {
+        set enable($name) [mos_row pfet_01v8 $name [advance edge 0.15 1 $overlap] $ground 0 w 0.42 l 0.15]
+    }
+    foreach name {xm44 xm34 xm32 xm33 xm37 xm41 xm42} overlap {-0.4 0.53 0.53 0.53 0.53 0.53 0.53} {
+        set enable($name) [mos_row nfet_01v8 $name [advance edge 0.15 1 $overlap] $ground 0 w 0.42 l 0.15]
+    }
+
+    # lower row ties
+    foreach device [list $m28 $m29 $m21 $m3 $m20 $m12 $m14 $m43] {
+        mos_tie $device
+    }
+    foreach name {xm35 xm36 xm38 xm39 xm40 xm44 xm33 xm37 xm41 xm42} {
+        mos_tie $enable($name)
+    }
+    foreach {first last} [list $m28 $m15 $m43 $enable(xm40) $enable(xm44) $enable(xm42)] {
+        tie_line $first $last
+    }
+    foreach device [list $m28 $m29 $m3 $m12 $enable(xm44)] {
+        set x [dict get $device x]
+        via via1 $x $ground
+        drop $x $ground $vss
+    }
+
+    # enable PMOS tie line up to VDD
+    set x [dict get $m43 x]
+    stack $x $ground 1 4
+    wire metal4 0.5 $x $ground $x $vdd
+    via via3 $x $vdd
+
+    # lower row gates
+    foreach {device net} [list $m28 gate_n $m29 gate_n $m30 VBN $m31 VBN $m1 FB $m2 Z $m3 vbn_on \
+            $m12 turn $m13 VBN $m14 turn $m15 VBN $m43 EN $enable(xm35) EN $enable(xm44) EN \
+            $enable(xm33) en_n] {
+        lassign [mos_gate $device] x y
+        land $net $x $y
+    }
+    gate_bar $m3 [dict get $m3 x] [gate_end $m20]
+    gate_bar $enable(xm35) [dict get $enable(xm35) x] [gate_end $enable(xm40)]
+    gate_bar $enable(xm44) [dict get $enable(xm44) x] [gate_end $enable(xm32)]
+    gate_bar $enable(xm33) [dict get $enable(xm33) x] [gate_end $enable(xm42)]
+
+    # lower row drains
+    foreach {device parity part net} [list $m30 1 full F $m31 1 full O $m17 0 full gate_n \
+            $m17 1 full gate_p $m1 1 far diode_fb $m2 1 far diode_z $m20 1 full bias_a \
+            $m13 1 full turn $m15 1 far gate_n $m43 1 full en_n] {
+        lassign [mos_strap $device $parity $part] x y
+        land $net $x $y
+    }
+    # A strap on a 0.42 um column is shorter than one via: each takes a single via1.
+    foreach {name stripe net} {xm35 1 vbp_on xm36 1 gate_p xm38 1 diode_fb xm39 1 diode_z
+            xm40 1 bias_a xm44 1 en_n xm34 0 vbp_on xm34 1 VBP xm32 0 vbn_on xm32 1 VBN
+            xm33 1 vbn_on xm37 1 gate_n xm41 1 turn xm42 1 bias_b} {
+        set device $enable($name)
+        set x [lindex [dict get $device stripes] $stripe]
+        set y [expr {([dict get $device near] + [dict get $device far]) / 2}]
+        via via1 $x $y
+        land $net $x $y
+    }
+
+    # cascode sources
+    bridge $m28 $m30
+    bridge $m29 $m31
+    bridge $m12 $m13
+
+    # stack_n, bias_b
+    mos_diode $m21
+    lassign [mos_strap $m21 1] stack_x
+    mos_diode $m22 [gate_end $m17]
+    mos_strap $m22 0 near
+    set y [expr {[dict get $m22 near] + 0.5}]
+    wire metal2 0.28 $stack_x $y [lindex [dict get $m22 stripes] 0] $y
+    set x [expr {([lindex [dict get $m22 stripes] 1] + [lindex [dict get $m22 stripes] 2]) / 2}]
+    via via1 $x [dict get $m22 gate]
+    land bias_b $x [dict get $m22 gate]
+
+    # ota_tail and pull_down
+    mos_strap $m1 0 near
+    mos_strap $m2 0 near
+    mos_strap $m3 1
+    mos_strap $m14 1
+    mos_strap $m15 0 near
+    set y [expr {$ground + 1.5}]
+    wire metal2 0.28 [lindex [dict get $m1 stripes] 0] $y [lindex [dict get $m3 stripes] 1] $y
+    wire metal2 0.28 [lindex [dict get $m14 stripes] 1] $y [lindex [dict get $m15 stripes] 0] $y
+
+    # upper row: Rset mirror and class-AB stack, loop amplifier loads over their cascodes
+    set edge 0.6
+    set m24 [mos_row pfet_01v8_lvt xm24 [advance edge 4   1 0]    $supply 1 w 16 l 4]
+    set m26 [mos_row pfet_01v8     xm26 [advance edge 0.5 1 0.53] $supply 1 w 16 l 0.5]
+    set m25 [mos_row pfet_01v8_lvt xm25 [advance edge 4   1 0.53] $supply 1 w 16 l 4]
+    set m27 [mos_row pfet_01v8     xm27 [advance edge 0.5 1 0.53] $supply 1 w 16 l 0.5]
+    set m18 [mos_row pfet_01v8_lvt xm18 [advance edge 4   2 0.53] $supply 1 w 16 l 4 nf 2]
+    set m19 [mos_row pfet_01v8_lvt xm19 [advance edge 0.5 4 0.03] $supply 1 w 8 l 0.5 nf 4]
+    set m16 [mos_row pfet_01v8_lvt xm16 [advance edge 0.5 1 0.53] $supply 1 w 8 l 0.5]
+    set m8  [mos_row pfet_01v8_lvt xm8  [advance edge 1   2 0.03] $supply 1 w 4 l 1 nf 2]
+    set m4  [mos_row pfet_01v8_lvt xm4  [advance edge 1   1 0.53] $supply 1 w 4 l 1]
+    set m6  [mos_row pfet_01v8_lvt xm6  [advance edge 1   1 0.53] $supply 1 w 4 l 1]
+    set m10 [mos_row pfet_01v8_lvt xm10 [advance edge 1   1 0.53] $supply 1 w 4 l 1]
+    set m23 [mos_row pfet_01v8     xm23 [advance edge 2   1 0.53] $supply 1 w 4 l 2]
+
+    # XM9's outer source lies under XM8's drain.
+    set edge [expr {[dict get $m8 x] + 0.79 - 1.625}]
+    set m9  [mos_row pfet_01v8 xm9  [advance edge 0.5 2 0]    $cascodes 1 w 4 l 0.5 nf 2]
+    set m5  [mos_row pfet_01v8 xm5  [advance edge 0.5 1 0.53] $cascodes 1 w 4 l 0.5]
+    set m7  [mos_row pfet_01v8 xm7  [advance edge 0.5 1 0.53] $cascodes 1 w 4 l 0.5]
+    set m11 [mos_row pfet_01v8 xm11 [advance edge 0.5 1 0.53] $cascodes 1 w 4 l 0.5]
+
+    # Fill the notch between the stack's well and the cascodes': it is under the nwell spacing.
+    rect nwell [expr {[dict get $m16 x] + 1.0}] [expr {$supply + 0.265 - 9.84}] \
+        [expr {[dict get $m9 x] - 1.4}] [expr {$cascodes + 0.4}]
+
+    # upper row ties
+    foreach device [list $m24 $m25 $m18 $m8 $m4 $m6 $m10 $m23] {
+        mos_tie $device
+    }
+    tie_line $m9 $m11
+    tie_line $m24 $m23
+
+    # VDD strap, stacked off XM18's centre, which is its drain
+    rect metal3 [expr {[dict get $m24 x] - [dict get $m24 half_width]}] [expr {$supply - 0.5}] \
+        [expr {[dict get $m23 x] + [dict get $m23 half_width]}] [expr {$supply + 0.5}]
+    foreach x [list [dict get $m24 x] [dict get $m25 x] [expr {[dict get $m18 x] - 2.0}] [dict get $m16 x] \
+            [dict get $m4 x] [dict get $m10 x] [dict get $m23 x]] {
+        stack $x $supply 1 3
+    }
+
+    # strap up to the rail, clear of XC1
+    foreach x {21.5 46.5} {
+        wire metal3 1.0 $x $supply $x $vdd
+    }
+
+    # upper row gates
+    foreach {device net} [list $m24 gate_p $m25 gate_p $m26 VBP $m27 VBP $m8 diode_fb $m9 VBP \
+            $m23 vbp_on] {
+        lassign [mos_gate $device] x y
+        land $net $x $y
+    }
+    gate_bar $m8 [dict get $m8 x] [gate_end $m4]
+    gate_bar $m9 [dict get $m9 x] [gate_end $m11]
+
+    # diode_z leaves its bar beyond XM10, clear of the cascodes
+    set x [expr {[dict get $m10 x] + 1.17}]
+    gate_bar $m6 [expr {[lindex [dict get $m6 stripes] 0] - 0.14}] [expr {$x + 0.14}]
+    via via1 $x [dict get $m10 gate]
+    land diode_z $x [dict get $m10 gate]
+
+    # upper row drains
+    foreach {device parity part net} [list $m26 1 full F $m27 1 full O $m16 0 near gate_p \
+            $m16 1 far gate_n $m19 1 far bias_a $m9 1 far gate_p $m5 1 full diode_fb \
+            $m7 1 full diode_z $m11 1 full turn $m23 1 full bias_b] {
+        lassign [mos_strap $device $parity $part] x y
+        land $net $x $y
+    }
+
+    # cascode sources
+    bridge $m24 $m26
+    bridge $m25 $m27
+    foreach {load lower} [list $m8 $m9 $m4 $m5 $m6 $m7 $m10 $m11] {
+        lassign [mos_strap $load 1] drain_x drain_y
+        set source_x [lindex [dict get $lower stripes] 0]
+        set source_y [lindex [mos_strap $lower 0 near] 1]
+        wire metal2 0.28 $drain_x $drain_y $drain_x $jog
+        wire metal2 0.28 $drain_x $jog $source_x $jog
+        wire metal2 0.28 $source_x $jog $source_x $source_y
+    }
+
+    # stack_p, bias_a
+    mos_diode $m18
+    lassign [mos_strap $m18 1] stack_x
+    mos_diode $m19 [gate_end $m16]
+    mos_strap $m19 0 near
+    set y [expr {$supply - 2.5}]
+    wire metal2 0.28 $stack_x $y [lindex [dict get $m19 stripes] 0] $y
+
+    # compensation: series resistors beside the two plates
+    set centre(c3) 88.51
+    set centre(c2) 121.57
+    set comp [res xrcomp 69.48 $cap_y 24 2]
+    mim xc3 $centre(c3) $cap_y 30 30
+    set c2 [mim xc2 $centre(c2) $cap_y 30 30]
+    lassign [dict get $comp bodies] comp_p comp_n
+    set top [dict get $comp top]
+    foreach {x net} [list $comp_p gate_p $comp_n gate_n] {
+        via via1 $x [dict get $comp bottom]
+        land $net $x [dict get $comp bottom]
+        stack $x $top 1 4
+    }
+    wire metal4 0.5 $comp_n $top [expr {$centre(c3) - 15.0}] $top
+    set over [expr {[dict get $c2 top] + 0.6}]
+    wire metal4 0.5 $comp_p $top $comp_p $over
+    wire metal4 0.5 $comp_p $over $centre(c2) $over
+    wire metal4 0.5 $centre(c2) $over $centre(c2) [expr {[dict get $c2 plate] - 0.5}]
+
+    # Each bottom plate's metal4 strip lies 0.26 inside its cell box: XC3's runs down to VSS,
+    # which the resistors' guard joins below the plate, and XC2's up to VDD.
+    foreach cap {c3 c2} {
+        set strip($cap) [expr {$centre($cap) + 15.67}]
+    }
+    set under [expr {$cap_y - 15.9}]
+    wire metal4 0.48 $strip(c3) [expr {$cap_y - 15.0}] $strip(c3) $vss
+    via via3 $strip(c3) $vss
+    set x [dict get $comp guard]
+    wire metal1 0.23 $x $under $x [expr {$under + 1.6}]
+    stack $x $under 1 4
+    wire metal4 0.5 $x $under $strip(c3) $under
+    wire metal4 0.48 $strip(c2) [expr {$cap_y + 15.0}] $strip(c2) $vdd
+    via via3 $strip(c2) $vdd
+
+    # lead capacitor over the upper row: O into its top plate, Z into its bottom plate's strip
+    set lead 15.4
+    set c1 [mim xc1 10.03 66.0 $lead $lead]
+    set lead_bottom [expr {[dict get $c1 top] - $lead - 0.4}]
+    set strip(c1) [expr {10.03 + $lead / 2 + 0.67}]
+    foreach {net x wire_width reach} [list O 16.5 0.5 0.9 Z $strip(c1) 0.48 0.6] {
+        wire metal4 $wire_width $x $channel($net) $x [expr {$lead_bottom + $reach}]
+        via via3 $x $channel($net)
+        lappend ends($net) $x
+    }
+
+    # rails
+    rect metal3 0 [expr {$vss - 0.5}] $width [expr {$vss + 0.5}]
+    rect metal3 0 [expr {$vdd - 0.5}] $width [expr {$vdd + 0.5}]
+
+    # ports
+    pin metal3 VDD 0 [expr {$vdd - 0.5}] 1.0 [expr {$vdd + 0.5}]
+    pin metal3 VSS 0 [expr {$vss - 0.5}] 1.0 [expr {$vss + 0.5}]
+    foreach net {F FB O Z VBN VBP EN} {
+        lappend ends($net) 0.23
+        pin metal3 $net 0 [expr {$channel($net) - 0.23}] 0.5 [expr {$channel($net) + 0.23}]
+    }
+    foreach net {VCM T0 T1 T2 T3 T4} {
+        lappend ends($net) [expr {$width - 0.23}]
+        pin metal3 $net [expr {$width - 0.5}] [expr {$channel($net) - 0.23}] $width \
+            [expr {$channel($net) + 0.23}]
+    }
+
+    # tracks
+    foreach net [lsort [array names ends]] {
+        track $channel($net) [tcl::mathfunc::min {*}$ends($net)] [tcl::mathfunc::max {*}$ends($net)]
+    }
+
+    # The cell is written before it is saved: saving under a path renames it.
+}
+
+# ============================================================================
+# Leaves
+# ============================================================================
+
+foreach leaf {follower input classab vtoi} {
+    load ramuf_ddta_$leaf -silent
+    draw_$leaf
+}
+
+# ============================================================================
+# DDTA
+# ============================================================================
+
+load ramuf_ddta -silent
+
+# A leaf's origin goes to (x, y): its Magic box reaches past the GDS one where
+# a well overhangs, so the lower-left corner would shift it.
+proc leaf {cell x y} {
+    box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
+    getcell $cell child 0 0
+}
+
+# metal3 stub, metal4 line, metal5 line
+proc stub {y x0 x1} {
+    rect metal3 $x0 [expr {$y - 0.23}] $x1 [expr {$y + 0.23}]
+}
+
+proc line {x y0 y1} {
+    rect metal4 [expr {$x - 0.15}] $y0 [expr {$x + 0.15}] $y1
+}
+
+proc bus {y x0 x1} {
+    rect metal5 $x0 [expr {$y - 0.8}] $x1 [expr {$y + 0.8}]
+}
+
+proc via4 {x y} {
+    rect metal5 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
+    rect via4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
+}
+
+# stub from a leaf's edge port to a line, with its via
+proc join {y x0 x1} {
+    stub $y $x0 $x1
+    via via3 $x1 $y
+}
+
+# floor plan: the V-to-I along the bottom, input, class-AB and follower above,
+# with a channel on the left and one between each pair of upper leaves
+set channel_left 12.0
+set row          82.9
+set vi_x         $channel_left
+set in_x         $channel_left
+set ab_x         [expr {$in_x + 62.79 + 8.0}]
+set fo_x         [expr {$ab_x + 30.5 + 8.0}]
+set right        [expr {$fo_x + 32.13}]
+set top          [expr {$row + 47.08}]
+
+leaf ramuf_ddta_vtoi     $vi_x 0
+leaf ramuf_ddta_input    $in_x $row
+leaf ramuf_ddta_classab  $ab_x $row
+leaf ramuf_ddta_follower $fo_x $row
+
+# leaf port heights
+set in_right [expr {$in_x + 62.79}]
+set ab_right [expr {$ab_x + 30.5}]
+set vi_right [expr {$vi_x + 138.0}]
+
+# ----------------------------------------------------------------------------
+# Supplies
+# ----------------------------------------------------------------------------
+# VSS on metal4 at x 1 and VDD at x 3 in the left channel
+line 1.0 0.0 [expr {$row + 1.0}]
+line 3.0 75.9 [expr {$row + 44.52}]
+join 0.5 $vi_x 1.0
+join 76.4 $vi_x 3.0
+rect metal3 1.0 0.0 $vi_x 1.0
+rect metal3 3.0 75.9 $vi_x 76.9
+rect metal3 1.0 $row $in_x [expr {$row + 1.0}]
+via via3 1.0 [expr {$row + 0.5}]
+rect metal3 3.0 [expr {$row + 43.52}] $in_x [expr {$row + 44.52}]
+via via3 3.0 [expr {$row + 44.02}]
+
+# VSS rails of the upper leaves
+rect metal3 $in_right $row $ab_x [expr {$row + 1.0}]
+rect metal3 $ab_right $row 119.7 [expr {$row + 1.0}]
+via via3 119.5 [expr {$row + 0.5}]
+line 119.5 $row [expr {$row + 23.67}]
+rect metal3 119.3 [expr {$row + 22.67}] $fo_x [expr {$row + 23.67}]
+via via3 119.5 [expr {$row + 23.17}]
+
+# VDD rails of the upper leaves
+rect metal3 $in_right [expr {$row + 43.52}] 78.2 [expr {$row + 44.52}]
+via via3 78.0 [expr {$row + 44.02}]
+line 78.0 [expr {$row + 40.5}] [expr {$row + 44.52}]
+rect metal3 77.8 [expr {$row + 40.5}] $ab_x [expr {$row + 41.5}]
+via via3 78.0 [expr {$row + 41.0}]
+rect metal3 $ab_right [expr {$row + 40.5}] 114.7 [expr {$row + 41.5}]
+via via3 114.5 [expr {$row + 41.0}]
+line 114.5 [expr {$row + 40.5}] [expr {$row + 47.08}]
+rect metal3 114.3 [expr {$row + 46.08}] [expr {$fo_x + 1.5}] [expr {$row + 47.08}]
+via via3 114.5 [expr {$row + 46.58}]
+
+# ----------------------------------------------------------------------------
+# Between input and class-AB
+# ----------------------------------------------------------------------------
+set o1_x  76.0
+set vba_x 77.5
+set vbp_x 79.0
+set vbn_x 80.5
+set gap_vbn 79.3
+set gap_vbp 80.3
+
+line $o1_x  [expr {$row + 9.6}]  [expr {$row + 31.6}]
+join [expr {$row + 9.6}]  $in_right $o1_x
+join [expr {$row + 31.6}] $ab_x     $o1_x
+
+line $vba_x [expr {$row + 32.4}] [expr {$row + 35.02}]
+join [expr {$row + 35.02}] $in_right $vba_x
+join [expr {$row + 32.4}]  $ab_x     $vba_x
+
+line $vbp_x $gap_vbp [expr {$row + 36.62}]
+join [expr {$row + 36.62}] $in_right $vbp_x
+join [expr {$row + 34.8}]  $ab_x     $vbp_x
+
+line $vbn_x $gap_vbn 100.0
+join [expr {$row + 11.4}] $in_right $vbn_x
+join [expr {$row + 9.4}]  $ab_x     $vbn_x
+
+# ----------------------------------------------------------------------------
+# VBN and VBP down to the V-to-I
+# ----------------------------------------------------------------------------
+join $gap_vbn 8.0 $vbn_x
+via via3 8.0 $gap_vbn
+line 8.0 29.2 $gap_vbn
+join 29.2 $vi_x 8.0
+
+join $gap_vbp 10.0 $vbp_x
+via via3 10.0 $gap_vbp
+line 10.0 30.0 $gap_vbp
+join 30.0 $vi_x 10.0
+
+# VBN across the class-AB to the follower
+via4 $vbn_x 100.0
+bus 100.0 $vbn_x 117.5
+via4 117.5 100.0
+line 117.5 100.0 [expr {$row + 27.4}]
+join [expr {$row + 27.4}] [expr {$fo_x + 0.27}] 117.5
+
+# ----------------------------------------------------------------------------
+# Z to the follower, the V-to-I and the feedback input
+# ----------------------------------------------------------------------------
+set z_y [expr {$row + 30.0}]
+join $z_y $ab_right 116.0
+line 116.0 $z_y [expr {$row + 37.6}]
+join [expr {$row + 37.6}] [expr {$fo_x + 0.27}] 116.0
+via4 116.0 $z_y
+bus $z_y 0.0 116.0
+via4 6.0 $z_y
+line 6.0 22.8 $z_y
+join 22.8 $vi_x 6.0
+join [expr {$row + 13.63}] $in_x 6.0
+
+# ----------------------------------------------------------------------------
+# W from the follower output to its inverting input
+# ----------------------------------------------------------------------------
+set w_y  [expr {$row + 40.0}]
+set out_x [expr {$fo_x + 21.41}]
+join [expr {$row + 36.8}] [expr {$fo_x + 0.27}] 118.5
+line 118.5 [expr {$row + 36.8}] $w_y
+via4 118.5 $w_y
+bus $w_y 118.5 $right
+via via3 $out_x $w_y
+via4 $out_x $w_y
+
+# ----------------------------------------------------------------------------
+# V-to-I loop, F to FB
+# ----------------------------------------------------------------------------
+join 20.4 $vi_x 11.0
+join 21.2 $vi_x 11.0
+line 11.0 20.4 21.2
+
+# ----------------------------------------------------------------------------
+# Ports
+# ----------------------------------------------------------------------------
+# signals on the left and right edges, supplies on the channel lines
+pin metal3 O    0.0 21.77 $vi_x 22.23
+pin metal3 VBP  0.0 29.77 10.0 30.23
+pin metal3 EN   0.0 30.57 $vi_x 31.03
+pin metal3 Y3   0.0 [expr {$row + 1.37}]  $in_x [expr {$row + 1.83}]
+pin metal2 RSTN 0.0 [expr {$row + 21.76}] $in_x [expr {$row + 22.76}]
+pin metal3 Y1   0.0 [expr {$row + 30.39}] $in_x [expr {$row + 31.39}]
+pin metal3 Y2   0.0 [expr {$row + 42.69}] $in_x [expr {$row + 43.15}]
+pin metal5 Z    0.0 [expr {$z_y - 0.8}] 1.6 [expr {$z_y + 0.8}]
+pin metal5 W    [expr {$right - 1.6}] [expr {$w_y - 0.8}] $right [expr {$w_y + 0.8}]
+pin metal3 VCM  $vi_right 10.47 $right 10.93
+set bit 0
+foreach y {39.6 40.4 41.2 42.0 42.8} {
+    pin metal3 T$bit $vi_right [expr {$y - 0.23}] $right [expr {$y + 0.23}]
+    incr bit
+}
+pin metal4 VSS 0.85 0.0 1.15 2.0
+pin metal4 VDD 2.85 [expr {$row + 42.5}] 3.15 [expr {$row + 44.52}]
+
+gds write ramuf_ddta.gds
+quit -noprompt
