@@ -41,12 +41,16 @@ build/ramuf_ddta_cells.spice: build/ramuf_ddta.spice $(LEAVES:%=cells/%.cir)
 # ----------------------------------------------------------------------------
 layout: build/layout/ramuf_ddta.gds
 
+build/layout/ramuf_bias.gds: build/layout/ramuf_ddta.gds
+
 build/layout/ramuf_ddta.gds: layout/ramuf_ddta.tcl
 	rm -rf build/layout && mkdir -p build/layout
 	cd build/layout && $(MAGIC) -dnull -noconsole \
 	  -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
 	  ../../layout/ramuf_ddta.tcl > magic.log 2>&1
-	@test -s $@ || { echo "magic wrote no $@; see build/layout/magic.log"; exit 1; }
+	@for cell in ramuf_ddta ramuf_bias; do \
+	  test -s build/layout/$$cell.gds || { echo "magic wrote no $$cell.gds; see build/layout/magic.log"; exit 1; }; \
+	done
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

@@ -5,14 +5,14 @@
 *.PININFO VDD:B VSS:B IBIAS:B RST_N:I RSTN:O IB_BS:B IB_HP:B IB_BP:B IB_LP:B IB_AP:B
 
 * reference diode, Vov 0.1 V leaves the sinks saturated at 0.25 V
-XMREF IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMREF IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * one 5 uA sink for each DDTA
-XMBS IB_BS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMHP IB_HP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMBP IB_BP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMLP IB_LP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMAP IB_AP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMBS IB_BS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMHP IB_HP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMBP IB_BP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMLP IB_LP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMAP IB_AP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * reset buffer, two inverters
 XMI1N RSTB RST_N VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -21,6 +21,4 @@ XMI1P RSTB RST_N VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as
 XMI2N RSTN RSTB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMI2P RSTN RSTB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
-* wire loads
-Cw_rstb RSTB VSS 3f
 .ends

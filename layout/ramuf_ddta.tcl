@@ -1158,6 +1158,85 @@ proc draw_vtoi {} {
     # The cell is written before it is saved: saving under a path renames it.
 }
 
+proc draw_bias {} {
+    # floor plan: sinks and inverter NMOS on one guard line, inverter PMOS above
+    # the channel with their gates facing it
+    set sink_y 3.0
+    set sink_pitch 5.72
+    set vss 0.37
+    set vdd 18.4
+    set channel(IBIAS) 7.0
+    set channel(IB_BS) 7.8
+    set channel(IB_HP) 8.6
+    set channel(IB_BP) 9.4
+    set channel(IB_LP) 10.2
+    set channel(IB_AP) 11.0
+    set channel(RST_N) 11.8
+    set channel(RSTB)  12.6
+    set channel(RSTN)  13.4
+
+    # the reference and its five copies in one row, one orientation
+    set x 4.0
+    foreach {name net} {xmref IBIAS xmbs IB_BS xmhp IB_HP xmbp IB_BP xmlp IB_LP xmap IB_AP} {
+        set sink($name) [mos sky130_fd_pr__nfet_01v8 $name $x $sink_y 0 w 4 l 2 nf 2]
+        set sink_net($name) $net
+        set x [expr {$x + $sink_pitch}]
+    }
+
+    # reset buffer
+    set m1n [mos sky130_fd_pr__nfet_01v8 xmi1n 38.0 1.21  0 w 0.42 l 0.15]
+    set m2n [mos sky130_fd_pr__nfet_01v8 xmi2n 41.0 1.42  0 w 0.84 l 0.15]
+    set m1p [mos sky130_fd_pr__pfet_01v8 xmi1p 38.0 15.56 1 w 0.84 l 0.15]
+    set m2p [mos sky130_fd_pr__pfet_01v8 xmi2p 42.1 15.98 1 w 1.68 l 0.15]
+    rect nwell 36.9 14.0 43.2 [expr {15.98 + 0.84 + 0.92}]
+
+    # sources on the body, gates and drains to the channel
+    foreach name [array names sink] {
+        mos_tie $sink($name)
+        lassign [mos_gate $sink($name)] x y
+        drop $x $y $channel(IBIAS)
+        lassign [mos_strap $sink($name) 1] x y
+        drop $x $y $channel($sink_net($name))
+    }
+    foreach {device gate drain} [list $m1n RST_N RSTB $m2n RSTB RSTN $m1p RST_N RSTB $m2p RSTB RSTN] {
+        mos_tie $device
+        lassign [mos_gate $device] x y
+        drop $x $y $channel($gate)
+        set x [lindex [dict get $device stripes] 1]
+        set y [expr {([dict get $device near] + [dict get $device far]) / 2}]
+        via via1 $x $y
+        drop $x $y $channel($drain)
+    }
+
+    # tracks, from the left edge where they are ports
+    track $channel(IBIAS) 0.5 [lindex [dict get $sink(xmap) stripes] 0]
+    foreach name {xmbs xmhp xmbp xmlp xmap} {
+        track $channel($sink_net($name)) 0.5 [dict get $sink($name) x]
+    }
+    track $channel(RST_N) 0.5 [lindex [dict get $m1p stripes] 0]
+    track $channel(RSTB) [lindex [dict get $m1n stripes] 1] [lindex [dict get $m2p stripes] 0]
+    track $channel(RSTN) 0.5 [lindex [dict get $m2p stripes] 1]
+
+    # rails
+    rect metal3 0 [expr {$vss - 0.5}] 43.2 [expr {$vss + 0.5}]
+    rect metal3 0 [expr {$vdd - 0.5}] 43.2 [expr {$vdd + 0.5}]
+    foreach device [list $sink(xmref) $sink(xmbs) $sink(xmhp) $sink(xmbp) $sink(xmlp) $sink(xmap) $m1n $m2n] {
+        stack [dict get $device x] $vss 1 3
+    }
+    foreach device [list $m1p $m2p] {
+        set x [dict get $device x]
+        stack $x [dict get $device guard] 1 3
+        wire metal3 0.5 $x [dict get $device guard] $x $vdd
+    }
+
+    # ports
+    pin metal3 VSS 0 [expr {$vss - 0.5}] 1.0 [expr {$vss + 0.5}]
+    pin metal3 VDD 0 [expr {$vdd - 0.5}] 1.0 [expr {$vdd + 0.5}]
+    foreach net {IBIAS IB_BS IB_HP IB_BP IB_LP IB_AP RST_N RSTN} {
+        pin metal3 $net 0.5 [expr {$channel($net) - 0.23}] 1.0 [expr {$channel($net) + 0.23}]
+    }
+}
+
 # ============================================================================
 # Leaves
 # ============================================================================
@@ -1362,4 +1441,13 @@ pin metal4 VSS 0.85 0.0 1.15 2.0
 pin metal4 VDD 2.85 [expr {$row + 42.5}] 3.15 [expr {$row + 44.52}]
 
 gds write ramuf_ddta.gds
+
+# ============================================================================
+# Bias cell
+# ============================================================================
+# Drawn apart from the DDTA: the filter places it beside the five DDTAs.
+
+load ramuf_bias -silent
+draw_bias
+gds write ramuf_bias.gds
 quit -noprompt
