@@ -9,16 +9,31 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
 
-from ramuf.response import KINDS, match_all, output_delay
 from ramuf.ngspice import check_operating_point
+from ramuf.response import KINDS, ResponseError, match_all, output_delay
 from ramuf.spicedata import read_raw
 
 folder = Path(os.environ["SIGNOFF_DIR"])
 check_operating_point(folder / "run.log")
+
+# Output offsets at the operating point
+op = read_raw(folder / "function_op.raw").plot(0)
+vcm = op["v(vcm)"].real[0]
+offsets = {kind: 1e3 * (op[f"v({kind})"].real[0] - vcm) for kind in KINDS}
+print("# offsets from VCM: " + ", ".join(f"{kind} {value:+.2f} mV" for kind, value in offsets.items()))
+print(f"offset_mv = {max(abs(value) for value in offsets.values()):.3f}")
+
 raw = read_raw(folder / "function.raw").plot("ac")
 freq = raw.scale.real
 outputs = {kind: raw[f"r_{kind}"] for kind in KINDS}
-fo, q, results = match_all(freq, outputs)
+
+# A filter with no BP peak or edges in the sweep matches no ideal form.
+try:
+    fo, q, results = match_all(freq, outputs)
+except ResponseError as exc:
+    print(f"# no BP fo and Q to build the ideals from: {exc}")
+    print("responses_ok = 0")
+    sys.exit(0)
 
 # Shape against the ideal
 for kind, result in results.items():
@@ -38,10 +53,3 @@ print(f"delay_ns = {max(delays.values()) * 1e9:.2f}")
 # VCM movement in the compared band
 band = (freq >= 0.2 * fo) & (freq <= 2 * fo)
 print(f"vcm_movement_pct = {100 * np.max(np.abs(raw['vcm_wobble'][band])):.3f}")
-
-# Output offsets at the operating point
-op = read_raw(folder / "function_op.raw").plot(0)
-vcm = op["v(vcm)"].real[0]
-offsets = {kind: 1e3 * (op[f"v({kind})"].real[0] - vcm) for kind in KINDS}
-print("# offsets from VCM: " + ", ".join(f"{kind} {value:+.2f} mV" for kind, value in offsets.items()))
-print(f"offset_mv = {max(abs(value) for value in offsets.values()):.3f}")

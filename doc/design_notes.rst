@@ -6,10 +6,12 @@
 Ramuf design notes
 =========================
 
-Each note gives a failure seen in simulation of the schematic, its cause and
-the fix that was taken. Figures are from ngspice on the schematic netlists
-exported by ``make``, at the typical corner (tt, 1.8 V, 27 C) unless a note
-says otherwise. Notes marked open are also rows of ``signoff/pending``.
+Each note gives a failure seen in simulation or in layout, its cause and the
+fix that was taken. Sections 1 and 2 record the first-cut circuit, and
+section 3 its repairs, on the schematic. From section 4 on, figures are from
+the extracted layout unless a note says otherwise. Conditions are the typical
+corner (tt, 1.8 V, 27 C) unless a note names another. Notes marked open are
+also rows of ``signoff/pending``.
 
 1 Leaf cells
 ============
@@ -115,41 +117,193 @@ floating-gate offsets up to 102 mV. The port rule for RST_N now counts from
 the last of VDD, VCM, IBIAS and the VIN common mode to settle, and the
 vcm_last bench holds the gate offset below 10 mV under that rule.
 
-3 Open
+3 Repairs of the first-cut circuit
+==================================
+
+3.1 Follower too slow for the phase tolerance
+---------------------------------------------
+
+The first follower's 5 pF Miller capacitor against the 5 pF pin gave about
+1.5 MHz, 95 ns from z to w at tt and 120 ns at ff and 105 C, most of the output
+delay. It is now a Miller two-stage at about 20 uA with a 0.88 pF capacitor
+and a nulling resistor of about 31 kohm, 13 to 24 ns over the corners. A first
+trial with 72 kohm of nulling resistor held 71 to 78 degrees into 5 pF but fell
+to 4 degrees at tt into 0.2 pF, because above the zero the loop gain levels off
+near gm1 Rz, so the resistor was made smaller and the output device shorter.
+
+3.2 Follower offset from a short output device
+----------------------------------------------
+
+With the output PMOS at L = 0.5 um and W = 36 um the follower's offset reached
+4.7 mV at ff and 1.98 V, because that device's current follows its
+drain-source voltage and the first stage divides the change by only about 36.
+Halving its width and sizing the mirror so that its node sits at the output
+device's gate brought the worst offset to 0.93 mV.
+
+3.3 Follower input headroom
+---------------------------
+
+With the pair's bulk on VSS, the input Vgs of 0.59 V and the tail's saturation
+voltage starved the tail below z = 0.66 V at ss and -40 C, and the delay grew
+from 15.6 to 26.8 ns there. The pair now sits in an isolated p-well tied to the
+tail, which lowers its Vgs by about 60 mV, and the deep n-well is drawn for it.
+
+3.4 Class-AB control fed in parallel
+------------------------------------
+
+The class-AB control current entered O1 from its own source and left through a
+VBN sink, so M1 carried a standing current unlike M2's and the two drains sat
+0.5 V apart. This gave a gate offset of about 6 mV (54 mV at LP), and the sink
+with the VBN diode behind it gave 18 % of the LP noise power. The control
+current now flows from one VBP unit through the floating control into M1, and
+the output NMOS equals the FVF tail at the same current, so both drains rest at
+one level. A cascode on M5 holds M2's source at the level of the control feed,
+whose drain otherwise sat near triode at ff and 105 C (10 mV of offset). The
+worst output offset is now 7.1 mV, and the input and class-AB stages give
+3,200 uV^2 of LP noise power at 105 C against 22,600 before.
+
+3.5 Class-AB stack at 1.62 V and -40 C
+--------------------------------------
+
+The output NMOS, the floating pair and the low-threshold output PMOS barely fit
+between the rails at ss, and the VBA sink and a VBP-unit source for VBB had no
+room left. The floating-pair devices and the cascode on M5 sit in wells tied to
+their sources, and VBB is fed from a low-threshold copy of the PMOS stack.
+
+3.6 Sizes without a model bin
+-----------------------------
+
+Several sizes (nfet_01v8 L = 1 um with 1 um fingers, nfet_01v8_lvt L = 1 um with
+2 and 2.5 um fingers) stop ngspice with "Dsub is negative" or "Pclm < 0" when
+model checks are on, but ran silently with the kit's ``ng_nomodcheck``, and one
+such run read 9 degrees of phase margin too many. Every size in the cells was
+run once with model checks on, and the offending ones were changed.
+
+3.7 Standing sinks in the V-to-I
+--------------------------------
+
+The eight I0 sinks of xhp and xbp gave 72 % of the LP noise power. Runs of one
+device at tt and 105 C showed that no sink near 10 uA fits the budget: a W = 16,
+L = 16 um NMOS still gives 0.54 nA over 1 to 100 kHz against about 1.2 nA for
+the whole cell. The V-to-I is now a class-AB push-pull whose mirrors carry about
+1.6 uA at rest, with a symmetric loop amplifier whose load diodes are cascoded
+below the gate tap, so every copy sees the diode's drain voltage. The V-to-I
+cells now give about 3,100 uV^2 at 105 C against 76,500 before.
+
+3.8 Loop margin from an ideal break
+-----------------------------------
+
+Breaking the V-to-I loop with an ideal source at FB hid the pair's gate load on
+F and read 69.7 degrees where the loaded loop has 59.6. The pair was made
+smaller, a 5.8 kohm resistor was placed in series with each 1.8 pF compensation
+capacitor, and margins are judged only on loaded loops.
+
+3.9 Disabled V-to-I nodes and the operating point
+-------------------------------------------------
+
+In the three V-to-I cells that are off, nodes left to leakage made gmin and
+source stepping fail, and ngspice fell back to a transient that left the
+floating gates charged: LP sat 376 mV below VCM and THD read 2.54 % at tt. Five
+idle nodes are now held at a rail while EN is low. The benches also set the
+MI-MOST gates, the integrating nodes and the z nodes to VCM as a starting point
+of the operating point, and every bench refuses an operating point that came
+from the transient fallback.
+
+3.10 Floating gates and the well leakage
+----------------------------------------
+
+With the kit's ps2nw diode added to each private well (area 13.94 um2,
+perimeter 16.86 um), wells tied to the middle node of their pseudo-resistor
+moved the gate by 33 mV at ff and 105 C, because the well's leakage returned
+through the gate-side half. The wells are now tied to their own y input, which
+supplies the leakage, and the worst gate offset at ff and 105 C is 0.11 mV
+(``l1_gate_offset``). Note that at -40 C ngspice's gmin across the added
+junction, not its leakage, dominated the old figure (290 mV).
+
+3.11 Reset switches too weak at 1.62 V and -40 C
+-----------------------------------------------
+
+Once the start-up bench judged against the operating point, it found LP 70 mV,
+BS 38 mV and AP 172 mV off after power-up at ss and -40 C, in both VCM orders.
+The standard-threshold reset switches, with their sources near 0.9 V and their
+gates at 0 V, were barely on, so the filter had not settled when RST_N rose
+and the floating gates kept the error. The switches are now low-threshold PMOS
+(L = 0.35 um, W = 0.42 um), and the outputs settle 4.5 us after VDD at ss.
+
+3.12 Command benches without the kit's ngspice settings
+-------------------------------------------------------
+
+The command benches wrote a ``.spiceinit`` with one thread only, so their runs
+lacked the kit's ``ngbehavior=hsa`` and read floating-gate offsets of 52 to 85
+mV at 105 C that the plain decks, with the kit's settings, do not show. The
+project's ngspice runner now gives every run the kit's settings.
+
+3.13 Integrator DDA lag and the lead capacitor
+----------------------------------------------
+
+With the faster DDAs the 0.58 pF lead capacitor from z to o over-compensated:
+BS missed by 18.5 degrees at ss. On the extracted DDTA the y-to-o phase at
+80 kHz read +0.30 degrees at tt and +0.38 degrees at ss, because the wiring
+adds to the lead. The capacitor is now 15.4 by 15.4 um (about 0.48 pF), which
+gives +0.15, +0.25 and -0.07 degrees at tt, ss and ff (``ddta_io_phase``).
+
+4 Layout
+========
+
+4.1 Generator geometry
+----------------------
+
+Device positions are taken from Magic's own cell box, which reaches 0.055 um
+past the GDS box where a p-well overhangs, and a leaf is placed by its origin
+for the same reason (``getcell ... child 0 0``). A leaf placed by its lower
+left corner sat 0.055 um off and left two port stubs 0.285 um apart.
+
+4.2 Shared guard rings
+----------------------
+
+Devices share a guard ring only when their heights match: the generator's
+guard metal1 stops 0.14 um short of the tap ends, and devices of different
+width leave tap rows offset, which breaks the contact spacing in both decks.
+Such devices keep rings of their own with their centres 0.5 um apart.
+
+4.3 MIM spacing
+---------------
+
+KLayout's deck wants 1.2 um between MIM bottom plates and from a bottom plate
+to other metal3, and Magic wants 1.34 um from the capacitor layer to unrelated
+metal3, a track joined to the plate included. Bottom plates are therefore tied
+through the generator's metal4 strip, and tracks keep clear of every plate.
+
+4.4 Stale cells in the layout folder
+------------------------------------
+
+A second run of the script loaded the leaves from the ``.mag`` files of the
+first, whose generated devices were never saved, and Magic could not write the
+GDS. The script now saves nothing but the GDS, and ``make layout`` starts from
+an empty folder.
+
+4.5 Variables in the drawing procedures
+---------------------------------------
+
+A loop variable named like a floor-plan value (``width``, ``drain``) overwrote
+it, which shrank the rails to 0.48 um in one leaf and broke the bias cell in
+another. Each leaf is drawn inside a procedure of its own, and arrays carry
+names no loop uses.
+
+5 Crossings
+===========
+
+CROSSINGS_TABLE
+
+6 Open
 ======
 
-3.1 Supply current (open)
--------------------------
-
-The supply bench reads 408 uA at tt against 400 uA. Each DDTA takes about
-81 uA: input stage 20 uA, class-AB stage 24 uA, V-to-I 25 uA and follower
-12 uA. Halving the input stage's VBN branch with a 1 um diode raised the
-total to 454 uA instead, because the narrow diode sets a higher VBN for
-every mirror that copies it. The bias tree must be redrawn with one device
-width per mirror.
-
-3.2 LP noise (open)
--------------------
-
-The noise bench reads 316 uVrms at 105 C against 150 uVrms. About 70 % of
-the power is flicker noise of the I0 sinks of the V-to-I cells of xhp and
-xbp (nfet 2 by 2 um), whose noise reaches the integrating nodes directly.
-The sinks need far more gate area at a lower transconductance.
-
-3.3 Output offsets (open)
--------------------------
-
-The MI-MOST pair keeps the systematic gate offset of note 1.3 (12.5 mV at
-z), and every DDA adds it on the way to LP. The operating point of the
-function deck puts LP 54 mV above VCM at 27 C and 82 mV at 105 C. Equal drain
-voltages for M1 and M2 (a cascode or level shift on one side) would remove
-the cause.
-
-3.4 Trim switch resistance (open)
+6.1 Trim switch resistance (open)
 ---------------------------------
 
-At code 0 the five closed segment switches take 1.45 % of Rset at 1.62 V
-and 1.37 % at 1.8 V (tt, l5_rset bench), against the 0.3 % planned. Rset(0)
-moves by only 0.07 % between the two supplies, but the switch share itself
-varies with process and temperature. The PMOS switches need about five
-times their present width, or a gate drive below VSS.
+At code 0 the five closed PMOS segment switches take 0.71 % of Rset at tt and
+0.89 % at ss, at 1.62 V (``l5_rset``), against the 0.3 % planned; the first cut
+took 1.45 %. Their gate drive cannot rise at the VCM end of Rset, and twice the
+width only halved the share. The NMOS halves of the transmission gates were
+removed, because at the VCM end and 1.62 V they added under 3 % of the
+conductance.
