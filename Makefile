@@ -68,8 +68,8 @@ bode: netlists
 # ----------------------------------------------------------------------------
 # Crossings of process, supply and passives, recorded outside CI
 # ----------------------------------------------------------------------------
-crossings: netlists
-	@mkdir -p build
+crossings: netlists layout
+	@mkdir -p build && rm -f build/crossings.log
 	for corner in $(CROSSINGS); do \
 	  for bench in function trim; do \
 	    $(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner \

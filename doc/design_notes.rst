@@ -216,12 +216,12 @@ With the kit's ps2nw diode added to each private well (area 13.94 um2,
 perimeter 16.86 um), wells tied to the middle node of their pseudo-resistor
 moved the gate by 33 mV at ff and 105 C, because the well's leakage returned
 through the gate-side half. The wells are now tied to their own y input, which
-supplies the leakage, and the worst gate offset at ff and 105 C is 0.11 mV
-(``l1_gate_offset``). Note that at -40 C ngspice's gmin across the added
+supplies the leakage, and the worst gate offset at ff and 105 C is 0.12 mV
+on the extracted DDTA (``l1_gate_offset``). Note that at -40 C ngspice's gmin across the added
 junction, not its leakage, dominated the old figure (290 mV).
 
 3.11 Reset switches too weak at 1.62 V and -40 C
------------------------------------------------
+------------------------------------------------
 
 Once the start-up bench judged against the operating point, it found LP 70 mV,
 BS 38 mV and AP 172 mV off after power-up at ss and -40 C, in both VCM orders.
@@ -293,7 +293,54 @@ names no loop uses.
 5 Crossings
 ===========
 
-CROSSINGS_TABLE
+``make crossings`` ran the function and trim benches once at four corners
+outside the locked set, on the extracted DDTA: the slow process at 1.98 V, the
+fast process at 1.62 V, and each process with the passives of the other
+extreme. Each runs at its process's temperature (-40 C for ss, 105 C for ff).
+The trim bench trims at 27 C and 1.8 V and then measures at the corner. The
+table below gives the results; no case failed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - outputs matching, code 12
+     - worst output offset
+     - output delay
+     - trimmed code
+     - trimmed BP fo at the corner
+     - Q
+   * - ss, 1.98 V, -40 C, high R and C
+     - 5 of 5
+     - 0.3 mV
+     - 32.8 ns
+     - 2
+     - 81.33 kHz
+     - 1.009
+   * - ff, 1.62 V, 105 C, low R and C
+     - 5 of 5
+     - 3.2 mV
+     - 47.2 ns
+     - 27
+     - 76.95 kHz
+     - 1.006
+   * - ss, 1.62 V, -40 C, low R and C
+     - 5 of 5
+     - 4.5 mV
+     - 44.3 ns
+     - 28
+     - 81.56 kHz
+     - 1.006
+   * - ff, 1.98 V, 105 C, high R and C
+     - 5 of 5
+     - 7.1 mV
+     - 41.0 ns
+     - 1
+     - 77.74 kHz
+     - 1.013
+
+Every trim passed its own verification at 27 C. The first run of the same
+target, on the schematic before the layout, also passed every case.
 
 6 Open
 ======

@@ -178,3 +178,144 @@ with what the simulation showed and how it is covered.
      - Not built yet. The port table states that the system keeps the code
        in non-volatile memory and writes it with ``lock`` after every reset.
      - Trim register and its logic bench are pending.
+
+3 Review of the first-cut circuit
+=================================
+
+The first-cut circuit was read against its specification with its benches and
+logs at tt, ss and ff. The findings below give the failing case, its severity,
+the fix taken and the run that covers it, with the figure before and after.
+Before figures are from the first-cut schematic. After figures are from the
+rows' benches on the extracted DDTA and bias cell in ``signoff run
+signoff/ramuf.toml``, unless the row names the schematic or a block bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 28 32
+
+   * - id
+     - failing case
+     - severity
+     - fix taken
+     - run and figure, before and after
+   * - D1
+     - Every output lags its ideal by a pure delay of 117 to 163 ns, 7 to 12
+       of the 15 degrees allowed at 2 fo, so BS misses at ss and ff.
+     - high
+     - A Miller two-stage follower at 20 uA, 13 to 24 ns from z to w; a
+       class-AB control fed in series into the pair, 7 ns from y1 to z.
+     - ``function`` prints the worst output's delay: 146 ns at tt before;
+       29.0, 28.5 and 41.4 ns at tt, ss and ff after. ``function`` 5 of 5 at every corner (4 of 5 at ss
+       and ff before).
+   * - D2
+     - LP noise 290 to 336 uVrms at 105 C against 150; the V-to-I sinks 72 %
+       of the power, the VBN diodes and the class-AB sinks 9 % each.
+     - high
+     - A V-to-I with class-AB mirrors at about 1.6 uA and no standing sinks;
+       no VBN copy left in the class-AB stage; the budget spread over the
+       whole DDTA.
+     - ``noise`` at 105 C: 316 uVrms at tt before; 85.1, 83.7 and 83.2 uVrms at tt, ss and ff after. The bench
+       names its largest contributors in comment lines.
+   * - D3
+     - Supply current 408 uA against 400; three V-to-I cells serve no
+       response and return their currents through VCM.
+     - medium
+     - An enable pin on the V-to-I, tied off in xbs, xlp and xap; one unit
+       width for every copy of VBP and VBN.
+     - ``idd`` at tt: 408 uA before, 319.6 uA after. ``function`` prints the
+       VCM movement: 1.19 % before, 0.30 % after (tt).
+   * - D4
+     - LP sits 54 mV above VCM at 27 C and 82 mV at 105 C, from unequal
+       standing currents and drain voltages in the MI-MOST pair.
+     - medium
+     - Equal currents in M1 and M2 from the series control feed, the output
+       NMOS equal to the FVF tail, a cascode on M5.
+     - Own row ``output_offset`` (20 mV, every corner and temperature):
+       54 mV at tt before; 7.1 mV at worst (ff, 105 C) after.
+   * - D5
+     - The schematics were written by a program with labels and no wires, and
+       ``make`` rewrote committed sources.
+     - medium
+     - ``ramuf_ddta`` drawn in xschem with wires between its four leaf
+       symbols; the leaves hand-written SPICE behind hand-drawn symbols; no
+       generator in the build.
+     - ``make`` on a clean clone leaves ``git status`` clean (checked in the
+       clone that ran ``.ci/run``).
+   * - D6
+     - The start-up bench judged settling against the end of its own run, so
+       an output stuck at a wrong level would look settled.
+     - medium
+     - The bench takes the operating point from ``op`` in the same deck and
+       judges against it.
+     - ``startup``: 24.0 us before, 4.5 us at worst (ss, -40 C) after. The new judgement found
+       a real fault at ss and -40 C (design notes, section 3.11).
+   * - D7
+     - The private wells' junction to the substrate is in no model, so its hot
+       leakage onto the floating gates was never simulated.
+     - medium
+     - The kit's ps2nw diode with the drawn well (13.94 um2, 16.86 um) in the
+       gate-offset bench; wells tied to their y inputs instead of the middle
+       node.
+     - ``l1_gate_offset`` at ff and 105 C: 33 mV with the diode and the old
+       wells, 0.12 mV after.
+   * - D8
+     - ss ran only at 1.62 V, ff only at 1.98 V, and the passives always
+       moved with the transistors.
+     - medium
+     - ``make crossings`` runs function and trim at the four crossings.
+     - Results in the design notes, section 5: 5 of 5 and a verified trim in
+       all four cases.
+   * - D9
+     - The closed trim switches take 1.45 % of Rset(0) at 1.62 V against
+       0.3 %.
+     - low
+     - PMOS-only switches of twice the area.
+     - ``l5_rset`` at 1.62 V: 1.45 % before, 0.71 % at tt and 0.86 % at ss
+       after. Not met, listed in ``signoff/pending``.
+
+Two further repairs follow from these. ``k_ap`` was derived again from the
+typical filter with the extracted DDTA (1.0031, from 1.0198), and the own row
+``k_ap_spread`` holds each corner's BP fo over the AP crossing within 0.5 % of
+it: -0.24 % at ff to +0.38 % at ss. The stability bench no longer edits the netlist: it takes each
+unity-gain loop's gain from its closed-loop response, T = H / (1 - H). At tt on
+the first-cut schematic it read least margins of 72.85, 69.51 and 62.72
+degrees (DDA, follower, V-to-I) against 72.94, 68.86 and 61.54 degrees from
+double injection on the same schematic (``stability`` bench of the first cut,
+rerun here); on the extraction the least margins are 68.9, 64.3 and 68.2 degrees over every corner and temperature.
+
+4 Review of the revised plan
+============================
+
+A reading of the revised plan found the cases below. Each is given with the
+outcome.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 55
+
+   * - id
+     - failing case
+     - outcome
+   * - E1
+     - Cutting the V-to-I sinks alone leaves the input stages' noise, so the
+       noise row is not met by the V-to-I work alone.
+     - Held. The input and class-AB stages were redrawn for noise as well
+       (22,600 to 3,200 uV^2 of LP noise power at tt and 105 C, schematic),
+       and the V-to-I cells went from 76,500 to about 3,100 uV^2.
+   * - E2
+     - With three V-to-I cells off the old stability bench finds no loop in
+       them, and once the DDTA is drawn it edits a netlist that is no longer
+       simulated.
+     - Held. The V-to-I loop is judged in xhp and xbp only, and the bench
+       reads closed-loop responses of the extracted filter with one injection
+       at a time on each DDTA's y3 input (figures above).
+   * - E3
+     - ``k_ap`` came from the first-cut schematic, so faster followers and the
+       extraction would make every die trim low unseen.
+     - Held. ``k_ap`` is 1.0031 from the extracted typical filter, with the
+       row ``k_ap_spread``.
+   * - E4
+     - The DDTA netlist carried estimated wire loads, which LVS refuses.
+     - Held. The wire loads are gone from the DDTA's leaves and sheet and
+       from the bias cell; the extraction brings the real ones
+       (``signoff/ramuf_ddta.toml``, DRC and LVS clean).

@@ -4,7 +4,8 @@
 # ============================================================================
 """Usage: bode.py [OUT.png]
 
-Runs the function bench at the typical corner through signoff and plots the
+Runs the function bench at the typical corner through signoff, on the drawn
+cells' extractions, and plots the
 five responses against the VCM pin. Default output: doc/bode.png.
 """
 import subprocess
@@ -47,7 +48,7 @@ def main() -> int:
         phase.semilogx(freq, np.degrees(np.unwrap(np.angle(h))), label=kind.upper())
     magnitude.set_ylim(-50, 5)
     magnitude.set_ylabel("gain (dB)")
-    magnitude.set_title(f"Ramuf at tt, code 12, schematic: fo {fo / 1e3:.2f} kHz, Q {q:.3f}")
+    magnitude.set_title(f"Ramuf at tt, code 12, extracted DDTA: fo {fo / 1e3:.2f} kHz, Q {q:.3f}")
     magnitude.legend(ncol=5, fontsize="small", loc="lower center")
     phase.set_ylabel("phase (deg)")
     phase.set_xlabel("frequency (Hz)")

@@ -31,15 +31,16 @@ res_high_po. One trim code scales every Rset alike, so Q does not move with it.
 ```
 
 The inner connections take the z terminals, so no output follower sits in a
-loop. The instance table is:
+loop. Only xhp and xbp drive a capacitor from o, so the V-to-I cells of the
+other three are turned off by their enable pin. The instance table is:
 
-| instance | y1 | y2 | y3 | o |
-|---|---|---|---|---|
-| xbs | VIN | x1 | VCM | VCM |
-| xhp | z_bs | x2 | VCM | x1 |
-| xbp | x1 | VCM | VCM | x2 |
-| xlp | x2 | VCM | VCM | VCM |
-| xap | z_bs | z_bp | VCM | VCM |
+| instance | y1 | y2 | y3 | o | V-to-I |
+|---|---|---|---|---|---|
+| xbs | VIN | x1 | VCM | VCM | off |
+| xhp | z_bs | x2 | VCM | x1 | on |
+| xbp | x1 | VCM | VCM | x2 | on |
+| xlp | x2 | VCM | VCM | VCM | off |
+| xap | z_bs | z_bp | VCM | VCM | off |
 
 ## 2 Pins
 
@@ -57,32 +58,53 @@ The macro pins are listed below.
 
 ## 3 Results
 
-The table below gives the main figures of the schematic netlists in ngspice,
-with the bench that made each one. Every figure is from the schematic; no layout
-is drawn yet, so none is extracted and no model exists yet. The full list of
-rows, met and unmet, is printed by `make test`, and unmet rows stand in
+The DDTA and the bias cell are drawn in Magic, and every row below simulates
+their extractions in the filter, the DDTA's in all five instances, except where
+the row names the schematic. The table gives the main figures with the bench
+that made each one in `signoff run signoff/ramuf.toml` (corners tt, ss and ff at
+their own temperatures and those the row adds). No model exists yet. The full
+list of rows, met and unmet, is printed by `make test`, and unmet rows stand in
 `signoff/pending`.
 
 | figure | value | limit | run |
 |---|---|---|---|
-| outputs matching their ideal form, tt | 5 of 5 | 5 | `function` at tt |
-| BP fo at code 12, tt | 79.69 kHz | - | `function` at tt |
-| Q, tt | 0.973 | 0.9 to 1.1 | `function` at tt |
-| BS depth, tt | -36.1 dB | -30 dB | `function` at tt |
-| trimmed BP fo, 27 C and the corner's supply (tt / ss / ff) | 79.69 / 81.18 / 79.86 kHz | 77.6 to 82.4 kHz | `trim` |
-| trimmed code (tt / ss / ff) | 12 / 1 / 27 | 0 to 31 | `trim` |
-| LP THD, 10 kHz, 200 mV, tt 27 C | 0.014 % | 1 % | `thd` |
-| LP noise, 1 to 100 kHz, tt 105 C | 316 uVrms, not met | 150 uVrms | `noise` |
-| supply current, tt | 408 uA, not met | 400 uA | `supply` |
-| least phase margin, DDA / follower / V-to-I, tt 27 C | 72.9 / 68.9 / 61.5 degrees | 55 degrees | `stability` |
-| start-up settling, tt, worst of -40 and 105 C | 24.0 us | 1000 us | `startup` |
+| outputs matching their ideal form, code 12 (tt / ss / ff) | 5 / 5 / 5 of 5 | 5 | `function` |
+| BP fo and Q at code 12, tt | 79.90 kHz, 1.006 | - | `function` |
+| BS depth (tt / ss / ff) | -57.5 / -52.4 / -42.1 dB | -30 dB | `function` |
+| worst output delay against the ideal (tt / ss / ff) | 29.0 / 28.5 / 41.4 ns | - | `function` |
+| worst output offset from VCM, every corner and temperature | 7.1 mV (ff, 105 C) | 20 mV | `function` |
+| trimmed BP fo, 27 C (tt / ss / ff) | 79.90 / 79.71 / 79.82 kHz | 77.6 to 82.4 kHz | `trim` |
+| trimmed code (tt / ss / ff) | 12 / 2 / 27 | 0 to 31 | `trim` |
+| trimmed BP fo over -40 to 105 C, worst | 76.94 kHz (ss, 105 C) | 70.4 to 89.6 kHz | `trim` |
+| BP Q at the trimmed code, every corner and temperature | 0.999 to 1.018 | 0.9 to 1.1 | `trim` |
+| trimmed BP fo and Q, 10 mismatch seeds at tt | 79.54 to 80.79 kHz, 1.000 to 1.020 | as above | `trim` |
+| LP THD, 10 kHz, 200 mV, worst | 0.157 % (ff, 105 C) | 1 % (0.3 % stretch) | `thd` |
+| LP noise, 1 to 100 kHz, 105 C (tt / ss / ff) | 85.1 / 83.7 / 83.2 uVrms | 150 uVrms | `noise` |
+| supply current, tt | 319.6 uA | 400 uA | `supply` |
+| least phase margin, DDA / follower / V-to-I | 68.9 / 64.3 / 68.2 degrees | 55 degrees | `stability` |
+| start-up settling, worst of -40 and 105 C | 4.5 us (ss, -40 C) | 1000 us | `startup` |
+
+The drawn DDTA measures 19,942 um2 and the bias cell 822 um2; both
+pass DRC and LVS in `signoff run signoff/ramuf_ddta.toml`, which also holds the
+DDTA's y-to-o phase at 80 kHz (-0.09 to +0.25 degrees over tt, ss and ff against +-0.3) and the bias cell's copy error
+(+5.3 to +7.2 % with the copy's drain at 1.4 V, against +-10 %).
 
 ## 4 Getting started
 
 The project needs `signoff`, the sign-off tool of this project, on the PATH,
-together with ngspice, xschem, GNU make and gawk, Python 3 with numpy, scipy,
-matplotlib and pytest, and the sky130A PDK under `$PDK_ROOT`. Only a last line
-of `SIGNOFF PASS` from `signoff run` is signed off; any other verdict is not.
+together with ngspice, xschem, Magic, Netgen, KLayout, GNU make and gawk,
+Python 3 with numpy, scipy, matplotlib and pytest, and the sky130A PDK under
+`$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed
+off; any other verdict is not.
+
+To draw the DDTA and the bias cell into `build/layout/` and picture the DDTA
+in `doc/layout.png` (the picture needs the klayout Python module, which
+`$PYTHON_EXE` has):
+
+```
+make layout
+$PYTHON_EXE tools/layout_png.py
+```
 
 To run the filter at the typical corner and write its Bode plot to
 `doc/bode.png`:
@@ -92,7 +114,7 @@ make bode
 ```
 
 To run every test, the Python tests and then `signoff run` on each configuration
-in `signoff/`:
+in `signoff/` (the filter and the drawn cells):
 
 ```
 make test
@@ -100,7 +122,16 @@ make test
 
 `.ci/run` installs the packages that these need and then runs `make test`.
 
-![Bode plot at tt](doc/bode.png)
+To run the function and trim benches at the crossings of process against
+supply and passives, outside CI, with the results in `build/crossings.log`:
+
+```
+make crossings
+```
+
+![Bode plot at tt, extracted DDTA (make bode)](doc/bode.png)
+
+![Layout of the DDTA (tools/layout_png.py)](doc/layout.png)
 
 ## 5 Contents
 
@@ -108,11 +139,13 @@ The sources are arranged as below.
 
 | path | contents |
 |---|---|
-| `cells/` | leaf subcircuits of the DDTA and the bias cell |
-| `xschem/` | schematics and symbols made from `cells/` by `tools/cir2sch.py` |
+| `cells/` | hand-written leaf subcircuits of the DDTA and the bias cell |
+| `xschem/` | the DDTA sheet, drawn with wires between its four leaf symbols, and the leaf symbols |
 | `spice/ramuf.spice` | the filter, hand-written |
-| `benches/` | ngspice decks and their scripts |
+| `layout/ramuf_ddta.tcl` | the Magic script that draws the DDTA and the bias cell |
+| `benches/` | ngspice decks and their scripts, and the crossings configuration |
 | `python/ramuf/` | trim procedure and measurement code |
-| `tests/` | pytest tests and their cases |
-| `signoff/` | sign-off configuration, locked limits and the pending list |
+| `tests/` | pytest tests, their cases and the planted faults |
+| `tools/` | Bode plot and layout picture |
+| `signoff/` | sign-off configurations, locked limits and the pending list |
 | `doc/` | design review, design notes and plots |
