@@ -5,8 +5,8 @@
 """Usage: bode.py [OUT.png]
 
 Runs the function bench at the typical corner through signoff, on the drawn
-cells' extractions, and plots the
-five responses against the VCM pin. Default output: doc/bode.png.
+cells' extractions, and plots the five responses against the VCM pin.
+Default output: doc/bode.png.
 """
 import subprocess
 import sys
