@@ -238,13 +238,13 @@ lacked the kit's ``ngbehavior=hsa`` and read floating-gate offsets of 52 to 85
 mV at 105 C that the plain decks, with the kit's settings, do not show. The
 project's ngspice runner now gives every run the kit's settings.
 
-3.13 Integrator DDA lag and the lead capacitor
-----------------------------------------------
+3.13 DDA lag against the z-to-o capacitor
+-----------------------------------------
 
 With the faster DDAs the 0.58 pF lead capacitor from z to o over-compensated:
 BS missed by 18.5 degrees at ss. On the extracted DDTA the y-to-o phase at
 80 kHz read +0.30 degrees at tt and +0.38 degrees at ss, because the wiring
-adds to the lead. The capacitor is now 15.4 by 15.4 um (about 0.48 pF), which
+adds to that lead. The capacitor is now 15.4 by 15.4 um (about 0.48 pF), which
 gives +0.15, +0.25 and -0.07 degrees at tt, ss and ff (``ddta_io_phase``).
 
 4 Layout
