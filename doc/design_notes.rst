@@ -245,7 +245,7 @@ With the faster DDAs the 0.58 pF lead capacitor from z to o over-compensated:
 BS missed by 18.5 degrees at ss. On the extracted DDTA the y-to-o phase at
 80 kHz read +0.30 degrees at tt and +0.38 degrees at ss, because the wiring
 adds to that lead. The capacitor is now 15.4 by 15.4 um (about 0.48 pF), which
-gives +0.15, +0.25 and -0.07 degrees at tt, ss and ff (``ddta_io_phase``).
+gives +0.16, +0.25 and -0.09 degrees at tt, ss and ff (``ddta_io_phase``).
 
 4 Layout
 ========
