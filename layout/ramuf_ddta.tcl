@@ -525,10 +525,10 @@ proc draw_input {} {
         lassign [mos_gate $device] x y
         drop $x $y $channel(VBP)
     }
-    lassign [mos_strap $mb1 1] x y
-    drop $x $y $channel(VBP)
-    lassign [mos_strap $m5 1] x y
-    drop $x $y $channel(D5)
+    foreach {device net} [list $mb1 VBP $m5 D5] {
+        lassign [mos_strap $device 1] x y
+        drop $x $y $channel($net)
+    }
 
     # VBN copy down to the diode
     lassign [mos_strap $mb2 1] vbn_x y
@@ -709,28 +709,15 @@ proc draw_classab {} {
     drop $strip $y $landing
 
     # upper row
-    lassign [mos_gate $ma] x y
-    drop $x $y $channel(VBA)
-    lassign [mos_strap $ma 1 far] x y
-    drop $x $y $channel(O1)
-    lassign [mos_strap $ma 0 near] x y
-    drop $x $y $channel(G9)
-    lassign [mos_gate $mf] x y
-    drop $x $y $channel(VBP)
-    lassign [mos_strap $mf 1] x y
-    drop $x $y $channel(G9)
-    lassign [mos_gate $m9] x y
-    drop $x $y $channel(G9)
-    lassign [mos_strap $m9 1] x y
-    drop $x $y $channel(Z)
-    lassign [mos_strap $md1 1] x y
-    drop $x $y $channel(PA)
-    lassign [mos_strap $md6 1] x y
-    drop $x $y $channel(VBB)
-    lassign [mos_strap $md2 1 far] x y
-    drop $x $y $channel(VBA)
-    lassign [mos_strap $md2 0 near] x y
-    drop $x $y $channel(PA)
+    foreach {device net} [list $ma VBA $mf VBP $m9 G9] {
+        lassign [mos_gate $device] x y
+        drop $x $y $channel($net)
+    }
+    foreach {device parity part net} [list $ma 1 far O1 $ma 0 near G9 $mf 1 full G9 $m9 1 full Z \
+            $md1 1 full PA $md6 1 full VBB $md2 1 far VBA $md2 0 near PA] {
+        lassign [mos_strap $device $parity $part] x y
+        drop $x $y $channel($net)
+    }
 
     # nulling resistor: G9 end up to its track, zero end to the top plate
     lassign [dict get $rz bodies] body1 body2 body3 body4
