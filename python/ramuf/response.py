@@ -175,18 +175,24 @@ class Match:
         return self.ok
 
 
+def _checked(what: str, kind: str, freq, h, fo: float, q: float):
+    """(key, f, h) after the checks that match and output_delay share."""
+    key = kind.lower()
+    if key not in KINDS:
+        raise ValueError(f"unknown output kind {kind!r}; expected one of {', '.join(KINDS)}")
+    f, h = _arrays(freq, h, f"{what} {key}")
+    if not (math.isfinite(fo) and math.isfinite(q) and fo > 0 and q > 0):
+        raise ResponseError(f"{what} {key}: fo and Q must be positive (fo={fo}, Q={q})")
+    return key, f, h
+
+
 def match(kind: str, freq, h, fo: float, q: float) -> Match:
     """Match one output against the ideal built from fo and Q.
 
     The BS depth is judged on the samples between 0.9 and 1.1 fo, so the
     sweep must be fine there.
     """
-    key = kind.lower()
-    if key not in KINDS:
-        raise ValueError(f"unknown output kind {kind!r}; expected one of {', '.join(KINDS)}")
-    f, h = _arrays(freq, h, f"match {key}")
-    if not (math.isfinite(fo) and math.isfinite(q) and fo > 0 and q > 0):
-        raise ResponseError(f"match {key}: fo and Q must be positive (fo={fo}, Q={q})")
+    key, f, h = _checked("match", kind, freq, h, fo, q)
     low, high = BAND_LOW * fo, BAND_HIGH * fo
     slack = 1e-9
     if f[0] > low * (1 + slack) or f[-1] < high * (1 - slack):
@@ -304,12 +310,7 @@ def output_delay(kind: str, freq, h, fo: float, q: float) -> float:
     A lag gives a positive delay. The phase difference is unwrapped from the
     low end of the band, so the lag must stay below 180 degrees there.
     """
-    key = kind.lower()
-    if key not in KINDS:
-        raise ValueError(f"unknown output kind {kind!r}; expected one of {', '.join(KINDS)}")
-    f, h = _arrays(freq, h, f"output_delay {key}")
-    if not (math.isfinite(fo) and math.isfinite(q) and fo > 0 and q > 0):
-        raise ResponseError(f"output_delay {key}: fo and Q must be positive (fo={fo}, Q={q})")
+    key, f, h = _checked("output_delay", kind, freq, h, fo, q)
     target = ideal(key, f, fo, q)
     selected = (f >= BAND_LOW * fo) & (f <= BAND_HIGH * fo)
     if key != "ap":
