@@ -16,6 +16,7 @@ from ramuf.spicedata import read_raw
 
 DDTA_NETLIST = ROOT / "build" / "ramuf_ddta.spice"
 FILTER = ROOT / "benches" / "stability.inc"
+MACRO = ROOT / "spice" / "ramuf.spice"
 
 # Margins are judged from 1 MHz, where every loop still has 20 dB or more, to
 # 100 MHz. Lower down the injection runs round the biquad, which cancels the
@@ -55,6 +56,32 @@ def instances(ports):
     return found
 
 
+def elements(lines, supplies):
+    """Instance and wire-load lines, lower case, with the supply nets renamed."""
+    found = set()
+    for line in lines:
+        words = [supplies.get(word, word) for word in line.lower().split()]
+        if words and (words[0].startswith("x") or words[0].startswith("cw_")):
+            found.add(" ".join(words))
+    return found
+
+
+def check_filter_copy(ports):
+    """stability.inc must be the filter of spice/ramuf.spice but for its y3 injections."""
+    text = MACRO.read_text().lower()
+    body = text[text.index(".subckt ramuf "):text.index(".ends ramuf")].splitlines()[1:]
+    macro = elements(body, {"vss": "0"})
+    copy = set()
+    for line in elements(FILTER.read_text().splitlines(), {}):
+        words = line.split()
+        if words[-1] == "ramuf_ddta":
+            words[1 + ports.index("y3")] = "vcm"
+        copy.add(" ".join(words))
+    if macro != copy:
+        differ = sorted(macro ^ copy)
+        fail(f"{FILTER} is no longer the filter of {MACRO} with y3 injections: {differ[0]} and {len(differ) - 1} more")
+
+
 def node(plot, name):
     key = f"v({name})"
     if key not in plot.names:
@@ -74,6 +101,7 @@ def margin(tag, freq, closed_loop):
 folder = Path(os.environ["SIGNOFF_DIR"])
 check_operating_point(folder / "run.log")
 ports = ddta_ports()
+check_filter_copy(ports)
 results = {"dda": {}, "follower": {}, "vtoi": {}}
 
 for name, pins in instances(ports).items():
