@@ -14,6 +14,22 @@ def environment(name: str) -> str:
     return value
 
 
+# ramuf_ddta pins in order
+DDTA_PINS = "VDD VSS VBP RSTN VCM EN Y1 Y2 Y3 Z W O T0 T1 T2 T3 T4".split()
+
+
+def filter_instances() -> list[tuple[str, dict[str, str]]]:
+    """(instance, {pin: net}) of the five DDTAs in spice/ramuf.spice."""
+    found = []
+    for line in (ROOT / "spice" / "ramuf.spice").read_text().splitlines():
+        words = line.split()
+        if len(words) == len(DDTA_PINS) + 2 and words[-1] == "ramuf_ddta":
+            found.append((words[0].lower(), dict(zip(DDTA_PINS, words[1:-1]))))
+    if len(found) != 5:
+        raise SystemExit(f"spice/ramuf.spice: expected five ramuf_ddta instances, found {len(found)}")
+    return found
+
+
 def filter_harness() -> str:
     """The filter, its pin loads and steady supplies, with $ROOT filled in."""
     text = ""

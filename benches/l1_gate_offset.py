@@ -4,7 +4,7 @@
 import sys
 from pathlib import Path
 
-from command import ROOT, environment, filter_harness
+from command import ROOT, environment, filter_harness, filter_instances
 
 sys.path.insert(0, str(ROOT / "python"))
 
@@ -21,8 +21,7 @@ WELL_PERIMETER_UM = 16.86
 WELLS = ("Y1", "Y2", "Y3", "Z")
 PS2NW = "sky130_fd_pr__model__parasitic__diode_ps2nw"
 
-# ramuf_ddta pins, and the macro pins that the harness names in lower case
-DDTA_PINS = "VDD VSS VBP RSTN VCM EN Y1 Y2 Y3 Z W O T0 T1 T2 T3 T4".split()
+# macro pins that the harness names in lower case
 MACRO_PINS = {"VIN": "vin", "VCM": "vcm"}
 
 DECK = """\
@@ -49,22 +48,10 @@ def net(name: str) -> str:
     return MACRO_PINS.get(name, f"xdut.{name.lower()}")
 
 
-def instances() -> list[tuple[str, dict[str, str]]]:
-    """(instance, {pin: net}) of the five DDTAs of the filter."""
-    found = []
-    for line in (ROOT / "spice" / "ramuf.spice").read_text().splitlines():
-        words = line.split()
-        if len(words) == len(DDTA_PINS) + 2 and words[-1] == "ramuf_ddta":
-            found.append((words[0].lower(), dict(zip(DDTA_PINS, words[1:-1]))))
-    if len(found) != 5:
-        raise SystemExit(f"l1_gate_offset: expected five ramuf_ddta instances, found {len(found)}")
-    return found
-
-
 def gates() -> list[tuple[str, str, tuple[str, str]]]:
     """(label, gate node, its two input nets) for both gates of every DDTA."""
     found = []
-    for instance, pins in instances():
+    for instance, pins in filter_instances():
         found.append((f"{instance}_g1", f"xdut.{instance}.xin_g1", (net(pins["Y1"]), net(pins["Y3"]))))
         found.append((f"{instance}_g2", f"xdut.{instance}.xin_g2", (net(pins["Y2"]), net(pins["Z"]))))
     return found
@@ -87,7 +74,7 @@ def junction_multipliers(process: str) -> tuple[str, str]:
 def well_diodes() -> str:
     """One ps2nw diode for each private well, on the y input that the well is tied to."""
     lines = []
-    for instance, pins in instances():
+    for instance, pins in filter_instances():
         for well in WELLS:
             lines.append(f"dwell_{instance}_{well.lower()} 0 {net(pins[well])} {PS2NW} "
                          f"area={WELL_AREA_UM2} pj={WELL_PERIMETER_UM}")

@@ -119,7 +119,9 @@ AP_GRID_HZ = _log_grid(SWEEP_LOW_HZ, SWEEP_HIGH_HZ, AP_POINTS_PER_DECADE)
 # Parameters
 # ============================================================================
 
-NONNEGATIVE = ("co", "c_y1", "g_y1", "c_y2", "g_y2")
+# Input conductances may read slightly negative at 80 kHz, where the gate
+# follows its input with a lag, so only capacitances are held non-negative.
+NONNEGATIVE = ("co", "c_y1", "c_y2")
 
 
 @dataclass(frozen=True)
