@@ -319,3 +319,12 @@ outcome.
      - Held. The wire loads are gone from the DDTA's leaves and sheet and
        from the bias cell; the extraction brings the real ones
        (``signoff/ramuf_ddta.toml``, DRC and LVS clean).
+   * - E5
+     - A circuit slip moves the model and the transistors alike, so the
+       model's agreement row cannot catch it, and the trim-yield row is a
+       stretch row that gates nothing.
+     - Held. The model bench also prints its own figures on the
+       specification's limits as rows of their own (``model_trim_fo``,
+       ``model_noise``, ``model_thd``). The planted slip
+       ``xbp_trim_reversed`` (the trim bus of xbp in the order of the macro
+       pins) moves the model's trimmed fo out of 77.6 to 82.4 kHz.
