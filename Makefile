@@ -12,7 +12,7 @@ CROSSINGS := ss_high_vdd ff_low_vdd ss_low_rc ff_high_rc
 LEAVES := ramuf_ddta_input ramuf_ddta_classab ramuf_ddta_follower ramuf_ddta_vtoi
 MAGIC  ?= magic
 
-.PHONY: all netlists layout test bode crossings clean
+.PHONY: all netlists layout test bode crossings logic flow clean
 
 all: netlists layout
 
@@ -64,6 +64,15 @@ test: netlists layout
 
 bode: netlists
 	$(PYTHON) tools/bode.py
+
+# ----------------------------------------------------------------------------
+# Trim register: Icarus benches and the ORFS flow into build/
+# ----------------------------------------------------------------------------
+logic:
+	$(PYTHON) benches/logic.py
+
+flow:
+	bash flow/run_flow.sh
 
 # ----------------------------------------------------------------------------
 # Crossings of process, supply and passives, recorded outside CI

@@ -342,10 +342,47 @@ table below gives the results; no case failed.
 Every trim passed its own verification at 27 C. The first run of the same
 target, on the schematic before the layout, also passed every case.
 
-6 Open
+6 Trim register
+===============
+
+6.1 Writes while the reset release settles
+------------------------------------------
+
+The two-flop synchroniser holds the register in reset for the first two rising
+edges after ``rst_n`` rises, so a write on either edge is lost and the code
+stays 16. The system must therefore wait at least three clock edges after
+release before it writes the code from non-volatile memory. The directed case
+of the bench writes on both edges and expects them to be ignored.
+
+6.2 Hold buffers on the inputs
+------------------------------
+
+The inputs carry a minimum input delay of 0 against the clock, and the built
+clock tree reaches the registers about 0.5 ns late, so 11 endpoints fell short
+of the 0.1 ns hold margin after the tree. The flow's repair added 8 delay
+cells, which leave 0.11 ns of hold slack at the fast corner. The routed register has 72 cells: 16 from
+synthesis, 14 port buffers, 8 hold delays, 4 clock buffers and 30 taps.
+
+6.3 Tie cell of the synchroniser
+--------------------------------
+
+The first synchroniser stage loads a constant 1, which comes from a
+``conb_1`` tie cell. The flow keeps one free site on each side of it at every
+legalisation (``flow/conb_padding.tcl``), because ``conb_1`` beside some cells
+breaks npc.2 in the kit's deck. The kit's DRC deck was not run on the routed
+register.
+
+6.4 Icarus and automatic tasks
+------------------------------
+
+Icarus 13.0 ended with a segmentation fault when an automatic task of the
+bench waited on a clock edge. The bench tasks are static; none of them is
+called recursively.
+
+7 Open
 ======
 
-6.1 Trim switch resistance (open)
+7.1 Trim switch resistance (open)
 ---------------------------------
 
 At code 0 the five closed PMOS segment switches take 0.71 % of Rset at tt and

@@ -1,0 +1,7 @@
+# ============================================================================
+# conb_padding.tcl    Clear sites beside every tie cell
+# ============================================================================
+
+# conb_1 beside some cells breaks npc.2 in the kit's deck, so every
+# legalisation keeps one site free on each side of it.
+set_placement_padding -masters sky130_fd_sc_hd__conb_1 -left 1 -right 1

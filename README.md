@@ -83,6 +83,16 @@ list of rows, met and unmet, is printed by `make test`, and unmet rows stand in
 | supply current, tt | 319.6 uA | 400 uA | `supply` |
 | least phase margin, DDA / follower / V-to-I | 68.9 / 64.3 / 68.2 degrees | 55 degrees | `stability` |
 | start-up settling, worst of -40 and 105 C | 4.5 us (ss, -40 C) | 1000 us | `startup` |
+| trim register cycles that differ from its reference model | 0 of 12,199 | 0 | `logic` |
+| trim register output bits unknown after reset | 0 of 6 | 0 | `logic` |
+| trim register routing violations | 0 | 0 | `flow` |
+| trim register setup slack at 20 ns (slow / fast) | 13.04 / 15.08 ns | 0 ns | `flow` |
+| trim register hold slack (slow / fast) | 0.37 / 0.11 ns | 0 ns | `flow` |
+
+The trim register rows come from Icarus and from one run of the stock
+OpenROAD flow on sky130hd, timed with a 5 % derate at the slow corner
+(ss, 1.60 V, 100 C) and the fast one (ff, 1.95 V, -40 C). The routed register
+has 72 cells, 30 of them taps, in 587 um2.
 
 The drawn DDTA measures 19,942 um2 and the bias cell 822 um2; both
 pass DRC and LVS in `signoff run signoff/ramuf_ddta.toml`, which also holds the
@@ -94,8 +104,9 @@ DDTA's y-to-o phase at 80 kHz (-0.09 to +0.25 degrees over tt, ss and ff against
 The project needs `signoff`, the sign-off tool of this project, on the PATH,
 together with ngspice, xschem, Magic, Netgen, KLayout, GNU make and gawk,
 Python 3 with numpy, scipy, matplotlib and pytest, and the sky130A PDK under
-`$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed
-off; any other verdict is not.
+`$PDK_ROOT`. The trim register also needs Icarus Verilog, Yosys, OpenROAD and
+OpenROAD-flow-scripts under `$FLOW_HOME`. Only a last line of `SIGNOFF PASS`
+from `signoff run` is signed off; any other verdict is not.
 
 To draw the DDTA and the bias cell into `build/layout/` and picture the DDTA
 in `doc/layout.png` (the picture needs the klayout Python module, which
@@ -111,6 +122,14 @@ To run the filter at the typical corner and write its Bode plot to
 
 ```
 make bode
+```
+
+To run the trim register's Icarus benches into `build/logic/`, and its flow
+into `build/flow/` on two threads:
+
+```
+make logic
+make flow
 ```
 
 To run every test, the Python tests and then `signoff run` on each configuration
@@ -143,8 +162,10 @@ The sources are arranged as below.
 | `xschem/` | the DDTA sheet, drawn with wires between its four leaf symbols, and the leaf symbols |
 | `spice/ramuf.spice` | the filter, hand-written |
 | `layout/ramuf_ddta.tcl` | the Magic script that draws the DDTA and the bias cell |
-| `benches/` | ngspice decks and their scripts, and the crossings configuration |
-| `python/ramuf/` | trim procedure and measurement code |
+| `rtl/ramuf_trim_reg.sv` | the trim register, SystemVerilog |
+| `flow/` | the ORFS settings, constraints and run script of the trim register |
+| `benches/` | ngspice decks and their scripts, the crossings configuration, and the trim register's Icarus benches |
+| `python/ramuf/` | trim procedure, measurement code and the flow's report reader |
 | `tests/` | pytest tests, their cases and the planted faults |
 | `tools/` | Bode plot and layout picture |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
