@@ -12,7 +12,7 @@ CROSSINGS := ss_high_vdd ff_low_vdd ss_low_rc ff_high_rc
 LEAVES := ramuf_ddta_input ramuf_ddta_classab ramuf_ddta_follower ramuf_ddta_vtoi
 MAGIC  ?= magic
 
-.PHONY: all netlists layout test bode crossings logic flow clean
+.PHONY: all netlists layout test bode plots crossings logic flow clean
 
 all: netlists layout
 
@@ -64,6 +64,11 @@ test: netlists layout
 
 bode: netlists
 	$(PYTHON) tools/bode.py
+
+# model THD sweeps, noise density and fo over temperature for the datasheet;
+# the last needs a finished `make test`
+plots: netlists layout
+	$(PYTHON) tools/datasheet_plots.py
 
 # ----------------------------------------------------------------------------
 # Trim register: Icarus benches and the ORFS flow into build/

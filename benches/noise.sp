@@ -9,6 +9,8 @@ VRST rst_src 0 {vdd}
 
 .control
 noise v(lp, vcm) vin dec 100 1k 100k 1
+setplot noise1
+wrdata lp_noise_density.txt onoise_spectrum
 setplot noise2
 let lp_noise_uvrms = 1e6*onoise_total
 echo "lp_noise_uvrms = $&lp_noise_uvrms"
