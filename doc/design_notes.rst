@@ -379,10 +379,44 @@ Icarus 13.0 ended with a segmentation fault when an automatic task of the
 bench waited on a clock edge. The bench tasks are static; none of them is
 called recursively.
 
-7 Open
+7 Model
+=======
+
+7.1 DC transfer bent by the pseudo-resistors
+--------------------------------------------
+
+The first model bench fitted the DDTA's transfer polynomials to a DC sweep of
+y1. At ss and 105 C the sweep bent by 7.5 mV near +0.21 V and the model's LP
+THD read 2.02 %, against 0.081 % from the transistors' thd bench at
+that corner. At DC the floating gates sit where the pseudo-resistors' leakage
+divides the inputs, and that division bends when hot, while the signal sees
+the capacitive division. The transfer is now read on a 50 us ramp of y1, slow
+against the DDTA and fast against the gates' hold time of milliseconds, and
+the model's THD at ss and 105 C is 0.046 %. The DC sweep also took 94 s for
+181 points, each through gmin stepping; the ramp takes 2 s.
+
+7.2 Input conductance below zero
+--------------------------------
+
+At 80 kHz the y1 input of a DDTA reads a conductance of -3.3e-11 S beside
+0.28 pF, because the gate follows its input with a small lag. The model first
+refused any negative conductance and stopped the bench. It now holds only the
+capacitances non-negative; the term is 4,000 times below the capacitor's
+admittance.
+
+7.3 Process spreads of the passives
+-----------------------------------
+
+The kit's process Monte-Carlo switch moved the Rset unit by 0.1 % over three
+seeds, because its process terms for res_high_po are written around a mean of
+zero. The yield study therefore takes the spreads of the Rset unit and the MIM
+unit from the kit's own high and low corner files, read as three sigma, and
+draws mismatch from the kit's mismatch model on copies simulated in one run.
+
+8 Open
 ======
 
-7.1 Trim switch resistance (open)
+8.1 Trim switch resistance (open)
 ---------------------------------
 
 At code 0 the five closed PMOS segment switches take 0.71 % of Rset at tt and
