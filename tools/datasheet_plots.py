@@ -4,8 +4,8 @@
 # ============================================================================
 """Usage: datasheet_plots.py
 
-Runs the model, thd and noise benches at the typical corner through signoff,
-sweeps the model's LP THD against amplitude and frequency, and plots the
+Runs the model, thd and noise benches at the typical corner through signoff
+(at every temperature of their rows), sweeps the model's LP THD against amplitude and frequency, and plots the
 trimmed fo over temperature from the last `signoff run signoff/ramuf.toml`.
 Writes doc/thd.png, doc/noise.png, doc/fo_temperature.png and
 build/datasheet/thd_sweep.txt.
@@ -16,6 +16,7 @@ import math
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import matplotlib
@@ -42,26 +43,37 @@ class PlotError(RuntimeError):
     pass
 
 
-def simulate(bench: str, temp: float | None = None) -> tuple[Path, dict[str, float]]:
-    """Run one bench at tt through signoff; its run folder and printed figures."""
-    folder = OUT / f"{bench}_{'nominal' if temp is None else f'{temp:g}C'}"
+def simulate(bench: str) -> tuple[Path, dict[str, dict[str, float]]]:
+    """Run one bench at tt through signoff, at every temperature of its rows.
+
+    Returns the folder of its runs and the printed figures by condition
+    ("tt", "tt temp=105").
+    """
+    folder = OUT / bench
     command = ["signoff", "sim", "signoff/ramuf.toml", bench, "--corner", "tt", "--out", str(folder)]
-    if temp is not None:
-        command += ["--at", f"temp={temp:g}"]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     print(done.stdout, end="")
     if done.returncode != 0:
         raise PlotError(f"{' '.join(command)} failed:\n{done.stderr}")
-    figures = {name: float(value) for name, value in
-               re.findall(r"^\s*([a-z_0-9]+) = ([-+0-9.eE]+)\s*$", done.stdout, re.MULTILINE)}
-    return folder, figures
+    figures = {}
+    for where, values in re.findall(rf"^{bench} (tt[^:]*): (.*)$", done.stdout, re.MULTILINE):
+        figures[where] = {name: float(value) for name, value in
+                          (item.split("=") for item in values.split(", "))}
+    return folder / "spec" / bench, figures
 
 
-def one_file(folder: Path, name: str) -> Path:
-    found = sorted(folder.rglob(name))
-    if len(found) != 1:
-        raise PlotError(f"expected one {name} under {folder}, found {len(found)}")
-    return found[0]
+def printed_figure(figures: dict, where: str, name: str) -> float:
+    try:
+        return figures[where][name]
+    except KeyError:
+        raise PlotError(f"no {name} at {where} in the printed figures") from None
+
+
+def parameters(folder: Path, run: str) -> Path:
+    path = folder / run / "model_parameters.json"
+    if not path.exists():
+        raise PlotError(f"{path} is missing")
+    return path
 
 
 def load_parameters(path: Path):
@@ -80,12 +92,10 @@ def load_parameters(path: Path):
 # ============================================================================
 
 
-def thd_curves() -> None:
-    folder, _ = simulate("model")
-    built, _, nonlinearity = load_parameters(one_file(folder, "model_parameters.json"))
-    _, bench = simulate("thd")
-    if "lp_thd_pct" not in bench:
-        raise PlotError("the thd bench printed no lp_thd_pct")
+def thd_curves(model_runs: Path) -> None:
+    built, _, nonlinearity = load_parameters(parameters(model_runs, "tt"))
+    _, printed = simulate("thd")
+    bench = {"lp_thd_pct": printed_figure(printed, "tt temp=27", "lp_thd_pct")}
 
     amplitude = model.thd_sweep(built, CODE, nonlinearity, AMPLITUDES_V, (THD_POINT[1],))
     frequency = model.thd_sweep(built, CODE, nonlinearity, (THD_POINT[0],), FREQS_HZ)
@@ -121,18 +131,22 @@ def thd_curves() -> None:
 # ============================================================================
 
 
-def noise_curve() -> None:
-    folder, model_figures = simulate("model", temp=105)
-    built, sources, _ = load_parameters(one_file(folder, "model_parameters.json"))
-    folder, bench = simulate("noise", temp=105)
-    table = read_wrdata(one_file(folder, "lp_noise_density.txt"), ["onoise_spectrum"])
+def noise_curve(model_runs: Path, model_figures: dict) -> None:
+    built, sources, _ = load_parameters(parameters(model_runs, "tt_temp_105"))
+    folder, printed = simulate("noise")
+    density = folder / "tt_temp_105" / "lp_noise_density.txt"
+    if not density.exists():
+        raise PlotError(f"{density} is missing")
+    table = read_wrdata(density, ["onoise_spectrum"])
+    model_uvrms = printed_figure(model_figures, "tt temp=105", "lp_noise_uvrms")
+    bench_uvrms = printed_figure(printed, "tt temp=105", "lp_noise_uvrms")
 
     freq = table.scale
     figure, axes = plt.subplots(figsize=(6.0, 3.4))
     axes.loglog(freq, 1e9 * table["onoise_spectrum"],
-                label=f"transistors, .noise: {bench['lp_noise_uvrms']:.1f} uVrms")
+                label=f"transistors, .noise: {bench_uvrms:.1f} uVrms")
     axes.loglog(freq, 1e9 * model.lp_noise_density(built, CODE, sources, freq),
-                label=f"model: {model_figures['lp_noise_uvrms']:.1f} uVrms")
+                label=f"model: {model_uvrms:.1f} uVrms")
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("LP noise (nV/rtHz)")
     axes.set_title("LP output noise at tt, 105 C, code 12", fontsize="medium")
@@ -161,10 +175,13 @@ def fo_curve() -> None:
     if set(points) != {"tt", "ss", "ff"} or any(len(by_temp) != 3 for by_temp in points.values()):
         raise PlotError(f"{VALUES} lacks trimmed fo at three temperatures for tt, ss and ff")
 
+    corners = {corner["name"]: corner for corner in
+               tomllib.loads((ROOT / "signoff" / "ramuf.limits.toml").read_text())["corner"]}
     figure, axes = plt.subplots(figsize=(6.0, 3.4))
     for corner, by_temp in points.items():
         temps = sorted(by_temp)
-        axes.plot(temps, [by_temp[temp] for temp in temps], "o-", label=corner)
+        axes.plot(temps, [by_temp[temp] for temp in temps], "o-",
+                  label=f"{corner}, {corners[corner]['vdd']:.2f} V")
     for limit in (70.4, 89.6):
         axes.axhline(limit, color="grey", linewidth=0.8, linestyle="--")
     axes.set_xlabel("temperature (C)")
@@ -179,8 +196,9 @@ def fo_curve() -> None:
 def main() -> int:
     OUT.mkdir(parents=True, exist_ok=True)
     try:
-        thd_curves()
-        noise_curve()
+        model_runs, model_figures = simulate("model")
+        thd_curves(model_runs)
+        noise_curve(model_runs, model_figures)
         fo_curve()
     except (PlotError, model.ModelError) as error:
         print(f"datasheet_plots: {error}", file=sys.stderr)
