@@ -30,6 +30,26 @@ def filter_instances() -> list[tuple[str, dict[str, str]]]:
     return found
 
 
+# macro pins that the harness names in lower case
+MACRO_PINS = {"VIN": "vin", "VCM": "vcm"}
+
+
+def harness_net(name: str) -> str:
+    """A net of spice/ramuf.spice as the harness's XDUT instance shows it."""
+    return MACRO_PINS.get(name, f"xdut.{name.lower()}")
+
+
+def floating_gates() -> list[tuple[str, str, tuple[str, str]]]:
+    """(label, gate node, its two input nets) for both MI-MOST gates of every DDTA."""
+    found = []
+    for instance, pins in filter_instances():
+        found.append((f"{instance}_g1", f"xdut.{instance}.xin_g1",
+                      (harness_net(pins["Y1"]), harness_net(pins["Y3"]))))
+        found.append((f"{instance}_g2", f"xdut.{instance}.xin_g2",
+                      (harness_net(pins["Y2"]), harness_net(pins["Z"]))))
+    return found
+
+
 def filter_harness() -> str:
     """The filter, its pin loads and steady supplies, with $ROOT filled in."""
     text = ""

@@ -4,7 +4,7 @@
 import sys
 from pathlib import Path
 
-from command import ROOT, environment, filter_harness, filter_instances
+from command import ROOT, environment, filter_harness, filter_instances, floating_gates, harness_net
 
 sys.path.insert(0, str(ROOT / "python"))
 
@@ -21,8 +21,6 @@ WELL_PERIMETER_UM = 16.86
 WELLS = ("Y1", "Y2", "Y3", "Z")
 PS2NW = "sky130_fd_pr__model__parasitic__diode_ps2nw"
 
-# macro pins that the harness names in lower case
-MACRO_PINS = {"VIN": "vin", "VCM": "vcm"}
 
 DECK = """\
 * gate_offset_{temp}.sp    Filter operating point at {temp} C
@@ -44,19 +42,6 @@ op
 """
 
 
-def net(name: str) -> str:
-    return MACRO_PINS.get(name, f"xdut.{name.lower()}")
-
-
-def gates() -> list[tuple[str, str, tuple[str, str]]]:
-    """(label, gate node, its two input nets) for both gates of every DDTA."""
-    found = []
-    for instance, pins in filter_instances():
-        found.append((f"{instance}_g1", f"xdut.{instance}.xin_g1", (net(pins["Y1"]), net(pins["Y3"]))))
-        found.append((f"{instance}_g2", f"xdut.{instance}.xin_g2", (net(pins["Y2"]), net(pins["Z"]))))
-    return found
-
-
 def junction_multipliers(process: str) -> tuple[str, str]:
     """The corner's ps2nw capacitance multipliers from the kit's own corner file."""
     path = Path(environment("PDK_ROOT")) / "sky130A" / "libs.tech" / "ngspice" / "corners" / process / "nonfet.spice"
@@ -76,7 +61,7 @@ def well_diodes() -> str:
     lines = []
     for instance, pins in filter_instances():
         for well in WELLS:
-            lines.append(f"dwell_{instance}_{well.lower()} 0 {net(pins[well])} {PS2NW} "
+            lines.append(f"dwell_{instance}_{well.lower()} 0 {harness_net(pins[well])} {PS2NW} "
                          f"area={WELL_AREA_UM2} pj={WELL_PERIMETER_UM}")
     return "\n".join(lines)
 
@@ -84,7 +69,7 @@ def well_diodes() -> str:
 def main() -> int:
     folder = Path(environment("SIGNOFF_DIR"))
     harness = filter_harness()
-    table = gates()
+    table = floating_gates()
     area_mult, perimeter_mult = junction_multipliers(environment("SIGNOFF_PROCESS"))
     wells = well_diodes()
 

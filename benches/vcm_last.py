@@ -7,7 +7,9 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
+from command import ROOT, floating_gates
+
+sys.path.insert(0, str(ROOT / "python"))
 
 from ramuf.settling import settle_time, window_mean
 from ramuf.spicedata import read_raw
@@ -16,16 +18,6 @@ OUTPUTS = ("lp", "hp", "bp", "bs", "ap")
 BAND = 20e-3
 SEGMENT = 50e-6
 DRIFT = 1e-3
-
-# MI-MOST gates and the inputs that couple into each, per DDTA
-GATES = {
-    "xbs": (("vin", "vcm"), ("xdut.x1", "xdut.z_bs")),
-    "xhp": (("xdut.z_bs", "vcm"), ("xdut.x2", "xdut.z_hp")),
-    "xbp": (("xdut.x1", "vcm"), ("vcm", "xdut.z_bp")),
-    "xlp": (("xdut.x2", "vcm"), ("vcm", "xdut.z_lp")),
-    "xap": (("xdut.z_bs", "vcm"), ("xdut.z_bp", "xdut.z_ap")),
-}
-
 
 plot = read_raw(Path(os.environ["SIGNOFF_DIR"]) / "vcm_last.raw").plot("tran")
 time = plot.scale.real
@@ -73,11 +65,10 @@ for output in OUTPUTS:
 
 # Floating gates against the mean of their inputs
 worst = 0.0
-for ddta, pairs in GATES.items():
-    for gate, inputs in zip(("g1", "g2"), pairs):
-        offset = final(f"xdut.{ddta}.xin_{gate}") - 0.5 * (final(inputs[0]) + final(inputs[1]))
-        print(f"# {ddta} {gate}: {offset * 1e3:+.2f} mV")
-        worst = max(worst, abs(offset))
+for label, gate, inputs in floating_gates():
+    offset = final(gate) - 0.5 * (final(inputs[0]) + final(inputs[1]))
+    print(f"# {label}: {offset * 1e3:+.2f} mV")
+    worst = max(worst, abs(offset))
 
 if failures:
     for failure in failures:
