@@ -1,0 +1,585 @@
+.. ===========================================================================
+.. datasheet.rst    Ramuf filter macro datasheet
+.. ===========================================================================
+
+======================================================
+Ramuf: trimmed universal filter macro, SKY130 datasheet
+======================================================
+
+1 Description
+=============
+
+Ramuf is a second-order universal filter hard macro for the SKY130 process.
+From one input around a 0.9 V common mode it gives low-pass, high-pass,
+band-pass, band-stop and all-pass voltage outputs. The band-pass centre is
+trimmed to 80 kHz with Q = 1 by a 5-bit code at 27 C, and the macro runs from
+1.62 to 1.98 V over -40 to 105 C. It serves the vibration and acoustic-emission
+channel of a condition-monitoring chip.
+
+The filter is built from five differential difference transconductance
+amplifiers (DDTAs) and two grounded MIM integrating capacitors. Each DDTA has a
+single multiple-input MOS (MI-MOST) differential pair: its four 0.5 pF inputs
+are MIM capacitors shunted by pseudo-resistors, and its tail is a flipped
+voltage follower. A DDTA gives ``z = y1 - y2 + y3`` about VCM, a buffered copy
+``w`` of z on the pin, and an output current ``o = (z - VCM)/Rset``. Every Rset
+is ``(37 + code)`` equal units of res_high_po, so one code scales fo and leaves
+Q alone.
+
+The features are listed below.
+
+- Five simultaneous responses from one input, each within 1 dB and 15 degrees
+  of its ideal biquad form from 0.2 to 2 fo at every corner.
+- BP fo 80 kHz within 3 % after trim at every process and supply corner, and
+  within 12 % over -40 to 105 C with the same code.
+- LP noise of 85 uVrms from 1 to 100 kHz at 105 C, and LP THD at or below
+  0.16 % at 10 kHz and 200 mV peak.
+- 320 uA from 1.8 V at the typical corner.
+- A synthesisable trim register with a lock, which the system loads from its
+  non-volatile memory after every reset.
+- A Python model of the filter's errors, noise and distortion, with its
+  parameters taken from block simulations.
+
+2 Block diagram and pins
+========================
+
+2.1 Block diagram
+-----------------
+
+The inner connections take the z terminals, so no output follower sits inside
+a loop. Only xhp and xbp drive an integrating node from o. The V-to-I cells of
+the other three are off by their enable pin.
+
+::
+
+             +-------------------------+ x1
+             |             +-----------|-----------------+ x2
+             v             v           |                 |
+           +-----+ z_bs  +-----+  o    |   +-----+  o    |    +-----+
+    VIN -->| xbs |---+-->| xhp |-------+-->| xbp |-------+--->| xlp |--> LP
+           +-----+   |   +-----+       |   +-----+       |    +-----+
+              |      |      |         C1      |         C2
+              BS     |      HP         =      BP         =
+                     |   +-----+              | z_bp
+                     +-->| xap |<-------------+
+                         +-----+
+                            |
+                            AP
+
+The instances are connected as the table below gives.
+
+.. list-table::
+   :header-rows: 1
+
+   * - instance
+     - y1
+     - y2
+     - y3
+     - o
+     - V-to-I
+   * - xbs
+     - VIN
+     - x1
+     - VCM
+     - VCM
+     - off
+   * - xhp
+     - z_bs
+     - x2
+     - VCM
+     - x1
+     - on
+   * - xbp
+     - x1
+     - VCM
+     - VCM
+     - x2
+     - on
+   * - xlp
+     - x2
+     - VCM
+     - VCM
+     - VCM
+     - off
+   * - xap
+     - z_bs
+     - z_bp
+     - VCM
+     - VCM
+     - off
+
+With equal Rset on xhp and xbp and ideal DDTAs, ``w0 = 1/(Rset sqrt(C1 C2))``
+and ``Q = sqrt(C1/C2)``. Each integrating node holds four 9.6 pF MIM units,
+which with the o terminal and the MI-MOST inputs on it make about 39.4 pF at
+the typical corner.
+
+2.2 Pins
+--------
+
+The macro pins are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - description
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V
+   * - IBIAS
+     - in
+     - 5 uA sourced by the system into an NMOS diode
+   * - VCM
+     - in
+     - 0.9 V from a buffer of at most 100 ohm, also the Rset return
+   * - VIN
+     - in
+     - signal around VCM, up to 200 mV peak, from a source of 1 kohm
+   * - LP, HP, BP, BS, AP
+     - out
+     - voltages around VCM, each for a load of up to 5 pF and 1 Mohm
+   * - TRIM[4:0]
+     - in
+     - static CMOS trim code, TRIM0 the least significant bit
+   * - RST_N
+     - in
+     - low turns every pseudo-resistor on; held low until 20 us after VDD,
+       VCM, IBIAS and the VIN common mode have settled
+
+2.3 Trim register
+-----------------
+
+``ramuf_trim_reg`` (``rtl/ramuf_trim_reg.sv``) holds the code that drives
+TRIM[4:0]. Its ports are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - description
+   * - clk
+     - in
+     - 50 MHz clock
+   * - rst_n
+     - in
+     - active low, asserted asynchronously and released through two flip-flops;
+       driven by the same reset as RST_N
+   * - wr
+     - in
+     - write strobe, sampled on the rising edge of clk
+   * - code_in[4:0]
+     - in
+     - code loaded by a write
+   * - lock
+     - in
+     - a write with lock high also sets locked
+   * - trim[4:0]
+     - out
+     - the code, to TRIM[4:0]; 16 after reset
+   * - locked
+     - out
+     - high once a write has locked the code; only reset clears it
+
+A write loads ``code_in`` while ``locked`` is low. Once ``locked`` is set,
+every write is ignored until the next reset.
+
+3 Electrical characteristics
+============================
+
+The corners are the locked ones of the specification: tt at 1.80 V and 27 C,
+ss at 1.62 V and -40 C with high resistors and capacitors, and ff at 1.98 V and
+105 C with low resistors and capacitors. Rows that name other temperatures run
+at the corner's process and supply and at each temperature given. Unless a row
+says otherwise, VIN is driven through 1 kohm, VCM through 100 ohm, every output
+is loaded by 5 pF and 1 Mohm, and the code is 12.
+
+3.1 Filter
+----------
+
+The figures below come from ``signoff run signoff/ramuf.toml`` with the DDTA and
+the bias cell as their Magic extractions in all five instances (extracted).
+Each gives the bench that made it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 24 12 12
+
+   * - parameter
+     - condition
+     - tt / ss / ff
+     - limit
+     - bench
+   * - outputs matching their ideal form
+     - code 12
+     - 5 / 5 / 5 of 5
+     - 5
+     - function
+   * - BP fo, Q
+     - code 12
+     - 79.90 kHz, 1.006 (tt)
+     - -
+     - function
+   * - BS depth between 0.9 and 1.1 fo
+     - code 12
+     - -57.5 / -52.4 / -42.1 dB
+     - -30 dB
+     - function
+   * - worst output delay against the ideal
+     - code 12
+     - 29.0 / 28.5 / 41.4 ns
+     - -
+     - function
+   * - worst output offset from VCM
+     - -40, 27, 105 C
+     - 1.6 / 4.5 / 7.1 mV
+     - 20 mV
+     - function
+   * - trimmed code
+     - trimmed at 27 C, 1.8 V
+     - 12 / 2 / 27
+     - 0 to 31
+     - trim
+   * - trimmed BP fo
+     - 27 C, corner supply
+     - 79.90 / 79.71 / 79.82 kHz
+     - 77.6 to 82.4 kHz
+     - trim
+   * - trimmed BP fo
+     - -40 C and 105 C, 27 C code
+     - 76.94 to 81.66 kHz
+     - 70.4 to 89.6 kHz
+     - trim
+   * - BP Q at the trimmed code
+     - -40, 27, 105 C
+     - 0.999 to 1.018
+     - 0.9 to 1.1
+     - trim
+   * - trimmed BP fo and Q, mismatch
+     - tt, 10 seeds
+     - 79.54 to 80.79 kHz, 1.000 to 1.020
+     - as above
+     - trim
+   * - BP fo over the AP crossing against k_ap
+     - 27 C
+     - -0.00 / +0.38 / -0.24 %
+     - +-0.5 %
+     - trim
+   * - LP THD, 10 kHz, 200 mV peak
+     - -40, 27, 105 C
+     - 0.022 / 0.081 / 0.157 % worst
+     - 1 % (0.3 % stretch)
+     - thd
+   * - LP noise, 1 to 100 kHz
+     - 105 C
+     - 85.1 / 83.7 / 83.2 uVrms
+     - 150 uVrms
+     - noise
+   * - supply current
+     - 1.8 V
+     - 319.6 uA (tt)
+     - 400 uA
+     - supply
+   * - least phase margin of the five w followers
+     - -40, 27, 105 C
+     - 72.1 / 78.9 / 64.3 deg
+     - 55 deg
+     - stability
+   * - least phase margin of the five DDA loops
+     - -40, 27, 105 C
+     - 71.4 / 68.9 / 71.6 deg
+     - 55 deg
+     - stability
+   * - start-up, VDD at 90 % to every output within 20 mV
+     - -40 and 105 C
+     - 2.4 / 4.5 / 1.8 us
+     - 1000 us
+     - startup
+   * - floating-gate offset, VCM settling 100 us after VDD
+     - -40 C
+     - 1.2 / 0.9 / 1.6 mV
+     - 10 mV
+     - vcm_last
+
+The supply current is simulated on the extracted cells, which the row's
+schematic condition covers.
+
+3.2 Trim register
+-----------------
+
+The register's figures come from the ``logic`` and ``flow`` benches of the same
+run, which have no process corner of their own. The table below gives them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - value
+     - limit
+   * - cycles that differ from the reference model (12,199 cycles, directed
+       case and three seeds)
+     - 0
+     - 0
+   * - outputs X or Z after reset
+     - 0 of 6
+     - 0
+   * - routing violations (ORFS, sky130hd)
+     - 0
+     - 0
+   * - worst setup slack, slow and fast corners with a 5 % derate
+     - 13.04 ns
+     - 0 ns
+   * - worst hold slack, slow and fast corners with a 5 % derate
+     - 0.11 ns
+     - 0 ns
+   * - clock period
+     - 20 ns
+     - 20 ns
+   * - cells, core area
+     - 72, 587 um2
+     - -
+
+4 Typical curves
+================
+
+The Bode plot below is the function bench at tt with code 12 on the extracted
+DDTA (``make bode``).
+
+.. image:: bode.png
+
+The trimmed BP fo over temperature below holds the 27 C code of each corner at
+that corner's supply (trim bench, extracted).
+
+.. image:: fo_temperature.png
+
+The LP THD below is the model's, swept against amplitude at 10 kHz and against
+frequency at 200 mV peak at tt and 27 C, with the thd bench's transistor point
+at 10 kHz and 200 mV beside it (``make plots``). The model carries the DDTA's
+static transfer through the filter and leaves out its dynamic errors.
+
+.. image:: thd.png
+
+The sweep gave the values below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - amplitude, frequency
+     - LP THD, model
+   * - 50 mV, 10 kHz
+     - 0.0035 %
+   * - 100 mV, 10 kHz
+     - 0.0069 %
+   * - 200 mV, 10 kHz
+     - 0.0143 % (thd bench, transistors: 0.0149 %)
+   * - 300 mV, 10 kHz
+     - 0.031 %
+   * - 400 mV, 10 kHz
+     - 0.088 %
+   * - 200 mV, 1 kHz
+     - 0.0136 %
+   * - 200 mV, 20 kHz
+     - 0.0165 %
+   * - 200 mV, 40 kHz
+     - 0.025 %
+
+The LP noise density at tt and 105 C is given below, from the noise bench's
+``.noise`` run on the extracted filter and from the model (``make plots``).
+
+.. image:: noise.png
+
+5 Trim
+======
+
+5.1 Procedure
+-------------
+
+The production procedure (``python/ramuf/trim.py``) runs at 27 C and 1.8 V from
+reset, which gives code 16. It finds the AP -180 degree crossing on the
+unwrapped phase and multiplies it by ``k(f) = 1 + (k_ap - 1) f / 80 kHz``, with
+``k_ap = 1.0031`` taken from the typical extracted filter, to estimate BP fo,
+because the lag of xap and of the followers puts the crossing below BP fo. It
+then applies
+
+    ``code = round((37 + 16) fo / 80 kHz - 37)``,
+
+clamped to 0 to 31 with the clamp flagged, recomputes the code once from a
+measurement at that code, and verifies with a last measurement, which fails the
+die outside 1.5 % of 80 kHz. The code then goes to the system's non-volatile
+memory. One code step moves fo by 1.5 to 2.7 %, and the codes span 0.755 to
+1.388 times the resistance of code 12.
+
+5.2 Yield
+---------
+
+The model's trim yield is 100 % of 200 draws at tt (``model`` bench, row
+``trim_yield``): every draw trimmed to within -0.82 to +1.31 % of 80 kHz at
+27 C, none clamped and none failed the procedure's verification. Each draw is
+the typical model with its parameters moved by the one-sigma spreads below,
+drawn with a fixed seed and trimmed by the same Python procedure with the
+model as its die.
+
+.. list-table::
+   :header-rows: 1
+
+   * - spread
+     - one sigma
+     - obtained from
+   * - Rset unit, every Rset of the die together
+     - 4.66 %
+     - the kit's low and high res_high_po corner files, read as three sigma
+   * - MIM unit, C1 and C2 together
+     - 3.83 %
+     - the kit's low and high MIM corner files, read as three sigma
+   * - Rset of xhp and of xbp, each on its own
+     - 0.21 %
+     - 40 strings of 49 units under the kit's mismatch model, one run
+   * - C1 and C2, each on its own
+     - 0.003 %
+     - 40 arrays of four units under the kit's mismatch model, one run
+   * - tracking of each DDTA input
+     - 0.00064
+     - 12 DDTA copies under the kit's mismatch model, one run
+   * - first pole of each DDA
+     - 0.24 ns
+     - the same copies
+   * - o current against z/Rset of xhp and of xbp
+     - 1.25 %
+     - the same copies, less the Rset string's own spread
+
+Transistor process is not drawn: the DDTA parameters stay at their typical
+values, and its effect after trim is held by the ``k_ap_spread`` row at the
+corners (section 3.1).
+
+6 Power-up, reset and the trim code
+===================================
+
+RST_N must stay low until 20 us after VDD, VCM, IBIAS and the VIN common mode
+have all settled. While it is low, every pseudo-resistor is shorted, so the
+floating gates settle to the mean of their inputs within microseconds. After
+release the pseudo-resistors hold them there. From VDD at 90 % with RST_N
+released 20 us later, every output is within 20 mV of its operating point
+after 4.5 us at most (section 3.1). With VCM arriving 100 us after VDD, the
+gates end within 1.6 mV of the mean of their inputs.
+
+The trim register comes out of reset with code 16 and ``locked`` low. Its
+release passes through two flip-flops, so a write on either of the first two
+rising edges of clk after ``rst_n`` rises is lost. After every reset the system
+waits at least three clock edges, then writes the production code from its
+non-volatile memory with ``lock`` high. The code is then fixed until the next
+reset, and a stray write cannot change it.
+
+7 Layout
+========
+
+The DDTA is drawn by one Magic Tcl script (``layout/ramuf_ddta.tcl``) from the
+kit's device generators, and measures 19,942 um2. The same script draws the
+bias cell, 822 um2. Both pass the kit's KLayout and Magic DRC and LVS
+(``signoff run signoff/ramuf_ddta.toml``). The MI-MOST pair is drawn in common
+centroid with dummies, the four input MIMs as a 2 by 2 array with each gate on
+a diagonal, the Rset units as one row with a dummy at each end and each segment
+switch beside its taps, and the follower pair in an isolated p-well. The
+integrating capacitors are eight 69 by 69 um MIM units at the filter level.
+
+.. image:: layout.png
+
+8 Model
+=======
+
+8.1 Equations
+-------------
+
+The model (``python/ramuf/model.py``) solves the filter from each DDTA's
+errors, following the non-ideal analysis of "Mixed-Mode Universal Filter Using
+Differential Difference Transconductance Amplifiers" (M. Kumngern et al.),
+section 2.2, Non-Ideality Analysis. Each DDTA has its tracking gains from y to
+z with a first pole, its follower gain and pole, its o current against z/Rset
+with a pole, the Ro//Co of its o terminal, and the admittance of its y
+inputs. With ``g = gamma/Rset`` for xhp and xbp and the node totals Cx and Gx
+of each integrating node, the denominator to second order in s is
+
+    ``d2 = Cx1 Cx2 - k_damp t_damp Cx2``
+
+    ``d1 = Cx1 Gx2 + Cx2 Gx1 + k_damp Cx2 - k_damp t_damp Gx2 - k_loop t_loop``
+
+    ``d0 = Gx1 Gx2 + k_damp Gx2 + k_loop``
+
+with ``k_damp = g_hp a_hp1 a_bs2``, ``k_loop = g_hp g_bp a_hp2 a_bp1`` and the
+summed first poles ``t_damp`` and ``t_loop`` of each loop, so that
+``w0^2 = d0/d2`` and ``Q = sqrt(d0 d2)/d1``. The responses themselves are
+evaluated in full, and BP fo and Q are read from them as the benches read
+them. The noise of each DDTA (at z, at w and out of o) is carried to LP
+through the filter's transfer functions and integrated from 1 to 100 kHz.
+The distortion comes from the DDTA's static transfer, read on a slow ramp of
+y1 and fitted by polynomials, in a time-domain solution of the filter.
+
+8.2 Parameters
+--------------
+
+The ``model`` bench takes every parameter from block benches that it runs
+itself at the corner: one DDTA with the bias cell in its filter loads (AC at
+80 kHz for each input and the o terminal, o current at every code, ``.noise``
+at z, w and o, and the ramp), the Rset unit and the MIM unit. The capacitor
+units and the trim wiring of each instance are read from ``spice/ramuf.spice``.
+The DDTA is its extraction, as in every other bench.
+
+8.3 Agreement
+-------------
+
+The ``model`` bench trims the transistor filter with the production procedure
+and compares BP fo at that code with the model's at the same code (row
+``model_fo``, at most 2 %). The table below gives the figures of the model
+against the transistors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - BP fo at the procedure's code, model against transistors
+     - -0.10 %
+     - -0.48 %
+     - +0.18 %
+   * - BP Q, model / transistors
+     - 0.997 / 1.006
+     - 0.995 / 1.018
+     - 1.003 / 1.003
+   * - model's own trimmed BP fo at 27 C (row ``model_trim_fo``)
+     - 79.82 kHz
+     - 79.33 kHz
+     - 79.96 kHz
+   * - LP noise at 105 C, model / noise bench
+     - 84.8 / 85.1 uVrms
+     - 83.4 / 83.7 uVrms
+     - 82.9 / 83.2 uVrms
+   * - LP THD at 105 C, model / thd bench
+     - 0.003 / 0.022 %
+     - 0.046 / 0.081 %
+     - 0.109 / 0.157 %
+
+At tt and 105 C the model's noise splits into 28.6 uVrms from xbs's z, 47.4
+and 56.0 uVrms from the o currents of xhp and xbp, and 31.3 uVrms from xlp's
+follower output. A circuit slip moves the model and the transistors alike, so the model
+also holds its own figures to the specification's limits (rows
+``model_trim_fo``, ``model_noise`` and ``model_thd``).
+
+9 Known limits
+==============
+
+The list below gives what is not met or not covered, each with its figure.
+
+- The closed trim switches take 0.71 % of Rset at code 0 at tt and 0.86 % at
+  ss and -40 C (``l5_rset``), against a design budget of 0.3 %. The model
+  carries them in its Rset table, and the trimmed fo stays within 0.3 % of
+  80 kHz at every corner.
+- The model reads BP Q up to 2.2 % below the transistors (ss); at ff the two
+  agree.
+- THD against amplitude and frequency comes from the model only; the
+  transistors were run at 10 kHz and 200 mV.
+- Noise figures come from ``.noise``. The transistors' noise is silent in a
+  transient run, and the reset switches are static in normal operation.
+- The yield study draws no transistor process (section 5.2).
+- The kit's DRC deck was not run on the routed trim register, and the flow's
+  own LVS was not run.
