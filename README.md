@@ -62,9 +62,11 @@ The DDTA and the bias cell are drawn in Magic, and every row below simulates
 their extractions in the filter, the DDTA's in all five instances, except where
 the row names the schematic. The table gives the main figures with the bench
 that made each one in `signoff run signoff/ramuf.toml` (corners tt, ss and ff at
-their own temperatures and those the row adds). No model exists yet. The full
-list of rows, met and unmet, is printed by `make test`, and unmet rows stand in
-`signoff/pending`.
+their own temperatures and those the row adds). The model rows come from the
+Python model with its parameters from the same corner's block benches. The
+datasheet, `doc/datasheet.rst`, gives the full characteristics, curves and
+limits. The full list of rows, met and unmet, is printed by `make test`, and
+unmet rows stand in `signoff/pending`.
 
 | figure | value | limit | run |
 |---|---|---|---|
@@ -83,6 +85,11 @@ list of rows, met and unmet, is printed by `make test`, and unmet rows stand in
 | supply current, tt | 319.6 uA | 400 uA | `supply` |
 | least phase margin, DDA / follower / V-to-I | 68.9 / 64.3 / 68.2 degrees | 55 degrees | `stability` |
 | start-up settling, worst of -40 and 105 C | 4.5 us (ss, -40 C) | 1000 us | `startup` |
+| model BP fo against the transistors at the procedure's code (tt / ss / ff) | -0.10 / -0.48 / +0.18 % | 2 % | `model` |
+| model's own trimmed BP fo, 27 C (tt / ss / ff) | 79.82 / 79.33 / 79.96 kHz | 77.6 to 82.4 kHz | `model` |
+| model LP noise, 105 C (tt / ss / ff) | 84.8 / 83.4 / 82.9 uVrms | 150 uVrms | `model` |
+| model LP THD, 10 kHz, 200 mV, worst | 0.109 % (ff, 105 C) | 1 % | `model` |
+| trim yield, 200 draws of process and mismatch at tt | 100 % | 99 % (stretch) | `model` |
 | trim register cycles that differ from its reference model | 0 of 12,199 | 0 | `logic` |
 | trim register output bits unknown after reset | 0 of 6 | 0 | `logic` |
 | trim register routing violations | 0 | 0 | `flow` |
@@ -122,6 +129,15 @@ To run the filter at the typical corner and write its Bode plot to
 
 ```
 make bode
+```
+
+To sweep the model's LP THD against amplitude and frequency and write the
+datasheet's other curves (`doc/thd.png`, `doc/noise.png` and, from the last
+`make test`, `doc/fo_temperature.png`), with the sweep's table in
+`build/datasheet/thd_sweep.txt`:
+
+```
+make plots
 ```
 
 To run the trim register's Icarus benches into `build/logic/`, and its flow
@@ -165,8 +181,8 @@ The sources are arranged as below.
 | `rtl/ramuf_trim_reg.sv` | the trim register, SystemVerilog |
 | `flow/` | the ORFS settings, constraints and run script of the trim register |
 | `benches/` | ngspice decks and their scripts, the crossings configuration, and the trim register's Icarus benches |
-| `python/ramuf/` | trim procedure, measurement code and the flow's report reader |
+| `python/ramuf/` | trim procedure, the filter's model, measurement code and the flow's report reader |
 | `tests/` | pytest tests, their cases and the planted faults |
-| `tools/` | Bode plot and layout picture |
+| `tools/` | Bode plot, datasheet curves and layout picture |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
-| `doc/` | design review, design notes and plots |
+| `doc/` | datasheet, design review, design notes and plots |
