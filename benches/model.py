@@ -148,9 +148,10 @@ DDTA_DECK = """\
 """
 
 PASSIVE_DECK = """\
-* {name}.sp    Rset unit and capacitor units for the model
+* {name}.sp    {what}
 .include {header}
 {conditions}
+{setup}
 VB  top 0    dc 0.95 ac 1
 VL  low 0    dc 0.9
 {devices}
@@ -162,6 +163,25 @@ ac lin 1 {freq} {freq}
 .endc
 .end
 """
+
+
+def passive_deck(name: str, what: str, conditions: Conditions, setup: str, devices: list[str],
+                 dc_prints: list[str], ac_prints: list[str]) -> str:
+    return PASSIVE_DECK.format(name=name, what=what, header=environment("SIGNOFF_HEADER"),
+                               conditions=conditions.lines(), setup=setup, devices="\n".join(devices),
+                               dc_prints="\n".join(dc_prints), ac_prints="\n".join(ac_prints),
+                               freq=f"{F_FIT_HZ:g}")
+
+
+def unit_devices(suffix: str, top: str, unit_size) -> tuple[list[str], list[str], list[str]]:
+    """One Rset unit and one MIM unit from `top`, with the prints that read them."""
+    device, length = rset_unit()
+    devices = [f"VR{suffix} {top} ru{suffix} 0", f"XRU{suffix} ru{suffix} low 0 {device} L={length:g}",
+               f"VC{suffix} {top} cu{suffix} 0",
+               f"XCU{suffix} cu{suffix} 0 sky130_fd_pr__cap_mim_m3_1 W={unit_size[0]:g} L={unit_size[1]:g}"]
+    dc_prints = [f"let ru{suffix} = 0.05/i(vr{suffix})", f'echo "ru{suffix} = $&ru{suffix}"']
+    ac_prints = [f"let cu{suffix} = imag(i(vc{suffix}))/(2*pi*{F_FIT_HZ:g})", f'echo "cu{suffix} = $&cu{suffix}"']
+    return devices, dc_prints, ac_prints
 
 
 def run_deck(folder: Path, name: str, text: str) -> Path:
@@ -239,26 +259,20 @@ def measure_ddta(folder: Path, conditions: Conditions) -> tuple[model.Ddta, list
 def measure_passives(folder: Path, conditions: Conditions, capacitors) -> tuple[float, dict]:
     """Rset unit resistance and the capacitance of each MIM unit size."""
     name = f"passives_{conditions.tag}"
-    device, length = rset_unit()
     sizes = sorted({part[1:] for parts in capacitors.values() for part in parts if isinstance(part, tuple)})
-    devices = ["VR top ru 0", f"XRU ru low 0 {device} L={length:g}"]
-    dc_prints = ["let ru = 0.05/i(vr)", 'echo "ru_dc = $&ru"']
-    ac_prints = []
-    for index, (width, height) in enumerate(sizes):
-        devices += [f"VC{index} top c{index} 0",
-                    f"XC{index} c{index} 0 sky130_fd_pr__cap_mim_m3_1 W={width:g} L={height:g}"]
-        ac_prints += [f"let c{index} = imag(i(vc{index}))/(2*pi*{F_FIT_HZ:g})",
-                      f'echo "c{index} = $&c{index}"']
-    text = PASSIVE_DECK.format(name=name, header=environment("SIGNOFF_HEADER"),
-                               conditions=conditions.lines(), devices="\n".join(devices),
-                               freq=f"{F_FIT_HZ:g}", dc_prints="\n".join(dc_prints),
-                               ac_prints="\n".join(ac_prints))
-    log = run_deck(folder, name, text)
-    values = read_log_values(log, ["ru_dc"] + [f"c{index}" for index in range(len(sizes))])
-    unit = values["ru_dc"]
+    devices, dc_prints, ac_prints = [], [], []
+    for index, size in enumerate(sizes):
+        parts = unit_devices(str(index), "top", size)
+        for collected, part in zip((devices, dc_prints, ac_prints), parts):
+            collected.extend(part)
+    text = passive_deck(name, "Rset unit and capacitor units for the model", conditions, "",
+                        devices, dc_prints, ac_prints)
+    keys = [f"{kind}{index}" for index in range(len(sizes)) for kind in ("ru", "cu")]
+    values = read_log_values(run_deck(folder, name, text), keys)
+    unit = values["ru0"]
     if not unit > 0:
-        raise ModelBenchError(f"{log}: Rset unit reads {unit} ohm")
-    return unit, {size: values[f"c{index}"] for index, size in enumerate(sizes)}
+        raise ModelBenchError(f"{name}: Rset unit reads {unit} ohm")
+    return unit, {size: values[f"cu{index}"] for index, size in enumerate(sizes)}
 
 
 def measure_noise(folder: Path, conditions: Conditions) -> model.NoiseSources:
@@ -367,45 +381,6 @@ def measure(folder: Path, conditions: Conditions, linear_only: bool = False) -> 
 # Spreads of the yield study
 # ============================================================================
 
-CORNER_DECK = """\
-* {name}.sp    Rset unit and capacitor unit at the kit's {corner} passives
-.include {header}
-{conditions}
-{corner_files}
-VB  top 0    dc 0.95 ac 1
-VL  low 0    dc 0.9
-VR  top ru   0
-XRU ru  low  0 {device} L={length:g}
-VC  top cu   0
-XCU cu  0    sky130_fd_pr__cap_mim_m3_1 W={width:g} L={height:g}
-.control
-op
-let ru = 0.05/i(vr)
-echo "ru = $&ru"
-ac lin 1 {freq} {freq}
-let cu = imag(i(vc))/(2*pi*{freq})
-echo "cu = $&cu"
-.endc
-.end
-"""
-
-MISMATCH_DECK = """\
-* {name}.sp    Rset strings and capacitor arrays under mismatch
-.include {header}
-{conditions}
-.param MC_MM_SWITCH=1
-VB  top 0    dc 0.95 ac 1
-VL  low 0    dc 0.9
-{devices}
-.control
-op
-{dc_prints}
-ac lin 1 {freq} {freq}
-{ac_prints}
-.endc
-.end
-"""
-
 COPIES_DECK = """\
 * {name}.sp    DDTA copies under mismatch
 .include {header}
@@ -443,14 +418,11 @@ def kit_corner_files(corner: str) -> str:
 
 def passive_process(folder: Path, conditions: Conditions, unit_size) -> tuple[float, float]:
     """Relative one-sigma process spreads of the Rset unit and the MIM unit."""
-    device, length = rset_unit()
     values = {}
     for corner in ("low", "high"):
         name = f"passives_{corner}"
-        text = CORNER_DECK.format(name=name, corner=corner, header=environment("SIGNOFF_HEADER"),
-                                  conditions=conditions.lines(), corner_files=kit_corner_files(corner),
-                                  device=device, length=length, width=unit_size[0],
-                                  height=unit_size[1], freq=f"{F_FIT_HZ:g}")
+        text = passive_deck(name, f"Rset unit and capacitor unit at the kit's {corner} passives",
+                            conditions, kit_corner_files(corner), *unit_devices("", "top", unit_size))
         values[corner] = read_log_values(run_deck(folder, name, text), ["ru", "cu"])
     spreads = []
     for key in ("ru", "cu"):
@@ -479,10 +451,8 @@ def passive_mismatch(folder: Path, conditions: Conditions, unit_size, units_per_
         dc_prints += [f"let r{copy} = 0.05/i(vr{copy})", f'echo "r{copy} = $&r{copy}"']
         ac_prints += [f"let c{copy} = imag(i(vc{copy}))/(2*pi*{F_FIT_HZ:g})", f'echo "c{copy} = $&c{copy}"']
     name = "passives_mismatch"
-    text = MISMATCH_DECK.format(name=name, header=environment("SIGNOFF_HEADER"),
-                                conditions=conditions.lines(), devices="\n".join(devices),
-                                dc_prints="\n".join(dc_prints), ac_prints="\n".join(ac_prints),
-                                freq=f"{F_FIT_HZ:g}")
+    text = passive_deck(name, "Rset strings and capacitor arrays under mismatch", conditions,
+                        ".param MC_MM_SWITCH=1", devices, dc_prints, ac_prints)
     keys = [f"{kind}{copy}" for copy in range(MISMATCH_STRINGS) for kind in ("r", "c")]
     values = read_log_values(run_deck(folder, name, text), keys)
     spreads = []
