@@ -176,16 +176,16 @@ XR68 r67 VCM VSS sky130_fd_pr__res_high_po_1p41 L=3.225
 * ----------------------------------------------------------------------------
 * PMOS alone, its well on the VCM-side terminal: at the VCM end an NMOS half
 * would add under 3 % of the conductance at 1.62 V.
-XM45 r37 T4 r53 r53 sky130_fd_pr__pfet_01v8_lvt L=0.35 W=208 nf=8 ad=30.16 as=37.7 pd=210.3 ps=262.9
-XM46 r53 T3 r61 r61 sky130_fd_pr__pfet_01v8_lvt L=0.35 W=208 nf=8 ad=30.16 as=37.7 pd=210.3 ps=262.9
-XM47 r61 T2 r65 r65 sky130_fd_pr__pfet_01v8_lvt L=0.35 W=208 nf=8 ad=30.16 as=37.7 pd=210.3 ps=262.9
-XM48 r65 T1 r67 r67 sky130_fd_pr__pfet_01v8_lvt L=0.35 W=208 nf=8 ad=30.16 as=37.7 pd=210.3 ps=262.9
-XM49 r67 T0 VCM VCM sky130_fd_pr__pfet_01v8_lvt L=0.35 W=208 nf=8 ad=30.16 as=37.7 pd=210.3 ps=262.9
+XM45 r37 T4 r53 r53 sky130_fd_pr__pfet_01v8_lvt L=0.35 W=676 nf=26 ad=98.02 as=105.56 pd=683.54 ps=736.12
+XM46 r53 T3 r61 r61 sky130_fd_pr__pfet_01v8_lvt L=0.35 W=676 nf=26 ad=98.02 as=105.56 pd=683.54 ps=736.12
+XM47 r61 T2 r65 r65 sky130_fd_pr__pfet_01v8_lvt L=0.35 W=676 nf=26 ad=98.02 as=105.56 pd=683.54 ps=736.12
+XM48 r65 T1 r67 r67 sky130_fd_pr__pfet_01v8_lvt L=0.35 W=676 nf=26 ad=98.02 as=105.56 pd=683.54 ps=736.12
+XM49 r67 T0 VCM VCM sky130_fd_pr__pfet_01v8_lvt L=0.35 W=676 nf=26 ad=98.02 as=105.56 pd=683.54 ps=736.12
 
 * ----------------------------------------------------------------------------
 * lead from Z to O
 * ----------------------------------------------------------------------------
 * Cf adds s Cf z to o, a lead of Cf/C1 at fo that cancels the DDA lag of the damping loop.
 * It sits outside the V-to-I loop, which a capacitor on F would slow.
-XC1 O Z sky130_fd_pr__cap_mim_m3_1 W=15.4 L=15.4
+XC1 O Z sky130_fd_pr__cap_mim_m3_1 W=13.7 L=13.7
 .ends

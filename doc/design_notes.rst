@@ -244,8 +244,9 @@ project's ngspice runner now gives every run the kit's settings.
 With the faster DDAs the 0.58 pF lead capacitor from z to o over-compensated:
 BS missed by 18.5 degrees at ss. On the extracted DDTA the y-to-o phase at
 80 kHz read +0.30 degrees at tt and +0.38 degrees at ss, because the wiring
-adds to that lead. The capacitor is now 15.4 by 15.4 um (about 0.48 pF), which
-gives +0.16, +0.25 and -0.09 degrees at tt, ss and ff (``ddta_io_phase``).
+adds to that lead. The capacitor was made 15.4 by 15.4 um (about 0.48 pF), which
+gave +0.16, +0.25 and -0.09 degrees at tt, ss and ff (``ddta_io_phase``), and
+the wider trim switches of note 7.1 took it to 13.7 um.
 
 4 Layout
 ========
@@ -382,12 +383,37 @@ called recursively.
 7 Open
 ======
 
-7.1 Trim switch resistance (open)
----------------------------------
+7.1 Trim switch resistance
+--------------------------
 
-At code 0 the five closed PMOS segment switches take 0.71 % of Rset at tt and
-0.89 % at ss, at 1.62 V (``l5_rset``), against the 0.3 % planned; the first cut
-took 1.45 %. Their gate drive cannot rise at the VCM end of Rset, and twice the
-width only halved the share. The NMOS halves of the transmission gates were
-removed, because at the VCM end and 1.62 V they added under 3 % of the
-conductance.
+At code 0 the five closed PMOS segment switches took 0.71 % of Rset at tt and
+0.86 % at ss and -40 C, at 1.62 V (``l5_rset``), against the 0.3 % planned; the
+first cut took 1.45 %. Their gate drive cannot rise at the VCM end of Rset, so
+only width lowers the share. The NMOS halves of the transmission gates stay
+out: at the VCM end and 1.62 V they added under 3 % of the conductance. Each
+switch is now 676 um wide in 26 fingers of 26 um, 3.25 times the last, and
+``l5_rset`` reads 0.223 % at tt and 0.272 % at ss and -40 C.
+
+The switches no longer fit beside the lower row of the V-to-I, so they stand in
+a row of their own above Rset, with the tap tracks below them and the gate
+tracks over their fingers, and XC1 sits left of that row. The V-to-I grew from
+76.9 to 96.0 um in height and the DDTA from 19,942 to 22,872 um2.
+
+The gate capacitance of a closed switch, about 2 pF, loads a tap a few kohm
+from VCM and adds a lead to o that depends on the code. At code 12 it raised the
+schematic's y-to-o phase by 0.13 degrees, and the extracted DDTA read +0.40
+degrees at ss. XC1 went from 15.4 to 13.7 um a side, which gives +0.16, +0.21
+and -0.08 degrees at tt, ss and ff (``ddta_io_phase``). At tt the function bench
+meets 5 of 5 outputs with fo at 80.30 kHz and Q at 1.0055 at code 12, the trim
+bench keeps code 12 with fo from 77.5 to 82.1 kHz over -40 to 105 C, and the
+least margins are 71.9, 72.1 and 73.4 degrees for the DDA, the follower and the
+V-to-I (``stability``), and 69.8, 78.9 and 77.5 degrees at ss.
+
+Still missed: the sign-off extraction holds capacitance only. A resistance
+extraction of the V-to-I with Magic's ``extresist``, with the tap nets made
+ports, reads 0.53 % at the r37 track at ss, 1.62 V and -40 C against 0.27 %
+without resistance. The single via1 and via2 cuts, guard lines and straps on
+the path through the five switches add about 110 ohm in series, while the
+channels leave the wiring about 12 ohm of the budget. Via arrays and direct
+metal2 links between neighbouring switches would bring it to about 35 ohm by a
+hand count, so 0.3 % with wiring also needs wider switches or a wider budget.

@@ -782,49 +782,51 @@ proc draw_classab {} {
 
 proc draw_vtoi {} {
     global channel ends
-    # floor plan: rails, the two rows' tie lines, switches and capacitors
+    # floor plan: rails, the switch row, the two rows' tie lines and capacitors
     set width    138.0
     set vss      0.5
-    set vdd      76.4
-    set ground   10.0
-    set supply   55.6
-    set cascodes [expr {$supply - 5.84}]
+    set vdd      95.5
     set switch_y 25.12
-    set jog      50.2
-    set cap_y    59.5
+    set ground   40.8
+    set supply   86.4
+    set cascodes [expr {$supply - 5.84}]
+    set jog      81.0
+    set cap_y    78.6
 
     # Where a rising and a falling drop share an x, the falling one's track lies higher:
     # diode_fb over gate_p, diode_z over FB, turn over Z.
-    set channel(F)        20.4
-    set channel(vbn_on)   20.4
-    set channel(FB)       21.2
-    set channel(en_n)     21.2
-    set channel(O)        22.0
-    set channel(vbp_on)   22.0
-    set channel(Z)        22.8
-    set channel(gate_p)   23.6
-    set channel(diode_z)  24.4
-    set channel(turn)     25.2
-    set channel(diode_fb) 26.0
-    set channel(gate_n)   26.8
-    set channel(bias_a)   27.6
-    set channel(bias_b)   28.4
-    set channel(VBN)      29.2
-    set channel(VBP)      30.0
-    set channel(EN)       30.8
+    set channel(F)        51.2
+    set channel(vbn_on)   51.2
+    set channel(FB)       52.0
+    set channel(en_n)     52.0
+    set channel(O)        52.8
+    set channel(vbp_on)   52.8
+    set channel(Z)        53.6
+    set channel(gate_p)   54.4
+    set channel(diode_z)  55.2
+    set channel(turn)     56.0
+    set channel(diode_fb) 56.8
+    set channel(gate_n)   57.6
+    set channel(bias_a)   58.4
+    set channel(bias_b)   59.2
+    set channel(VBN)      60.0
+    set channel(VBP)      60.8
+    set channel(EN)       61.6
 
+    # Three tap tracks fit between the Rset's heads and the switch row. The gate tracks
+    # run over the switch fingers, which carry no metal3.
+    set channel(r53) 9.1
+    set channel(r67) 9.1
     set channel(r37) 9.9
-    set channel(r53) 10.7
     set channel(r61) 9.9
     set channel(r65) 10.7
-    set channel(r67) 9.9
     set channel(VCM) 10.7
 
-    set channel(T0) 39.6
-    set channel(T1) 40.4
-    set channel(T2) 41.2
-    set channel(T3) 42.0
-    set channel(T4) 42.8
+    set channel(T0) 34.4
+    set channel(T1) 35.2
+    set channel(T2) 36.0
+    set channel(T3) 36.8
+    set channel(T4) 37.6
 
     # Rset: 68 units in series between two dummies. F and VCM sit on bottom heads, which puts
     # every tap, all odd, on a top junction.
@@ -859,26 +861,28 @@ proc draw_vtoi {} {
         land r$k $x $head(top)
     }
 
-    # segment switches 8.06 apart, for the 1.27 between wells on different nets;
-    # drain, body and gate each onto its track
-    set x 98.76
-    foreach {name drain body gate stripe offset} {
-        xm45 r37 r53 T4 1  2.84
-        xm46 r53 r61 T3 1  2.84
-        xm47 r61 r65 T2 1  2.84
-        xm48 r65 r67 T1 1 -3.04
-        xm49 r67 VCM T0 5  2.84
+    # segment switches in a row of their own above the Rset, 19.58 apart for the 1.27
+    # between wells on different nets; drain, body and gate each onto its track
+    set x 49.68
+    set gaps {}
+    foreach {name drain body gate stripe} {
+        xm45 r37 r53 T4 25
+        xm46 r53 r61 T3 1
+        xm47 r61 r65 T2 1
+        xm48 r65 r67 T1 1
+        xm49 r67 VCM T0 1
     } {
-        set switch [mos sky130_fd_pr__pfet_01v8_lvt $name $x $switch_y 0 w 26 l 0.35 nf 8]
+        set switch [mos sky130_fd_pr__pfet_01v8_lvt $name $x $switch_y 0 w 26 l 0.35 nf 26]
         mos_tie $switch
         mos_strap $switch 1
         land $drain [lindex [dict get $switch stripes] $stripe] [expr {[dict get $switch near] + 0.1}]
-        set body_x [expr {$x + $offset}]
+        set body_x [expr {[lindex [dict get $switch stripes] end] + 0.28}]
         via via1 $body_x [dict get $switch guard]
         land $body $body_x [dict get $switch guard]
         lassign [mos_gate $switch] gate_x gate_y
         land $gate $gate_x $gate_y
-        set x [expr {$x + 8.06}]
+        lappend gaps [expr {$x + 9.79}]
+        set x [expr {$x + 19.58}]
     }
 
     # lower row: Rset mirror, class-AB stack, loop pair and tail, fold, enable
@@ -918,8 +922,8 @@ proc draw_vtoi {} {
     foreach {first last} [list $m28 $m15 $m43 $enable(xm40) $enable(xm44) $enable(xm42)] {
         tie_line $first $last
     }
-    foreach device [list $m28 $m29 $m3 $m12 $enable(xm44)] {
-        set x [dict get $device x]
+    # Past XM29 the drops to VSS pass between the switch wells, the only way down.
+    foreach x [list [dict get $m28 x] [dict get $m29 x] [lindex $gaps 0] [lindex $gaps 1]] {
         via via1 $x $ground
         drop $x $ground $vss
     }
@@ -1027,7 +1031,7 @@ proc draw_vtoi {} {
         stack $x $supply 1 3
     }
 
-    # strap up to the rail, clear of XC1
+    # straps up to the rail
     foreach x {21.5 46.5} {
         wire metal3 1.0 $x $supply $x $vdd
     }
@@ -1109,13 +1113,14 @@ proc draw_vtoi {} {
     wire metal4 0.48 $strip(c2) [expr {$cap_y + 15.0}] $strip(c2) $vdd
     via via3 $strip(c2) $vdd
 
-    # lead capacitor over the upper row: O into its top plate, Z into its bottom plate's strip
-    set lead 15.4
-    set c1 [mim xc1 10.03 66.0 $lead $lead]
-    set lead_bottom [expr {[dict get $c1 top] - $lead - 0.4}]
-    set strip(c1) [expr {10.03 + $lead / 2 + 0.67}]
-    foreach {net x wire_width reach} [list O 16.5 0.5 0.9 Z $strip(c1) 0.48 0.6] {
-        wire metal4 $wire_width $x $channel($net) $x [expr {$lead_bottom + $reach}]
+    # lead capacitor left of the switch row: O into its top plate, Z into its bottom plate's strip
+    set lead   13.7
+    set lead_x 24.0
+    set c1 [mim xc1 $lead_x 31.0 $lead $lead]
+    set plate(c1) [expr {$lead_x + $lead / 2 - 1.23}]
+    set strip(c1) [expr {$lead_x + $lead / 2 + 0.67}]
+    foreach {net x wire_width reach} [list O $plate(c1) 0.5 0.5 Z $strip(c1) 0.48 0.2] {
+        wire metal4 $wire_width $x $channel($net) $x [expr {[dict get $c1 plate] - $reach}]
         via via3 $x $channel($net)
         lappend ends($net) $x
     }
@@ -1273,7 +1278,7 @@ proc join {y x0 x1} {
 # floor plan: the V-to-I along the bottom, input, class-AB and follower above,
 # with a channel on the left and one between each pair of upper leaves
 set channel_left 12.0
-set row          82.9
+set row          102.0
 set vi_x         $channel_left
 set in_x         $channel_left
 set ab_x         [expr {$in_x + 62.79 + 8.0}]
@@ -1296,11 +1301,11 @@ set vi_right [expr {$vi_x + 138.0}]
 # ----------------------------------------------------------------------------
 # VSS on metal4 at x 1 and VDD at x 3 in the left channel
 line 1.0 0.0 [expr {$row + 1.0}]
-line 3.0 75.9 [expr {$row + 44.52}]
+line 3.0 95.0 [expr {$row + 44.52}]
 join 0.5 $vi_x 1.0
-join 76.4 $vi_x 3.0
+join 95.5 $vi_x 3.0
 rect metal3 1.0 0.0 $vi_x 1.0
-rect metal3 3.0 75.9 $vi_x 76.9
+rect metal3 3.0 95.0 $vi_x 96.0
 rect metal3 1.0 $row $in_x [expr {$row + 1.0}]
 via via3 1.0 [expr {$row + 0.5}]
 rect metal3 3.0 [expr {$row + 43.52}] $in_x [expr {$row + 44.52}]
@@ -1329,12 +1334,13 @@ via via3 114.5 [expr {$row + 46.58}]
 # ----------------------------------------------------------------------------
 # Between input and class-AB
 # ----------------------------------------------------------------------------
-set o1_x  76.0
-set vba_x 77.5
-set vbp_x 79.0
-set vbn_x 80.5
-set gap_vbn 79.3
-set gap_vbp 80.3
+set o1_x    76.0
+set vba_x   77.5
+set vbp_x   79.0
+set vbn_x   80.5
+set gap_vbn [expr {$row - 3.6}]
+set gap_vbp [expr {$row - 2.6}]
+set bus_vbn [expr {$row + 17.1}]
 
 line $o1_x  [expr {$row + 9.6}]  [expr {$row + 31.6}]
 join [expr {$row + 9.6}]  $in_right $o1_x
@@ -1348,7 +1354,7 @@ line $vbp_x $gap_vbp [expr {$row + 36.62}]
 join [expr {$row + 36.62}] $in_right $vbp_x
 join [expr {$row + 34.8}]  $ab_x     $vbp_x
 
-line $vbn_x $gap_vbn 100.0
+line $vbn_x $gap_vbn $bus_vbn
 join [expr {$row + 11.4}] $in_right $vbn_x
 join [expr {$row + 9.4}]  $ab_x     $vbn_x
 
@@ -1357,19 +1363,19 @@ join [expr {$row + 9.4}]  $ab_x     $vbn_x
 # ----------------------------------------------------------------------------
 join $gap_vbn 8.0 $vbn_x
 via via3 8.0 $gap_vbn
-line 8.0 29.2 $gap_vbn
-join 29.2 $vi_x 8.0
+line 8.0 60.0 $gap_vbn
+join 60.0 $vi_x 8.0
 
 join $gap_vbp 10.0 $vbp_x
 via via3 10.0 $gap_vbp
-line 10.0 30.0 $gap_vbp
-join 30.0 $vi_x 10.0
+line 10.0 60.8 $gap_vbp
+join 60.8 $vi_x 10.0
 
 # VBN across the class-AB to the follower
-via4 $vbn_x 100.0
-bus 100.0 $vbn_x 117.5
-via4 117.5 100.0
-line 117.5 100.0 [expr {$row + 27.4}]
+via4 $vbn_x $bus_vbn
+bus $bus_vbn $vbn_x 117.5
+via4 117.5 $bus_vbn
+line 117.5 $bus_vbn [expr {$row + 27.4}]
 join [expr {$row + 27.4}] [expr {$fo_x + 0.27}] 117.5
 
 # ----------------------------------------------------------------------------
@@ -1382,8 +1388,8 @@ join [expr {$row + 37.6}] [expr {$fo_x + 0.27}] 116.0
 via4 116.0 $z_y
 bus $z_y 0.0 116.0
 via4 6.0 $z_y
-line 6.0 22.8 $z_y
-join 22.8 $vi_x 6.0
+line 6.0 53.6 $z_y
+join 53.6 $vi_x 6.0
 join [expr {$row + 13.63}] $in_x 6.0
 
 # ----------------------------------------------------------------------------
@@ -1401,17 +1407,17 @@ via4 $out_x $w_y
 # ----------------------------------------------------------------------------
 # V-to-I loop, F to FB
 # ----------------------------------------------------------------------------
-join 20.4 $vi_x 11.0
-join 21.2 $vi_x 11.0
-line 11.0 20.4 21.2
+join 51.2 $vi_x 11.0
+join 52.0 $vi_x 11.0
+line 11.0 51.2 52.0
 
 # ----------------------------------------------------------------------------
 # Ports
 # ----------------------------------------------------------------------------
 # signals on the left and right edges, supplies on the channel lines
-pin metal3 O    0.0 21.77 $vi_x 22.23
-pin metal3 VBP  0.0 29.77 10.0 30.23
-pin metal3 EN   0.0 30.57 $vi_x 31.03
+pin metal3 O    0.0 52.57 $vi_x 53.03
+pin metal3 VBP  0.0 60.57 10.0 61.03
+pin metal3 EN   0.0 61.37 $vi_x 61.83
 pin metal3 Y3   0.0 [expr {$row + 1.37}]  $in_x [expr {$row + 1.83}]
 pin metal2 RSTN 0.0 [expr {$row + 21.76}] $in_x [expr {$row + 22.76}]
 pin metal3 Y1   0.0 [expr {$row + 30.39}] $in_x [expr {$row + 31.39}]
@@ -1420,7 +1426,7 @@ pin metal5 Z    0.0 [expr {$z_y - 0.8}] 1.6 [expr {$z_y + 0.8}]
 pin metal5 W    [expr {$right - 1.6}] [expr {$w_y - 0.8}] $right [expr {$w_y + 0.8}]
 pin metal3 VCM  $vi_right 10.47 $right 10.93
 set bit 0
-foreach y {39.6 40.4 41.2 42.0 42.8} {
+foreach y {34.4 35.2 36.0 36.8 37.6} {
     pin metal3 T$bit $vi_right [expr {$y - 0.23}] $right [expr {$y + 0.23}]
     incr bit
 }

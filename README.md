@@ -94,9 +94,9 @@ OpenROAD flow on sky130hd, timed with a 5 % derate at the slow corner
 (ss, 1.60 V, 100 C) and the fast one (ff, 1.95 V, -40 C). The routed register
 has 72 cells, 30 of them taps, in 587 um2.
 
-The drawn DDTA measures 19,942 um2 and the bias cell 822 um2; both
+The drawn DDTA measures 22,872 um2 and the bias cell 822 um2; both
 pass DRC and LVS in `signoff run signoff/ramuf_ddta.toml`, which also holds the
-DDTA's y-to-o phase at 80 kHz (-0.09 to +0.25 degrees over tt, ss and ff against +-0.3) and the bias cell's copy error
+DDTA's y-to-o phase at 80 kHz (-0.08 to +0.21 degrees over tt, ss and ff against +-0.3) and the bias cell's copy error
 (+5.3 to +7.2 % with the copy's drain at 1.4 V, against +-10 %).
 
 ## 4 Getting started
