@@ -425,10 +425,10 @@ At code 0 the five closed PMOS segment switches took 0.71 % of Rset at tt and
 first cut took 1.45 %. Their gate drive cannot rise at the VCM end of Rset, so
 only width lowers the share. The NMOS halves of the transmission gates stay
 out: at the VCM end and 1.62 V they added under 3 % of the conductance. A
-second try, 2.5 times the width in the schematic alone, read 0.298 % at tt and
-0.352 % at ss and -40 C. Each switch is now 676 um wide in 26 fingers of 26 um,
-3.25 times the first width, and ``l5_rset`` reads 0.223 % at tt and 0.272 % at
-ss and -40 C on the drawn DDTA.
+second try, 520 um in the schematic alone, read 0.298 % at tt and 0.352 % at ss
+and -40 C. Each switch is now 676 um wide in 26 fingers of 26 um, 3.25 times
+the 208 um of the first repair, and ``l5_rset`` reads 0.223 % at tt and
+0.272 % at ss and -40 C on the drawn DDTA.
 
 The switches no longer fit beside the lower row of the V-to-I, so they stand in
 a row of their own above Rset, with the tap tracks below them and the gate

@@ -45,8 +45,8 @@ TRIM_TEMP_C    = 27.0
 TRIM_VDD       = 1.8
 
 # BP fo over AP crossing of the typical filter with the extracted DDTA, scaled
-# to 80 kHz: BP fo 79.900 kHz against a crossing of 79.656 kHz at code 12
-# (function bench, tt).
+# to 80 kHz: BP fo 80.297 kHz against a crossing of 80.045 kHz at code 12
+# (trim bench, tt).
 K_AP           = 1.0031
 
 
