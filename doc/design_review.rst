@@ -269,9 +269,12 @@ signoff/ramuf.toml``, unless the row names the schematic or a block bench.
      - The closed trim switches take 1.45 % of Rset(0) at 1.62 V against
        0.3 %.
      - low
-     - PMOS-only switches of twice the area.
-     - ``l5_rset`` at 1.62 V: 1.45 % before, 0.71 % at tt and 0.86 % at ss
-       after. Not met, listed in ``signoff/pending``.
+     - PMOS-only switches, widened in three steps to 676 um each, drawn in a
+       row of their own.
+     - ``l5_rset`` at 1.62 V and -40 C: 1.45 % before, 0.22 % at tt and
+       0.27 % at ss on the drawn DDTA; 0.53 % at ss with the wiring's
+       resistance, which the sign-off extraction leaves out. Listed in
+       ``signoff/pending``.
 
 Two further repairs follow from these. ``k_ap`` was derived again from the
 typical filter with the extracted DDTA (1.0031, from 1.0198), and the own row
