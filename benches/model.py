@@ -26,6 +26,8 @@ F_FIT_HZ       = 80e3        # frequency at which each first pole is fitted
 F_GM_HZ        = 1e3         # frequency at which the o transconductance is read per code
 THD_AMPLITUDE  = 0.2
 THD_FREQ_HZ    = 10e3
+THD_TEMPS      = (-40.0, 27.0, 105.0)
+NOISE_TEMP     = 105.0
 SWEEP_V        = 0.45        # ramp of y1 about VCM, as model_ddta.inc shapes it
 RAMP_RISE_S    = (30e-6, 80e-6)
 RAMP_STEP_S    = 0.1e-6
@@ -558,31 +560,63 @@ def save_parameters(path: Path, measured: Measured, conditions: Conditions) -> N
 
 
 
+class Models:
+    """The model at each set of conditions that this run needs, measured once."""
+
+    def __init__(self, folder: Path):
+        self.folder = folder
+        self.measured: dict[tuple[float, float], Measured] = {}
+
+    def at(self, temp: float, vdd: float, linear_only: bool = False) -> Measured:
+        key = (temp, vdd)
+        conditions = Conditions(temp, vdd, f"{temp:g}c_{vdd:g}v".replace("-", "m"))
+        known = self.measured.get(key)
+        if known is None:
+            known = measure(self.folder, conditions, linear_only)
+        elif known.noise is None and not linear_only:
+            reference = (37 + REFERENCE_CODE) * known.unit_ohm
+            known = known._replace(noise=measure_noise(self.folder, conditions),
+                                   nonlinearity=measure_transfer(self.folder, conditions, reference))
+        else:
+            return known
+        self.measured[key] = known
+        if known.noise is not None:
+            save_parameters(self.folder / f"model_parameters_{conditions.tag}.json", known, conditions)
+        return known
+
+
 def main() -> int:
     folder = Path(environment("SIGNOFF_DIR"))
-    field = Conditions(float(environment("SIGNOFF_TEMP")), float(environment("SIGNOFF_VDD")), "field")
-    production = Conditions(TRIM_TEMP_C, TRIM_VDD, "trim")
+    temp = float(environment("SIGNOFF_TEMP"))
+    vdd = float(environment("SIGNOFF_VDD"))
+    models = Models(folder)
 
     # Transistors: the production procedure, then the die at this corner
+    production = Conditions(TRIM_TEMP_C, TRIM_VDD, "trim")
     tester = SimulatedDie(folder, production.lines(), points=200)
     record = trim(tester)
     code = record.final_code
-    die = SimulatedDie(folder, "* row temperature and corner supply", points=1000)
+    die = SimulatedDie(folder, "* corner temperature and supply", points=1000)
     die.set_code(code)
     fo_transistor, q_transistor, _ = die.measure("field")
 
-    # Model at both sets of conditions, from its own block benches
-    here = measure(folder, field)
-    at_trim = here if field[:2] == production[:2] else measure(folder, production, linear_only=True)
+    # Model against the transistors at the corner
+    fo_model, q_model = model.bp_fo_q(models.at(temp, vdd, linear_only=True).filter, code)
 
-    save_parameters(folder / "model_parameters.json", here, field)
+    # Model on its own: trimmed as a die, then at 27 C and the corner's supply
+    own_record, _, _ = model.trimmed(models.at(TRIM_TEMP_C, TRIM_VDD, linear_only=True).filter)
+    fo_own, q_own = model.bp_fo_q(models.at(TRIM_TEMP_C, vdd, linear_only=True).filter,
+                                  own_record.final_code)
 
-    fo_model, q_model = model.bp_fo_q(here.filter, code)
-    own_record, _, _ = model.trimmed(at_trim.filter)
-    fo_own, q_own = model.bp_fo_q(here.filter, own_record.final_code)
-    noise_uvrms = model.lp_noise_uvrms(here.filter, REFERENCE_CODE, here.noise)
-    noise_parts = model.lp_noise_parts_uvrms(here.filter, REFERENCE_CODE, here.noise)
-    thd = model.lp_thd_pct(here.filter, REFERENCE_CODE, here.nonlinearity, THD_AMPLITUDE, THD_FREQ_HZ)
+    # Noise at 105 C and THD at three temperatures, code 12, corner supply
+    hot = models.at(NOISE_TEMP, vdd)
+    noise_uvrms = model.lp_noise_uvrms(hot.filter, REFERENCE_CODE, hot.noise)
+    noise_parts = model.lp_noise_parts_uvrms(hot.filter, REFERENCE_CODE, hot.noise)
+    thd = {}
+    for thd_temp in THD_TEMPS:
+        measured = models.at(thd_temp, vdd)
+        thd[thd_temp] = model.lp_thd_pct(measured.filter, REFERENCE_CODE, measured.nonlinearity,
+                                         THD_AMPLITUDE, THD_FREQ_HZ)
 
     figures = {
         "fo_agreement_pct":  100 * abs(fo_model / fo_transistor - 1),
@@ -596,25 +630,30 @@ def main() -> int:
         "trim_q":            q_own,
         "trim_code":         own_record.final_code,
         "lp_noise_uvrms":    noise_uvrms,
-        "lp_thd_pct":        thd,
+        "lp_thd_pct":        max(thd.values()),
     }
+    for thd_temp, value in thd.items():
+        figures[f"lp_thd_{thd_temp:g}c_pct".replace("-", "m")] = value
+
     # Yield of the procedure over drawn dies, around the typical die at trim conditions
-    if environment("SIGNOFF_CORNER") == "tt" and field[:2] == production[:2]:
-        result = model.trim_yield(at_trim.filter, spreads(folder, production), draws=YIELD_DRAWS)
+    if environment("SIGNOFF_CORNER") == "tt":
+        result = model.trim_yield(models.at(TRIM_TEMP_C, TRIM_VDD, linear_only=True).filter,
+                                  spreads(folder, production), draws=YIELD_DRAWS)
         errors = 100 * (result.fo_hz / 80e3 - 1)
         print(f"# yield: {YIELD_DRAWS} draws, trimmed fo error {np.nanmin(errors):+.2f} to "
               f"{np.nanmax(errors):+.2f} %, {result.clamped} clamped, {result.verify_failures} failing "
               f"the procedure's verify, {result.unmeasured} not measurable")
         figures["trim_yield_pct"] = result.yield_pct
     else:
-        print("# trim_yield_pct is drawn at the typical corner at 27 C and 1.8 V only")
+        print("# trim_yield_pct is drawn at the typical corner only")
 
     for name, value in figures.items():
         if not math.isfinite(value):
             raise ModelBenchError(f"model: {name} is not finite ({value})")
-    print(f"# cells: ramuf_ddta and ramuf_bias, from this corner's netlist; "
-          f"filter at {field.temp:g} C and {field.vdd:g} V, trimmed at {TRIM_TEMP_C:g} C and {TRIM_VDD:g} V")
-    print("# LP noise by source, uVrms: " + ", ".join(f"{name} {value:.1f}" for name, value in noise_parts.items()))
+    print(f"# cells: ramuf_ddta and ramuf_bias, from this corner's netlist; transistors trimmed at "
+          f"{TRIM_TEMP_C:g} C and {TRIM_VDD:g} V and measured at {temp:g} C and {vdd:g} V")
+    print(f"# model noise at {NOISE_TEMP:g} C by source, uVrms: "
+          + ", ".join(f"{name} {value:.1f}" for name, value in noise_parts.items()))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

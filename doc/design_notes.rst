@@ -445,6 +445,13 @@ bench keeps code 12 with fo from 77.5 to 82.1 kHz over -40 to 105 C, and the
 least margins are 71.9, 72.1 and 73.4 degrees for the DDA, the follower and the
 V-to-I (``stability``), and 69.8, 78.9 and 77.5 degrees at ss.
 
+The redrawn switches also moved ``k_ap_spread`` at ss from +0.38 % to
++0.50 %, past its 0.5 %. BP fo over the AP crossing at 27 C and each corner's
+trimmed code read 1.00315 at tt, 1.00816 at ss and 1.00116 at ff: the closed
+switches' gate capacitance adds a lead that grows as the code falls, and ss
+trims to code 2. ``k_ap`` is now 1.0047, the middle of the three, rather than
+the typical die's own ratio, which leaves each corner within 0.36 % of it.
+
 Still missed: the sign-off extraction holds capacitance only. A resistance
 extraction of the V-to-I with Magic's ``extresist``, with the tap nets made
 ports, reads 0.53 % at the r37 track at ss, 1.62 V and -40 C against 0.27 %

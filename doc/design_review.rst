@@ -279,7 +279,8 @@ signoff/ramuf.toml``, unless the row names the schematic or a block bench.
 Two further repairs follow from these. ``k_ap`` was derived again from the
 typical filter with the extracted DDTA (1.0031, from 1.0198), and the own row
 ``k_ap_spread`` holds each corner's BP fo over the AP crossing within 0.5 % of
-it: -0.24 % at ff to +0.38 % at ss. The stability bench no longer edits the netlist: it takes each
+it: -0.24 % at ff to +0.38 % at ss. With the wider trim switches drawn, ``k_ap``
+moved to 1.0047, the middle of the three corners' ratios. The stability bench no longer edits the netlist: it takes each
 unity-gain loop's gain from its closed-loop response, T = H / (1 - H). At tt on
 the first-cut schematic it read least margins of 72.85, 69.51 and 62.72
 degrees (DDA, follower, V-to-I) against 72.94, 68.86 and 61.54 degrees from
@@ -315,8 +316,10 @@ outcome.
    * - E3
      - ``k_ap`` came from the first-cut schematic, so faster followers and the
        extraction would make every die trim low unseen.
-     - Held. ``k_ap`` is 1.0031 from the extracted typical filter, with the
-       row ``k_ap_spread``.
+     - Held. ``k_ap`` was 1.0031 from the extracted typical filter, with the
+       row ``k_ap_spread``. Once the wider trim switches were drawn, the
+       corners' ratios spread from 1.0012 to 1.0082, so ``k_ap`` is now
+       1.0047, their middle.
    * - E4
      - The DDTA netlist carried estimated wire loads, which LVS refuses.
      - Held. The wire loads are gone from the DDTA's leaves and sheet and

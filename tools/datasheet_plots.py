@@ -69,8 +69,8 @@ def printed_figure(figures: dict, where: str, name: str) -> float:
         raise PlotError(f"no {name} at {where} in the printed figures") from None
 
 
-def parameters(folder: Path, run: str) -> Path:
-    path = folder / run / "model_parameters.json"
+def parameters(folder: Path, temp: float) -> Path:
+    path = folder / "tt" / f"model_parameters_{temp:g}c_1.8v.json"
     if not path.exists():
         raise PlotError(f"{path} is missing")
     return path
@@ -93,7 +93,7 @@ def load_parameters(path: Path):
 
 
 def thd_curves(model_runs: Path) -> None:
-    built, _, nonlinearity = load_parameters(parameters(model_runs, "tt"))
+    built, _, nonlinearity = load_parameters(parameters(model_runs, 27))
     _, printed = simulate("thd")
     bench = {"lp_thd_pct": printed_figure(printed, "tt temp=27", "lp_thd_pct")}
 
@@ -132,13 +132,13 @@ def thd_curves(model_runs: Path) -> None:
 
 
 def noise_curve(model_runs: Path, model_figures: dict) -> None:
-    built, sources, _ = load_parameters(parameters(model_runs, "tt_temp_105"))
+    built, sources, _ = load_parameters(parameters(model_runs, 105))
     folder, printed = simulate("noise")
     density = folder / "tt_temp_105" / "lp_noise_density.txt"
     if not density.exists():
         raise PlotError(f"{density} is missing")
     table = read_wrdata(density, ["onoise_spectrum"])
-    model_uvrms = printed_figure(model_figures, "tt temp=105", "lp_noise_uvrms")
+    model_uvrms = printed_figure(model_figures, "tt", "lp_noise_uvrms")
     bench_uvrms = printed_figure(printed, "tt temp=105", "lp_noise_uvrms")
 
     freq = table.scale

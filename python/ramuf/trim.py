@@ -44,10 +44,12 @@ VERIFY_TOL_PCT = 1.5
 TRIM_TEMP_C    = 27.0
 TRIM_VDD       = 1.8
 
-# BP fo over AP crossing of the typical filter with the extracted DDTA, scaled
-# to 80 kHz: BP fo 80.297 kHz against a crossing of 80.045 kHz at code 12
-# (trim bench, tt).
-K_AP           = 1.0031
+# BP fo over AP crossing of the filter with the extracted DDTA at 27 C, at
+# each corner's trimmed code and supply (trim bench): 1.00315 at tt, 1.00816 at
+# ss and 1.00116 at ff. k_ap sits in the middle of the three, because the typical
+# die's own ratio would leave ss 0.50 % off; the closed trim switches' gate
+# capacitance adds a lead that grows as the code falls.
+K_AP           = 1.0047
 
 
 class Die(Protocol):
