@@ -38,7 +38,7 @@ FIT_ORDER      = 7
 # Yield study
 YIELD_DRAWS      = 200
 MISMATCH_STRINGS = 40        # Rset strings and C arrays drawn for their mismatch
-MISMATCH_DDTAS   = 12        # DDTA copies drawn for theirs
+MISMATCH_DDTAS   = 8         # DDTA copies drawn for theirs
 KIT_SIGMAS       = 3.0       # the kit's res and cap corners, taken as three sigma
 
 # Filter as the model represents it: (y1, y2, y3, o) nets and whether the V-to-I is on
@@ -467,7 +467,7 @@ def passive_mismatch(folder: Path, conditions: Conditions, unit_size, units_per_
 def ddta_mismatch(folder: Path, conditions: Conditions) -> dict[str, np.ndarray]:
     """a1, a2, tau and o over z at F_FIT_HZ of DDTA copies drawn in one run."""
     trims = "\n".join(f"VT{bit} t{bit} 0 {{vdd*(floor(code/{2 ** bit})%2)}}" for bit in range(5))
-    copies, lines = [], ["op"]
+    copies, lines = [], []
     for copy in range(MISMATCH_DDTAS):
         copies += [f"IIB{copy} vdd ibias{copy} {{ibias}}",
                    f"XB{copy} vdd 0 ibias{copy} rst_n rstn{copy} ib{copy} u2_{copy} u3_{copy} u4_{copy} u5_{copy} ramuf_bias"]

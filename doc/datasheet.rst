@@ -397,8 +397,9 @@ The LP noise density at tt and 105 C is given below, from the noise bench's
 The production procedure (``python/ramuf/trim.py``) runs at 27 C and 1.8 V from
 reset, which gives code 16. It finds the AP -180 degree crossing on the
 unwrapped phase and multiplies it by ``k(f) = 1 + (k_ap - 1) f / 80 kHz``, with
-``k_ap = 1.0031`` taken from the typical extracted filter, to estimate BP fo,
-because the lag of xap and of the followers puts the crossing below BP fo. It
+``k_ap = 1.0047``, the middle of the BP fo over AP crossing ratios of the
+extracted filter at the three corners, to estimate BP fo, because the lag of
+xap and of the followers puts the crossing below BP fo. It
 then applies
 
     ``code = round((37 + 16) fo / 80 kHz - 37)``,
@@ -473,12 +474,13 @@ reset, and a stray write cannot change it.
 ========
 
 The DDTA is drawn by one Magic Tcl script (``layout/ramuf_ddta.tcl``) from the
-kit's device generators, and measures 19,942 um2. The same script draws the
-bias cell, 822 um2. Both pass the kit's KLayout and Magic DRC and LVS
+kit's device generators, and measures 22,872 um2 (153.4 by 149.1 um). The
+same script draws the bias cell, 822 um2. Both pass the kit's KLayout and Magic DRC and LVS
 (``signoff run signoff/ramuf_ddta.toml``). The MI-MOST pair is drawn in common
 centroid with dummies, the four input MIMs as a 2 by 2 array with each gate on
-a diagonal, the Rset units as one row with a dummy at each end and each segment
-switch beside its taps, and the follower pair in an isolated p-well. The
+a diagonal, the Rset units as one row with a dummy at each end, the five
+segment switches in a row of their own just above it, and the follower pair in
+an isolated p-well. The
 integrating capacitors are eight 69 by 69 um MIM units at the filter level.
 
 .. image:: layout.png
@@ -570,10 +572,12 @@ also holds its own figures to the specification's limits (rows
 
 The list below gives what is not met or not covered, each with its figure.
 
-- The closed trim switches take 0.71 % of Rset at code 0 at tt and 0.86 % at
-  ss and -40 C (``l5_rset``), against a design budget of 0.3 %. The model
-  carries them in its Rset table, and the trimmed fo stays within 0.3 % of
-  80 kHz at every corner.
+- The closed trim switches take 0.27 % of Rset at code 0 at ss, 1.62 V and
+  -40 C on the capacitance-only extraction (``l5_rset``), within the design
+  budget of 0.3 %, but 0.53 % once the resistance of their wiring is extracted
+  as well (Magic's ``extresist``, run outside the sign-off). Three widths were
+  tried. The model carries the switches in its Rset table, and the trim takes
+  out what the code law loses.
 - The model reads BP Q up to 2.2 % below the transistors (ss); at ff the two
   agree.
 - THD against amplitude and frequency comes from the model only; the
