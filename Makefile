@@ -55,12 +55,25 @@ build/layout/ramuf_ddta.gds: layout/ramuf_ddta.tcl
 # ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
+# The configurations run side by side, each into its own log, so that the
+# drawn cells' DRC and LVS fill the cores that the filter's last benches leave.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 test: netlists layout
 	$(PYTHON) -m pytest -q tests
-	for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue;; esac; \
-	  $(SIGNOFF) run $$config || exit 1; \
-	done
+	@mkdir -p build
+	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( $(SIGNOFF) run $$config > build/$$name.signoff.log 2>&1; \
+	    echo $$? > build/$$name.signoff.status ) & \
+	done; wait; \
+	status=0; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  cat build/$$name.signoff.log; echo; \
+	  test "$$(cat build/$$name.signoff.status 2>/dev/null)" = 0 || status=1; \
+	done; \
+	exit $$status
 
 bode: netlists
 	$(PYTHON) tools/bode.py
