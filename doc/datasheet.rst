@@ -2,9 +2,9 @@
 .. datasheet.rst    Ramuf filter macro datasheet
 .. ===========================================================================
 
-======================================================
+=======================================================
 Ramuf: trimmed universal filter macro, SKY130 datasheet
-======================================================
+=======================================================
 
 1 Description
 =============
@@ -18,7 +18,7 @@ channel of a condition-monitoring chip.
 
 The filter is built from five differential difference transconductance
 amplifiers (DDTAs) and two grounded MIM integrating capacitors. Each DDTA has a
-single multiple-input MOS (MI-MOST) differential pair: its four 0.5 pF inputs
+single multiple-input MOS (MI-MOST) differential pair. Its four 0.5 pF inputs
 are MIM capacitors shunted by pseudo-resistors, and its tail is a flipped
 voltage follower. A DDTA gives ``z = y1 - y2 + y3`` about VCM, a buffered copy
 ``w`` of z on the pin, and an output current ``o = (z - VCM)/Rset``. Every Rset
@@ -197,9 +197,11 @@ is loaded by 5 pF and 1 Mohm, and the code is 12.
 3.1 Filter
 ----------
 
-The figures below come from ``signoff run signoff/ramuf.toml`` with the DDTA and
-the bias cell as their Magic extractions in all five instances (extracted).
-Each gives the bench that made it.
+The figures below come from ``signoff run signoff/ramuf.toml`` in ``make
+test``, which ended SIGNOFF PASS, with the DDTA and the bias cell as their
+Magic extractions in all five instances (extracted). Each gives the bench that
+made it, and the tt / ss / ff column is at each corner's own temperature unless
+the condition names others.
 
 .. list-table::
    :header-rows: 1
@@ -217,17 +219,17 @@ Each gives the bench that made it.
      - function
    * - BP fo, Q
      - code 12
-     - 79.90 kHz, 1.006 (tt)
+     - 80.30 kHz, 1.006 (tt)
      - -
      - function
    * - BS depth between 0.9 and 1.1 fo
      - code 12
-     - -57.5 / -52.4 / -42.1 dB
+     - -56.3 / -55.3 / -42.5 dB
      - -30 dB
      - function
    * - worst output delay against the ideal
      - code 12
-     - 29.0 / 28.5 / 41.4 ns
+     - 29.2 / 27.7 / 40.9 ns
      - -
      - function
    * - worst output offset from VCM
@@ -242,27 +244,27 @@ Each gives the bench that made it.
      - trim
    * - trimmed BP fo
      - 27 C, corner supply
-     - 79.90 / 79.71 / 79.82 kHz
+     - 80.30 / 80.34 / 80.12 kHz
      - 77.6 to 82.4 kHz
      - trim
    * - trimmed BP fo
      - -40 C and 105 C, 27 C code
-     - 76.94 to 81.66 kHz
+     - 77.29 to 82.19 kHz
      - 70.4 to 89.6 kHz
      - trim
    * - BP Q at the trimmed code
      - -40, 27, 105 C
-     - 0.999 to 1.018
+     - 1.000 to 1.022
      - 0.9 to 1.1
      - trim
    * - trimmed BP fo and Q, mismatch
      - tt, 10 seeds
-     - 79.54 to 80.79 kHz, 1.000 to 1.020
+     - 79.14 to 80.37 kHz, 0.995 to 1.012
      - as above
      - trim
    * - BP fo over the AP crossing against k_ap
      - 27 C
-     - -0.00 / +0.38 / -0.24 %
+     - -0.15 / +0.34 / -0.35 %
      - +-0.5 %
      - trim
    * - LP THD, 10 kHz, 200 mV peak
@@ -282,12 +284,17 @@ Each gives the bench that made it.
      - supply
    * - least phase margin of the five w followers
      - -40, 27, 105 C
-     - 72.1 / 78.9 / 64.3 deg
+     - 72.1 / 78.9 / 64.4 deg
      - 55 deg
      - stability
    * - least phase margin of the five DDA loops
      - -40, 27, 105 C
-     - 71.4 / 68.9 / 71.6 deg
+     - 71.9 / 69.8 / 71.9 deg
+     - 55 deg
+     - stability
+   * - least phase margin of the V-to-I loops of xhp and xbp
+     - -40, 27, 105 C
+     - 73.4 / 77.5 / 69.2 deg
      - 55 deg
      - stability
    * - start-up, VDD at 90 % to every output within 20 mV
@@ -371,7 +378,7 @@ The sweep gave the values below.
    * - 100 mV, 10 kHz
      - 0.0069 %
    * - 200 mV, 10 kHz
-     - 0.0143 % (thd bench, transistors: 0.0149 %)
+     - 0.0142 % (thd bench, transistors: 0.0148 %)
    * - 300 mV, 10 kHz
      - 0.031 %
    * - 400 mV, 10 kHz
@@ -379,9 +386,9 @@ The sweep gave the values below.
    * - 200 mV, 1 kHz
      - 0.0136 %
    * - 200 mV, 20 kHz
-     - 0.0165 %
+     - 0.0161 %
    * - 200 mV, 40 kHz
-     - 0.025 %
+     - 0.024 %
 
 The LP noise density at tt and 105 C is given below, from the noise bench's
 ``.noise`` run on the extracted filter and from the model (``make plots``).
@@ -414,7 +421,7 @@ memory. One code step moves fo by 1.5 to 2.7 %, and the codes span 0.755 to
 ---------
 
 The model's trim yield is 100 % of 200 draws at tt (``model`` bench, row
-``trim_yield``): every draw trimmed to within -0.82 to +1.31 % of 80 kHz at
+``trim_yield``, in the same run): every draw trimmed to within -1.00 to +1.17 % of 80 kHz at
 27 C, none clamped and none failed the procedure's verification. Each draw is
 the typical model with its parameters moved by the one-sigma spreads below,
 drawn with a fixed seed and trimmed by the same Python procedure with the
@@ -439,13 +446,13 @@ model as its die.
      - 0.003 %
      - 40 arrays of four units under the kit's mismatch model, one run
    * - tracking of each DDTA input
-     - 0.00064
-     - 12 DDTA copies under the kit's mismatch model, one run
+     - 0.00085
+     - 8 DDTA copies under the kit's mismatch model, one run
    * - first pole of each DDA
-     - 0.24 ns
+     - 0.22 ns
      - the same copies
    * - o current against z/Rset of xhp and of xbp
-     - 1.25 %
+     - 0.99 %
      - the same copies, less the Rset string's own spread
 
 Transistor process is not drawn: the DDTA parameters stay at their typical
@@ -531,7 +538,7 @@ The DDTA is its extraction, as in every other bench.
 The ``model`` bench trims the transistor filter with the production procedure
 and compares BP fo at that code with the model's at the same code (row
 ``model_fo``, at most 2 %). The table below gives the figures of the model
-against the transistors.
+against the transistors, from the same run of ``make test``.
 
 .. list-table::
    :header-rows: 1
@@ -542,26 +549,26 @@ against the transistors.
      - ff
    * - BP fo at the procedure's code, model against transistors
      - -0.10 %
-     - -0.48 %
-     - +0.18 %
+     - -0.57 %
+     - +0.12 %
    * - BP Q, model / transistors
      - 0.997 / 1.006
-     - 0.995 / 1.018
-     - 1.003 / 1.003
+     - 0.996 / 1.022
+     - 1.003 / 1.004
    * - model's own trimmed BP fo at 27 C (row ``model_trim_fo``)
-     - 79.82 kHz
-     - 79.33 kHz
-     - 79.96 kHz
+     - 80.21 kHz
+     - 79.88 kHz
+     - 80.21 kHz
    * - LP noise at 105 C, model / noise bench
      - 84.8 / 85.1 uVrms
-     - 83.4 / 83.7 uVrms
-     - 82.9 / 83.2 uVrms
+     - 83.5 / 83.7 uVrms
+     - 82.8 / 83.2 uVrms
    * - LP THD at 105 C, model / thd bench
      - 0.003 / 0.022 %
      - 0.046 / 0.081 %
      - 0.109 / 0.157 %
 
-At tt and 105 C the model's noise splits into 28.6 uVrms from xbs's z, 47.4
+At tt and 105 C the model's noise splits into 28.6 uVrms from xbs's z, 47.5
 and 56.0 uVrms from the o currents of xhp and xbp, and 31.3 uVrms from xlp's
 follower output. A circuit slip moves the model and the transistors alike, so the model
 also holds its own figures to the specification's limits (rows
@@ -578,8 +585,8 @@ The list below gives what is not met or not covered, each with its figure.
   as well (Magic's ``extresist``, run outside the sign-off). Three widths were
   tried. The model carries the switches in its Rset table, and the trim takes
   out what the code law loses.
-- The model reads BP Q up to 2.2 % below the transistors (ss); at ff the two
-  agree.
+- The model reads BP Q up to 2.5 % below the transistors (ss); at ff the two
+  agree within 0.2 %.
 - THD against amplitude and frequency comes from the model only; the
   transistors were run at 10 kHz and 200 mV.
 - Noise figures come from ``.noise``. The transistors' noise is silent in a

@@ -65,29 +65,30 @@ that made each one in `signoff run signoff/ramuf.toml` (corners tt, ss and ff at
 their own temperatures and those the row adds). The model rows come from the
 Python model with its parameters from the same corner's block benches. The
 datasheet, `doc/datasheet.rst`, gives the full characteristics, curves and
-limits. The full list of rows, met and unmet, is printed by `make test`, and
-unmet rows stand in `signoff/pending`.
+limits. The full list of rows, met and unmet, is printed by `make test`, whose
+last run ended SIGNOFF PASS for both configurations, and unmet rows and parts
+stand in `signoff/pending`.
 
 | figure | value | limit | run |
 |---|---|---|---|
 | outputs matching their ideal form, code 12 (tt / ss / ff) | 5 / 5 / 5 of 5 | 5 | `function` |
-| BP fo and Q at code 12, tt | 79.90 kHz, 1.006 | - | `function` |
-| BS depth (tt / ss / ff) | -57.5 / -52.4 / -42.1 dB | -30 dB | `function` |
-| worst output delay against the ideal (tt / ss / ff) | 29.0 / 28.5 / 41.4 ns | - | `function` |
+| BP fo and Q at code 12, tt | 80.30 kHz, 1.006 | - | `function` |
+| BS depth (tt / ss / ff) | -56.3 / -55.3 / -42.5 dB | -30 dB | `function` |
+| worst output delay against the ideal (tt / ss / ff) | 29.2 / 27.7 / 40.9 ns | - | `function` |
 | worst output offset from VCM, every corner and temperature | 7.1 mV (ff, 105 C) | 20 mV | `function` |
-| trimmed BP fo, 27 C (tt / ss / ff) | 79.90 / 79.71 / 79.82 kHz | 77.6 to 82.4 kHz | `trim` |
+| trimmed BP fo, 27 C (tt / ss / ff) | 80.30 / 80.34 / 80.12 kHz | 77.6 to 82.4 kHz | `trim` |
 | trimmed code (tt / ss / ff) | 12 / 2 / 27 | 0 to 31 | `trim` |
-| trimmed BP fo over -40 to 105 C, worst | 76.94 kHz (ss, 105 C) | 70.4 to 89.6 kHz | `trim` |
-| BP Q at the trimmed code, every corner and temperature | 0.999 to 1.018 | 0.9 to 1.1 | `trim` |
-| trimmed BP fo and Q, 10 mismatch seeds at tt | 79.54 to 80.79 kHz, 1.000 to 1.020 | as above | `trim` |
+| trimmed BP fo over -40 to 105 C | 77.29 (ff, 105 C) to 82.19 kHz (ss, -40 C) | 70.4 to 89.6 kHz | `trim` |
+| BP Q at the trimmed code, every corner and temperature | 1.000 to 1.022 | 0.9 to 1.1 | `trim` |
+| trimmed BP fo and Q, 10 mismatch seeds at tt | 79.14 to 80.37 kHz, 0.995 to 1.012 | as above | `trim` |
 | LP THD, 10 kHz, 200 mV, worst | 0.157 % (ff, 105 C) | 1 % (0.3 % stretch) | `thd` |
 | LP noise, 1 to 100 kHz, 105 C (tt / ss / ff) | 85.1 / 83.7 / 83.2 uVrms | 150 uVrms | `noise` |
 | supply current, tt | 319.6 uA | 400 uA | `supply` |
-| least phase margin, DDA / follower / V-to-I | 68.9 / 64.3 / 68.2 degrees | 55 degrees | `stability` |
+| least phase margin, DDA / follower / V-to-I | 69.8 / 64.4 / 69.2 degrees | 55 degrees | `stability` |
 | start-up settling, worst of -40 and 105 C | 4.5 us (ss, -40 C) | 1000 us | `startup` |
-| model BP fo against the transistors at the procedure's code (tt / ss / ff) | -0.10 / -0.48 / +0.18 % | 2 % | `model` |
-| model's own trimmed BP fo, 27 C (tt / ss / ff) | 79.82 / 79.33 / 79.96 kHz | 77.6 to 82.4 kHz | `model` |
-| model LP noise, 105 C (tt / ss / ff) | 84.8 / 83.4 / 82.9 uVrms | 150 uVrms | `model` |
+| model BP fo against the transistors at the procedure's code (tt / ss / ff) | -0.10 / -0.57 / +0.12 % | 2 % | `model` |
+| model's own trimmed BP fo, 27 C (tt / ss / ff) | 80.21 / 79.88 / 80.21 kHz | 77.6 to 82.4 kHz | `model` |
+| model LP noise, 105 C (tt / ss / ff) | 84.8 / 83.5 / 82.8 uVrms | 150 uVrms | `model` |
 | model LP THD, 10 kHz, 200 mV, worst | 0.109 % (ff, 105 C) | 1 % | `model` |
 | trim yield, 200 draws of process and mismatch at tt | 100 % | 99 % (stretch) | `model` |
 | trim register cycles that differ from its reference model | 0 of 12,199 | 0 | `logic` |
