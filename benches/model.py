@@ -21,12 +21,13 @@ from ramuf.trim import TRIM_TEMP_C, TRIM_VDD, trim
 from trim import SimulatedDie
 
 CODES          = range(32)
-REFERENCE_CODE = 12          # code of the noise and thd benches
+REFERENCE_CODE = 12          # code at which gamma and the o transfer are normalised
 F_FIT_HZ       = 80e3        # frequency at which each first pole is fitted
 F_GM_HZ        = 1e3         # frequency at which the o transconductance is read per code
 THD_AMPLITUDE  = 0.2
 THD_FREQ_HZ    = 10e3
 THD_TEMPS      = (-40.0, 27.0, 105.0)
+THD_WINDOW     = (100e-6, 4)  # the thd bench's settling time and periods
 NOISE_TEMP     = 105.0
 SWEEP_V        = 0.45        # ramp of y1 about VCM, as model_ddta.inc shapes it
 RAMP_RISE_S    = (30e-6, 80e-6)
@@ -191,8 +192,9 @@ def run_deck(folder: Path, name: str, text: str) -> Path:
     return result.log
 
 
-def ddta_deck(name: str, what: str, conditions: Conditions, control: str, parameters: str = "") -> str:
-    return DDTA_DECK.format(name=name, what=what, header=environment("SIGNOFF_HEADER"),
+def ddta_deck(name: str, what: str, conditions: Conditions, control: str, parameters: str = "",
+              header: str | None = None) -> str:
+    return DDTA_DECK.format(name=name, what=what, header=header or environment("SIGNOFF_HEADER"),
                             conditions=conditions.lines(), netlist=environment("SIGNOFF_NETLIST"),
                             root=ROOT, parameters=parameters, control=control)
 
@@ -204,7 +206,7 @@ def first_pole(h: complex) -> tuple[float, float]:
     return a, inverse.imag * a / (2 * math.pi * F_FIT_HZ)
 
 
-def measure_ddta(folder: Path, conditions: Conditions) -> tuple[model.Ddta, list[float]]:
+def measure_ddta(folder: Path, conditions: Conditions, header: str | None = None) -> tuple[dict, list[float], complex]:
     """Small-signal parameters at F_FIT_HZ, and o over z at F_GM_HZ for every code."""
     name = f"ddta_ac_{conditions.tag}"
     lines = ["op"]
@@ -231,7 +233,7 @@ def measure_ddta(folder: Path, conditions: Conditions) -> tuple[model.Ddta, list
                   f"let gm_{code} = real(v(io)/(v(z) - v(vcm)))",
                   f'echo "gm_{code} = $&gm_{code}"']
     log = run_deck(folder, name, ddta_deck(name, "small signal and every code", conditions,
-                                           "\n".join(lines)))
+                                           "\n".join(lines), header=header))
 
     keys = [f"{q}_{label}_{part}" for label, _ in runs for q in ("z", "w", "io", "in")
             for part in ("re", "im")]
@@ -314,11 +316,12 @@ def measure_transfer(folder: Path, conditions: Conditions, rset_reference: float
         "let dz = v(z) - v(vcm)",
         "let dw = v(w) - v(vcm)",
         "let io_ramp = v(io)",
-        f"wrdata {table_name} vy dz dw io_ramp",
+        "let gate = v(xdut.xin_g1) - v(vcm)",
+        f"wrdata {table_name} vy dz dw io_ramp gate",
     ])
     run_deck(folder, name, ddta_deck(name, "transfer on a ramp", conditions, control,
                                      parameters=f".param ramp={SWEEP_V:g}"))
-    table = read_wrdata(folder / table_name, ["vy", "dz", "dw", "io_ramp"])
+    table = read_wrdata(folder / table_name, ["vy", "dz", "dw", "io_ramp", "gate"])
     rising = (table.scale >= RAMP_RISE_S[0]) & (table.scale <= RAMP_RISE_S[1])
     v = table["vy"]
     inside = rising & (np.abs(v) <= FIT_V)
@@ -326,11 +329,82 @@ def measure_transfer(folder: Path, conditions: Conditions, rset_reference: float
         raise ModelBenchError(f"{name}: only {np.count_nonzero(inside)} ramp points inside the fit")
     z = table["dz"]
     fit = np.polynomial.polynomial.polyfit
+    attenuation = fit(v[inside], table["gate"][inside], 1)[1]
     return model.Nonlinearity(
         dda=tuple(fit(v[inside], z[inside], FIT_ORDER)),
         vtoi=tuple(fit(z[inside], rset_reference * table["io_ramp"][inside], FIT_ORDER)),
         follower=tuple(fit(z[inside], table["dw"][inside], FIT_ORDER)),
+        gates=measure_gate_leak(folder, conditions, attenuation),
     )
+
+
+def input_element() -> tuple[list[str], tuple[float, float]]:
+    """The y1 input's pseudo-resistor and reset switch, renamed onto the leak deck's
+    nets, and its capacitor's W and L, from the input cell."""
+    nets = {"Y1": "y", "G1": "g", "MY1": "m", "RSTN": "rstn"}
+    devices, size = [], None
+    for line in (ROOT / "cells" / "ramuf_ddta_input.cir").read_text().splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        name = words[0].upper()
+        if name in ("XMRY1A", "XMRY1B", "XMSY1"):
+            devices.append(" ".join([words[0]] + [nets.get(word, word) for word in words[1:5]] + words[5:]))
+        elif name == "XCY1":
+            sizes = dict(word.split("=") for word in words[4:])
+            size = (float(sizes["W"]), float(sizes["L"]))
+    if len(devices) != 3 or size is None:
+        raise ModelBenchError("cells/ramuf_ddta_input.cir: no XMRY1A, XMRY1B, XMSY1 and XCY1 to model the y1 input")
+    return devices, size
+
+
+LEAK_DECK = """* {name}.sp    One MI-MOST input's conduction and capacitor
+.include {header}
+{conditions}
+.param vcm=0.9
+VY   y    0 dc {{vcm}} ac 1
+VG   g    0 {{vcm}}
+VR   rstn 0 {{vdd}}
+{devices}
+VC   y    cu 0
+XCU  cu   0 sky130_fd_pr__cap_mim_m3_1 W={width:g} L={length:g}
+.control
+dc VG {low:g} {high:g} {step:g}
+let v_gate = v(g) - {vcm:g}
+let out_of_gate = -i(vg)
+wrdata {table} v_gate out_of_gate
+reset
+ac lin 1 {freq:g} {freq:g}
+let c_in = imag(i(vc))/(2*pi*{freq:g})
+echo "c_in = $&c_in"
+.endc
+.end
+"""
+
+LEAK_SPAN_V = 0.45
+LEAK_STEP_V = 0.005
+
+
+def measure_gate_leak(folder: Path, conditions: Conditions, attenuation: float) -> model.GateLeak:
+    """Current out of a floating gate through one input's element against gate - input,
+    with the well on the input as in the cell; the gate's whole capacitance from the
+    ramp's attenuation of y1 onto it."""
+    name = f"gate_leak_{conditions.tag}"
+    table = f"gate_leak_{conditions.tag}.txt"
+    devices, (width, length) = input_element()
+    text = LEAK_DECK.format(name=name, header=environment("SIGNOFF_HEADER"), conditions=conditions.lines(),
+                            devices="\n".join(devices), width=width, length=length,
+                            low=0.9 - LEAK_SPAN_V, high=0.9 + LEAK_SPAN_V, step=LEAK_STEP_V, vcm=0.9,
+                            table=table, freq=F_FIT_HZ)
+    c_in = read_log_values(run_deck(folder, name, text), ["c_in"])["c_in"]
+    data = read_wrdata(folder / table, ["v_gate", "out_of_gate"])
+    if not (0.2 < attenuation < 0.5):
+        raise ModelBenchError(f"{name}: y1 reaches the gate with {attenuation:.3f}, not near C_in/(2 C_in + C_pair)")
+    print(f"# {conditions.tag}: gate leak {1e12 * np.interp(0.1, data['v_gate'], data['out_of_gate']):.3g} pA "
+          f"at +0.1 V and {1e12 * np.interp(-0.1, data['v_gate'], data['out_of_gate']):.3g} pA at -0.1 V, "
+          f"C_in {1e15 * c_in:.0f} fF, y1 to gate {attenuation:.4f}")
+    return model.GateLeak(volts=tuple(data["v_gate"]), amps=tuple(data["out_of_gate"]),
+                          c_in=c_in, c_gate=c_in / attenuation)
 
 
 # ============================================================================
@@ -510,6 +584,36 @@ def ddta_mismatch(folder: Path, conditions: Conditions) -> dict[str, np.ndarray]
     return {key: np.array(value) for key, value in found.items()}
 
 
+def mos_corner_header(folder: Path, corner: str) -> Path:
+    """This run's header with the kit's MOS files of another process corner in place of the
+    typical ones; passives, temperature and supply stay as they are."""
+    text = Path(environment("SIGNOFF_HEADER")).read_text()
+    for typical, other in (("parameters_fet_tt.spice", f"parameters_fet_{corner}.spice"),
+                           ("corners/tt.spice", f"corners/{corner}.spice"),
+                           ("corners/tt/", f"corners/{corner}/")):
+        if text.count(typical) != 1:
+            raise ModelBenchError(f"the header names {typical} {text.count(typical)} times, not once")
+        text = text.replace(typical, other)
+    path = folder / f"header_mos_{corner}.spice"
+    path.write_text(text)
+    return path
+
+
+def mos_process(folder: Path, conditions: Conditions) -> dict[str, float]:
+    """Shifts of a, tau and gamma at one sigma toward ff, the kit's ss and ff MOS corners read as
+    three sigma either side."""
+    found = {}
+    for corner in ("ss", "ff"):
+        tagged = Conditions(conditions.temp, conditions.vdd, f"{conditions.tag}_mos_{corner}")
+        fields, gm_code, _ = measure_ddta(folder, tagged, header=str(mos_corner_header(folder, corner)))
+        found[corner] = {"a": (fields["a1"] + fields["a2"]) / 2, "tau": fields["tau"],
+                         "gm": gm_code[REFERENCE_CODE]}
+    slow, fast = found["ss"], found["ff"]
+    return {"process_a": (fast["a"] - slow["a"]) / (2 * KIT_SIGMAS),
+            "process_tau": (fast["tau"] - slow["tau"]) / (2 * KIT_SIGMAS),
+            "process_gamma": (fast["gm"] / slow["gm"] - 1) / (2 * KIT_SIGMAS)}
+
+
 def spreads(folder: Path, conditions: Conditions) -> model.Spreads:
     capacitors = node_capacitors()
     units = [part for part in capacitors["X1"] if isinstance(part, tuple)]
@@ -523,13 +627,16 @@ def spreads(folder: Path, conditions: Conditions) -> model.Spreads:
     # o current mismatch beyond the Rset string's own
     gm_spread = float(np.std(copies["gm"], ddof=1) / np.mean(copies["gm"]))
     gamma = math.sqrt(max(gm_spread ** 2 - rset_mismatch ** 2, 0.0))
+    process = mos_process(folder, conditions)
     drawn = model.Spreads(rset_process=rset_process, cap_process=cap_process,
                           rset_mismatch=rset_mismatch, cap_mismatch=cap_mismatch,
-                          tracking=tracking, tau=tau, gamma=gamma)
+                          tracking=tracking, tau=tau, gamma=gamma, **process)
     print(f"# spreads, one sigma: Rset process {100 * rset_process:.2f} %, C process "
           f"{100 * cap_process:.2f} %, Rset mismatch {100 * rset_mismatch:.3f} %, C mismatch "
           f"{100 * cap_mismatch:.3f} %, tracking {1e3 * tracking:.3f} m, tau {1e9 * tau:.2f} ns, "
-          f"o mirror {100 * gamma:.3f} % (o over z {100 * gm_spread:.3f} %)")
+          f"o mirror {100 * gamma:.3f} % (o over z {100 * gm_spread:.3f} %); MOS process toward ff: "
+          f"a {1e3 * process['process_a']:+.3f} m, tau {1e9 * process['process_tau']:+.2f} ns, "
+          f"gamma {100 * process['process_gamma']:+.3f} %")
     return drawn
 
 
@@ -541,6 +648,8 @@ def spreads(folder: Path, conditions: Conditions) -> model.Spreads:
 def save_parameters(path: Path, measured: Measured, conditions: Conditions) -> None:
     """The model's parameters of this run, for the datasheet's sweeps."""
     def plain(value):
+        if value is None:
+            return None
         if isinstance(value, dict):
             return {key: plain(item) for key, item in value.items()}
         if isinstance(value, (list, tuple, np.ndarray)):
@@ -585,6 +694,17 @@ class Models:
         return known
 
 
+def model_lp_thd(folder: Path, temp: float, vdd: float, code: int) -> tuple[float, float]:
+    """The model's LP THD at 10 kHz and 200 mV: in the steady state, and as the thd bench's
+    transient reads it, with the floating gates still at their operating-point charge."""
+    conditions = Conditions(temp, vdd, f"thd_{temp:g}c_{vdd:g}v".replace("-", "m"))
+    linear = measure(folder, conditions, linear_only=True)
+    shapes = measure_transfer(folder, conditions, (37 + REFERENCE_CODE) * linear.unit_ohm)
+    steady = model.lp_thd_pct(linear.filter, code, shapes, THD_AMPLITUDE, THD_FREQ_HZ)
+    transient = model.lp_thd_pct(linear.filter, code, shapes, THD_AMPLITUDE, THD_FREQ_HZ, window=THD_WINDOW)
+    return steady, transient
+
+
 def main() -> int:
     folder = Path(environment("SIGNOFF_DIR"))
     temp = float(environment("SIGNOFF_TEMP"))
@@ -608,14 +728,14 @@ def main() -> int:
     fo_own, q_own = model.bp_fo_q(models.at(TRIM_TEMP_C, vdd, linear_only=True).filter,
                                   own_record.final_code)
 
-    # Noise at 105 C and THD at three temperatures, code 12, corner supply
+    # Noise at 105 C and THD at three temperatures, trimmed code, corner supply
     hot = models.at(NOISE_TEMP, vdd)
-    noise_uvrms = model.lp_noise_uvrms(hot.filter, REFERENCE_CODE, hot.noise)
-    noise_parts = model.lp_noise_parts_uvrms(hot.filter, REFERENCE_CODE, hot.noise)
+    noise_uvrms = model.lp_noise_uvrms(hot.filter, code, hot.noise)
+    noise_parts = model.lp_noise_parts_uvrms(hot.filter, code, hot.noise)
     thd = {}
     for thd_temp in THD_TEMPS:
         measured = models.at(thd_temp, vdd)
-        thd[thd_temp] = model.lp_thd_pct(measured.filter, REFERENCE_CODE, measured.nonlinearity,
+        thd[thd_temp] = model.lp_thd_pct(measured.filter, code, measured.nonlinearity,
                                          THD_AMPLITUDE, THD_FREQ_HZ)
 
     figures = {

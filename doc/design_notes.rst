@@ -414,6 +414,30 @@ zero. The yield study therefore takes the spreads of the Rset unit and the MIM
 unit from the kit's own high and low corner files, read as three sigma, and
 draws mismatch from the kit's mismatch model on copies simulated in one run.
 
+7.4 THD of the floating gates when hot
+--------------------------------------
+
+The model's LP THD at tt and 105 C read 0.013 % in the steady state against
+0.022 % from the thd bench, and fell with temperature while the transistors'
+rose. Three ways were tried, each with the transistors' figure of the same
+corner (``thd`` bench at code 12, tt, on the extraction). First, each
+pseudo-resistor as a static conductance from a DC sweep of one input element,
+in a balanced steady state: 0.0126 % at 105 C, a ratio of 0.59. Second, the
+gates' charge drift as a perturbation of that steady state over the bench's
+window: 0.0329 %, a ratio of 1.53. Third, the gate charges as states of the
+time-domain solution, started from the operating point as the bench starts,
+and read over the bench's own window of 100 us and four periods: 0.0315 %, a
+ratio of 1.46, with 0.89 and 0.96 at -40 and 27 C.
+
+The bench's figure at 105 C therefore comes mostly from the gates' charge
+moving in its 500 us window: at the operating point each gate sits where the
+leakage divides its inputs, and the signal then pumps charge through the
+pseudo-resistors' diode-like conduction (17.2 pA at +0.1 V against -1.94 pA at
+-0.1 V across one element at tt and 105 C) toward a balance that takes about
+10 ms. The steady-state THD of a running filter is the lower of the two
+figures. The model prints both, and its row compares the bench-like one with
+the transistors at every corner and temperature of the thd row.
+
 8 Open
 ======
 

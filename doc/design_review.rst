@@ -334,3 +334,68 @@ outcome.
        ``model_noise``, ``model_thd``). The planted slip
        ``xbp_trim_reversed`` (the trim bus of xbp in the order of the macro
        pins) moves the model's trimmed fo out of 77.6 to 82.4 kHz.
+
+6 Review of the plan for the modes, the second centre and the macro
+===================================================================
+
+The plan of the next work (current outputs, a current input, a 40 kHz centre
+and the whole macro drawn) was read against the specification and the built
+circuit, by hand calculation and small ngspice decks of the V-to-I cell. The
+findings below are on that plan. Each fix was taken into the plan before any
+of that work was built, so none has a run yet. The parts they guard stand in
+``signoff/pending`` under their own keys until they are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 7 30 18
+
+   * - id
+     - failing case
+     - severity
+     - fix taken into the plan
+     - run that will cover it
+   * - H1
+     - With the current outputs enabled, five V-to-I cells at 25.3 uA and
+       five output copies at 1.65 uA bring the supply to 403.7 uA at tt,
+       over the specification's 400 uA before any signal. The o terminals of
+       xbs, xlp and xap would also return their signal current into VCM.
+     - high
+     - The supply holds 400 uA in every mode, so the current modes must find
+       at least 25 uA elsewhere, and the o branches of those three DDTAs stay
+       off.
+     - supply current row in each of the four modes (pending
+       ``current_outputs``)
+   * - H2
+     - A resistor on the IIN pin shares the input current with the source's
+       own 1 Mohm, so the current-mode and transimpedance gains are 4.3 to
+       5.4 % low over the corners.
+     - high
+     - IIN becomes a virtual ground. A new leaf holds it at VCM and mirrors
+       its current into Rin, a tapped string set by the same code as Rset.
+     - current-mode gain and input impedance rows (pending
+       ``current_input``)
+   * - H3
+     - With the trim trees between F and the selected tap, the V-to-I loop's
+       step overshoot at ss grows from 3.0 % to 61.4 %, about 18 degrees of
+       margin.
+     - high
+     - F drives the top of the string, the force tree returns the selected
+       tap to VCM, and a differential-difference loop pair forces
+       V(F) - V(tap) = V(z) - VCM, so both trees sit on a quiet node.
+     - built with this circuit (section 5, G4), V-to-I margin row
+   * - H4
+     - Units above the selected tap sit at z, so F would carry about
+       0.76 pF at code 2 against the plan's 0.2 pF, with 1.1 degrees of lead
+       per path and a notch near -27 dB.
+     - high
+     - Removed by the fix of H3. F is held within 0.2 pF at every code.
+     - built with this circuit, F capacitance printed by the Rset bench
+   * - H5
+     - Doubling Rset and Rin for the 40 kHz centre doubles the swing on Rin
+       (400 mV at y1), and at 1.62 V the V-to-I cascode leaves saturation at
+       the LP and HP peaks with a 2 % copy error.
+     - medium
+     - The second centre doubles C1 and C2 with bottom-plate switches, so
+       every resistor, current and swing stays as at 80 kHz. The macro's
+       area budget becomes 0.3 mm2.
+     - 40 kHz centre rows (pending ``second_centre``)

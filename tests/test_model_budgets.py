@@ -10,6 +10,7 @@ from scipy.integrate import quad
 
 from ramuf.model import (
     Filter,
+    GateLeak,
     ModelError,
     NoiseSources,
     Nonlinearity,
@@ -21,6 +22,7 @@ from ramuf.model import (
     rset_ohm,
     thd_sweep,
     trim_yield,
+    draw,
 )
 
 CODE = 12
@@ -196,3 +198,72 @@ def test_bad_spread_fails(field):
     values[field] = -0.1
     with pytest.raises(ModelError, match=field):
         Spreads(**values)
+
+
+def test_process_draw_moves_every_ddta_together():
+    shifted = Spreads(0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, process_a=-0.01, process_tau=2e-9, process_gamma=0.02)
+    die = draw(Filter.ideal(), shifted, np.random.default_rng(3))
+    offsets = [die.ddta[name].a1 - 1.0 for name in ("bs", "hp", "bp", "lp", "ap")]
+    delays = [die.ddta[name].tau for name in ("bs", "hp", "bp", "lp", "ap")]
+    assert offsets[0] != 0.0
+    np.testing.assert_allclose(offsets, offsets[0], rtol=1e-12)
+    np.testing.assert_allclose(delays, -offsets[0] * 2e-7, rtol=1e-12)
+    assert die.ddta["hp"].gamma == pytest.approx(die.ddta["bp"].gamma, rel=1e-12)
+    assert die.ddta["hp"].gamma - 1.0 == pytest.approx(-2.0 * offsets[0], rel=1e-9)
+
+
+def test_process_shift_may_be_negative_but_not_nan():
+    Spreads(0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, process_a=-0.01)
+    with pytest.raises(ModelError, match="process_tau"):
+        Spreads(0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, process_tau=math.nan)
+
+
+# ============================================================================
+# Floating gates' conduction
+# ============================================================================
+
+LEAK_VOLTS = tuple(np.linspace(-0.4, 0.4, 161))
+
+
+def leak(amps, c_in=0.5e-12, c_gate=1.1e-12):
+    return GateLeak(volts=LEAK_VOLTS, amps=tuple(amps), c_in=c_in, c_gate=c_gate)
+
+
+def test_linear_gate_conduction_adds_no_distortion():
+    ohmic = leak(np.array(LEAK_VOLTS) / 1e9)
+    linear = Nonlinearity(dda=(0.0, 1.0), vtoi=(0.0, 1.0), follower=(0.0, 1.0), gates=ohmic)
+    assert lp_thd_pct(Filter.ideal(), CODE, linear, 0.2, 10e3) < 1e-3
+
+
+def test_diode_like_conduction_distorts_and_grows_with_current():
+    volts = np.array(LEAK_VOLTS)
+    results = []
+    for scale in (1e-12, 4e-12):
+        diode = leak(scale * np.expm1(volts / 0.033))
+        shapes = Nonlinearity(dda=(0.0, 1.0), vtoi=(0.0, 1.0), follower=(0.0, 1.0), gates=diode)
+        results.append(lp_thd_pct(Filter.ideal(), CODE, shapes, 0.2, 10e3))
+    assert results[0] > 1e-3
+    assert results[1] == pytest.approx(4 * results[0], rel=0.25)
+
+
+@pytest.mark.parametrize("change", [
+    {"volts": (0.1, 0.2, 0.3), "amps": (0.0, 1e-12, 2e-12)},
+    {"volts": (-0.1, 0.1, 0.0), "amps": (0.0, 1e-12, 2e-12)},
+    {"amps": (0.0, math.nan, 1e-12)},
+    {"c_gate": 0.4e-12},
+])
+def test_garbled_gate_conduction_fails(change):
+    values = {"volts": (-0.1, 0.0, 0.1), "amps": (-1e-12, 0.0, 1e-12), "c_in": 0.5e-12, "c_gate": 1.1e-12, **change}
+    with pytest.raises(ModelError):
+        GateLeak(**values)
+
+
+def test_gates_left_at_their_operating_point_drift_and_read_higher():
+    diode = leak(1e-12 * np.expm1(np.array(LEAK_VOLTS) / 0.033))
+    shapes = Nonlinearity(dda=(0.0, 1.0), vtoi=(0.0, 1.0), follower=(0.0, 1.0), gates=diode)
+    balanced = lp_thd_pct(Filter.ideal(), CODE, shapes, 0.2, 10e3)
+    transient = lp_thd_pct(Filter.ideal(), CODE, shapes, 0.2, 10e3, window=(100e-6, 4))
+    assert transient > 1.5 * balanced
+    ohmic = Nonlinearity(dda=(0.0, 1.0), vtoi=(0.0, 1.0), follower=(0.0, 1.0),
+                         gates=leak(np.array(LEAK_VOLTS) / 1e9))
+    assert lp_thd_pct(Filter.ideal(), CODE, ohmic, 0.2, 10e3, window=(100e-6, 4)) < 1e-3

@@ -83,8 +83,12 @@ def load_parameters(path: Path):
                          rset_hp=tuple(design["rset_hp"]), rset_bp=tuple(design["rset_bp"]),
                          c1=design["c1"], c2=design["c2"])
     noise = model.NoiseSources(**{key: np.array(value) for key, value in record["noise"].items()})
-    return built, noise, model.Nonlinearity(**{key: tuple(value) for key, value in
-                                               record["nonlinearity"].items()})
+    shapes = dict(record["nonlinearity"])
+    gates = shapes.pop("gates", None)
+    if gates is not None:
+        gates = model.GateLeak(**gates)
+    return built, noise, model.Nonlinearity(**{key: tuple(value) for key, value in shapes.items()},
+                                            gates=gates)
 
 
 # ============================================================================

@@ -16,6 +16,7 @@ from typing import Mapping, NamedTuple
 
 import numpy as np
 from scipy.integrate import solve_ivp
+from scipy.optimize import brentq
 
 from . import distortion, response
 from .response import KINDS, ResponseError
@@ -45,6 +46,7 @@ __all__ = [
     "lp_noise_density",
     "lp_noise_uvrms",
     "lp_noise_parts_uvrms",
+    "GateLeak",
     "Nonlinearity",
     "lp_thd_pct",
     "ThdSweep",
@@ -519,16 +521,57 @@ def _coefficients(name: str, values) -> tuple[float, ...]:
 
 
 @dataclass(frozen=True)
+class GateLeak:
+    """Conduction of one MI-MOST input (pseudo-resistor and reset switch) and the gate's capacitances.
+
+    `amps` is the current out of the floating gate through one input's
+    element at v = gate - input, tabulated on rising `volts`.
+    """
+
+    volts: tuple[float, ...]
+    amps: tuple[float, ...]
+    c_in: float                   # one input capacitor, F
+    c_gate: float                 # whole floating gate, F
+
+    def __post_init__(self):
+        volts = np.asarray(self.volts, dtype=float)
+        amps = np.asarray(self.amps, dtype=float)
+        if volts.ndim != 1 or volts.size < 3 or volts.shape != amps.shape:
+            raise ModelError("GateLeak needs one row of at least 3 voltages and as many currents")
+        if not (np.all(np.isfinite(volts)) and np.all(np.isfinite(amps))):
+            raise ModelError("GateLeak holds NaN or infinite points")
+        if np.any(np.diff(volts) <= 0):
+            raise ModelError("GateLeak voltages must rise")
+        if not volts[0] < 0 < volts[-1]:
+            raise ModelError("GateLeak voltages must span 0 V")
+        for name in ("c_in", "c_gate"):
+            value = _number("GateLeak", name, getattr(self, name))
+            if not (math.isfinite(value) and value > 0):
+                raise ModelError(f"GateLeak.{name} must be a positive capacitance, got {value}")
+        if not self.c_gate > self.c_in:
+            raise ModelError("GateLeak.c_gate must exceed one input's capacitance")
+        object.__setattr__(self, "volts", tuple(volts))
+        object.__setattr__(self, "amps", tuple(amps))
+
+    def current(self, v):
+        """Current out of the gate at v = gate - input; outside the table it holds the end values."""
+        return np.interp(v, self.volts, self.amps)
+
+
+@dataclass(frozen=True)
 class Nonlinearity:
-    """Static transfer of one DDTA about VCM, from a DC sweep."""
+    """Static transfer of one DDTA about VCM, and its floating gates' conduction when given."""
 
     dda: tuple[float, ...]        # z = sum dda[k] v^k, v = y1 - y2 + y3
     vtoi: tuple[float, ...]       # Rset x o current = sum vtoi[k] z^k
     follower: tuple[float, ...]   # w = sum follower[k] z^k
+    gates: GateLeak | None = None
 
     def __post_init__(self):
         for name in ("dda", "vtoi", "follower"):
             object.__setattr__(self, name, _coefficients(name, getattr(self, name)))
+        if self.gates is not None and not isinstance(self.gates, GateLeak):
+            raise ModelError(f"Nonlinearity.gates must be a GateLeak, got {type(self.gates).__name__}")
 
 
 def _without_offset(coefficients: tuple[float, ...], x):
@@ -539,8 +582,12 @@ def _without_offset(coefficients: tuple[float, ...], x):
     return total * x
 
 
-def _lp_waveform(filter: Filter, code: int, nonlinearity: Nonlinearity, amplitude_v: float, freq_hz: float):
-    """(t, LP, settle, periods) with the recorded periods on a uniform grid."""
+# DDTAs on the LP path and their (y1, y2) as functions of vin, x1, x2 and z_bs
+LP_PATH = ("bs", "hp", "bp", "lp")
+LEAK_HARMONICS = 12
+
+
+def _check_drive(nonlinearity, amplitude_v, freq_hz) -> tuple[float, float]:
     if not isinstance(nonlinearity, Nonlinearity):
         raise ModelError(f"need a Nonlinearity, got {type(nonlinearity).__name__}")
     amplitude = _number("lp_thd", "amplitude_v", amplitude_v)
@@ -549,20 +596,54 @@ def _lp_waveform(filter: Filter, code: int, nonlinearity: Nonlinearity, amplitud
         raise ModelError(f"amplitude must be positive and finite, got {amplitude}")
     if not (math.isfinite(freq) and freq > 0):
         raise ModelError(f"frequency must be positive and finite, got {freq}")
+    return amplitude, freq
+
+
+class _Periodic:
+    """A periodic waveform from its Fourier coefficients, cheap to evaluate inside the ODE."""
+
+    def __init__(self, samples: np.ndarray, freq: float, harmonics: int = LEAK_HARMONICS):
+        spectrum = np.fft.rfft(samples) / samples.size
+        self.mean = spectrum[0].real
+        self.coefficients = 2.0 * spectrum[1:harmonics + 1]
+        self.omegas = 2.0 * math.pi * freq * np.arange(1, harmonics + 1)
+
+    def __call__(self, t: float) -> float:
+        phase = np.exp(1j * self.omegas * t)
+        return self.mean + float(np.dot(self.coefficients, phase).real)
+
+
+def _solve(filter: Filter, code: int, nonlinearity: Nonlinearity, amplitude: float, freq: float,
+           shifts: Mapping[str, _Periodic] | None = None, window: tuple[float, int] | None = None):
+    """(t, vin, x1, x2, z) with z keyed by DDTA, on the recorded periods' uniform grid.
+
+    The record starts once the filter has settled, or at window = (start s, periods).
+
+    `shifts` adds a periodic term to a DDTA's input difference, the floating
+    gates' charge over an input capacitor.
+    """
     rset_hp, rset_bp = rset_ohm(filter, code)
     cx1, gx1, cx2, gx2 = node_admittances(filter)
-    dda, vtoi, follower = nonlinearity.dda, nonlinearity.vtoi, nonlinearity.follower
+    dda, vtoi = nonlinearity.dda, nonlinearity.vtoi
     omega = 2.0 * math.pi * freq
+    shifts = shifts or {}
+    zero = lambda t: 0.0
+    shift = {name: shifts.get(name, zero) for name in LP_PATH}
+
+    def outputs(t, x1, x2):
+        vin = amplitude * np.sin(omega * t)
+        z_bs = _without_offset(dda, vin - x1 + shift["bs"](t))
+        z_hp = _without_offset(dda, z_bs - x2 + shift["hp"](t))
+        z_bp = _without_offset(dda, x1 + shift["bp"](t))
+        z_lp = _without_offset(dda, x2 + shift["lp"](t))
+        return vin, {"bs": z_bs, "hp": z_hp, "bp": z_bp, "lp": z_lp}
 
     def slope(t, x):
         x1, x2 = x
-        vin = amplitude * math.sin(omega * t)
-        z_bs = _without_offset(dda, vin - x1)
-        z_hp = _without_offset(dda, z_bs - x2)
-        z_bp = _without_offset(dda, x1)
+        _, z = outputs(t, x1, x2)
         return [
-            (_without_offset(vtoi, z_hp) / rset_hp - gx1 * x1) / cx1,
-            (_without_offset(vtoi, z_bp) / rset_bp - gx2 * x2) / cx2,
+            (_without_offset(vtoi, z["hp"]) / rset_hp - gx1 * x1) / cx1,
+            (_without_offset(vtoi, z["bp"]) / rset_bp - gx2 * x2) / cx2,
         ]
 
     # Small-signal system
@@ -582,26 +663,150 @@ def _lp_waveform(filter: Filter, code: int, nonlinearity: Nonlinearity, amplitud
 
     # Time grid
     period = 1.0 / freq
-    settle_periods = max(1, math.ceil(SETTLE_TIME_CONSTANTS / decay / period))
     step = period / THD_POINTS_PER_PERIOD
-    t = (settle_periods * THD_POINTS_PER_PERIOD + np.arange(THD_RECORD_PERIODS * THD_POINTS_PER_PERIOD + 1)) * step
+    if window is None:
+        settle_periods = max(1, math.ceil(SETTLE_TIME_CONSTANTS / decay / period))
+        t = (settle_periods * THD_POINTS_PER_PERIOD + np.arange(THD_RECORD_PERIODS * THD_POINTS_PER_PERIOD + 1)) * step
+    else:
+        t = window[0] + np.arange(window[1] * THD_POINTS_PER_PERIOD + 1) * step
 
     solution = solve_ivp(
         slope, (0.0, t[-1]), start, method="DOP853", t_eval=t, rtol=ODE_RTOL, atol=ODE_ATOL_V
     )
     if not solution.success or not np.all(np.isfinite(solution.y)):
         raise ModelError(f"the transient did not finish: {solution.message}")
-    z_lp = _without_offset(dda, solution.y[1])
-    return t, _without_offset(follower, z_lp), t[0], THD_RECORD_PERIODS
+    x1, x2 = solution.y
+    vin = amplitude * np.sin(omega * t)
+    z = {}
+    for index in range(t.size):
+        _, values = outputs(t[index], x1[index], x2[index])
+        for name, value in values.items():
+            z.setdefault(name, np.empty(t.size))[index] = value
+    return t, vin, x1, x2, z
 
 
-def lp_thd_pct(filter: Filter, code: int, nonlinearity: Nonlinearity, amplitude_v: float, freq_hz: float) -> float:
+def _balance(mean_current) -> float:
+    """The DC shift, within 0.3 V, at which a rising mean current passes zero."""
+    low, high = -0.3, 0.3
+    if mean_current(low) > 0 or mean_current(high) < 0:
+        raise ModelError("a floating gate's conduction has no DC balance within 0.3 V")
+    return brentq(mean_current, low, high, xtol=1e-9)
+
+
+def _gate_shifts(gates: GateLeak, freq: float, t: np.ndarray, vin, x1, x2, z) -> dict[str, _Periodic]:
+    """Each DDTA's input shift (q1 - q2)/C_in in the steady state, from one period of the
+    waveforms without it.
+
+    Gate 1 sits at C_in (y1 + y3)/C_gate and finds its DC where its two
+    elements pass no mean current, and the DDA holds gate 2 on gate 1, so z's
+    DC moves until gate 2 balances. This is the state some tens of
+    milliseconds after reset when hot.
+    """
+    record = slice(0, THD_POINTS_PER_PERIOD)
+    step = t[1] - t[0]
+    current = gates.current
+    shifts = {}
+    for name in LP_PATH:
+        y1, y2 = (np.asarray(part)[record] for part in _gate_inputs(name, vin, x1, x2, z))
+        y3 = 0.0 * y1
+        output = z[name][record]
+
+        # Gate 1 and its charge
+        gate = gates.c_in / gates.c_gate * (y1 + y3)
+        gate = gate + _balance(lambda shift: np.mean(current(gate + shift - y1) + current(gate + shift - y3)))
+        charge_1 = np.cumsum(-(current(gate - y1) + current(gate - y3))) * step
+        charge_1 -= charge_1.mean()
+        gate = gate + charge_1 / gates.c_gate
+
+        # Gate 2 held on gate 1
+        output = output + _balance(lambda shift: -np.mean(current(gate - y2) + current(gate - output - shift)))
+        charge_2 = np.cumsum(-(current(gate - y2) + current(gate - output))) * step
+        charge_2 -= charge_2.mean()
+
+        shifts[name] = _Periodic((charge_1 - charge_2) / gates.c_in, freq)
+    return shifts
+
+
+def _gate_inputs(name: str, vin, x1, x2, z) -> tuple:
+    """y1 and y2 of a DDTA on the LP path; every y3 is on VCM."""
+    return {"bs": (vin, x1), "hp": (z["bs"], x2), "bp": (x1, 0.0 * x1), "lp": (x2, 0.0 * x2)}[name]
+
+
+def _solve_from_rest(filter: Filter, code: int, nonlinearity: Nonlinearity, amplitude: float, freq: float,
+                     window: tuple[float, int]):
+    """(t, z_lp) from the operating point at t = 0, with each gate's charge as a state.
+
+    As in a transient bench, the filter starts at rest with vin = 0 and the
+    gates at the charge of the operating point.
+    """
+    rset_hp, rset_bp = rset_ohm(filter, code)
+    cx1, gx1, cx2, gx2 = node_admittances(filter)
+    dda, vtoi, gates = nonlinearity.dda, nonlinearity.vtoi, nonlinearity.gates
+    current = gates.current
+    attenuation = gates.c_in / gates.c_gate
+    omega = 2.0 * math.pi * freq
+
+    # states: x1, x2, then q1/C_in and q2/C_in of bs, hp, bp, lp
+    def slope(t, x):
+        x1, x2 = x[0], x[1]
+        vin = amplitude * math.sin(omega * t)
+        shift = {name: x[2 + 2 * index] - x[3 + 2 * index] for index, name in enumerate(LP_PATH)}
+        z = {"bs": _without_offset(dda, vin - x1 + shift["bs"])}
+        z["hp"] = _without_offset(dda, z["bs"] - x2 + shift["hp"])
+        z["bp"] = _without_offset(dda, x1 + shift["bp"])
+        z["lp"] = _without_offset(dda, x2 + shift["lp"])
+        rates = [
+            (_without_offset(vtoi, z["hp"]) / rset_hp - gx1 * x1) / cx1,
+            (_without_offset(vtoi, z["bp"]) / rset_bp - gx2 * x2) / cx2,
+        ]
+        for index, name in enumerate(LP_PATH):
+            y1, y2 = _gate_inputs(name, vin, x1, x2, z)
+            gate = attenuation * (y1 + x[2 + 2 * index])
+            rates.append(-float(current(gate - y1) + current(gate)) / gates.c_in)
+            rates.append(-float(current(gate - y2) + current(gate - z[name])) / gates.c_in)
+        return rates
+
+    period = 1.0 / freq
+    t = window[0] + np.arange(window[1] * THD_POINTS_PER_PERIOD + 1) * (period / THD_POINTS_PER_PERIOD)
+    # From rest the first steps see the whole input at once, so the step is capped.
+    solution = solve_ivp(slope, (0.0, t[-1]), np.zeros(2 + 2 * len(LP_PATH)), method="DOP853",
+                         t_eval=t, rtol=ODE_RTOL, atol=ODE_ATOL_V, max_step=period / 64)
+    if not solution.success or not np.all(np.isfinite(solution.y)):
+        raise ModelError(f"the transient did not finish: {solution.message}")
+    x2, q1_lp, q2_lp = solution.y[1], solution.y[-2], solution.y[-1]
+    return t, _without_offset(dda, x2 + q1_lp - q2_lp)
+
+
+def _lp_waveform(filter: Filter, code: int, nonlinearity: Nonlinearity, amplitude_v: float, freq_hz: float,
+                 window: tuple[float, int] | None = None):
+    """(t, LP, settle, periods) with the recorded periods on a uniform grid."""
+    amplitude, freq = _check_drive(nonlinearity, amplitude_v, freq_hz)
+    if window is not None:
+        if nonlinearity.gates is None:
+            t, _, _, _, z = _solve(filter, code, nonlinearity, amplitude, freq, window=window)
+            z_lp = z["lp"]
+        else:
+            t, z_lp = _solve_from_rest(filter, code, nonlinearity, amplitude, freq, window)
+        return t, _without_offset(nonlinearity.follower, z_lp), t[0], window[1]
+    t, vin, x1, x2, z = _solve(filter, code, nonlinearity, amplitude, freq)
+    if nonlinearity.gates is not None:
+        shifts = _gate_shifts(nonlinearity.gates, freq, t, vin, x1, x2, z)
+        t, vin, x1, x2, z = _solve(filter, code, nonlinearity, amplitude, freq, shifts)
+    return t, _without_offset(nonlinearity.follower, z["lp"]), t[0], THD_RECORD_PERIODS
+
+
+def lp_thd_pct(filter: Filter, code: int, nonlinearity: Nonlinearity, amplitude_v: float, freq_hz: float,
+               window: tuple[float, int] | None = None) -> float:
     """THD (%) at the LP pin, harmonics 2 to 10, for vin = amplitude sin(2 pi f t).
 
     The same static polynomials stand for every DDTA; the node admittances
-    and Rset stay linear and the taus are left out.
+    and Rset stay linear and the taus are left out. With `gates`, the floating
+    gates' conduction enters once, from the waveforms without it, balanced as
+    in the steady state. With window = (start s, periods) the filter starts
+    at rest at t = 0, its gates at the operating point's charge, and is read
+    over that window as a transient bench reads it.
     """
-    t, lp, settle, periods = _lp_waveform(filter, code, nonlinearity, amplitude_v, freq_hz)
+    t, lp, settle, periods = _lp_waveform(filter, code, nonlinearity, amplitude_v, freq_hz, window)
     return distortion.thd_pct(
         t, lp, freq_hz, settle=settle, periods=periods,
         n_harm=THD_HARMONICS, points_per_period=THD_POINTS_PER_PERIOD,
@@ -643,12 +848,17 @@ class Spreads:
     tracking: float               # absolute, each a1, a2 of each DDTA on its own
     tau: float                    # absolute, s, each DDTA's tau on its own
     gamma: float                  # relative, gamma of xhp and xbp each on its own
+    process_a: float = 0.0        # MOS process, one die-wide draw: a1 and a2 shift, toward ff
+    process_tau: float = 0.0      # tau shift, s, toward ff
+    process_gamma: float = 0.0    # relative gamma shift, toward ff
 
     def __post_init__(self):
         for field in fields(self):
             value = _number("Spreads", field.name, getattr(self, field.name))
-            if not (math.isfinite(value) and value >= 0):
-                raise ModelError(f"Spreads.{field.name} must be finite and not negative, got {value}")
+            if not math.isfinite(value):
+                raise ModelError(f"Spreads.{field.name} must be finite, got {value}")
+            if not field.name.startswith("process_") and value < 0:
+                raise ModelError(f"Spreads.{field.name} must not be negative, got {value}")
 
 
 @dataclass(frozen=True)
@@ -678,17 +888,20 @@ def draw(nominal: Filter, spreads: Spreads, rng: np.random.Generator) -> Filter:
     c1 = nominal.c1 * cap_common * factor(spreads.cap_mismatch)
     c2 = nominal.c2 * cap_common * factor(spreads.cap_mismatch)
 
+    # MOS process, common to the five DDTAs
+    process = rng.standard_normal()
+
     # DDTAs
     blocks = {}
     for name in KINDS:
         block = nominal.ddta[name]
         changes = {
-            "a1": block.a1 + spreads.tracking * rng.standard_normal(),
-            "a2": block.a2 + spreads.tracking * rng.standard_normal(),
-            "tau": block.tau + spreads.tau * rng.standard_normal(),
+            "a1": block.a1 + spreads.process_a * process + spreads.tracking * rng.standard_normal(),
+            "a2": block.a2 + spreads.process_a * process + spreads.tracking * rng.standard_normal(),
+            "tau": block.tau + spreads.process_tau * process + spreads.tau * rng.standard_normal(),
         }
         if name in ("hp", "bp"):
-            changes["gamma"] = block.gamma * factor(spreads.gamma)
+            changes["gamma"] = block.gamma * (1.0 + spreads.process_gamma * process) * factor(spreads.gamma)
         blocks[name] = replace(block, **changes)
 
     return Filter(
