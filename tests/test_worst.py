@@ -4,7 +4,7 @@
 
 import pytest
 
-from ramuf.worst import margin, worst
+from ramuf.worst import highest, lowest, margin, worst
 
 
 @pytest.mark.parametrize(
@@ -54,3 +54,34 @@ def test_errors():
     with pytest.raises(ValueError, match="figure 'b' is not a number"):
         worst({"a": 1.0, "b": "failed"}, min=0)
     assert margin(5.0, 4.0, 5.5) == (pytest.approx(0.5), "max")
+
+
+# ============================================================================
+# Lowest and highest
+# ============================================================================
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_lowest_and_highest_in_both_orders(order):
+    figures = [("xbs", 64.4), ("xhp", 61.2), ("xbp", 69.8), ("xlp", -3.0), ("xap", 70.1)][::order]
+    assert (lowest(figures).name, lowest(figures).value) == ("xlp", -3.0)
+    assert (highest(figures).name, highest(figures).value) == ("xap", 70.1)
+    assert lowest(dict(figures)).name == "xlp"
+    assert highest(dict(figures)).name == "xap"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_lowest_and_highest_of_two(order):
+    figures = [("vcm_first", 4.5), ("vcm_with", 4.6)][::order]
+    assert lowest(figures).name == "vcm_first"
+    assert highest(figures).name == "vcm_with"
+
+
+def test_lowest_and_highest_refuse_bad_figures():
+    for pick in (lowest, highest):
+        with pytest.raises(ValueError, match="no figures"):
+            pick({})
+        with pytest.raises(ValueError, match="not a finite number"):
+            pick({"a": 1.0, "b": float("inf")})
+        with pytest.raises(ValueError, match="not a number"):
+            pick([("a", 1.0), ("b", None)])

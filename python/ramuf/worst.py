@@ -8,7 +8,7 @@ import math
 from dataclasses import dataclass
 from typing import Iterable, Mapping
 
-__all__ = ["Worst", "margin", "worst"]
+__all__ = ["Worst", "margin", "worst", "lowest", "highest"]
 
 
 @dataclass(frozen=True)
@@ -55,3 +55,13 @@ def worst(
         if chosen is None or distance < chosen.margin:
             chosen = Worst(name=str(name), value=number, margin=distance, bound=bound, ok=distance >= 0)
     return chosen
+
+
+def lowest(figures: Mapping[str, float] | Iterable[tuple[str, float]]) -> Worst:
+    """The smallest figure, such as the least phase margin; the first one on a tie."""
+    return worst(figures, min=0.0)
+
+
+def highest(figures: Mapping[str, float] | Iterable[tuple[str, float]]) -> Worst:
+    """The largest figure, such as the latest settling; the first one on a tie."""
+    return worst(figures, max=0.0)
