@@ -8,12 +8,15 @@ from pathlib import Path
 import numpy as np
 import pytest
 from scipy import signal
+from scipy.optimize import brentq
 
 from ramuf.response import ap_crossing, bp_fo_q
 from ramuf.trim import (
+    AP_POINTS_PER_DECADE,
     F_TARGET_HZ,
     K_AP,
     RESET_CODE,
+    ap_sweep,
     code_for,
     fo_estimate,
     k_ap_from,
@@ -263,3 +266,58 @@ def test_trim_of_swept_biquad_dies():
         true_error = (die.bp_fo() / F_TARGET_HZ - 1) * 100
         assert abs(true_error) <= 1.5
         assert record.error_pct == pytest.approx(true_error, abs=0.1)
+
+
+# ============================================================================
+# Tester's AC sweep
+# ============================================================================
+
+
+def delayed_all_pass(freq, fo, q, pole_hz=5e6):
+    w0 = 2 * np.pi * fo
+    pole = [1 / (2 * np.pi * pole_hz), 1]
+    denominator = np.polymul([1, w0 / q, w0 * w0], np.polymul(pole, pole))
+    _, h = signal.freqs([1, -w0 / q, w0 * w0], denominator, worN=2 * np.pi * np.asarray(freq))
+    return h
+
+
+def exact_crossing(fo, q):
+    """-180 degrees, where the delayed all-pass response turns real and negative."""
+    dense = np.geomspace(0.5 * fo, 2 * fo, 20001)
+    phase = np.degrees(np.unwrap(np.angle(delayed_all_pass(dense, fo, q))))
+    index = int(np.nonzero(phase <= -180)[0][0])
+    return brentq(lambda f: delayed_all_pass([f], fo, q)[0].imag, dense[index - 1], dense[index])
+
+
+def worst_crossing_error_pct(points_per_decade):
+    freq = ap_sweep(points_per_decade)
+    errors = [
+        abs(ap_crossing(freq, delayed_all_pass(freq, fo, q)) / exact_crossing(fo, q) - 1)
+        for q in (0.9, 1.0, 1.1)
+        for fo in np.linspace(55e3, 105e3, 41)
+    ]
+    return 100 * max(errors)
+
+
+def test_ap_sweep_is_ngspice_dec_grid():
+    freq = ap_sweep()
+    assert len(freq) == 25
+    assert freq[0] == pytest.approx(20e3)
+    assert freq[-1] == pytest.approx(20e3 * 10 ** (24 / 20)) and freq[-1] < 320e3
+    assert np.allclose(np.diff(np.log10(freq)), 1 / 20)
+    assert len(ap_sweep(200)) == 241
+
+
+def test_tester_sweep_finds_the_crossing_within_0p05_pct():
+    assert AP_POINTS_PER_DECADE == 20
+    assert worst_crossing_error_pct(AP_POINTS_PER_DECADE) < 0.05
+
+
+def test_half_the_points_miss_0p05_pct():
+    assert worst_crossing_error_pct(AP_POINTS_PER_DECADE // 2) > 0.05
+
+
+@pytest.mark.parametrize("points", [0, 2.5, -20])
+def test_ap_sweep_refuses_nonsense(points):
+    with pytest.raises(ValueError):
+        ap_sweep(points)

@@ -10,6 +10,8 @@ import math
 from dataclasses import asdict, dataclass
 from typing import NamedTuple, Protocol
 
+import numpy as np
+
 __all__ = [
     "F_TARGET_HZ",
     "R_OFFSET",
@@ -20,6 +22,10 @@ __all__ = [
     "VERIFY_TOL_PCT",
     "TRIM_TEMP_C",
     "TRIM_VDD",
+    "AP_START_HZ",
+    "AP_STOP_HZ",
+    "AP_POINTS_PER_DECADE",
+    "ap_sweep",
     "Die",
     "CodeChoice",
     "Step",
@@ -43,6 +49,13 @@ CODE_MAX       = 31
 VERIFY_TOL_PCT = 1.5
 TRIM_TEMP_C    = 27.0
 TRIM_VDD       = 1.8
+
+# Tester's AC sweep for the AP crossing. Linear interpolation in log f between
+# 20 points a decade finds the crossing of a biquad with Q from 0.9 to 1.1 and
+# two 5 MHz poles within 0.03 %, under the 0.05 % that the trim budget leaves.
+AP_START_HZ          = 20e3
+AP_STOP_HZ           = 320e3
+AP_POINTS_PER_DECADE = 20
 
 # BP fo over AP crossing of the filter with the extracted DDTA at 27 C, at
 # each corner's trimmed code and supply (trim bench): 1.00315 at tt, 1.00816 at
@@ -96,6 +109,14 @@ class TrimRecord:
 # ============================================================================
 # Estimate and code
 # ============================================================================
+
+
+def ap_sweep(points_per_decade: int = AP_POINTS_PER_DECADE) -> np.ndarray:
+    """Frequencies of `ac dec N 20k 320k`, as ngspice steps them."""
+    if int(points_per_decade) != points_per_decade or points_per_decade < 1:
+        raise ValueError(f"points a decade must be a whole number of 1 or more, got {points_per_decade}")
+    steps = math.floor(points_per_decade * math.log10(AP_STOP_HZ / AP_START_HZ) + 1e-9)
+    return AP_START_HZ * 10.0 ** (np.arange(steps + 1) / points_per_decade)
 
 
 def k_factor(f_hz: float, k_ap: float = K_AP) -> float:
