@@ -2,9 +2,9 @@
 * harness.inc    Ramuf pins, bench sources and output loads
 * ============================================================================
 * The deck drives vdd, vcm_src, ibias, vin_src and rst_src; steady benches
-* take the first three from supplies.inc.
+* take the first three from supplies.inc. The DDTA and the bias cell come from
+* the netlist that the run simulates, so the deck includes that first.
 
-.include $ROOT/build/ramuf_ddta.spice
 .include $ROOT/spice/ramuf.spice
 
 .param code=12 vcm=0.9 ibias=5u

@@ -1,7 +1,6 @@
 * ============================================================================
 * stability.sp    Closed-loop responses of the DDTA loops
 * ============================================================================
-.include $ROOT/build/ramuf_ddta.spice
 .include $ROOT/benches/stability.inc
 .include $ROOT/benches/supplies.inc
 VIN  vin_src 0 dc {vcm} ac 0

@@ -1,0 +1,292 @@
+# ============================================================================
+# trimmed.py    Filter benches at the procedure's trimmed code
+# ============================================================================
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from command import ROOT, environment, filter_harness
+
+sys.path.insert(0, str(ROOT / "python"))
+
+from ramuf.ngspice import run_ngspice
+from ramuf.response import ap_crossing, bp_fo_q
+from ramuf.spicedata import read_log_values, read_raw
+from ramuf.trim import (
+    AP_POINTS_PER_DECADE,
+    AP_START_HZ,
+    AP_STOP_HZ,
+    RESET_CODE,
+    TRIM_TEMP_C,
+    TRIM_VDD,
+    TrimRecord,
+    trim,
+)
+
+# The later .temp and .param lines override the header's own.
+TESTER = f".temp {TRIM_TEMP_C:g}\n.param vdd={TRIM_VDD:g}"
+ROW = "* row temperature and corner supply"
+
+# ----------------------------------------------------------------------------
+# Decks of the tester
+# ----------------------------------------------------------------------------
+SEED_DECK = """\
+* seed_op.sp    Filter operating point at code {code}
+.include {header}
+{conditions}
+.include {netlist}
+{harness}
+.param code={code}
+VIN  vin_src 0 dc {{vcm}}
+VRST rst_src 0 {{vdd}}
+
+.control
+op
+write seed_op.raw all
+.endc
+.end
+"""
+
+AC_DECK = """\
+* {name}.sp    Filter AC at code {code}
+.include {header}
+{conditions}
+.include {netlist}
+{harness}
+.param code={code}
+{nodesets}
+VIN  vin_src 0 dc {{vcm}} ac 1
+VRST rst_src 0 {{vdd}}
+
+.control
+ac dec {points} {start:g} {stop:g}
+let vi = v(vin) - v(vcm)
+{responses}
+write {name}.raw {vectors}
+.endc
+.end
+"""
+
+
+# ============================================================================
+# Operating point seed
+# ============================================================================
+
+
+class Nodesets:
+    """Node voltages of one solved operating point, given back as .nodeset lines.
+
+    From ngspice's own start the DDTAs' bias and loop nodes need gmin stepping,
+    about 2300 iterations for each operating point; from these voltages the
+    same point takes about ten. They steer only where Newton starts, so the
+    answer of every later run is its own.
+    """
+
+    _shared: "Nodesets | None" = None
+
+    def __init__(self, voltages: dict[str, float]):
+        if not voltages:
+            raise SystemExit("trimmed: the seed operating point holds no node voltages")
+        self.voltages = voltages
+
+    @classmethod
+    def solve(cls, folder: Path, code: int = RESET_CODE) -> "Nodesets":
+        deck = SEED_DECK.format(code=code, header=environment("SIGNOFF_HEADER"), conditions=TESTER,
+                                netlist=environment("SIGNOFF_NETLIST"), harness=filter_harness())
+        result = run_ngspice(deck, folder, deck_name="seed_op.sp", log_name="seed_op.log",
+                             raw_files=["seed_op.raw"])
+        return cls.from_raw(result.raw_files[0])
+
+    @classmethod
+    def from_raw(cls, path) -> "Nodesets":
+        """Every node voltage of an operating-point raw file, device-internal nodes left out."""
+        plot = read_raw(path).plot(0)
+        voltages = {}
+        for name in plot.names:
+            match = re.fullmatch(r"v\((.+)\)", name)
+            if match and "#" not in match.group(1):
+                voltages[match.group(1)] = float(plot[name].real[0])
+        return cls(voltages)
+
+    @classmethod
+    def shared(cls, folder: Path) -> "Nodesets":
+        """One seed for every run of this bench, solved at its first use."""
+        if cls._shared is None:
+            cls._shared = cls.solve(folder)
+        return cls._shared
+
+    def lines(self, top: str = "xdut.") -> str:
+        """Lines for a deck whose filter is the instance `top`, or whose DDTAs
+        sit at the top level when `top` is empty."""
+        lines = []
+        for node, value in self.voltages.items():
+            if top != "xdut." and node.startswith("xdut."):
+                node = top + node[len("xdut."):]
+            lines.append(f".nodeset v({node})={value:.6g}")
+        return "\n".join(lines)
+
+
+# ============================================================================
+# Tester
+# ============================================================================
+
+
+class SimulatedDie:
+    """The filter at one set of conditions, one AC run for each code.
+
+    The procedure reaches it through `set_code` and `ap_crossing`, which reads
+    AP alone, as the tester does; `measure` also reads BP fo and Q, for a
+    field run.
+    """
+
+    def __init__(self, folder: Path, conditions: str = TESTER, points: int = AP_POINTS_PER_DECADE,
+                 nodesets: "Nodesets | None" = None):
+        self.folder = folder
+        self.conditions = conditions
+        self.points = points
+        self.nodesets = nodesets
+        self.code = RESET_CODE
+        self.runs = 0
+
+    def set_code(self, code: int) -> None:
+        self.code = int(code)
+
+    def _sweep(self, tag: str, outputs: tuple[str, ...]):
+        if self.nodesets is None:
+            self.nodesets = Nodesets.shared(self.folder)
+        self.runs += 1
+        name = f"{tag}_{self.runs:02d}_code{self.code}"
+        responses = "\n".join(f"let r_{output} = (v({output}) - v(vcm))/vi" for output in outputs)
+        deck = AC_DECK.format(name=name, code=self.code, header=environment("SIGNOFF_HEADER"),
+                              conditions=self.conditions, netlist=environment("SIGNOFF_NETLIST"),
+                              harness=filter_harness(), nodesets=self.nodesets.lines(),
+                              points=self.points, start=AP_START_HZ, stop=AP_STOP_HZ,
+                              responses=responses, vectors=" ".join(f"r_{output}" for output in outputs))
+        result = run_ngspice(deck, self.folder, deck_name=f"{name}.sp", log_name=f"{name}.log",
+                             raw_files=[f"{name}.raw"])
+        plot = read_raw(result.raw_files[0]).plot("ac")
+        return plot.scale.real, plot
+
+    def ap_crossing(self) -> float:
+        freq, plot = self._sweep("trim", ("ap",))
+        return ap_crossing(freq, plot["r_ap"])
+
+    def measure(self, tag: str) -> tuple[float, float, float]:
+        """BP fo, BP Q and the AP crossing, all in Hz but Q."""
+        freq, plot = self._sweep(tag, ("bp", "ap"))
+        fo, q = bp_fo_q(freq, plot["r_bp"])
+        return fo, q, ap_crossing(freq, plot["r_ap"])
+
+
+def trim_die(folder: Path) -> tuple[TrimRecord, Nodesets]:
+    """The production procedure on this die, and the seed for its later runs."""
+    nodesets = Nodesets.shared(folder)
+    record = trim(SimulatedDie(folder, nodesets=nodesets))
+    return record, nodesets
+
+
+def trim_comments(record: TrimRecord) -> list[str]:
+    lines = [f"# trimmed at {TRIM_TEMP_C:g} C and {TRIM_VDD:g} V"]
+    for step in record.steps:
+        lines.append(f"# code {step.code:2d}: AP crossing {step.f_ap_hz / 1e3:.3f} kHz, "
+                     f"fo estimate {step.fo_est_hz / 1e3:.3f} kHz")
+    return lines
+
+
+# ============================================================================
+# Bench decks at the trimmed code
+# ============================================================================
+
+
+@dataclass(frozen=True)
+class Bench:
+    deck: str                         # under benches/
+    raws: tuple[str, ...] = ()        # raw files the deck must leave
+    echoed: tuple[str, ...] = ()      # figures the deck prints in its log
+    post: str | None = None           # script under benches/ that reads the run
+    top: str = "xdut."                # where the filter's nodes sit
+
+
+STABILITY_RAWS = tuple(f"stability_{name}.raw" for name in ("bs", "hp", "bp", "lp", "ap"))
+
+BENCHES = {
+    "function":  Bench("function.sp", ("function_op.raw", "function.raw"), post="function.py"),
+    "thd":       Bench("thd.sp", ("thd.raw",), post="thd.py"),
+    "noise":     Bench("noise.sp", echoed=("lp_noise_uvrms",), post="noise.py"),
+    "stability": Bench("stability.sp", STABILITY_RAWS, post="stability.py", top=""),
+    "startup":   Bench("startup.sp", ("startup_op.raw", "startup_vcm_first.raw", "startup_vcm_with.raw"),
+                       post="startup.py"),
+    "supply":    Bench("supply.sp", echoed=("idd_ua",), post="supply.py"),
+    "vdd_step":  Bench("vdd_step.sp", ("vdd_step.raw", "vdd_step_low.raw"), post="vdd_step.py"),
+    "vcm_last":  Bench("vcm_last.sp", ("vcm_last.raw",), post="vcm_last.py"),
+    "psrr":      Bench("psrr.sp", ("psrr.raw",), post="psrr.py"),
+}
+
+
+def inline(text: str) -> str:
+    """The deck with $ROOT filled in and the benches' own .inc files written out."""
+    lines = []
+    for line in text.replace("$ROOT", str(ROOT)).splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include" and words[1].endswith(".inc"):
+            path = Path(words[1])
+            if not path.is_file():
+                raise SystemExit(f"trimmed: {path} does not exist")
+            lines.append(inline(path.read_text()))
+        else:
+            lines.append(line)
+    return "\n".join(lines)
+
+
+def render(bench: Bench, code: int, nodesets: Nodesets) -> str:
+    """The bench's deck on this corner's header and netlist, at `code`."""
+    title, _, body = (ROOT / "benches" / bench.deck).read_text().partition("\n")
+    body = inline(body)
+    control = re.search(r"^\.control\b", body, re.M | re.I)
+    if control is None:
+        raise SystemExit(f"trimmed: {bench.deck} has no .control section")
+    settings = f"\n* trimmed code\n.param code={code}\n{nodesets.lines(bench.top)}\n\n"
+    return (f"{title}\n.include {environment('SIGNOFF_HEADER')}\n{ROW}\n"
+            f".include {environment('SIGNOFF_NETLIST')}\n"
+            f"{body[:control.start()]}{settings}{body[control.start():]}\n")
+
+
+def run_bench(name: str) -> int:
+    if name not in BENCHES:
+        raise SystemExit(f"trimmed: no bench {name!r}; benches are {', '.join(BENCHES)}")
+    bench = BENCHES[name]
+    folder = Path(environment("SIGNOFF_DIR"))
+
+    # Trim at 27 C and 1.8 V
+    record, nodesets = trim_die(folder)
+    for line in trim_comments(record):
+        print(line)
+    print(f"code = {record.final_code}")
+    print(f"trim_verify_ok = {int(record.verify_ok)}")
+
+    # Own deck at the row's temperature and the corner's supply
+    deck = render(bench, record.final_code, nodesets)
+    result = run_ngspice(deck, folder, deck_name=bench.deck, log_name="run.log",
+                         raw_files=list(bench.raws))
+    if bench.echoed:
+        for figure, value in read_log_values(result.log, bench.echoed).items():
+            print(f"{figure} = {value:.6g}")
+    sys.stdout.flush()
+
+    # Post script on the same folder
+    if bench.post:
+        process = subprocess.run([sys.executable, str(ROOT / "benches" / bench.post)], cwd=ROOT,
+                                 env=dict(os.environ, SIGNOFF_DIR=str(folder)))
+        if process.returncode != 0:
+            print(f"trimmed: {bench.post} failed with status {process.returncode}", file=sys.stderr)
+            return 1
+    return 0
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2:
+        raise SystemExit("usage: trimmed.py BENCH")
+    sys.exit(run_bench(sys.argv[1]))
