@@ -12,6 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
 from ramuf.ngspice import check_operating_point
 from ramuf.response import KINDS, ResponseError, match_all, output_delay
 from ramuf.spicedata import read_raw
+from ramuf.worst import highest
 
 folder = Path(os.environ["SIGNOFF_DIR"])
 check_operating_point(folder / "run.log")
@@ -21,7 +22,9 @@ op = read_raw(folder / "function_op.raw").plot(0)
 vcm = op["v(vcm)"].real[0]
 offsets = {kind: 1e3 * (op[f"v({kind})"].real[0] - vcm) for kind in KINDS}
 print("# offsets from VCM: " + ", ".join(f"{kind} {value:+.2f} mV" for kind, value in offsets.items()))
-print(f"offset_mv = {max(abs(value) for value in offsets.values()):.3f}")
+largest = highest({kind: abs(value) for kind, value in offsets.items()})
+print(f"# largest offset at {largest.name}")
+print(f"offset_mv = {largest.value:.3f}")
 
 raw = read_raw(folder / "function.raw").plot("ac")
 freq = raw.scale.real
@@ -48,8 +51,12 @@ print(f"responses_ok = {sum(1 for r in results.values() if r.ok)}")
 delays = {kind: output_delay(kind, freq, outputs[kind], fo, q) for kind in KINDS}
 for kind, delay in delays.items():
     print(f"# {kind} delay {delay * 1e9:.1f} ns")
-print(f"delay_ns = {max(delays.values()) * 1e9:.2f}")
+latest = highest(delays)
+print(f"# longest delay at {latest.name}")
+print(f"delay_ns = {latest.value * 1e9:.2f}")
 
 # VCM movement in the compared band
 band = (freq >= 0.2 * fo) & (freq <= 2 * fo)
-print(f"vcm_movement_pct = {100 * np.max(np.abs(raw['vcm_wobble'][band])):.3f}")
+movement = highest(zip(freq[band], 100 * np.abs(raw["vcm_wobble"][band])))
+print(f"# largest VCM movement at {float(movement.name) / 1e3:.1f} kHz")
+print(f"vcm_movement_pct = {movement.value:.3f}")

@@ -10,6 +10,7 @@ sys.path.insert(0, str(ROOT / "python"))
 
 from ramuf.ngspice import run_ngspice
 from ramuf.spicedata import read_log_values
+from ramuf.worst import highest
 
 TEMPERATURES = (-40, 27, 105)
 
@@ -78,7 +79,7 @@ def main() -> int:
         prints.append(f"let {label} = 1e3*(v({gate}) - (v({first}) + v({second}))/2)")
         prints.append(f'echo "{label} = $&{label}"')
 
-    worst_all = 0.0
+    worst = {}
     for temp in TEMPERATURES:
         name = f"gate_offset_{temp}"
         deck = DECK.format(temp=temp, header=environment("SIGNOFF_HEADER"),
@@ -88,12 +89,12 @@ def main() -> int:
                            prints="\n".join(prints))
         result = run_ngspice(deck, folder, deck_name=f"{name}.sp", log_name=f"{name}.log", raw_files=[])
         values = read_log_values(result.log, [label for label, _, _ in table])
-        label, worst = max(values.items(), key=lambda item: abs(item[1]))
-        print(f"# {temp} C: worst gate {label}, {worst:+.3f} mV")
+        largest = highest({label: abs(value) for label, value in values.items()})
+        print(f"# {temp} C: worst gate {largest.name}, {values[largest.name]:+.3f} mV")
         tag = f"m{-temp}" if temp < 0 else f"{temp}"
-        print(f"gate_offset_{tag}_mv = {abs(worst):.4g}")
-        worst_all = max(worst_all, abs(worst))
-    print(f"gate_offset_mv = {worst_all:.4g}")
+        print(f"gate_offset_{tag}_mv = {largest.value:.4g}")
+        worst[temp] = largest.value
+    print(f"gate_offset_mv = {highest(worst).value:.4g}")
     return 0
 
 

@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT / "python"))
 
 from ramuf.settling import settle_time, window_mean
 from ramuf.spicedata import read_raw
+from ramuf.worst import highest
 
 OUTPUTS = ("lp", "hp", "bp", "bs", "ap")
 BAND = 20e-3
@@ -48,7 +49,7 @@ if end < release + 3 * SEGMENT:
 
 # Outputs after release
 failures = []
-settled = release
+crossings = {}
 for output in OUTPUTS:
     value = voltage(output)
     level = final(output)
@@ -60,20 +61,23 @@ for output in OUTPUTS:
     if crossing is None:
         failures.append(f"{output} outside the band at the end of the run")
         continue
-    settled = max(settled, crossing)
+    crossings[output] = crossing
     print(f"# {output}: {level:.4f} V, drift {drift * 1e3:+.3f} mV")
 
 # Floating gates against the mean of their inputs
-worst = 0.0
+offsets = {}
 for label, gate, inputs in floating_gates():
     offset = final(gate) - 0.5 * (final(inputs[0]) + final(inputs[1]))
     print(f"# {label}: {offset * 1e3:+.2f} mV")
-    worst = max(worst, abs(offset))
+    offsets[label] = abs(offset)
 
 if failures:
     for failure in failures:
         print(failure, file=sys.stderr)
     sys.exit(1)
 
-print(f"settle_us = {(settled - release) * 1e6:.2f}")
-print(f"fg_offset_mv = {worst * 1e3:.2f}")
+last = highest(crossings)
+largest = highest(offsets)
+print(f"# {last.name} settles last, gate {largest.name} has the largest offset")
+print(f"settle_us = {(last.value - release) * 1e6:.2f}")
+print(f"fg_offset_mv = {largest.value * 1e3:.2f}")

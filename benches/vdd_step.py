@@ -11,6 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
 
 from ramuf.settling import settle_time, window_mean
 from ramuf.spicedata import read_raw
+from ramuf.worst import highest
 
 OUTPUTS = ("lp", "hp", "bp", "bs", "ap")
 BAND = 20e-3
@@ -46,7 +47,7 @@ print(f"# VDD {high:.3f} V, falls to {low:.3f} V at {t_fall * 1e6:.1f} us, rises
 
 # Outputs settled at the end of each phase
 failures = []
-settle = {"fall": t_fall, "rise": t_rise}
+settle = {"fall": {}, "rise": {}}
 for output in OUTPUTS:
     value = plot[f"v({output})"].real
     for step, start, stop in (("fall", t_fall, t_rise), ("rise", t_rise, end)):
@@ -59,7 +60,7 @@ for output in OUTPUTS:
         if settled is None:
             failures.append(f"{output} outside the band at the end of the {step} phase")
             continue
-        settle[step] = max(settle[step], settled)
+        settle[step][output] = settled
         print(f"# {output} after the {step}: {final:.4f} V, drift {drift * 1e3:+.3f} mV")
 
 # Supply current, steady and after each step
@@ -78,8 +79,11 @@ if failures:
         print(failure, file=sys.stderr)
     sys.exit(1)
 
-fall_settle = (settle["fall"] - t_fall) * 1e6
-rise_settle = (settle["rise"] - t_rise) * 1e6
+fall_last = highest(settle["fall"])
+rise_last = highest(settle["rise"])
+print(f"# {fall_last.name} settles last after the fall, {rise_last.name} after the rise")
+fall_settle = (fall_last.value - t_fall) * 1e6
+rise_settle = (rise_last.value - t_rise) * 1e6
 print(f"idd_high_ua = {idd_before * 1e6:.2f}")
 print(f"idd_low_ua = {idd_low * 1e6:.2f}")
 print(f"idd_low_steady_ua = {idd_low_ref * 1e6:.2f}")
@@ -88,7 +92,9 @@ fall_ratio = idd_low / idd_low_ref
 rise_ratio = idd_after / idd_before
 print(f"idd_fall_ratio = {fall_ratio:.4f}")
 print(f"idd_rise_ratio = {rise_ratio:.4f}")
-print(f"idd_ratio = {max(fall_ratio, rise_ratio, key=lambda ratio: abs(np.log(ratio))):.4f}")
+ratios = {"fall": fall_ratio, "rise": rise_ratio}
+farther = highest({step: abs(np.log(ratio)) for step, ratio in ratios.items()})
+print(f"idd_ratio = {ratios[farther.name]:.4f}")
 print(f"fall_settle_us = {fall_settle:.2f}")
 print(f"rise_settle_us = {rise_settle:.2f}")
-print(f"settle_us = {max(fall_settle, rise_settle):.2f}")
+print(f"settle_us = {highest({'fall': fall_settle, 'rise': rise_settle}).value:.2f}")
