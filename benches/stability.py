@@ -2,6 +2,7 @@
 # stability.py    Phase margins of the DDTA loops from closed-loop responses
 # ============================================================================
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -10,11 +11,11 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
-from ramuf.loop import LoopError, follower_loop_gain, phase_margin
+from ramuf.loop import LoopError, follower_loop_gain, phase_margin, vtoi_closed_loop
 from ramuf.ngspice import check_operating_point
 from ramuf.spicedata import read_raw
+from ramuf.worst import lowest
 
-DDTA_NETLIST = ROOT / "build" / "ramuf_ddta.spice"
 FILTER = ROOT / "benches" / "stability.inc"
 MACRO = ROOT / "spice" / "ramuf.spice"
 
@@ -29,18 +30,28 @@ BAND_STOP_HZ = 100e6
 MIN_GAIN_DB = 10
 MAX_START_LAG_DEG = 135
 
+# V-to-I node that the loop senses, as the netlist names it inside the DDTA
+SENSE = "xvi_sense"
+
 
 def fail(message):
     print(f"stability: {message}", file=sys.stderr)
     sys.exit(1)
 
 
-def ddta_ports():
-    for line in DDTA_NETLIST.read_text().splitlines():
+def ddta_definition(netlist):
+    """(ports, body lines) of ramuf_ddta in the netlist that the run simulates."""
+    ports, body = None, []
+    for line in netlist.read_text().lower().splitlines():
         words = line.split()
-        if len(words) > 2 and words[0].lower() == ".subckt" and words[1].lower() == "ramuf_ddta":
-            return [word.lower() for word in words[2:]]
-    fail(f"{DDTA_NETLIST} holds no subcircuit ramuf_ddta")
+        if ports is None:
+            if len(words) > 2 and words[0] == ".subckt" and words[1] == "ramuf_ddta":
+                ports = words[2:]
+        elif words[:1] == [".ends"]:
+            return ports, body
+        else:
+            body.append(line)
+    fail(f"{netlist} holds no complete subcircuit ramuf_ddta")
 
 
 def instances(ports):
@@ -100,8 +111,15 @@ def margin(tag, freq, closed_loop):
 
 folder = Path(os.environ["SIGNOFF_DIR"])
 check_operating_point(folder / "run.log")
-ports = ddta_ports()
+ports, body = ddta_definition(Path(os.environ["SIGNOFF_NETLIST"]))
 check_filter_copy(ports)
+
+# V-to-I loop form, from the netlist
+sensed = any(SENSE in re.split(r"[\s=]+", line) for line in body)
+if sensed:
+    print(f"# V-to-I loop from (V(F) - V({SENSE}))/(V(z) - V(VCM)), the netlist has the sense node")
+else:
+    print(f"# V-to-I loop from V(F)/V(z), the netlist has no node {SENSE}")
 results = {"dda": {}, "follower": {}, "vtoi": {}}
 
 for name, pins in instances(ports).items():
@@ -118,7 +136,15 @@ for name, pins in instances(ports).items():
 
     # V-to-I loop, only where o feeds a capacitor node
     if pins["o"] != "vcm":
-        results["vtoi"][name] = margin(f"vtoi {name}", freq, node(plot, f"x{name}.f") / z)
+        f = node(plot, f"x{name}.f")
+        try:
+            if sensed:
+                closed = vtoi_closed_loop(f, z, node(plot, f"x{name}.{SENSE}"), node(plot, "vcm"))
+            else:
+                closed = vtoi_closed_loop(f, z)
+        except LoopError as exc:
+            fail(f"vtoi {name}: {exc}")
+        results["vtoi"][name] = margin(f"vtoi {name}", freq, closed)
 
 for loop, margins in results.items():
     for name, (phase, crossing) in margins.items():
@@ -127,6 +153,6 @@ for loop, margins in results.items():
 for loop, margins in results.items():
     if not margins:
         fail(f"no {loop} loop was judged")
-    worst = min(margins, key=lambda name: margins[name][0])
-    print(f"# least {loop} margin in x{worst}")
-    print(f"pm_{loop}_deg = {margins[worst][0]:.2f}")
+    least = lowest({name: phase for name, (phase, _) in margins.items()})
+    print(f"# least {loop} margin in x{least.name}")
+    print(f"pm_{loop}_deg = {least.value:.2f}")

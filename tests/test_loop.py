@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from ramuf.loop import LoopError, follower_loop_gain, phase_margin
+from ramuf.loop import LoopError, follower_loop_gain, phase_margin, vtoi_closed_loop
 
 FREQ = np.logspace(1, 9, 8 * 40 + 1)
 A0 = 1000.0
@@ -103,3 +103,38 @@ def test_phase_margin_accepts_a_lagging_start_when_told():
         phase_margin(FREQ[band], gain)
     margin, _ = phase_margin(FREQ[band], gain, max_start_lag_deg=135)
     assert 0 < margin < 90
+
+
+# ============================================================================
+# V-to-I closed loop
+# ============================================================================
+
+
+def test_vtoi_closed_loop_with_and_without_sense():
+    freq = np.logspace(5, 8, 31)
+    closed = _two_pole(freq) / (1 + _two_pole(freq))
+    z = 0.8 * np.exp(-1j * freq / 1e8)
+    vcm = 0.01 * z
+    sense = 0.3 * z
+
+    # F follows z - VCM on top of the sense node
+    f = closed * (z - vcm) + sense
+    assert np.allclose(vtoi_closed_loop(f, z, sense, vcm), closed)
+    assert not np.allclose(vtoi_closed_loop(f, z), closed)
+
+    # No sense node: F follows z
+    assert np.allclose(vtoi_closed_loop(closed * z, z), closed)
+
+    # A swapped difference is a loop of the opposite sign
+    swapped = vtoi_closed_loop(f, z, -sense + 2 * f, vcm)
+    assert np.allclose(swapped, -closed)
+
+
+def test_vtoi_closed_loop_refuses_bad_input():
+    z = np.ones(4, dtype=complex)
+    with pytest.raises(LoopError, match="go together"):
+        vtoi_closed_loop(z, z, sense=z)
+    with pytest.raises(LoopError, match="one length"):
+        vtoi_closed_loop(z, z[:3])
+    with pytest.raises(LoopError, match="not finite"):
+        vtoi_closed_loop(z, z, z, z)

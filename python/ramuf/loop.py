@@ -8,7 +8,7 @@ import math
 
 import numpy as np
 
-__all__ = ["LoopError", "follower_loop_gain", "phase_margin"]
+__all__ = ["LoopError", "follower_loop_gain", "phase_margin", "vtoi_closed_loop"]
 
 
 class LoopError(ValueError):
@@ -25,6 +25,30 @@ def follower_loop_gain(h) -> np.ndarray:
     if not np.all(np.isfinite(gain)):
         raise LoopError("closed-loop response is not finite, or exactly 1, somewhere")
     return gain
+
+
+def vtoi_closed_loop(f, z, sense=None, vcm=None) -> np.ndarray:
+    """Closed-loop response H of the V-to-I loop from AC node voltages.
+
+    The loop forces V(F) - V(sense) = V(z) - V(VCM) where the cell has a sense
+    node, and V(F) = V(z) where it has none.
+    """
+    if (sense is None) != (vcm is None):
+        raise LoopError("the sense node and VCM go together")
+    f = np.asarray(f, dtype=complex)
+    z = np.asarray(z, dtype=complex)
+    if sense is None:
+        numerator, denominator = f, z
+    else:
+        numerator = f - np.asarray(sense, dtype=complex)
+        denominator = z - np.asarray(vcm, dtype=complex)
+    if numerator.shape != denominator.shape or numerator.ndim != 1 or numerator.size == 0:
+        raise LoopError("node responses must be 1-D, of one length and not empty")
+    with np.errstate(divide="ignore", invalid="ignore"):
+        closed = numerator / denominator
+    if not np.all(np.isfinite(closed)):
+        raise LoopError("V-to-I closed-loop response is not finite somewhere")
+    return closed
 
 
 def phase_margin(freq, gain, min_dc_db: float = 6.0, max_start_lag_deg: float = 90.0) -> tuple[float, float]:
