@@ -12,7 +12,7 @@ CROSSINGS := ss_high_vdd ff_low_vdd ss_low_rc ff_high_rc
 LEAVES := ramuf_ddta_input ramuf_ddta_classab ramuf_ddta_follower ramuf_ddta_vtoi
 MAGIC  ?= magic
 
-.PHONY: all netlists layout test bode plots crossings logic flow clean
+.PHONY: all netlists layout test bode plots crossings psrr logic flow clean
 
 all: netlists layout
 
@@ -103,6 +103,15 @@ crossings: netlists layout
 	      --out build/crossings/$$bench.$$corner 2>&1 | tee -a build/crossings.log; \
 	  done; \
 	done
+
+# ----------------------------------------------------------------------------
+# Supply rejection at the trimmed code, tt, recorded outside CI
+# ----------------------------------------------------------------------------
+# No row reads the psrr bench, so `signoff run` never runs it.
+psrr: netlists layout
+	@mkdir -p build
+	$(SIGNOFF) sim signoff/ramuf.toml psrr --corner tt --out build/psrr > build/psrr.log 2>&1; \
+	  status=$$?; cat build/psrr.log; exit $$status
 
 clean:
 	rm -rf build
