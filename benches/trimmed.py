@@ -34,18 +34,19 @@ ROW = "* row temperature and corner supply"
 # Decks of the tester
 # ----------------------------------------------------------------------------
 SEED_DECK = """\
-* seed_op.sp    Filter operating point at code {code}
+* {name}.sp    Filter operating point at code {code}
 .include {header}
 {conditions}
 .include {netlist}
 {harness}
 .param code={code}
+{nodesets}
 VIN  vin_src 0 dc {{vcm}}
 VRST rst_src 0 {{vdd}}
 
 .control
 op
-write seed_op.raw all
+write {name}.raw all
 .endc
 .end
 """
@@ -94,11 +95,13 @@ class Nodesets:
         self.voltages = voltages
 
     @classmethod
-    def solve(cls, folder: Path, code: int = RESET_CODE) -> "Nodesets":
-        deck = SEED_DECK.format(code=code, header=environment("SIGNOFF_HEADER"), conditions=TESTER,
-                                netlist=environment("SIGNOFF_NETLIST"), harness=filter_harness())
-        result = run_ngspice(deck, folder, deck_name="seed_op.sp", log_name="seed_op.log",
-                             raw_files=["seed_op.raw"])
+    def solve(cls, folder: Path, code: int = RESET_CODE, conditions: str = TESTER,
+              name: str = "seed_op", start: "Nodesets | None" = None) -> "Nodesets":
+        deck = SEED_DECK.format(name=name, code=code, header=environment("SIGNOFF_HEADER"),
+                                conditions=conditions, netlist=environment("SIGNOFF_NETLIST"),
+                                harness=filter_harness(), nodesets=start.lines() if start else "")
+        result = run_ngspice(deck, folder, deck_name=f"{name}.sp", log_name=f"{name}.log",
+                             raw_files=[f"{name}.raw"])
         return cls.from_raw(result.raw_files[0])
 
     @classmethod
@@ -209,15 +212,17 @@ class Bench:
     echoed: tuple[str, ...] = ()      # figures the deck prints in its log
     post: str | None = None           # script under benches/ that reads the run
     top: str = "xdut."                # where the filter's nodes sit
+    row_seed: bool = False            # several operating points at the row's conditions
 
 
 STABILITY_RAWS = tuple(f"stability_{name}.raw" for name in ("bs", "hp", "bp", "lp", "ap"))
 
 BENCHES = {
-    "function":  Bench("function.sp", ("function_op.raw", "function.raw"), post="function.py"),
+    "function":  Bench("function.sp", ("function_op.raw", "function.raw"), post="function.py",
+                       row_seed=True),
     "thd":       Bench("thd.sp", ("thd.raw",), post="thd.py"),
     "noise":     Bench("noise.sp", echoed=("lp_noise_uvrms",), post="noise.py"),
-    "stability": Bench("stability.sp", STABILITY_RAWS, post="stability.py", top=""),
+    "stability": Bench("stability.sp", STABILITY_RAWS, post="stability.py", top="", row_seed=True),
     "startup":   Bench("startup.sp", ("startup_op.raw", "startup_vcm_first.raw", "startup_vcm_with.raw"),
                        post="startup.py"),
     "supply":    Bench("supply.sp", echoed=("idd_ua",), post="supply.py"),
@@ -267,6 +272,13 @@ def run_bench(name: str) -> int:
         print(line)
     print(f"code = {record.final_code}")
     print(f"trim_verify_ok = {int(record.verify_ok)}")
+
+    # A seed of the tester's conditions does not reach a cold operating point,
+    # where Newton fails even from a few degrees away. A deck that solves
+    # several points away from them takes one seed at its own conditions.
+    conditions = (float(environment("SIGNOFF_TEMP")), float(environment("SIGNOFF_VDD")))
+    if bench.row_seed and conditions != (TRIM_TEMP_C, TRIM_VDD):
+        nodesets = Nodesets.solve(folder, record.final_code, ROW, "row_op", nodesets)
 
     # Own deck at the row's temperature and the corner's supply
     deck = render(bench, record.final_code, nodesets)
