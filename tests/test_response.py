@@ -14,6 +14,7 @@ from ramuf.response import (
     ap_crossing,
     bp_fo_q,
     ideal,
+    level_db_at,
     match,
     match_all,
     output_delay,
@@ -323,3 +324,28 @@ def test_output_delay_refuses_nan():
     h[10] = np.nan
     with pytest.raises(ResponseError):
         output_delay("lp", f, h, 80e3, 1.0)
+
+
+# ============================================================================
+# Level at one frequency
+# ============================================================================
+
+
+def test_level_at_a_sweep_point():
+    freq = np.linspace(1e3, 80e3, 80)
+    h = 0.01 / (1 + 1j * freq / 10e3)
+    assert level_db_at(freq, h, 1e3) == pytest.approx(-40.0 - 10 * np.log10(1.01), abs=1e-9)
+    assert level_db_at(freq, h, 80e3) == pytest.approx(-40.0 - 10 * np.log10(65.0), abs=1e-9)
+    assert level_db_at(freq, 1 / h, 10e3) == pytest.approx(40.0 + 10 * np.log10(2.0), abs=1e-9)
+
+
+def test_level_refuses_a_missing_point_or_a_bad_response():
+    freq = np.linspace(1e3, 80e3, 80)
+    h = np.full(freq.shape, 0.1 + 0j)
+    with pytest.raises(ResponseError, match="no point at 80500"):
+        level_db_at(freq, h, 80.5e3)
+    with pytest.raises(ResponseError, match="zero"):
+        level_db_at(freq, np.zeros_like(h), 1e3)
+    h[3] = np.nan
+    with pytest.raises(ResponseError, match="NaN"):
+        level_db_at(freq, h, 1e3)

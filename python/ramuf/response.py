@@ -23,6 +23,7 @@ __all__ = [
     "phase_crossing",
     "ap_crossing",
     "output_delay",
+    "level_db_at",
 ]
 
 KINDS = ("lp", "hp", "bp", "bs", "ap")
@@ -320,3 +321,20 @@ def output_delay(kind: str, freq, h, fo: float, q: float) -> float:
     lag = -np.unwrap(np.angle(h[selected] / target[selected]))
     omega = 2.0 * np.pi * f[selected]
     return float(np.sum(omega * lag) / np.sum(omega * omega))
+
+
+# ============================================================================
+# Level at one frequency
+# ============================================================================
+
+
+def level_db_at(freq, h, at_hz: float, tolerance: float = 1e-6) -> float:
+    """20 log10 |h| at the sweep point `at_hz`, which the sweep must hold."""
+    f, h = _arrays(freq, h, "level_db_at")
+    index = int(np.argmin(np.abs(f - at_hz)))
+    if abs(f[index] / at_hz - 1) > tolerance:
+        raise ResponseError(f"level_db_at: no point at {at_hz:.6g} Hz, nearest {f[index]:.6g} Hz")
+    magnitude = abs(h[index])
+    if magnitude == 0:
+        raise ResponseError(f"level_db_at: the response is zero at {at_hz:.6g} Hz")
+    return float(20.0 * math.log10(magnitude))
