@@ -97,12 +97,15 @@ flow:
 # ----------------------------------------------------------------------------
 crossings: netlists layout
 	@mkdir -p build && rm -f build/crossings.log
+	@status=0; \
 	for corner in $(CROSSINGS); do \
 	  for bench in function trim; do \
 	    $(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner \
-	      --out build/crossings/$$bench.$$corner 2>&1 | tee -a build/crossings.log; \
+	      --out build/crossings/$$bench.$$corner > build/crossings.run.log 2>&1 || status=1; \
+	    tee -a build/crossings.log < build/crossings.run.log; \
 	  done; \
-	done
+	done; \
+	rm -f build/crossings.run.log; exit $$status
 
 # ----------------------------------------------------------------------------
 # Supply rejection at the trimmed code, tt, recorded outside CI

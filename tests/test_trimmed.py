@@ -6,6 +6,7 @@ import importlib.util
 import re
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -14,7 +15,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import trimmed
+from ramuf.response import ResponseError, bp_fo_q
 from ramuf.spicedata import SpiceDataError
+from ramuf.trim import ap_sweep
 
 CASES = Path(__file__).parent / "cases"
 
@@ -122,5 +125,65 @@ def test_missing_include_is_refused(corner, tmp_path):
 
 
 def test_unknown_bench_is_refused():
-    with pytest.raises(SystemExit, match="no bench 'fucntion'"):
-        trimmed.run_bench("fucntion")
+    with pytest.raises(SystemExit, match="no bench 'bode'"):
+        trimmed.run_bench("bode")
+
+
+# ============================================================================
+# Tester
+# ============================================================================
+
+
+def slow_die_fo(code):
+    """A die far below 80 kHz, whose BP band edges at the reset code lie
+    below the tester's 20 kHz."""
+    return 30e3 * (1 + 0.02 * (trimmed.RESET_CODE - code))
+
+
+def biquad(kind, freq, fo):
+    s = 1j * freq / fo
+    numerator = {"ap": s * s - s + 1, "bp": s}[kind]
+    return numerator / (s * s + s + 1)
+
+
+def fake_ngspice(sweeps):
+    def run(deck, folder, deck_name, log_name, raw_files):
+        code = int(re.search(r"^\.param code=(\d+)$", deck, re.M).group(1))
+        written = re.search(r"^write \S+ (.+)$", deck, re.M).group(1).split()
+        sweeps.append((code, written))
+        freq = ap_sweep()
+        fo = slow_die_fo(code)
+        variables = [("frequency", "frequency grid=3")] + [(name, "voltage") for name in written]
+        arrays = [freq + 0j] + [biquad(name[2:], freq, fo) for name in written]
+        path = Path(folder) / raw_files[0]
+        path.write_bytes(GENERATOR.ascii_plot(("AC Analysis", "complex", variables, arrays)))
+        return SimpleNamespace(raw_files=[path])
+    return run
+
+
+def test_tester_reads_ap_alone(corner, monkeypatch):
+    sweeps = []
+    monkeypatch.setattr(trimmed, "run_ngspice", fake_ngspice(sweeps))
+    record = trimmed.trim(trimmed.SimulatedDie(corner, nodesets=SEED))
+
+    assert [code for code, _ in sweeps] == [step.code for step in record.steps]
+    assert all(written == ["r_ap"] for _, written in sweeps)
+    assert record.steps[0].f_ap_hz == pytest.approx(slow_die_fo(trimmed.RESET_CODE), rel=5e-4)
+
+    # BP of the same die and sweep, which would have stopped the trim
+    freq = ap_sweep()
+    with pytest.raises(ResponseError):
+        bp_fo_q(freq, biquad("bp", freq, slow_die_fo(trimmed.RESET_CODE)))
+
+
+def test_field_run_reads_bp_and_ap(corner, monkeypatch):
+    sweeps = []
+    monkeypatch.setattr(trimmed, "run_ngspice", fake_ngspice(sweeps))
+    die = trimmed.SimulatedDie(corner, nodesets=SEED)
+    die.set_code(0)
+    fo, q, crossing = die.measure("field")
+
+    assert sweeps == [(0, ["r_bp", "r_ap"])]
+    assert fo == pytest.approx(slow_die_fo(0), rel=1e-2)
+    assert q == pytest.approx(1.0, rel=2e-2)
+    assert crossing == pytest.approx(fo, rel=1e-2)
