@@ -3,6 +3,7 @@
 # ============================================================================
 
 import importlib.util
+import os
 import re
 import sys
 from pathlib import Path
@@ -148,6 +149,8 @@ def biquad(kind, freq, fo):
 
 def fake_ngspice(sweeps):
     def run(deck, folder, deck_name, log_name, raw_files):
+        assert deck.count(f".include {os.environ['SIGNOFF_NETLIST']}") == 1
+        assert "ramuf_ddta.spice" not in deck and ".subckt ramuf_ddta" not in deck.lower()
         code = int(re.search(r"^\.param code=(\d+)$", deck, re.M).group(1))
         written = re.search(r"^write \S+ (.+)$", deck, re.M).group(1).split()
         sweeps.append((code, written))
