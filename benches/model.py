@@ -17,8 +17,8 @@ sys.path.insert(0, str(ROOT / "python"))
 from ramuf import model
 from ramuf.ngspice import run_ngspice
 from ramuf.spicedata import read_log_values, read_wrdata
-from ramuf.trim import TRIM_TEMP_C, TRIM_VDD, trim
-from trim import SimulatedDie
+from ramuf.trim import TRIM_TEMP_C, TRIM_VDD
+from trimmed import ROW, SimulatedDie, trim_die
 
 CODES          = range(32)
 REFERENCE_CODE = 12          # code at which gamma and the o transfer are normalised
@@ -713,10 +713,9 @@ def main() -> int:
 
     # Transistors: the production procedure, then the die at this corner
     production = Conditions(TRIM_TEMP_C, TRIM_VDD, "trim")
-    tester = SimulatedDie(folder, production.lines(), points=200)
-    record = trim(tester)
+    record, nodesets = trim_die(folder)
     code = record.final_code
-    die = SimulatedDie(folder, "* corner temperature and supply", points=1000)
+    die = SimulatedDie(folder, ROW, points=1000, nodesets=nodesets)
     die.set_code(code)
     fo_transistor, q_transistor, _ = die.measure("field")
 

@@ -12,6 +12,10 @@ from ramuf.distortion import harmonics
 from ramuf.ngspice import check_operating_point
 from ramuf.spicedata import read_raw
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from model import model_lp_thd
+
 FUNDAMENTAL = 10e3
 SETTLE      = 100e-6
 PERIODS     = 4
@@ -33,4 +37,16 @@ for order in range(2, 7):
     print(f"# LP H{order}: {20 * math.log10(max(lp[order - 1], 1e-30) / lp[0]):.1f} dBc")
 print(f"# VIN pin THD: {100 * math.sqrt(sum(vin[1:] ** 2)) / vin[0]:.4f} %")
 print(f"lp_fundamental_mv = {1e3 * lp[0]:.3f}")
-print(f"lp_thd_pct = {100 * math.sqrt(sum(lp[1:] ** 2)) / lp[0]:.5f}")
+thd = 100 * math.sqrt(sum(lp[1:] ** 2)) / lp[0]
+print(f"lp_thd_pct = {thd:.5f}")
+sys.stdout.flush()
+
+# Model at the same die, code, temperature and supply
+code = int(os.environ["RAMUF_CODE"])
+temp = float(os.environ["SIGNOFF_TEMP"])
+vdd = float(os.environ["SIGNOFF_VDD"])
+steady, windowed = model_lp_thd(folder, temp, vdd, code)
+print(f"# model LP THD in the steady state: {steady:.5f} %")
+print(f"model_thd_pct = {windowed:.5f}")
+print(f"model_thd_ratio = {windowed / thd:.4f}")
+

@@ -292,7 +292,8 @@ def run_bench(name: str) -> int:
     # Post script on the same folder
     if bench.post:
         process = subprocess.run([sys.executable, str(ROOT / "benches" / bench.post)], cwd=ROOT,
-                                 env=dict(os.environ, SIGNOFF_DIR=str(folder)))
+                                 env=dict(os.environ, SIGNOFF_DIR=str(folder),
+                                           RAMUF_CODE=str(record.final_code)))
         if process.returncode != 0:
             print(f"trimmed: {bench.post} failed with status {process.returncode}", file=sys.stderr)
             return 1
