@@ -301,40 +301,46 @@ def measure_noise(folder: Path, conditions: Conditions) -> model.NoiseSources:
 
 
 def measure_transfer(folder: Path, conditions: Conditions, rset_reference: float) -> model.Nonlinearity:
-    """Polynomials of the DDTA's static transfer, read on a slow ramp of y1.
+    """Polynomials of the DDTA's static transfer, read on a slow ramp of y1, and of y1 and y2
+    together for the pair's common mode.
 
     A DC sweep would read the floating gates where the pseudo-resistors'
     leakage divides the inputs, which bends the transfer when hot (7.5 mV at
     +0.21 V at ss and 105 C); the signal sees the capacitive division. The
     ramp is slow against the DDTA and fast against the gates' hold time.
     """
-    name = f"ddta_ramp_{conditions.tag}"
-    table_name = f"ramp_{conditions.tag}.txt"
-    control = "\n".join([
-        f"tran {RAMP_STEP_S:g} {RAMP_END_S:g}",
-        "let vy = v(y1) - v(vcm)",
-        "let dz = v(z) - v(vcm)",
-        "let dw = v(w) - v(vcm)",
-        "let io_ramp = v(io)",
-        "let gate = v(xdut.xin_g1) - v(vcm)",
-        f"wrdata {table_name} vy dz dw io_ramp gate",
-    ])
-    run_deck(folder, name, ddta_deck(name, "transfer on a ramp", conditions, control,
-                                     parameters=f".param ramp={SWEEP_V:g}"))
-    table = read_wrdata(folder / table_name, ["vy", "dz", "dw", "io_ramp", "gate"])
-    rising = (table.scale >= RAMP_RISE_S[0]) & (table.scale <= RAMP_RISE_S[1])
-    v = table["vy"]
-    inside = rising & (np.abs(v) <= FIT_V)
-    if np.count_nonzero(inside) < 4 * FIT_ORDER:
-        raise ModelBenchError(f"{name}: only {np.count_nonzero(inside)} ramp points inside the fit")
-    z = table["dz"]
+    columns = ["vy", "dz", "dw", "io_ramp", "gate"]
+    tables = {}
+    for label, common in (("ramp", 0), ("common", 1)):
+        name = f"ddta_{label}_{conditions.tag}"
+        table_name = f"{label}_{conditions.tag}.txt"
+        control = "\n".join([
+            f"tran {RAMP_STEP_S:g} {RAMP_END_S:g}",
+            "let vy = v(y1) - v(vcm)",
+            "let dz = v(z) - v(vcm)",
+            "let dw = v(w) - v(vcm)",
+            "let io_ramp = v(io)",
+            "let gate = v(xdut.xin_g1) - v(vcm)",
+            f"wrdata {table_name} {' '.join(columns)}",
+        ])
+        run_deck(folder, name, ddta_deck(name, f"transfer on a ramp, common mode {common}", conditions,
+                                         control, parameters=f".param ramp={SWEEP_V:g} cm={common}"))
+        table = read_wrdata(folder / table_name, columns)
+        rising = (table.scale >= RAMP_RISE_S[0]) & (table.scale <= RAMP_RISE_S[1])
+        inside = rising & (np.abs(table["vy"]) <= FIT_V)
+        if np.count_nonzero(inside) < 4 * FIT_ORDER:
+            raise ModelBenchError(f"{name}: only {np.count_nonzero(inside)} ramp points inside the fit")
+        tables[label] = {column: table[column][inside] for column in columns}
+
     fit = np.polynomial.polynomial.polyfit
-    attenuation = fit(v[inside], table["gate"][inside], 1)[1]
+    ramp, common = tables["ramp"], tables["common"]
+    attenuation = fit(ramp["vy"], ramp["gate"], 1)[1]
     return model.Nonlinearity(
-        dda=tuple(fit(v[inside], z[inside], FIT_ORDER)),
-        vtoi=tuple(fit(z[inside], rset_reference * table["io_ramp"][inside], FIT_ORDER)),
-        follower=tuple(fit(z[inside], table["dw"][inside], FIT_ORDER)),
+        dda=tuple(fit(ramp["vy"], ramp["dz"], FIT_ORDER)),
+        vtoi=tuple(fit(ramp["dz"], rset_reference * ramp["io_ramp"], FIT_ORDER)),
+        follower=tuple(fit(ramp["dz"], ramp["dw"], FIT_ORDER)),
         gates=measure_gate_leak(folder, conditions, attenuation),
+        dda_cm=tuple(fit(common["vy"], common["dz"], FIT_ORDER)),
     )
 
 

@@ -3,7 +3,7 @@
 * ============================================================================
 * The deck that includes this sets the cells, the corner and the analysis.
 
-.param code=12 vcm=0.9 ibias=5u ramp=0
+.param code=12 vcm=0.9 ibias=5u ramp=0 cm=0
 
 * ----------------------------------------------------------------------------
 * Supplies, references and trim
@@ -35,7 +35,9 @@ VU5 vdd ib_u5 0.9
 * integrating nodes that drive them are low impedances against 0.5 pF
 VY1 y1 y1r dc 0 ac 0
 VRAMP y1r vcm pwl(0 0 5u 0 30u {-ramp} 80u {ramp} 105u 0)
-VY2 y2 vcm dc 0 ac 0
+* cm = 1 ramps y2 with y1, which moves the pair's common mode alone
+VY2 y2 y2r dc 0 ac 0
+ECM y2r vcm y1r vcm {cm}
 VY3 y3 vcm dc 0 ac 0
 
 * two MI-MOST inputs and wire on z, a pin load on w

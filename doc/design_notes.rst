@@ -414,29 +414,61 @@ zero. The yield study therefore takes the spreads of the Rset unit and the MIM
 unit from the kit's own high and low corner files, read as three sigma, and
 draws mismatch from the kit's mismatch model on copies simulated in one run.
 
-7.4 THD of the floating gates when hot
---------------------------------------
+7.4 THD when hot and at ff
+--------------------------
 
 The model's LP THD at tt and 105 C read 0.013 % in the steady state against
 0.022 % from the thd bench, and fell with temperature while the transistors'
-rose. Three ways were tried, each with the transistors' figure of the same
-corner (``thd`` bench at code 12, tt, on the extraction). First, each
-pseudo-resistor as a static conductance from a DC sweep of one input element,
-in a balanced steady state: 0.0126 % at 105 C, a ratio of 0.59. Second, the
-gates' charge drift as a perturbation of that steady state over the bench's
-window: 0.0329 %, a ratio of 1.53. Third, the gate charges as states of the
-time-domain solution, started from the operating point as the bench starts,
-and read over the bench's own window of 100 us and four periods: 0.0315 %, a
-ratio of 1.46, with 0.89 and 0.96 at -40 and 27 C.
+rose. Each attempt below gives the model's figure against the transistors' at
+the same corner and code (``thd`` bench, extraction). The code was 12 at tt
+throughout, and at ff 12 in the third attempt and the trimmed 27 in the
+fourth.
 
-The bench's figure at 105 C therefore comes mostly from the gates' charge
-moving in its 500 us window: at the operating point each gate sits where the
-leakage divides its inputs, and the signal then pumps charge through the
-pseudo-resistors' diode-like conduction (17.2 pA at +0.1 V against -1.94 pA at
--0.1 V across one element at tt and 105 C) toward a balance that takes about
-10 ms. The steady-state THD of a running filter is the lower of the two
-figures. The model prints both, and its row compares the bench-like one with
-the transistors at every corner and temperature of the thd row.
+.. list-table::
+   :header-rows: 1
+   :widths: 5 55 40
+
+   * - attempt
+     - model change
+     - model over transistors
+   * - 1
+     - each pseudo-resistor as the conduction of one input element from a DC
+       sweep, in a balanced steady state
+     - 0.59 at tt and 105 C
+   * - 2
+     - the gates' charge drift as a perturbation of that steady state over
+       the bench's window
+     - 1.53 at tt and 105 C
+   * - 3
+     - the gate charges as states of the time-domain solution, started from
+       the operating point as the bench starts, read over its window of
+       100 us and four periods
+     - 0.89, 0.96 and 1.46 at tt and -40, 27 and 105 C, but 0.33 at ff and
+       27 C and 0.55 at ff and 105 C
+   * - 4
+     - the pair's common mode read on its own ramp (below)
+     - 1.05, 1.07 and 1.14 at tt, 1.16, 0.86 and 0.95 at ff
+
+At tt and 105 C the bench's figure comes mostly from the gates' charge moving
+in its 500 us window. At the operating point each gate sits where the leakage
+divides its inputs, and the signal then pumps charge through the
+pseudo-resistors' diode-like conduction (17.2 pA at +0.1 V against -1.94 pA
+at -0.1 V across one element at tt and 105 C) toward a balance that takes
+about 10 ms. The steady-state THD of a running filter is the lower figure.
+
+At ff the third attempt still read 0.086 % against 0.157 % at 105 C, and the
+DDA's polynomial alone gave 0.113 % of it. That polynomial was read on a ramp
+of y1 with y2 at VCM, and was applied to the input difference. But gate 2 is
+held on gate 1, so the pair's common mode follows y1 and not the difference.
+In xhp, y1 (z of xbs) and y2 (x2) swing together by about 200 mV, and the
+difference stays small, so the model evaluated the curvature where it is flat.
+A second ramp moves y1 and y2 together and reads the common-mode transfer
+alone, and each DDTA's z is now the difference term of the first ramp less its
+common-mode part, plus the common-mode part at y1. With that the model reads
+0.144 % against 0.152 % at ff and 105 C on the trimmed code. The model bench
+prints the steady state, and its agreement row
+(``model_thd_agreement``, inside the thd bench) compares the bench-like
+figure with the transistors at every corner and temperature of the thd row.
 
 8 Open
 ======

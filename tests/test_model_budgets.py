@@ -153,6 +153,29 @@ def test_garbled_polynomials_fail(polynomials):
         Nonlinearity(**{"dda": (0.0, 1.0), "vtoi": (0.0, 1.0), "follower": (0.0, 1.0), **polynomials})
 
 
+def test_flat_common_mode_keeps_the_difference_transfer():
+    cubic = Nonlinearity(dda=(0.0, 1.0, 0.02, -0.3), vtoi=(0.0, 1.0), follower=(0.0, 1.0))
+    flat = Nonlinearity(dda=cubic.dda, vtoi=cubic.vtoi, follower=cubic.follower, dda_cm=(0.0, 0.0))
+    assert lp_thd_pct(Filter.ideal(), CODE, flat, 0.2, 10e3) == pytest.approx(
+        lp_thd_pct(Filter.ideal(), CODE, cubic, 0.2, 10e3), rel=1e-6)
+
+
+def test_common_mode_curvature_distorts_through_xhp():
+    results = []
+    for curvature in (0.01, 0.04):
+        shapes = Nonlinearity(dda=(0.0, 1.0, curvature), vtoi=(0.0, 1.0), follower=(0.0, 1.0),
+                              dda_cm=(0.0, 0.0, curvature))
+        results.append(lp_thd_pct(Filter.ideal(), CODE, shapes, 0.2, 10e3))
+    difference_only = Nonlinearity(dda=(0.0, 1.0, 0.04), vtoi=(0.0, 1.0), follower=(0.0, 1.0))
+    assert results[1] == pytest.approx(4 * results[0], rel=0.1)
+    assert results[1] > 1.5 * lp_thd_pct(Filter.ideal(), CODE, difference_only, 0.2, 10e3)
+
+
+def test_garbled_common_mode_polynomial_fails():
+    with pytest.raises(ModelError):
+        Nonlinearity(dda=(0.0, 1.0), vtoi=(0.0, 1.0), follower=(0.0, 1.0), dda_cm=(0.0, math.nan))
+
+
 @pytest.mark.parametrize("amplitude, freq", [(0.0, 10e3), (-0.1, 10e3), (0.2, 0.0), (0.2, math.nan)])
 def test_bad_drive_fails(amplitude, freq):
     with pytest.raises(ModelError):

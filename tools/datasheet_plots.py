@@ -87,8 +87,8 @@ def load_parameters(path: Path):
     gates = shapes.pop("gates", None)
     if gates is not None:
         gates = model.GateLeak(**gates)
-    return built, noise, model.Nonlinearity(**{key: tuple(value) for key, value in shapes.items()},
-                                            gates=gates)
+    return built, noise, model.Nonlinearity(**{key: None if value is None else tuple(value)
+                                               for key, value in shapes.items()}, gates=gates)
 
 
 # ============================================================================

@@ -506,7 +506,7 @@ def lp_noise_uvrms(filter: Filter, code: int, sources, f_low: float = 1e3, f_hig
 # ============================================================================
 
 
-def _coefficients(name: str, values) -> tuple[float, ...]:
+def _coefficients(name: str, values, gain: bool = True) -> tuple[float, ...]:
     try:
         checked = tuple(float(value) for value in values)
     except (TypeError, ValueError):
@@ -515,7 +515,7 @@ def _coefficients(name: str, values) -> tuple[float, ...]:
         raise ModelError(f"Nonlinearity.{name} needs at least the k = 0 and k = 1 terms, got {len(checked)}")
     if not all(math.isfinite(value) for value in checked):
         raise ModelError(f"Nonlinearity.{name} holds NaN or infinite coefficients")
-    if not checked[1] > 0:
+    if gain and not checked[1] > 0:
         raise ModelError(f"Nonlinearity.{name}[1] must be a positive gain, got {checked[1]}")
     return checked
 
@@ -566,10 +566,13 @@ class Nonlinearity:
     vtoi: tuple[float, ...]       # Rset x o current = sum vtoi[k] z^k
     follower: tuple[float, ...]   # w = sum follower[k] z^k
     gates: GateLeak | None = None
+    dda_cm: tuple[float, ...] | None = None   # z against y1 = y2 on a common ramp
 
     def __post_init__(self):
         for name in ("dda", "vtoi", "follower"):
             object.__setattr__(self, name, _coefficients(name, getattr(self, name)))
+        if self.dda_cm is not None:
+            object.__setattr__(self, "dda_cm", _coefficients("dda_cm", self.dda_cm, gain=False))
         if self.gates is not None and not isinstance(self.gates, GateLeak):
             raise ModelError(f"Nonlinearity.gates must be a GateLeak, got {type(self.gates).__name__}")
 
@@ -580,6 +583,21 @@ def _without_offset(coefficients: tuple[float, ...], x):
     for coefficient in reversed(coefficients[1:]):
         total = total * x + coefficient
     return total * x
+
+
+def _dda(nonlinearity: Nonlinearity, y1, v):
+    """z of one DDTA, less its offset, from its y1 and its input difference v.
+
+    Gate 2 is held on gate 1, so the pair's common mode follows y1 + y3 and
+    not v. A ramp of y1 reads the difference and the common mode together as
+    P(y1), and a common ramp of y1 and y2 the common mode alone as B(y1), so
+    z = P(v) - B(v) + B(y1).
+    """
+    if nonlinearity.dda_cm is None:
+        return _without_offset(nonlinearity.dda, v)
+    common = nonlinearity.dda_cm
+    return (_without_offset(nonlinearity.dda, v) - _without_offset(common, v)
+            + _without_offset(common, y1))
 
 
 # DDTAs on the LP path and their (y1, y2) as functions of vin, x1, x2 and z_bs
@@ -632,10 +650,10 @@ def _solve(filter: Filter, code: int, nonlinearity: Nonlinearity, amplitude: flo
 
     def outputs(t, x1, x2):
         vin = amplitude * np.sin(omega * t)
-        z_bs = _without_offset(dda, vin - x1 + shift["bs"](t))
-        z_hp = _without_offset(dda, z_bs - x2 + shift["hp"](t))
-        z_bp = _without_offset(dda, x1 + shift["bp"](t))
-        z_lp = _without_offset(dda, x2 + shift["lp"](t))
+        z_bs = _dda(nonlinearity, vin, vin - x1 + shift["bs"](t))
+        z_hp = _dda(nonlinearity, z_bs, z_bs - x2 + shift["hp"](t))
+        z_bp = _dda(nonlinearity, x1, x1 + shift["bp"](t))
+        z_lp = _dda(nonlinearity, x2, x2 + shift["lp"](t))
         return vin, {"bs": z_bs, "hp": z_hp, "bp": z_bp, "lp": z_lp}
 
     def slope(t, x):
@@ -741,7 +759,7 @@ def _solve_from_rest(filter: Filter, code: int, nonlinearity: Nonlinearity, ampl
     """
     rset_hp, rset_bp = rset_ohm(filter, code)
     cx1, gx1, cx2, gx2 = node_admittances(filter)
-    dda, vtoi, gates = nonlinearity.dda, nonlinearity.vtoi, nonlinearity.gates
+    vtoi, gates = nonlinearity.vtoi, nonlinearity.gates
     current = gates.current
     attenuation = gates.c_in / gates.c_gate
     omega = 2.0 * math.pi * freq
@@ -751,10 +769,10 @@ def _solve_from_rest(filter: Filter, code: int, nonlinearity: Nonlinearity, ampl
         x1, x2 = x[0], x[1]
         vin = amplitude * math.sin(omega * t)
         shift = {name: x[2 + 2 * index] - x[3 + 2 * index] for index, name in enumerate(LP_PATH)}
-        z = {"bs": _without_offset(dda, vin - x1 + shift["bs"])}
-        z["hp"] = _without_offset(dda, z["bs"] - x2 + shift["hp"])
-        z["bp"] = _without_offset(dda, x1 + shift["bp"])
-        z["lp"] = _without_offset(dda, x2 + shift["lp"])
+        z = {"bs": _dda(nonlinearity, vin, vin - x1 + shift["bs"])}
+        z["hp"] = _dda(nonlinearity, z["bs"], z["bs"] - x2 + shift["hp"])
+        z["bp"] = _dda(nonlinearity, x1, x1 + shift["bp"])
+        z["lp"] = _dda(nonlinearity, x2, x2 + shift["lp"])
         rates = [
             (_without_offset(vtoi, z["hp"]) / rset_hp - gx1 * x1) / cx1,
             (_without_offset(vtoi, z["bp"]) / rset_bp - gx2 * x2) / cx2,
@@ -774,7 +792,7 @@ def _solve_from_rest(filter: Filter, code: int, nonlinearity: Nonlinearity, ampl
     if not solution.success or not np.all(np.isfinite(solution.y)):
         raise ModelError(f"the transient did not finish: {solution.message}")
     x2, q1_lp, q2_lp = solution.y[1], solution.y[-2], solution.y[-1]
-    return t, _without_offset(dda, x2 + q1_lp - q2_lp)
+    return t, _dda(nonlinearity, x2, x2 + q1_lp - q2_lp)
 
 
 def _lp_waveform(filter: Filter, code: int, nonlinearity: Nonlinearity, amplitude_v: float, freq_hz: float,
