@@ -1,5 +1,5 @@
 * ============================================================================
-* ramuf_ddta_vtoi.cir    Class-AB Rset V-to-I converter with enable
+* ramuf_ddta_vtoi.cir    Tapped-Rset V-to-I converter with enable
 * ============================================================================
 .subckt ramuf_ddta_vtoi VDD VSS VCM VBP VBN EN Z FB F O T0 T1 T2 T3 T4
 *.PININFO VDD:B VSS:B VCM:B VBP:I VBN:I EN:I Z:I FB:I F:B O:O T0:I T1:I T2:I T3:I T4:I
@@ -7,34 +7,49 @@
 * ----------------------------------------------------------------------------
 * loop amplifier
 * ----------------------------------------------------------------------------
-* pair, near weak inversion and small, since its gate loads F, the second pole
-XM1 diode_fb FB     ota_tail VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM2 diode_z  Z      ota_tail VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* tail, one VBN unit
-XM3 ota_tail vbn_on VSS      VSS sky130_fd_pr__nfet_01v8     L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
+* Two pairs force V(F) - V(Z) = V(sense) - V(VCM), which is V(F) - V(sense) =
+* V(Z) - V(VCM). Paired this way each sees only the force tree's drop; a pair
+* of F against the tap would see the whole swing of z and run out of gm.
+* pair A, F against Z; small, since its gate loads F
+XM1A diode_fb FB    tail_a VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM2A diode_z  Z     tail_a VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* pair B, the sensed tap against VCM
+XM1B diode_fb VCM   tail_b VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM2B diode_z  sense tail_b VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* tails, one VBN unit each
+XM3A tail_a   vbn_on VSS   VSS sky130_fd_pr__nfet_01v8     L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
+XM3B tail_b   vbn_on VSS   VSS sky130_fd_pr__nfet_01v8     L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
 
-* load diodes, cascoded below the gate tap
+* load diodes, two units each for the two pairs, cascoded below the gate tap
 * A standard-threshold cascode on VBP leaves the low-threshold device above it
 * about 0.2 V, the same as in the pull-up copy, so the copy ratio holds exactly.
-XM4 drain_fb diode_fb VDD      VDD sky130_fd_pr__pfet_01v8_lvt L=1   W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM5 diode_fb VBP      drain_fb VDD sky130_fd_pr__pfet_01v8     L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM6 drain_z  diode_z  VDD      VDD sky130_fd_pr__pfet_01v8_lvt L=1   W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM7 diode_z  VBP      drain_z  VDD sky130_fd_pr__pfet_01v8     L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM4A drain_fb diode_fb VDD      VDD sky130_fd_pr__pfet_01v8_lvt L=1   W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM4B drain_fb diode_fb VDD      VDD sky130_fd_pr__pfet_01v8_lvt L=1   W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM5A diode_fb VBP      drain_fb VDD sky130_fd_pr__pfet_01v8     L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM5B diode_fb VBP      drain_fb VDD sky130_fd_pr__pfet_01v8     L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM6A drain_z  diode_z  VDD      VDD sky130_fd_pr__pfet_01v8_lvt L=1   W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM6B drain_z  diode_z  VDD      VDD sky130_fd_pr__pfet_01v8_lvt L=1   W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM7A diode_z  VBP      drain_z  VDD sky130_fd_pr__pfet_01v8     L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM7B diode_z  VBP      drain_z  VDD sky130_fd_pr__pfet_01v8     L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * pull-up into gate_p, two load units
-XM8 pull_up diode_fb VDD     VDD sky130_fd_pr__pfet_01v8_lvt L=1   W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XM9 gate_p  VBP      pull_up VDD sky130_fd_pr__pfet_01v8     L=0.5 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XM8A pull_up diode_fb VDD     VDD sky130_fd_pr__pfet_01v8_lvt L=1   W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM8B pull_up diode_fb VDD     VDD sky130_fd_pr__pfet_01v8_lvt L=1   W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM9A gate_p  VBP      pull_up VDD sky130_fd_pr__pfet_01v8     L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM9B gate_p  VBP      pull_up VDD sky130_fd_pr__pfet_01v8     L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* fold to the NMOS side
+* fold to the NMOS side, one load unit
 XM10 copy_z     diode_z VDD        VDD sky130_fd_pr__pfet_01v8_lvt L=1   W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM11 turn       VBP     copy_z     VDD sky130_fd_pr__pfet_01v8     L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* W=3: the low-threshold model rejects 2 and 2.5 um fingers at L=1 with nf=2
+* W=3: the low-threshold model rejects 2 and 2.5 um fingers at L=1
 XM12 turn_drain turn    VSS        VSS sky130_fd_pr__nfet_01v8_lvt L=1   W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XM13 turn       VBN     turn_drain VSS sky130_fd_pr__nfet_01v8     L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * pull-down from gate_n, two units
-XM14 pull_down turn VSS       VSS sky130_fd_pr__nfet_01v8_lvt L=1   W=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
-XM15 gate_n    VBN  pull_down VSS sky130_fd_pr__nfet_01v8     L=0.5 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XM14A pull_down turn VSS       VSS sky130_fd_pr__nfet_01v8_lvt L=1   W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XM14B pull_down turn VSS       VSS sky130_fd_pr__nfet_01v8_lvt L=1   W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XM15A gate_n    VBN  pull_down VSS sky130_fd_pr__nfet_01v8     L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM15B gate_n    VBN  pull_down VSS sky130_fd_pr__nfet_01v8     L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ----------------------------------------------------------------------------
 * class-AB control
@@ -46,12 +61,20 @@ XM17 gate_p bias_b gate_n VSS sky130_fd_pr__nfet_01v8_lvt L=1   W=2 nf=1 ad=0.58
 * translinear stacks
 * Two mirror fingers under four floating-pair fingers at 5 uA give about
 * 1.6 uA of quiescent current in each mirror device at 27 C.
-XM18 stack_p stack_p VDD     VDD sky130_fd_pr__pfet_01v8_lvt L=4   W=32 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
-XM19 bias_a  bias_a  stack_p VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
-XM20 bias_a  vbn_on  VSS     VSS sky130_fd_pr__nfet_01v8     L=2   W=2  nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
-XM21 stack_n stack_n VSS     VSS sky130_fd_pr__nfet_01v8_lvt L=4   W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-XM22 bias_b  bias_b  stack_n VSS sky130_fd_pr__nfet_01v8_lvt L=1   W=8  nf=4 ad=1.16 as=1.74 pd=9.16  ps=13.74
-XM23 bias_b  vbp_on  VDD     VDD sky130_fd_pr__pfet_01v8     L=2   W=4  nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XM18A stack_p stack_p VDD     VDD sky130_fd_pr__pfet_01v8_lvt L=4   W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM18B stack_p stack_p VDD     VDD sky130_fd_pr__pfet_01v8_lvt L=4   W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM19A bias_a  bias_a  stack_p VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM19B bias_a  bias_a  stack_p VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM19C bias_a  bias_a  stack_p VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM19D bias_a  bias_a  stack_p VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM20  bias_a  vbn_on  VSS     VSS sky130_fd_pr__nfet_01v8     L=2   W=2  nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
+XM21A stack_n stack_n VSS     VSS sky130_fd_pr__nfet_01v8_lvt L=4   W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM21B stack_n stack_n VSS     VSS sky130_fd_pr__nfet_01v8_lvt L=4   W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM22A bias_b  bias_b  stack_n VSS sky130_fd_pr__nfet_01v8_lvt L=1   W=2  nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
+XM22B bias_b  bias_b  stack_n VSS sky130_fd_pr__nfet_01v8_lvt L=1   W=2  nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
+XM22C bias_b  bias_b  stack_n VSS sky130_fd_pr__nfet_01v8_lvt L=1   W=2  nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
+XM22D bias_b  bias_b  stack_n VSS sky130_fd_pr__nfet_01v8_lvt L=1   W=2  nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
+XM23  bias_b  vbp_on  VDD     VDD sky130_fd_pr__pfet_01v8     L=2   W=4  nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
 
 * compensation, 1.8 pF on each mirror gate
 * The 5.8 kohm in series puts a zero near the pole of F, which Rset sets.
@@ -101,7 +124,7 @@ XM44 en_n     EN   VSS    VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12
 * ----------------------------------------------------------------------------
 * Rset
 * ----------------------------------------------------------------------------
-* unit resistors, about 1.02 kohm with heads
+* unit resistors, about 1.02 kohm with heads; code c returns through tap r(37+c)
 XR1  F   r1  VSS sky130_fd_pr__res_high_po_1p41 L=3.225
 XR2  r1  r2  VSS sky130_fd_pr__res_high_po_1p41 L=3.225
 XR3  r2  r3  VSS sky130_fd_pr__res_high_po_1p41 L=3.225
@@ -169,18 +192,299 @@ XR64 r63 r64 VSS sky130_fd_pr__res_high_po_1p41 L=3.225
 XR65 r64 r65 VSS sky130_fd_pr__res_high_po_1p41 L=3.225
 XR66 r65 r66 VSS sky130_fd_pr__res_high_po_1p41 L=3.225
 XR67 r66 r67 VSS sky130_fd_pr__res_high_po_1p41 L=3.225
-XR68 r67 VCM VSS sky130_fd_pr__res_high_po_1p41 L=3.225
+XR68 r67 r68 VSS sky130_fd_pr__res_high_po_1p41 L=3.225
 
 * ----------------------------------------------------------------------------
-* segment switches
+* trim bit inverters
 * ----------------------------------------------------------------------------
-* PMOS alone, its well on the VCM-side terminal: at the VCM end an NMOS half
-* would add under 3 % of the conductance at 1.62 V.
-XM45 r37 T4 r53 r53 sky130_fd_pr__pfet_01v8_lvt L=0.35 W=676 nf=26 ad=98.02 as=105.56 pd=683.54 ps=736.12
-XM46 r53 T3 r61 r61 sky130_fd_pr__pfet_01v8_lvt L=0.35 W=676 nf=26 ad=98.02 as=105.56 pd=683.54 ps=736.12
-XM47 r61 T2 r65 r65 sky130_fd_pr__pfet_01v8_lvt L=0.35 W=676 nf=26 ad=98.02 as=105.56 pd=683.54 ps=736.12
-XM48 r65 T1 r67 r67 sky130_fd_pr__pfet_01v8_lvt L=0.35 W=676 nf=26 ad=98.02 as=105.56 pd=683.54 ps=736.12
-XM49 r67 T0 VCM VCM sky130_fd_pr__pfet_01v8_lvt L=0.35 W=676 nf=26 ad=98.02 as=105.56 pd=683.54 ps=736.12
+XMIP0 t0_n T0 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMIN0 t0_n T0 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMIP1 t1_n T1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMIN1 t1_n T1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMIP2 t2_n T2 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMIN2 t2_n T2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMIP3 t3_n T3 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMIN3 t3_n T3 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMIP4 t4_n T4 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMIN4 t4_n T4 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ----------------------------------------------------------------------------
+* force tree, selected tap to VCM
+* ----------------------------------------------------------------------------
+* Transmission gates, an odd index closing on its bit high. The tree carries
+* the whole Rset current, but the loop senses the tap, so its drop only has to
+* leave the tap near VCM.
+* level 0, taps to fa0
+XMFN0_0  r37 t0_n fa0_0  VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMFP0_0  r37 T0   fa0_0  VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFN0_1  r38 T0   fa0_0  VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMFP0_1  r38 t0_n fa0_0  VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFN0_2  r39 t0_n fa0_1  VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMFP0_2  r39 T0   fa0_1  VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFN0_3  r40 T0   fa0_1  VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMFP0_3  r40 t0_n fa0_1  VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFN0_4  r41 t0_n fa0_2  VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMFP0_4  r41 T0   fa0_2  VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFN0_5  r42 T0   fa0_2  VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMFP0_5  r42 t0_n fa0_2  VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFN0_6  r43 t0_n fa0_3  VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMFP0_6  r43 T0   fa0_3  VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFN0_7  r44 T0   fa0_3  VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMFP0_7  r44 t0_n fa0_3  VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFN0_8  r45 t0_n fa0_4  VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMFP0_8  r45 T0   fa0_4  VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFN0_9  r46 T0   fa0_4  VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMFP0_9  r46 t0_n fa0_4  VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFN0_10 r47 t0_n fa0_5  VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMFP0_10 r47 T0   fa0_5  VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFN0_11 r48 T0   fa0_5  VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMFP0_11 r48 t0_n fa0_5  VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFN0_12 r49 t0_n fa0_6  VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMFP0_12 r49 T0   fa0_6  VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFN0_13 r50 T0   fa0_6  VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMFP0_13 r50 t0_n fa0_6  VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFN0_14 r51 t0_n fa0_7  VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMFP0_14 r51 T0   fa0_7  VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFN0_15 r52 T0   fa0_7  VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMFP0_15 r52 t0_n fa0_7  VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFN0_16 r53 t0_n fa0_8  VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMFP0_16 r53 T0   fa0_8  VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFN0_17 r54 T0   fa0_8  VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMFP0_17 r54 t0_n fa0_8  VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFN0_18 r55 t0_n fa0_9  VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMFP0_18 r55 T0   fa0_9  VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFN0_19 r56 T0   fa0_9  VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMFP0_19 r56 t0_n fa0_9  VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFN0_20 r57 t0_n fa0_10 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMFP0_20 r57 T0   fa0_10 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFN0_21 r58 T0   fa0_10 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMFP0_21 r58 t0_n fa0_10 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFN0_22 r59 t0_n fa0_11 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMFP0_22 r59 T0   fa0_11 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFN0_23 r60 T0   fa0_11 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMFP0_23 r60 t0_n fa0_11 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFN0_24 r61 t0_n fa0_12 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMFP0_24 r61 T0   fa0_12 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFN0_25 r62 T0   fa0_12 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMFP0_25 r62 t0_n fa0_12 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFN0_26 r63 t0_n fa0_13 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMFP0_26 r63 T0   fa0_13 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFN0_27 r64 T0   fa0_13 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMFP0_27 r64 t0_n fa0_13 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFN0_28 r65 t0_n fa0_14 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMFP0_28 r65 T0   fa0_14 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFN0_29 r66 T0   fa0_14 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMFP0_29 r66 t0_n fa0_14 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFN0_30 r67 t0_n fa0_15 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMFP0_30 r67 T0   fa0_15 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFN0_31 r68 T0   fa0_15 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMFP0_31 r68 t0_n fa0_15 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* level 1, fa0 to fa1
+XMFN1_0  fa0_0  t1_n fa1_0 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMFP1_0  fa0_0  T1   fa1_0 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFN1_1  fa0_1  T1   fa1_0 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMFP1_1  fa0_1  t1_n fa1_0 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFN1_2  fa0_2  t1_n fa1_1 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMFP1_2  fa0_2  T1   fa1_1 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFN1_3  fa0_3  T1   fa1_1 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMFP1_3  fa0_3  t1_n fa1_1 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFN1_4  fa0_4  t1_n fa1_2 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMFP1_4  fa0_4  T1   fa1_2 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFN1_5  fa0_5  T1   fa1_2 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMFP1_5  fa0_5  t1_n fa1_2 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFN1_6  fa0_6  t1_n fa1_3 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMFP1_6  fa0_6  T1   fa1_3 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFN1_7  fa0_7  T1   fa1_3 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMFP1_7  fa0_7  t1_n fa1_3 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFN1_8  fa0_8  t1_n fa1_4 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMFP1_8  fa0_8  T1   fa1_4 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFN1_9  fa0_9  T1   fa1_4 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMFP1_9  fa0_9  t1_n fa1_4 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFN1_10 fa0_10 t1_n fa1_5 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMFP1_10 fa0_10 T1   fa1_5 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFN1_11 fa0_11 T1   fa1_5 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMFP1_11 fa0_11 t1_n fa1_5 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFN1_12 fa0_12 t1_n fa1_6 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMFP1_12 fa0_12 T1   fa1_6 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFN1_13 fa0_13 T1   fa1_6 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMFP1_13 fa0_13 t1_n fa1_6 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFN1_14 fa0_14 t1_n fa1_7 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMFP1_14 fa0_14 T1   fa1_7 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFN1_15 fa0_15 T1   fa1_7 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMFP1_15 fa0_15 t1_n fa1_7 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* level 2, fa1 to fa2
+XMFN2_0  fa1_0 t2_n fa2_0 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMFP2_0  fa1_0 T2   fa2_0 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFN2_1  fa1_1 T2   fa2_0 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMFP2_1  fa1_1 t2_n fa2_0 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFN2_2  fa1_2 t2_n fa2_1 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMFP2_2  fa1_2 T2   fa2_1 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFN2_3  fa1_3 T2   fa2_1 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMFP2_3  fa1_3 t2_n fa2_1 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFN2_4  fa1_4 t2_n fa2_2 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMFP2_4  fa1_4 T2   fa2_2 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFN2_5  fa1_5 T2   fa2_2 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMFP2_5  fa1_5 t2_n fa2_2 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFN2_6  fa1_6 t2_n fa2_3 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMFP2_6  fa1_6 T2   fa2_3 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFN2_7  fa1_7 T2   fa2_3 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMFP2_7  fa1_7 t2_n fa2_3 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* level 3, fa2 to fa3
+XMFN3_0  fa2_0 t3_n fa3_0 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMFP3_0  fa2_0 T3   fa3_0 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFN3_1  fa2_1 T3   fa3_0 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMFP3_1  fa2_1 t3_n fa3_0 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFN3_2  fa2_2 t3_n fa3_1 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMFP3_2  fa2_2 T3   fa3_1 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFN3_3  fa2_3 T3   fa3_1 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMFP3_3  fa2_3 t3_n fa3_1 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* level 4, fa3 to VCM
+XMFN4_0  fa3_0 t4_n VCM VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMFP4_0  fa3_0 T4   VCM VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFN4_1  fa3_1 T4   VCM VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMFP4_1  fa3_1 t4_n VCM VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* ----------------------------------------------------------------------------
+* sense tree, selected tap to sense
+* ----------------------------------------------------------------------------
+* same selection as the force tree, minimum devices: it carries only a gate
+* level 0, taps to sa0
+XMSN0_0  r37 t0_n sa0_0  VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSP0_0  r37 T0   sa0_0  VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSN0_1  r38 T0   sa0_0  VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSP0_1  r38 t0_n sa0_0  VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSN0_2  r39 t0_n sa0_1  VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSP0_2  r39 T0   sa0_1  VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSN0_3  r40 T0   sa0_1  VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSP0_3  r40 t0_n sa0_1  VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSN0_4  r41 t0_n sa0_2  VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSP0_4  r41 T0   sa0_2  VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSN0_5  r42 T0   sa0_2  VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSP0_5  r42 t0_n sa0_2  VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSN0_6  r43 t0_n sa0_3  VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSP0_6  r43 T0   sa0_3  VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSN0_7  r44 T0   sa0_3  VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSP0_7  r44 t0_n sa0_3  VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSN0_8  r45 t0_n sa0_4  VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSP0_8  r45 T0   sa0_4  VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSN0_9  r46 T0   sa0_4  VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSP0_9  r46 t0_n sa0_4  VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSN0_10 r47 t0_n sa0_5  VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSP0_10 r47 T0   sa0_5  VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSN0_11 r48 T0   sa0_5  VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSP0_11 r48 t0_n sa0_5  VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSN0_12 r49 t0_n sa0_6  VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSP0_12 r49 T0   sa0_6  VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSN0_13 r50 T0   sa0_6  VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSP0_13 r50 t0_n sa0_6  VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSN0_14 r51 t0_n sa0_7  VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSP0_14 r51 T0   sa0_7  VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSN0_15 r52 T0   sa0_7  VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSP0_15 r52 t0_n sa0_7  VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSN0_16 r53 t0_n sa0_8  VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSP0_16 r53 T0   sa0_8  VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSN0_17 r54 T0   sa0_8  VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSP0_17 r54 t0_n sa0_8  VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSN0_18 r55 t0_n sa0_9  VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSP0_18 r55 T0   sa0_9  VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSN0_19 r56 T0   sa0_9  VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSP0_19 r56 t0_n sa0_9  VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSN0_20 r57 t0_n sa0_10 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSP0_20 r57 T0   sa0_10 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSN0_21 r58 T0   sa0_10 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSP0_21 r58 t0_n sa0_10 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSN0_22 r59 t0_n sa0_11 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSP0_22 r59 T0   sa0_11 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSN0_23 r60 T0   sa0_11 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSP0_23 r60 t0_n sa0_11 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSN0_24 r61 t0_n sa0_12 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSP0_24 r61 T0   sa0_12 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSN0_25 r62 T0   sa0_12 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSP0_25 r62 t0_n sa0_12 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSN0_26 r63 t0_n sa0_13 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSP0_26 r63 T0   sa0_13 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSN0_27 r64 T0   sa0_13 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSP0_27 r64 t0_n sa0_13 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSN0_28 r65 t0_n sa0_14 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSP0_28 r65 T0   sa0_14 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSN0_29 r66 T0   sa0_14 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSP0_29 r66 t0_n sa0_14 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSN0_30 r67 t0_n sa0_15 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSP0_30 r67 T0   sa0_15 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSN0_31 r68 T0   sa0_15 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSP0_31 r68 t0_n sa0_15 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* level 1, sa0 to sa1
+XMSN1_0  sa0_0  t1_n sa1_0 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSP1_0  sa0_0  T1   sa1_0 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSN1_1  sa0_1  T1   sa1_0 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSP1_1  sa0_1  t1_n sa1_0 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSN1_2  sa0_2  t1_n sa1_1 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSP1_2  sa0_2  T1   sa1_1 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSN1_3  sa0_3  T1   sa1_1 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSP1_3  sa0_3  t1_n sa1_1 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSN1_4  sa0_4  t1_n sa1_2 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSP1_4  sa0_4  T1   sa1_2 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSN1_5  sa0_5  T1   sa1_2 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSP1_5  sa0_5  t1_n sa1_2 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSN1_6  sa0_6  t1_n sa1_3 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSP1_6  sa0_6  T1   sa1_3 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSN1_7  sa0_7  T1   sa1_3 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSP1_7  sa0_7  t1_n sa1_3 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSN1_8  sa0_8  t1_n sa1_4 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSP1_8  sa0_8  T1   sa1_4 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSN1_9  sa0_9  T1   sa1_4 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSP1_9  sa0_9  t1_n sa1_4 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSN1_10 sa0_10 t1_n sa1_5 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSP1_10 sa0_10 T1   sa1_5 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSN1_11 sa0_11 T1   sa1_5 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSP1_11 sa0_11 t1_n sa1_5 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSN1_12 sa0_12 t1_n sa1_6 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSP1_12 sa0_12 T1   sa1_6 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSN1_13 sa0_13 T1   sa1_6 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSP1_13 sa0_13 t1_n sa1_6 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSN1_14 sa0_14 t1_n sa1_7 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSP1_14 sa0_14 T1   sa1_7 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSN1_15 sa0_15 T1   sa1_7 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSP1_15 sa0_15 t1_n sa1_7 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* level 2, sa1 to sa2
+XMSN2_0  sa1_0 t2_n sa2_0 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSP2_0  sa1_0 T2   sa2_0 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSN2_1  sa1_1 T2   sa2_0 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSP2_1  sa1_1 t2_n sa2_0 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSN2_2  sa1_2 t2_n sa2_1 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSP2_2  sa1_2 T2   sa2_1 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSN2_3  sa1_3 T2   sa2_1 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSP2_3  sa1_3 t2_n sa2_1 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSN2_4  sa1_4 t2_n sa2_2 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSP2_4  sa1_4 T2   sa2_2 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSN2_5  sa1_5 T2   sa2_2 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSP2_5  sa1_5 t2_n sa2_2 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSN2_6  sa1_6 t2_n sa2_3 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSP2_6  sa1_6 T2   sa2_3 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSN2_7  sa1_7 T2   sa2_3 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSP2_7  sa1_7 t2_n sa2_3 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* level 3, sa2 to sa3
+XMSN3_0  sa2_0 t3_n sa3_0 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSP3_0  sa2_0 T3   sa3_0 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSN3_1  sa2_1 T3   sa3_0 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSP3_1  sa2_1 t3_n sa3_0 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSN3_2  sa2_2 t3_n sa3_1 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSP3_2  sa2_2 T3   sa3_1 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSN3_3  sa2_3 T3   sa3_1 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSP3_3  sa2_3 t3_n sa3_1 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* level 4, sa3 to sense
+XMSN4_0  sa3_0 t4_n sense VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSP4_0  sa3_0 T4   sense VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSN4_1  sa3_1 T4   sense VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSP4_1  sa3_1 t4_n sense VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ----------------------------------------------------------------------------
 * lead from Z to O
