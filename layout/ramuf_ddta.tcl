@@ -780,57 +780,164 @@ proc draw_classab {} {
     # The cell is written before it is saved: saving under a path renames it.
 }
 
+# ----------------------------------------------------------------------------
+# Tap trees
+# ----------------------------------------------------------------------------
+# A tree switch is a transmission gate in one column on the unit pitch: the NMOS with its gate
+# contact up and the PMOS flipped above it. Metal2 takes the left stripe at -0.22, the right
+# stripe at +0.22, the NMOS gate at +0.65 and the PMOS gate at +1.08. A PMOS of L=0.35 has its
+# stripes at +-0.32, which leaves no room for the NMOS gate line beside it: gate tracks lie on
+# the NMOS side of the PMOS row.
+
+proc column_x {i} {
+    expr {67.0 + ($i + 3) * 1.89}
+}
+
+# tap strip along y with its contacts and metal1
+proc tie_strip {kind x0 x1 y} {
+    lassign [expr {$kind eq "ptap" ? "psd psc" : "nsd nsc"}] diff contact
+    rect $contact [expr {$x0 + 0.3}] [expr {$y - 0.085}] [expr {$x1 - 0.3}] [expr {$y + 0.085}]
+    rect $diff    $x0 [expr {$y - 0.085}] $x1 [expr {$y + 0.085}]
+    rect li       $x0 [expr {$y - 0.085}] $x1 [expr {$y + 0.085}]
+    rect mcon     [expr {$x0 + 0.3}] [expr {$y - 0.085}] [expr {$x1 - 0.3}] [expr {$y + 0.085}]
+    rect metal1   [expr {$x0 + 0.24}] [expr {$y - 0.115}] [expr {$x1 - 0.24}] [expr {$y + 0.115}]
+}
+
+# heights in a group from its ptap strip: gate contacts, the edge of the NMOS side, ntap
+# strip, well
+proc group_rows {base wn wp} {
+    set gate_n [expr {$base + 0.71 + $wn}]
+    set gate_p [expr {$gate_n + 0.75}]
+    set ntap   [expr {$gate_p + 0.755 + $wp}]
+    dict create base $base gate_n $gate_n gate_p $gate_p edge [expr {$gate_n + 0.375}] ntap $ntap \
+        well [expr {$gate_p - 0.18}] top [expr {$ntap + 0.385}]
+}
+
+# one column's NMOS and PMOS with their gate jogs and stripe vias; returns the stripe centres
+proc gate_column {name x rows types wn wp} {
+    lassign $types ntype ptype lp
+    set gate_n [dict get $rows gate_n]
+    set gate_p [dict get $rows gate_p]
+    place sky130_fd_pr__$ntype ${name}n $x [expr {$gate_n - $wn / 2 - 0.12}] \
+        w $wn l 0.15 nf 1 guard 0 topc 1 botc 0
+    place sky130_fd_pr__$ptype ${name}p $x [expr {$gate_p + $wp / 2 + 0.225}] \
+        w $wp l $lp nf 1 guard 0 topc 1 botc 0
+    select cell ${name}p
+    upsidedown
+    select clear
+    rect metal1 [expr {$x - 0.155}] [expr {$gate_n - 0.115}] [expr {$x + 0.79}] [expr {$gate_n + 0.115}]
+    rect metal1 [expr {$x - 0.155}] [expr {$gate_p - 0.115}] [expr {$x + 1.22}] [expr {$gate_p + 0.115}]
+    via via1 [expr {$x + 0.65}] $gate_n
+    via via1 [expr {$x + 1.08}] $gate_p
+    set stripe_n [expr {$gate_n - 0.275 - $wn / 2}]
+    set stripe_p [expr {$gate_p + 0.32 + $wp / 2}]
+    set offset [expr {($lp + 0.29) / 2}]
+    via via1 [expr {$x + 0.22}] $stripe_n
+    via via1 [expr {$x + $offset}] $stripe_p
+    list $stripe_n $stripe_p $offset
+}
+
+# metal2 line over all the heights given
+proc column_line {x args} {
+    wire metal2 0.28 $x [tcl::mathfunc::min {*}$args] $x [tcl::mathfunc::max {*}$args]
+}
+
+# a column line onto its track: key is tree,group,net
+proc tree_land {key x y args} {
+    global tree_ends tree_y
+    column_line $x $y {*}$args
+    via via2 $x $y
+    lappend tree_ends($key) $x
+    set tree_y($key) $y
+}
+
 proc draw_vtoi {} {
-    global channel ends
-    # floor plan: rails, the switch row, the two rows' tie lines and capacitors
-    set width    138.0
-    set vss      0.5
-    set vdd      95.5
-    set switch_y 25.12
-    set ground   40.8
-    set supply   86.4
+    global channel ends tree_ends tree_y vtoi
+    set width 138.0
+    set vss   0.5
+
+    # ------------------------------------------------------------------------
+    # Floor plan
+    # ------------------------------------------------------------------------
+    # switch and inverter devices: NMOS, PMOS, PMOS length, NMOS width, PMOS width
+    set kind(force)    {nfet_01v8_lvt pfet_01v8_lvt 0.35 4.0  8.0}
+    set kind(sense)    {nfet_01v8_lvt pfet_01v8_lvt 0.35 0.42 0.42}
+    set kind(inverter) {nfet_01v8     pfet_01v8     0.15 0.42 0.84}
+
+    # The sense tree lies below the string and the force tree above it, each as a level-0
+    # group beside the taps and a group of levels 1 to 4 beyond. The sense groups' gate
+    # tracks run down towards the VSS rail, their node tracks between the two groups.
+    lassign [lrange $kind(sense) 3 4] wn wp
+    set sense_edge [expr {max(7.63, 1.5 + 0.71 + $wn + 0.375)}]
+    set rows(sense,1) [group_rows [expr {$sense_edge - 1.085 - $wn}] $wn $wp]
+    set rows(sense,0) [group_rows [expr {$sense_edge + 4.3}] $wn $wp]
+    set rset_y [expr {[dict get $rows(sense,0) top] + 0.5 + 4.345}]
+    lassign [lrange $kind(force) 3 4] wn wp
+    set rows(force,0) [group_rows [expr {$rset_y + 4.345 + 0.585}] $wn $wp]
+    set rows(force,1) [group_rows [expr {[dict get $rows(force,0) top] + 1.6}] $wn $wp]
+    set tracks_top [dict get $rows(force,1) top]
+
+    # everything above the trees moves up with them
+    set lift [expr {ceil(max(0.0, $tracks_top + 1.8 - 40.8) * 10) / 10.0}]
+    set vtoi(lift) $lift
+    set vdd      [expr {95.5 + $lift}]
+    set ground   [expr {40.8 + $lift}]
+    set supply   [expr {86.4 + $lift}]
     set cascodes [expr {$supply - 5.84}]
-    set jog      81.0
-    set cap_y    78.6
+    set jog      [expr {81.0 + $lift}]
+    set cap_y    [expr {78.6 + $lift}]
 
     # Where a rising and a falling drop share an x, the falling one's track lies higher:
     # diode_fb over gate_p, diode_z over FB, turn over Z.
-    set channel(F)        51.2
-    set channel(vbn_on)   51.2
-    set channel(FB)       52.0
-    set channel(en_n)     52.0
-    set channel(O)        52.8
-    set channel(vbp_on)   52.8
-    set channel(Z)        53.6
-    set channel(gate_p)   54.4
-    set channel(diode_z)  55.2
-    set channel(turn)     56.0
-    set channel(diode_fb) 56.8
-    set channel(gate_n)   57.6
-    set channel(bias_a)   58.4
-    set channel(bias_b)   59.2
-    set channel(VBN)      60.0
-    set channel(VBP)      60.8
-    set channel(EN)       61.6
+    array set channel {
+        F        51.2
+        vbn_on   51.2
+        FB       52.0
+        en_n     52.0
+        O        52.8
+        vbp_on   52.8
+        Z        53.6
+        gate_p   54.4
+        diode_z  55.2
+        turn     56.0
+        diode_fb 56.8
+        gate_n   57.6
+        bias_a   58.4
+        bias_b   59.2
+        VBN      60.0
+        VBP      60.8
+        EN       61.6
+    }
+    foreach net [array names channel] {
+        set channel($net) [expr {$channel($net) + $lift}]
+    }
 
-    # Three tap tracks fit between the Rset's heads and the switch row. The gate tracks
-    # run over the switch fingers, which carry no metal3.
-    set channel(r53) 9.1
-    set channel(r67) 9.1
-    set channel(r37) 9.9
-    set channel(r61) 9.9
-    set channel(r65) 10.7
-    set channel(VCM) 10.7
+    # tree tracks
+    set base [dict get $rows(force,0) base]
+    foreach name {T0 t0_n node} k {0 1 2} {
+        set track(force,0,$name) [expr {$base + 0.4 + 0.8 * $k}]
+    }
+    set base [dict get $rows(sense,0) base]
+    foreach name {t0_n T0 node} k {0 1 2} {
+        set track(sense,0,$name) [expr {$base - 0.6 + 0.8 * $k}]
+    }
+    set base [dict get $rows(force,1) base]
+    set edge [dict get $rows(force,1) edge]
+    foreach name {T1 t1_n T2 t2_n T3 t3_n T4 t4_n} k {0 1 2 3 4 5 6 7} {
+        set track(force,1,$name) [expr {$base - 1.2 + 0.8 * $k}]
+        set track(sense,1,$name) [expr {$sense_edge - 0.5 - 0.8 * $k}]
+    }
+    foreach name {node1 node2 node3 root} k {0 1 2 3} {
+        set track(force,1,$name) [expr {$edge + 0.5 + 0.8 * $k}]
+        set track(sense,1,$name) [expr {$sense_edge + 0.5 + 0.8 * $k}]
+    }
 
-    set channel(T0) 34.4
-    set channel(T1) 35.2
-    set channel(T2) 36.0
-    set channel(T3) 36.8
-    set channel(T4) 37.6
-
-    # Rset: 68 units in series between two dummies. F and VCM sit on bottom heads, which puts
-    # every tap, all odd, on a top junction.
-    set rset [res xrset 67.0 4.55 3.225 70]
+    # ------------------------------------------------------------------------
+    # Rset
+    # ------------------------------------------------------------------------
+    # 68 units in series between two dummies. F sits on a bottom head, so odd taps lie on top
+    # junctions and even ones on bottom junctions; r68 is the last unit's bottom head.
+    set rset [res xrset 67.0 $rset_y 3.225 70]
     set bodies [dict get $rset bodies]
     set head(top)    [dict get $rset top]
     set head(bottom) [dict get $rset bottom]
@@ -838,53 +945,146 @@ proc draw_vtoi {} {
         set y [expr {$k % 2 ? $head(top) : $head(bottom)}]
         wire metal1 0.5 [lindex $bodies $k] $y [lindex $bodies [expr {$k + 1}]] $y
     }
+    wire metal1 0.5 [lindex $bodies 68] $head(bottom) [expr {[column_x 31] - 0.22}] $head(bottom)
 
-    # dummies to VSS
+    # dummies and the guard to VSS, the right one onto the trees' VSS line
+    set vss_x  134.3
+    set vdd_x  136.9
     set rset_guard [dict get $rset guard]
     foreach y [list $head(top) $head(bottom)] {
         wire metal1 0.5 $rset_guard $y [lindex $bodies 0] $y
     }
     set last [lindex $bodies 69]
     wire metal1 0.5 $last $head(bottom) $last $head(top)
-    via via1 $last $head(bottom)
-    drop $last $head(bottom) $vss
-    stack $rset_guard $vss 1 3
+    wire metal1 0.5 $last $head(bottom) $vss_x $head(bottom)
+    via via1 $vss_x $head(bottom)
+    via via1 $rset_guard $head(bottom)
+    drop $rset_guard $head(bottom) $vss
 
-    # ends and taps
+    # F
     via via1 [lindex $bodies 1] $head(bottom)
     land F [lindex $bodies 1] $head(bottom)
-    via via1 [lindex $bodies 68] $head(bottom)
-    land VCM [lindex $bodies 68] $head(bottom)
-    foreach k {37 53 61 65 67} {
-        set x [expr {([lindex $bodies $k] + [lindex $bodies [expr {$k + 1}]]) / 2}]
-        via via1 $x $head(top)
-        land r$k $x $head(top)
+
+    # ------------------------------------------------------------------------
+    # Tap trees
+    # ------------------------------------------------------------------------
+    # level 0: each tap's strap on the left stripes of both trees, the pair's node on the right
+    foreach tree {force sense} prefix {fa sa} {
+        lassign $kind($tree) ntype ptype lp wn wp
+        set rows_here $rows($tree,0)
+        for {set i 0} {$i < 32} {incr i} {
+            set x [column_x $i]
+            set name x${prefix}0_$i
+            set stripes($tree,$i) [gate_column $name $x $rows_here [list $ntype $ptype $lp] $wn $wp]
+            lassign $stripes($tree,$i) stripe_n stripe_p offset
+            via via1 [expr {$x - $offset}] $stripe_p
+            via via1 [expr {$x - 0.22}] $stripe_n
+            lassign [expr {$i % 2 ? "T0 t0_n" : "t0_n T0"}] gate_n gate_p
+            tree_land $tree,0,$gate_n [expr {$x + 0.65}] $track($tree,0,$gate_n) [dict get $rows_here gate_n]
+            tree_land $tree,0,$gate_p [expr {$x + 1.08}] $track($tree,0,$gate_p) [dict get $rows_here gate_p]
+            tree_land $tree,0,${prefix}0_[expr {$i / 2}] [expr {$x + 0.22}] $track($tree,0,node) \
+                $stripe_n $stripe_p
+        }
+    }
+    for {set i 0} {$i < 32} {incr i} {
+        set k [expr {37 + $i}]
+        set x [expr {[column_x $i] - 0.22}]
+        via via1 $x [expr {$k % 2 ? $head(top) : $head(bottom)}]
+        column_line $x {*}[lrange $stripes(force,$i) 0 1] {*}[lrange $stripes(sense,$i) 0 1]
     }
 
-    # segment switches in a row of their own above the Rset, 19.58 apart for the 1.27
-    # between wells on different nets; drain, body and gate each onto its track
-    set x 49.68
-    set gaps {}
-    foreach {name drain body gate stripe} {
-        xm45 r37 r53 T4 25
-        xm46 r53 r61 T3 1
-        xm47 r61 r65 T2 1
-        xm48 r65 r67 T1 1
-        xm49 r67 VCM T0 1
-    } {
-        set switch [mos sky130_fd_pr__pfet_01v8_lvt $name $x $switch_y 0 w 26 l 0.35 nf 26]
-        mos_tie $switch
-        mos_strap $switch 1
-        land $drain [lindex [dict get $switch stripes] $stripe] [expr {[dict get $switch near] + 0.1}]
-        set body_x [expr {[lindex [dict get $switch stripes] end] + 0.28}]
-        via via1 $body_x [dict get $switch guard]
-        land $body $body_x [dict get $switch guard]
-        lassign [mos_gate $switch] gate_x gate_y
-        land $gate $gate_x $gate_y
-        lappend gaps [expr {$x + 9.79}]
-        set x [expr {$x + 19.58}]
+    # levels 1 to 4 at slot 2^l i + 2^(l-1) - 1: level 1 on the even slots, whose right
+    # stripe continues the level-0 node
+    foreach tree {force sense} prefix {fa sa} root {VCM sense} {
+        lassign $kind($tree) ntype ptype lp wn wp
+        set rows_here $rows($tree,1)
+        for {set level 1} {$level <= 4} {incr level} {
+            for {set i 0} {$i < (32 >> $level)} {incr i} {
+                set slot [expr {(1 << $level) * $i + (1 << ($level - 1)) - 1}]
+                set x [column_x $slot]
+                set pair [gate_column x${prefix}${level}_$i $x $rows_here [list $ntype $ptype $lp] $wn $wp]
+                lassign $pair stripe_n stripe_p offset
+                via via1 [expr {$x - $offset}] $stripe_p
+                via via1 [expr {$x - 0.22}] $stripe_n
+                set input  ${prefix}[expr {$level - 1}]_$i
+                set output [expr {$level == 4 ? $root : "${prefix}${level}_[expr {$i / 2}]"}]
+                set class  [expr {$level == 4 ? "root" : "node$level"}]
+                if {$level == 1} {
+                    column_line [expr {$x + 0.22}] $stripe_n $stripe_p {*}[lrange $stripes($tree,$slot) 0 1]
+                    tree_land $tree,1,$output [expr {$x - 0.22}] $track($tree,1,$class) $stripe_n $stripe_p
+                } else {
+                    tree_land $tree,1,$input [expr {$x - 0.22}] $track($tree,1,node[expr {$level - 1}]) \
+                        $stripe_n $stripe_p
+                    tree_land $tree,1,$output [expr {$x + 0.22}] $track($tree,1,$class) $stripe_n $stripe_p
+                }
+                lassign [expr {$i % 2 ? "T$level t${level}_n" : "t${level}_n T$level"}] gate_n gate_p
+                tree_land $tree,1,$gate_n [expr {$x + 0.65}] $track($tree,1,$gate_n) [dict get $rows_here gate_n]
+                tree_land $tree,1,$gate_p [expr {$x + 1.08}] $track($tree,1,$gate_p) [dict get $rows_here gate_p]
+            }
+        }
     }
 
+    # inverters left of the force tree: bit 0 in the level-0 group, bits 1 to 4 beyond
+    lassign $kind(inverter) ntype ptype lp wn wp
+    foreach bit {0 1 2 3 4} group {0 1 1 1 1} column {-1 -1 -2 -3 -4} {
+        set x [column_x $column]
+        set rows_here $rows(force,$group)
+        lassign [gate_column xminv$bit $x $rows_here [list $ntype $ptype $lp] $wn $wp] stripe_n stripe_p
+        rect metal1 [expr {$x - 0.335}] [dict get $rows_here base] [expr {$x - 0.105}] $stripe_n
+        rect metal1 [expr {$x - 0.335}] $stripe_p [expr {$x - 0.105}] [dict get $rows_here ntap]
+        tree_land force,$group,t${bit}_n [expr {$x + 0.22}] $track(force,$group,t${bit}_n) $stripe_n $stripe_p
+        tree_land force,$group,T$bit [expr {$x + 0.65}] $track(force,$group,T$bit) [dict get $rows_here gate_n]
+        tree_land force,$group,T$bit [expr {$x + 1.08}] $track(force,$group,T$bit) [dict get $rows_here gate_p]
+    }
+
+    # tie strips and wells, VSS and VDD lines at the right end
+    foreach tree {force force sense sense} group {0 1 0 1} left {-1 -4 0 0} {
+        set rows_here $rows($tree,$group)
+        set x0 [expr {[column_x $left] - 1.0}]
+        tie_strip ptap $x0 [expr {$vss_x + 0.3}] [dict get $rows_here base]
+        tie_strip ntap $x0 [expr {$vdd_x + 0.3}] [dict get $rows_here ntap]
+        rect nwell [expr {$x0 - 0.4}] [dict get $rows_here well] [expr {$vdd_x + 0.6}] [dict get $rows_here top]
+        via via1 $vss_x [dict get $rows_here base]
+        via via1 $vdd_x [dict get $rows_here ntap]
+    }
+    column_line $vss_x $vss [dict get $rows(force,1) base]
+    via via2 $vss_x $vss
+    set vdd_top [expr {$tracks_top + 0.3}]
+    column_line $vdd_x [dict get $rows(sense,1) ntap] $vdd_top
+    stack $vdd_x $vdd_top 2 4
+
+    # gate lines from the force groups down to the sense groups
+    set x 61.6
+    foreach net {T0 t0_n T1 t1_n T2 t2_n T3 t3_n T4 t4_n} group {0 0 1 1 1 1 1 1 1 1} {
+        wire metal4 0.3 $x $tree_y(sense,$group,$net) $x $tree_y(force,$group,$net)
+        foreach tree {force sense} {
+            via via3 $x $tree_y($tree,$group,$net)
+            lappend tree_ends($tree,$group,$net) $x
+        }
+        set x [expr {$x - 0.8}]
+    }
+
+    # trim bits and VCM at the right edge
+    foreach key {force,0,T0 force,1,T1 force,1,T2 force,1,T3 force,1,T4 force,1,VCM} {
+        lappend tree_ends($key) [expr {$width - 0.23}]
+        set net [lindex [split $key ,] 2]
+        set vtoi($net) $tree_y($key)
+        pin metal3 $net [expr {$width - 0.5}] [expr {$tree_y($key) - 0.23}] $width [expr {$tree_y($key) + 0.23}]
+    }
+
+    # sense up to the loop pair
+    set sense_x 53.6
+    wire metal4 0.3 $sense_x $tree_y(sense,1,sense) $sense_x [expr {$ground - 1.0}]
+    via via3 $sense_x $tree_y(sense,1,sense)
+    lappend tree_ends(sense,1,sense) $sense_x
+
+    foreach key [lsort [array names tree_ends]] {
+        track $tree_y($key) [tcl::mathfunc::min {*}$tree_ends($key)] [tcl::mathfunc::max {*}$tree_ends($key)]
+    }
+
+    # ------------------------------------------------------------------------
+    # Rows of the loop
+    # ------------------------------------------------------------------------
     # lower row: Rset mirror, class-AB stack, loop pair and tail, fold, enable
     set edge 4.5
     set m28 [mos_row nfet_01v8_lvt xm28 [advance edge 4   1 0]    $ground 0 w 8 l 4]
@@ -922,8 +1122,8 @@ proc draw_vtoi {} {
     foreach {first last} [list $m28 $m15 $m43 $enable(xm40) $enable(xm44) $enable(xm42)] {
         tie_line $first $last
     }
-    # Past XM29 the drops to VSS pass between the switch wells, the only way down.
-    foreach x [list [dict get $m28 x] [dict get $m29 x] [lindex $gaps 0] [lindex $gaps 1]] {
+    # The trees leave no way down past XM29: the enable group's VSS comes from XC3's plate strip.
+    foreach x [list [dict get $m28 x] [dict get $m29 x]] {
         via via1 $x $ground
         drop $x $ground $vss
     }
@@ -1113,10 +1313,17 @@ proc draw_vtoi {} {
     wire metal4 0.48 $strip(c2) [expr {$cap_y + 15.0}] $strip(c2) $vdd
     via via3 $strip(c2) $vdd
 
+    # XC2's strip also feeds the trees' VDD line, XC3's the enable group's tie line
+    wire metal4 0.48 $strip(c2) [expr {$cap_y - 15.0}] $strip(c2) $vdd_top
+    wire metal4 0.48 $strip(c2) $vdd_top $vdd_x $vdd_top
+    set x [dict get $enable(xm42) x]
+    rect metal1 $x [expr {$ground - 0.16}] [expr {$strip(c3) + 0.2}] [expr {$ground + 0.16}]
+    stack $strip(c3) $ground 1 4
+
     # lead capacitor left of the switch row: O into its top plate, Z into its bottom plate's strip
     set lead   13.7
     set lead_x 24.0
-    set c1 [mim xc1 $lead_x 31.0 $lead $lead]
+    set c1 [mim xc1 $lead_x [expr {$rset_y + 12.5}] $lead $lead]
     set plate(c1) [expr {$lead_x + $lead / 2 - 1.23}]
     set strip(c1) [expr {$lead_x + $lead / 2 + 0.67}]
     foreach {net x wire_width reach} [list O $plate(c1) 0.5 0.5 Z $strip(c1) 0.48 0.2] {
@@ -1135,11 +1342,6 @@ proc draw_vtoi {} {
     foreach net {F FB O Z VBN VBP EN} {
         lappend ends($net) 0.23
         pin metal3 $net 0 [expr {$channel($net) - 0.23}] 0.5 [expr {$channel($net) + 0.23}]
-    }
-    foreach net {VCM T0 T1 T2 T3 T4} {
-        lappend ends($net) [expr {$width - 0.23}]
-        pin metal3 $net [expr {$width - 0.5}] [expr {$channel($net) - 0.23}] $width \
-            [expr {$channel($net) + 0.23}]
     }
 
     # tracks
@@ -1277,8 +1479,9 @@ proc join {y x0 x1} {
 
 # floor plan: the V-to-I along the bottom, input, class-AB and follower above,
 # with a channel on the left and one between each pair of upper leaves
+set lift         $vtoi(lift)
 set channel_left 12.0
-set row          102.0
+set row          [expr {102.0 + $lift}]
 set vi_x         $channel_left
 set in_x         $channel_left
 set ab_x         [expr {$in_x + 62.79 + 8.0}]
@@ -1301,11 +1504,11 @@ set vi_right [expr {$vi_x + 138.0}]
 # ----------------------------------------------------------------------------
 # VSS on metal4 at x 1 and VDD at x 3 in the left channel
 line 1.0 0.0 [expr {$row + 1.0}]
-line 3.0 95.0 [expr {$row + 44.52}]
+line 3.0 [expr {95.0 + $lift}] [expr {$row + 44.52}]
 join 0.5 $vi_x 1.0
-join 95.5 $vi_x 3.0
+join [expr {95.5 + $lift}] $vi_x 3.0
 rect metal3 1.0 0.0 $vi_x 1.0
-rect metal3 3.0 95.0 $vi_x 96.0
+rect metal3 3.0 [expr {95.0 + $lift}] $vi_x [expr {96.0 + $lift}]
 rect metal3 1.0 $row $in_x [expr {$row + 1.0}]
 via via3 1.0 [expr {$row + 0.5}]
 rect metal3 3.0 [expr {$row + 43.52}] $in_x [expr {$row + 44.52}]
@@ -1363,13 +1566,13 @@ join [expr {$row + 9.4}]  $ab_x     $vbn_x
 # ----------------------------------------------------------------------------
 join $gap_vbn 8.0 $vbn_x
 via via3 8.0 $gap_vbn
-line 8.0 60.0 $gap_vbn
-join 60.0 $vi_x 8.0
+line 8.0 [expr {60.0 + $lift}] $gap_vbn
+join [expr {60.0 + $lift}] $vi_x 8.0
 
 join $gap_vbp 10.0 $vbp_x
 via via3 10.0 $gap_vbp
-line 10.0 60.8 $gap_vbp
-join 60.8 $vi_x 10.0
+line 10.0 [expr {60.8 + $lift}] $gap_vbp
+join [expr {60.8 + $lift}] $vi_x 10.0
 
 # VBN across the class-AB to the follower
 via4 $vbn_x $bus_vbn
@@ -1388,8 +1591,8 @@ join [expr {$row + 37.6}] [expr {$fo_x + 0.27}] 116.0
 via4 116.0 $z_y
 bus $z_y 0.0 116.0
 via4 6.0 $z_y
-line 6.0 53.6 $z_y
-join 53.6 $vi_x 6.0
+line 6.0 [expr {53.6 + $lift}] $z_y
+join [expr {53.6 + $lift}] $vi_x 6.0
 join [expr {$row + 13.63}] $in_x 6.0
 
 # ----------------------------------------------------------------------------
@@ -1407,28 +1610,25 @@ via4 $out_x $w_y
 # ----------------------------------------------------------------------------
 # V-to-I loop, F to FB
 # ----------------------------------------------------------------------------
-join 51.2 $vi_x 11.0
-join 52.0 $vi_x 11.0
-line 11.0 51.2 52.0
+join [expr {51.2 + $lift}] $vi_x 11.0
+join [expr {52.0 + $lift}] $vi_x 11.0
+line 11.0 [expr {51.2 + $lift}] [expr {52.0 + $lift}]
 
 # ----------------------------------------------------------------------------
 # Ports
 # ----------------------------------------------------------------------------
 # signals on the left and right edges, supplies on the channel lines
-pin metal3 O    0.0 52.57 $vi_x 53.03
-pin metal3 VBP  0.0 60.57 10.0 61.03
-pin metal3 EN   0.0 61.37 $vi_x 61.83
+pin metal3 O    0.0 [expr {52.57 + $lift}] $vi_x [expr {53.03 + $lift}]
+pin metal3 VBP  0.0 [expr {60.57 + $lift}] 10.0 [expr {61.03 + $lift}]
+pin metal3 EN   0.0 [expr {61.37 + $lift}] $vi_x [expr {61.83 + $lift}]
 pin metal3 Y3   0.0 [expr {$row + 1.37}]  $in_x [expr {$row + 1.83}]
 pin metal2 RSTN 0.0 [expr {$row + 21.76}] $in_x [expr {$row + 22.76}]
 pin metal3 Y1   0.0 [expr {$row + 30.39}] $in_x [expr {$row + 31.39}]
 pin metal3 Y2   0.0 [expr {$row + 42.69}] $in_x [expr {$row + 43.15}]
 pin metal5 Z    0.0 [expr {$z_y - 0.8}] 1.6 [expr {$z_y + 0.8}]
 pin metal5 W    [expr {$right - 1.6}] [expr {$w_y - 0.8}] $right [expr {$w_y + 0.8}]
-pin metal3 VCM  $vi_right 10.47 $right 10.93
-set bit 0
-foreach y {34.4 35.2 36.0 36.8 37.6} {
-    pin metal3 T$bit $vi_right [expr {$y - 0.23}] $right [expr {$y + 0.23}]
-    incr bit
+foreach net {VCM T0 T1 T2 T3 T4} {
+    pin metal3 $net $vi_right [expr {$vtoi($net) - 0.23}] $right [expr {$vtoi($net) + 0.23}]
 }
 pin metal4 VSS 0.85 0.0 1.15 2.0
 pin metal4 VDD 2.85 [expr {$row + 42.5}] 3.15 [expr {$row + 44.52}]
