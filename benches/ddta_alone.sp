@@ -1,5 +1,5 @@
 * ============================================================================
-* ddta_alone.sp    One drawn DDTA: y-to-o phase at 80 kHz into 40 pF
+* ddta_alone.sp    One DDTA: y-to-o phase at fo of every code
 * ============================================================================
 .param code=12 vcm=0.9 ibias=5u
 
@@ -33,10 +33,30 @@ VIO o ol 0
 CL  ol 0 40p
 LDC ol vcm 1e6
 
+* ----------------------------------------------------------------------------
+* Lone Rset unit, for fo of each code
+* ----------------------------------------------------------------------------
+VU  unit_top vcm dc 10m
+XRU unit_top vcm 0 sky130_fd_pr__res_high_po_1p41 L=3.225
+
 .control
-op
-ac lin 1 80k 80k
-let io_phase_deg = 180/pi*cph(i(vio)/v(y1))
-echo "io_phase_deg = $&io_phase_deg"
+set worst = 0
+set worst_code = -1
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+  alterparam code = $code
+  reset
+  op
+  let unit = 10m/abs(i(vu))
+  let fo = 1/(2*pi*(37 + $code)*unit*40p)
+  ac lin 1 $&fo $&fo
+  let phase = 180/pi*cph(i(vio)/v(y1))
+  echo "# code $code: fo $&fo Hz, phase $&phase deg"
+  if abs(phase) > abs($worst)
+    set worst = $&phase
+    set worst_code = $code
+  end
+end
+echo "io_phase_deg = $worst"
+echo "worst_code = $worst_code"
 .endc
 .end

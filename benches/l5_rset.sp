@@ -1,36 +1,49 @@
 * ============================================================================
-* l5_rset.sp    Rset at code 0 against the supply
+* l5_rset.sp    Tapped Rset, force tree drop and F capacitance
 * ============================================================================
 .include $ROOT/benches/ddta.inc
-.param code=0
+.param swing=0
 
-VY1 y1 vcm dc 0.1
+VY1 y1 vcm dc {swing}
 VY2 y2 vcm dc 0
 VY3 y3 vcm dc 0
 VIO o vcm 0
 
+* ----------------------------------------------------------------------------
+* Lone unit of the kit, at one unit's share of the swing
+* ----------------------------------------------------------------------------
+VU  unit_top vcm dc {swing/(37+code)}
+XRU unit_top vcm 0 sky130_fd_pr__res_high_po_1p41 L=3.225
+
+* ----------------------------------------------------------------------------
+* A second DDTA, disabled, with F driven: the capacitance on F
+* ----------------------------------------------------------------------------
+* With EN low its mirror and loop are off, so the source at F sees only what
+* hangs on F: the string's top, the mirror drains and pair A's gate.
+XCAP vdd 0 ib_u2 rstn vcm 0 vcm vcm vcm zc wc oc t0 t1 t2 t3 t4 ramuf_ddta
+VF   xcap.f 0 dc {vcm} ac 1
+VOC  oc vcm 0
+
 .control
-foreach supply 1.62 1.8
-  alterparam vdd = $supply
-  reset
-  op
-  * Rset carries what VCMS sinks, less the o current that returns through VIO
-  let rset = (v(xdut.f) - v(vcm))/(i(vcms) - i(vio))
-  let kohm = rset/1e3
-  * every segment is bypassed at code 0, so r37 to VCM is the closed switches alone
-  let share = 100*(v(xdut.xvi_r37) - v(vcm))/(v(xdut.f) - v(vcm))
-  let loop_error = 1e3*(v(xdut.f) - v(z))
-  echo "# VDD $supply V: Rset(0) $&kohm kohm, switches $&share %, F - Z $&loop_error mV"
+set width=600
+foreach code 0 12 31
+  alterparam code = $code
+  foreach peak -0.25 0.25
+    alterparam swing = $peak
+    reset
+    op
+    echo "# operating point: code $code, y1 $peak V"
+    print all
+    echo "# end of operating point"
+  end
 end
-let low = op1.kohm
-let high = op2.kohm
-let change = 100*(low/high - 1)
-let share_low = op1.share
-let share_high = op2.share
-echo "rset0_1v62_kohm = $&low"
-echo "rset0_1v8_kohm = $&high"
-echo "rset0_supply_change_pct = $&change"
-echo "switch_share_1v62_pct = $&share_low"
-echo "switch_share_1v8_pct = $&share_high"
+foreach code 0 31
+  alterparam code = $code
+  alterparam swing = 0
+  reset
+  ac lin 1 80k 80k
+  let cap = -imag(i(vf))/(2*pi*80e3)
+  echo "# capacitance: code $code, $&cap F"
+end
 .endc
 .end
