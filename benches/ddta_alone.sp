@@ -48,9 +48,10 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   op
   let unit = 10m/abs(i(vu))
   let fo = 1/(2*pi*(37 + $code)*unit*40p)
-  ac lin 1 $&fo $&fo
+  set fo_hz = $&fo
+  ac lin 1 $fo_hz $fo_hz
   let phase = 180/pi*cph(i(vio)/v(y1))
-  echo "# code $code: fo $&fo Hz, phase $&phase deg"
+  echo "# code $code: fo $fo_hz Hz, phase $&phase deg"
   if abs(phase) > abs($worst)
     set worst = $&phase
     set worst_code = $code

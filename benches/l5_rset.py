@@ -22,6 +22,7 @@ W_LOAD_OHM = 1e6
 # the tap and F as the schematic and the extraction name them
 TAP_NAMES = ("xdut.xvi.r{tap}", "xdut.xvi_r{tap}")
 F_NAMES = ("xdut.f",)
+SENSE_NAMES = ("xdut.xvi.sense", "xdut.xvi_sense")
 
 
 def fail(message):
@@ -97,7 +98,7 @@ for code in CODES:
         drops[f"code {code}, y1 {peak} V"] = 1e3 * abs(pick(points[(code, peak)], TAP_NAMES, tap=tap) - points[(code, peak)]["vcm"])
 
     # loop: V(F) - V(sense) against V(Z) - V(VCM), as a gain over the swing
-    sensed = [pick(points[(code, peak)], F_NAMES) - points[(code, peak)].get("xdut.xvi.sense", pick(points[(code, peak)], TAP_NAMES, tap=tap)) for peak in PEAKS]
+    sensed = [pick(points[(code, peak)], F_NAMES) - pick(points[(code, peak)], SENSE_NAMES) for peak in PEAKS]
     driven = [points[(code, peak)]["z"] - points[(code, peak)]["vcm"] for peak in PEAKS]
     print(f"# code {code}: loop gain error {100 * ((sensed[1] - sensed[0]) / (driven[1] - driven[0]) - 1):.4f} %")
 

@@ -64,15 +64,16 @@ XM17 gate_p bias_b gate_n VSS sky130_fd_pr__nfet_01v8_lvt L=1   W=2 nf=1 ad=0.58
 * translinear stacks
 * Two mirror fingers under four floating-pair fingers at 5 uA give about
 * 1.6 uA of quiescent current in each mirror device at 27 C.
-XM18A stack_p stack_p VDD     VDD sky130_fd_pr__pfet_01v8_lvt L=4   W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XM18B stack_p stack_p VDD     VDD sky130_fd_pr__pfet_01v8_lvt L=4   W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM18A stack_p stack_p VDD     VDD sky130_fd_pr__pfet_01v8_lvt L=2   W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XM18B stack_p stack_p VDD     VDD sky130_fd_pr__pfet_01v8_lvt L=2   W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XM19A bias_a  bias_a  stack_p VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM19B bias_a  bias_a  stack_p VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM19C bias_a  bias_a  stack_p VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM19D bias_a  bias_a  stack_p VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM20  bias_a  vbn_on  VSS     VSS sky130_fd_pr__nfet_01v8     L=2   W=2  nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
-XM21A stack_n stack_n VSS     VSS sky130_fd_pr__nfet_01v8_lvt L=4   W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM21B stack_n stack_n VSS     VSS sky130_fd_pr__nfet_01v8_lvt L=4   W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* on the tails' low-density bias: bias_a sits near 0.2 V at 1.62 V and -40 C
+XM20  bias_a  vbn_tail VSS    VSS sky130_fd_pr__nfet_01v8     L=2   W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM21A stack_n stack_n VSS     VSS sky130_fd_pr__nfet_01v8_lvt L=2   W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM21B stack_n stack_n VSS     VSS sky130_fd_pr__nfet_01v8_lvt L=2   W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XM22A bias_b  bias_b  stack_n VSS sky130_fd_pr__nfet_01v8_lvt L=1   W=2  nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
 XM22B bias_b  bias_b  stack_n VSS sky130_fd_pr__nfet_01v8_lvt L=1   W=2  nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
 XM22C bias_b  bias_b  stack_n VSS sky130_fd_pr__nfet_01v8_lvt L=1   W=2  nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
@@ -81,22 +82,23 @@ XM23  bias_b  vbp_on  VDD     VDD sky130_fd_pr__pfet_01v8     L=2   W=4  nf=1 ad
 
 * compensation, 1.8 pF on each mirror gate
 * The 5.8 kohm in series puts a zero near the pole of F, which Rset sets.
-XR69 gate_p comp_p VSS sky130_fd_pr__res_high_po_1p41 L=24
-XR70 gate_n comp_n VSS sky130_fd_pr__res_high_po_1p41 L=24
+XR69 gate_p comp_p VSS sky130_fd_pr__res_high_po_1p41 L=48
+XR70 gate_n comp_n VSS sky130_fd_pr__res_high_po_1p41 L=48
 
-XC2 comp_p VDD sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-XC3 comp_n VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XC2 comp_p VDD sky130_fd_pr__cap_mim_m3_1 W=21.2 L=21.2
+XC3 comp_n VSS sky130_fd_pr__cap_mim_m3_1 W=21.2 L=21.2
 
 * ----------------------------------------------------------------------------
 * Rset current mirror
 * ----------------------------------------------------------------------------
-* L=4 keeps the gates clear of the rails at 105 C and the loop gain steadier over the swing
-XM24 source_f gate_p VDD      VDD sky130_fd_pr__pfet_01v8_lvt L=4   W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XM25 source_o gate_p VDD      VDD sky130_fd_pr__pfet_01v8_lvt L=4   W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* W/L of 16 keeps Vdsat near 0.1 V at the 7 uA peak; the area, and with it the
+* flicker noise, is that of the former L=4 W=16
+XM24 source_f gate_p VDD      VDD sky130_fd_pr__pfet_01v8_lvt L=2   W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XM25 source_o gate_p VDD      VDD sky130_fd_pr__pfet_01v8_lvt L=2   W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XM26 F        VBP    source_f VDD sky130_fd_pr__pfet_01v8     L=0.5 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XM27 O        VBP    source_o VDD sky130_fd_pr__pfet_01v8     L=0.5 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XM28 sink_f   gate_n VSS      VSS sky130_fd_pr__nfet_01v8_lvt L=4   W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM29 sink_o   gate_n VSS      VSS sky130_fd_pr__nfet_01v8_lvt L=4   W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM28 sink_f   gate_n VSS      VSS sky130_fd_pr__nfet_01v8_lvt L=2   W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM29 sink_o   gate_n VSS      VSS sky130_fd_pr__nfet_01v8_lvt L=2   W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * low threshold on VBN, sink drains near 0.25 V
 XM30 F        VBN    sink_f   VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM31 O        VBN    sink_o   VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -104,9 +106,7 @@ XM31 O        VBN    sink_o   VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8  nf=1 ad
 * ----------------------------------------------------------------------------
 * enable
 * ----------------------------------------------------------------------------
-* bias copies follow VBN and VBP only while EN is high
-XM32 VBN      EN   vbn_on VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM33 vbn_on   en_n VSS    VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* the VBP copy follows VBP only while EN is high
 XM34 VBP      EN   vbp_on VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM35 vbp_on   EN   VDD    VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * mirror gates to the rails while EN is low
