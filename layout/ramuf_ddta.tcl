@@ -793,6 +793,17 @@ proc column_x {i} {
     expr {67.0 + ($i + 3) * 1.89}
 }
 
+# Level l of a tree splits on bit 4 - l, the most significant at the taps: switch j joins
+# node j of level l - 1 to node j mod 2^(4-l). Reversing j's 5 - l bits gives its place in
+# an in-order row, slot 2^l p + 2^(l-1) - 1, where every node joins neighbours.
+proc tree_slot {level j} {
+    set place 0
+    for {set bit 0} {$bit < 5 - $level} {incr bit} {
+        set place [expr {($place << 1) | (($j >> $bit) & 1)}]
+    }
+    expr {(1 << $level) * $place + (1 << ($level - 1)) - 1}
+}
+
 # tap strip along y with its contacts and metal1
 proc tie_strip {kind x0 x1 y} {
     lassign [expr {$kind eq "ptap" ? "psd psc" : "nsd nsc"}] diff contact
@@ -860,22 +871,23 @@ proc draw_vtoi {} {
     # Floor plan
     # ------------------------------------------------------------------------
     # switch and inverter devices: NMOS, PMOS, PMOS length, NMOS width, PMOS width
-    set kind(force)    {nfet_01v8_lvt pfet_01v8_lvt 0.35 4.0  8.0}
+    set kind(force)    {nfet_01v8_lvt pfet_01v8_lvt 0.35 8.0  32.0}
     set kind(sense)    {nfet_01v8_lvt pfet_01v8_lvt 0.35 0.42 0.42}
     set kind(inverter) {nfet_01v8     pfet_01v8     0.15 0.42 0.84}
 
-    # The sense tree lies below the string and the force tree above it, each as a level-0
-    # group beside the taps and a group of levels 1 to 4 beyond. The sense groups' gate
-    # tracks run down towards the VSS rail, their node tracks between the two groups.
+    # The sense tree lies below the string as a level-0 group beside the taps and a group of
+    # levels 1 to 4 below it. Its lower gate tracks run down towards the VSS rail; between
+    # the groups lie the upper nodes, the sixteen level-0 nodes and the gate tracks of bit 4.
+    # The force tree is one band above the string, level 0 at the taps and levels 1 to 4
+    # with the inverters to their left.
     lassign [lrange $kind(sense) 3 4] wn wp
     set sense_edge [expr {max(7.63, 1.5 + 0.71 + $wn + 0.375)}]
     set rows(sense,1) [group_rows [expr {$sense_edge - 1.085 - $wn}] $wn $wp]
-    set rows(sense,0) [group_rows [expr {$sense_edge + 4.3}] $wn $wp]
-    set rset_y [expr {[dict get $rows(sense,0) top] + 0.5 + 4.345}]
+    set rows(sense,0) [group_rows [expr {$sense_edge + 18.1}] $wn $wp]
+    set rset_y [expr {max([dict get $rows(sense,0) top] + 0.5, 18.06) + 4.345}]
     lassign [lrange $kind(force) 3 4] wn wp
     set rows(force,0) [group_rows [expr {$rset_y + 4.345 + 0.585}] $wn $wp]
-    set rows(force,1) [group_rows [expr {[dict get $rows(force,0) top] + 1.6}] $wn $wp]
-    set tracks_top [dict get $rows(force,1) top]
+    set tracks_top [dict get $rows(force,0) top]
 
     # everything above the trees moves up with them
     set lift [expr {ceil(max(0.0, $tracks_top + 1.8 - 40.8) * 10) / 10.0}]
@@ -888,7 +900,7 @@ proc draw_vtoi {} {
     set cap_y    [expr {78.6 + $lift}]
 
     # Where a rising and a falling drop share an x, the falling one's track lies higher:
-    # diode_fb over gate_p, diode_z over FB, turn over Z.
+    # diode_fb over gate_p, diode_z over FB and diode_fb, turn over Z and diode_z.
     array set channel {
         F        51.2
         vbn_on   51.2
@@ -898,38 +910,46 @@ proc draw_vtoi {} {
         vbp_on   52.8
         Z        53.6
         gate_p   54.4
-        diode_z  55.2
-        turn     56.0
-        diode_fb 56.8
+        diode_fb 55.2
+        diode_z  56.0
+        turn     56.8
         gate_n   57.6
         bias_a   58.4
         bias_b   59.2
         VBN      60.0
         VBP      60.8
         EN       61.6
+        sense    62.4
+        VCM      63.2
+        vbn_tail 64.0
     }
     foreach net [array names channel] {
         set channel($net) [expr {$channel($net) + $lift}]
     }
 
-    # tree tracks
+    # Tree tracks: gate tracks on the NMOS side, node tracks over the PMOS rows. Every force
+    # level-0 node crosses to the left part, so each takes a track of its own.
     set base [dict get $rows(force,0) base]
-    foreach name {T0 t0_n node} k {0 1 2} {
+    set edge [dict get $rows(force,0) edge]
+    set k 0
+    foreach name {T0 t0_n T1 t1_n T2 t2_n T3 t3_n T4 t4_n} {
         set track(force,0,$name) [expr {$base + 0.4 + 0.8 * $k}]
+        incr k
     }
-    set base [dict get $rows(sense,0) base]
-    foreach name {t0_n T0 node} k {0 1 2} {
-        set track(sense,0,$name) [expr {$base - 0.6 + 0.8 * $k}]
-    }
-    set base [dict get $rows(force,1) base]
-    set edge [dict get $rows(force,1) edge]
-    foreach name {T1 t1_n T2 t2_n T3 t3_n T4 t4_n} k {0 1 2 3 4 5 6 7} {
-        set track(force,1,$name) [expr {$base - 1.2 + 0.8 * $k}]
-        set track(sense,1,$name) [expr {$sense_edge - 0.5 - 0.8 * $k}]
-    }
-    foreach name {node1 node2 node3 root} k {0 1 2 3} {
-        set track(force,1,$name) [expr {$edge + 0.5 + 0.8 * $k}]
+    set k 0
+    foreach name {node1 node2 node3 root} {
+        set track(force,0,$name) [expr {$edge + 0.5 + 0.8 * $k}]
         set track(sense,1,$name) [expr {$sense_edge + 0.5 + 0.8 * $k}]
+        incr k
+    }
+    for {set j 0} {$j < 16} {incr j} {
+        set track(force,0,node0_$j) [expr {$edge + 0.5 + 0.8 * ($j + 4)}]
+        set track(sense,1,node0_$j) [expr {$sense_edge + 0.5 + 0.8 * ($j + 4)}]
+    }
+    set track(sense,0,T4)   [expr {$sense_edge + 16.5}]
+    set track(sense,0,t4_n) [expr {$sense_edge + 17.3}]
+    foreach name {T0 t0_n T1 t1_n T2 t2_n T3 t3_n} k {0 1 2 3 4 5 6 7} {
+        set track(sense,1,$name) [expr {$sense_edge - 0.5 - 0.8 * $k}]
     }
 
     # ------------------------------------------------------------------------
@@ -974,16 +994,16 @@ proc draw_vtoi {} {
         set rows_here $rows($tree,0)
         for {set i 0} {$i < 32} {incr i} {
             set x [column_x $i]
-            set name x${prefix}0_$i
-            set stripes($tree,$i) [gate_column $name $x $rows_here [list $ntype $ptype $lp] $wn $wp]
+            set stripes($tree,$i) [gate_column x${prefix}0_$i $x $rows_here [list $ntype $ptype $lp] $wn $wp]
             lassign $stripes($tree,$i) stripe_n stripe_p offset
             via via1 [expr {$x - $offset}] $stripe_p
             via via1 [expr {$x - 0.22}] $stripe_n
-            lassign [expr {$i % 2 ? "T0 t0_n" : "t0_n T0"}] gate_n gate_p
+            lassign [expr {$i >= 16 ? "T4 t4_n" : "t4_n T4"}] gate_n gate_p
             tree_land $tree,0,$gate_n [expr {$x + 0.65}] $track($tree,0,$gate_n) [dict get $rows_here gate_n]
             tree_land $tree,0,$gate_p [expr {$x + 1.08}] $track($tree,0,$gate_p) [dict get $rows_here gate_p]
-            tree_land $tree,0,${prefix}0_[expr {$i / 2}] [expr {$x + 0.22}] $track($tree,0,node) \
-                $stripe_n $stripe_p
+            set group [expr {$tree eq "force" ? 0 : 1}]
+            tree_land $tree,$group,${prefix}0_[expr {$i % 16}] [expr {$x + 0.22}] \
+                $track($tree,$group,node0_[expr {$i % 16}]) $stripe_n $stripe_p
         }
     }
     for {set i 0} {$i < 32} {incr i} {
@@ -993,52 +1013,51 @@ proc draw_vtoi {} {
         column_line $x {*}[lrange $stripes(force,$i) 0 1] {*}[lrange $stripes(sense,$i) 0 1]
     }
 
-    # levels 1 to 4 at slot 2^l i + 2^(l-1) - 1: level 1 on the even slots, whose right
-    # stripe continues the level-0 node
-    foreach tree {force sense} prefix {fa sa} root {VCM sense} {
+    # Levels 1 to 4: the force tree's slots are columns -32 to -1, the sense tree's its
+    # level-0 columns. The input takes the left stripe, whose line rises to the sense tree's
+    # level-0 nodes clear of the lines coming down from level 0.
+    foreach tree {force sense} prefix {fa sa} root {VCM sense} group {0 1} shift {-32 0} {
         lassign $kind($tree) ntype ptype lp wn wp
-        set rows_here $rows($tree,1)
+        set rows_here $rows($tree,$group)
         for {set level 1} {$level <= 4} {incr level} {
-            for {set i 0} {$i < (32 >> $level)} {incr i} {
-                set slot [expr {(1 << $level) * $i + (1 << ($level - 1)) - 1}]
-                set x [column_x $slot]
-                set pair [gate_column x${prefix}${level}_$i $x $rows_here [list $ntype $ptype $lp] $wn $wp]
+            set nodes [expr {16 >> $level}]
+            for {set j 0} {$j < 2 * $nodes} {incr j} {
+                set x [column_x [expr {[tree_slot $level $j] + $shift}]]
+                set pair [gate_column x${prefix}${level}_$j $x $rows_here [list $ntype $ptype $lp] $wn $wp]
                 lassign $pair stripe_n stripe_p offset
                 via via1 [expr {$x - $offset}] $stripe_p
                 via via1 [expr {$x - 0.22}] $stripe_n
-                set input  ${prefix}[expr {$level - 1}]_$i
-                set output [expr {$level == 4 ? $root : "${prefix}${level}_[expr {$i / 2}]"}]
+                set input  ${prefix}[expr {$level - 1}]_$j
+                set output [expr {$level == 4 ? $root : "${prefix}${level}_[expr {$j % $nodes}]"}]
                 set class  [expr {$level == 4 ? "root" : "node$level"}]
-                if {$level == 1} {
-                    column_line [expr {$x + 0.22}] $stripe_n $stripe_p {*}[lrange $stripes($tree,$slot) 0 1]
-                    tree_land $tree,1,$output [expr {$x - 0.22}] $track($tree,1,$class) $stripe_n $stripe_p
-                } else {
-                    tree_land $tree,1,$input [expr {$x - 0.22}] $track($tree,1,node[expr {$level - 1}]) \
-                        $stripe_n $stripe_p
-                    tree_land $tree,1,$output [expr {$x + 0.22}] $track($tree,1,$class) $stripe_n $stripe_p
-                }
-                lassign [expr {$i % 2 ? "T$level t${level}_n" : "t${level}_n T$level"}] gate_n gate_p
-                tree_land $tree,1,$gate_n [expr {$x + 0.65}] $track($tree,1,$gate_n) [dict get $rows_here gate_n]
-                tree_land $tree,1,$gate_p [expr {$x + 1.08}] $track($tree,1,$gate_p) [dict get $rows_here gate_p]
+                set from   [expr {$level == 1 ? "node0_$j" : "node[expr {$level - 1}]"}]
+                tree_land $tree,$group,$input [expr {$x - 0.22}] $track($tree,$group,$from) $stripe_n $stripe_p
+                tree_land $tree,$group,$output [expr {$x + 0.22}] $track($tree,$group,$class) $stripe_n $stripe_p
+                set bit [expr {4 - $level}]
+                lassign [expr {$j >= $nodes ? "T$bit t${bit}_n" : "t${bit}_n T$bit"}] gate_n gate_p
+                tree_land $tree,$group,$gate_n [expr {$x + 0.65}] $track($tree,$group,$gate_n) \
+                    [dict get $rows_here gate_n]
+                tree_land $tree,$group,$gate_p [expr {$x + 1.08}] $track($tree,$group,$gate_p) \
+                    [dict get $rows_here gate_p]
             }
         }
     }
 
-    # inverters left of the force tree: bit 0 in the level-0 group, bits 1 to 4 beyond
+    # inverters in the force band's free slots and left of it
     lassign $kind(inverter) ntype ptype lp wn wp
-    foreach bit {0 1 2 3 4} group {0 1 1 1 1} column {-1 -1 -2 -3 -4} {
+    set rows_here $rows(force,0)
+    foreach bit {0 1 2 3 4} column {-1 -17 -33 -34 -35} {
         set x [column_x $column]
-        set rows_here $rows(force,$group)
         lassign [gate_column xminv$bit $x $rows_here [list $ntype $ptype $lp] $wn $wp] stripe_n stripe_p
         rect metal1 [expr {$x - 0.335}] [dict get $rows_here base] [expr {$x - 0.105}] $stripe_n
         rect metal1 [expr {$x - 0.335}] $stripe_p [expr {$x - 0.105}] [dict get $rows_here ntap]
-        tree_land force,$group,t${bit}_n [expr {$x + 0.22}] $track(force,$group,t${bit}_n) $stripe_n $stripe_p
-        tree_land force,$group,T$bit [expr {$x + 0.65}] $track(force,$group,T$bit) [dict get $rows_here gate_n]
-        tree_land force,$group,T$bit [expr {$x + 1.08}] $track(force,$group,T$bit) [dict get $rows_here gate_p]
+        tree_land force,0,t${bit}_n [expr {$x + 0.22}] $track(force,0,t${bit}_n) $stripe_n $stripe_p
+        tree_land force,0,T$bit [expr {$x + 0.65}] $track(force,0,T$bit) [dict get $rows_here gate_n]
+        tree_land force,0,T$bit [expr {$x + 1.08}] $track(force,0,T$bit) [dict get $rows_here gate_p]
     }
 
     # tie strips and wells, VSS and VDD lines at the right end
-    foreach tree {force force sense sense} group {0 1 0 1} left {-1 -4 0 0} {
+    foreach tree {force sense sense} group {0 0 1} left {-35 0 0} {
         set rows_here $rows($tree,$group)
         set x0 [expr {[column_x $left] - 1.0}]
         tie_strip ptap $x0 [expr {$vss_x + 0.3}] [dict get $rows_here base]
@@ -1047,36 +1066,50 @@ proc draw_vtoi {} {
         via via1 $vss_x [dict get $rows_here base]
         via via1 $vdd_x [dict get $rows_here ntap]
     }
-    column_line $vss_x $vss [dict get $rows(force,1) base]
+    # The force PMOS reach 32 um from their ntap strip, past the 15 um latch-up limit: an ntap
+    # strip in li runs down between every two columns.
+    set rows_here $rows(force,0)
+    for {set i -35} {$i < 32} {incr i} {
+        set x [expr {[column_x $i] + 0.945}]
+        set y0 [expr {[dict get $rows_here gate_p] + 0.32}]
+        set y1 [dict get $rows_here ntap]
+        rect nsc [expr {$x - 0.085}] [expr {$y0 + 0.3}] [expr {$x + 0.085}] [expr {$y1 - 0.3}]
+        rect nsd [expr {$x - 0.085}] $y0 [expr {$x + 0.085}] $y1
+        rect li  [expr {$x - 0.085}] $y0 [expr {$x + 0.085}] $y1
+    }
+    column_line $vss_x $vss [dict get $rows(force,0) base]
     via via2 $vss_x $vss
     set vdd_top [expr {$tracks_top + 0.3}]
     column_line $vdd_x [dict get $rows(sense,1) ntap] $vdd_top
     stack $vdd_x $vdd_top 2 4
 
-    # gate lines from the force groups down to the sense groups
+    # gate lines from the force band down to the sense groups
     set x 61.6
-    foreach net {T0 t0_n T1 t1_n T2 t2_n T3 t3_n T4 t4_n} group {0 0 1 1 1 1 1 1 1 1} {
-        wire metal4 0.3 $x $tree_y(sense,$group,$net) $x $tree_y(force,$group,$net)
-        foreach tree {force sense} {
-            via via3 $x $tree_y($tree,$group,$net)
-            lappend tree_ends($tree,$group,$net) $x
-        }
+    foreach net {T4 t4_n T0 t0_n T1 t1_n T2 t2_n T3 t3_n} group {0 0 1 1 1 1 1 1 1 1} {
+        wire metal4 0.3 $x $tree_y(sense,$group,$net) $x $tree_y(force,0,$net)
+        via via3 $x $tree_y(sense,$group,$net)
+        via via3 $x $tree_y(force,0,$net)
+        lappend tree_ends(sense,$group,$net) $x
+        lappend tree_ends(force,0,$net) $x
         set x [expr {$x - 0.8}]
     }
 
     # trim bits and VCM at the right edge
-    foreach key {force,0,T0 force,1,T1 force,1,T2 force,1,T3 force,1,T4 force,1,VCM} {
+    foreach net {T0 T1 T2 T3 T4 VCM} {
+        set key force,0,$net
         lappend tree_ends($key) [expr {$width - 0.23}]
-        set net [lindex [split $key ,] 2]
         set vtoi($net) $tree_y($key)
         pin metal3 $net [expr {$width - 0.5}] [expr {$tree_y($key) - 0.23}] $width [expr {$tree_y($key) + 0.23}]
     }
 
-    # sense up to the loop pair
-    set sense_x 53.6
-    wire metal4 0.3 $sense_x $tree_y(sense,1,sense) $sense_x [expr {$ground - 1.0}]
-    via via3 $sense_x $tree_y(sense,1,sense)
-    lappend tree_ends(sense,1,sense) $sense_x
+    # sense and VCM up to the loop pair B
+    foreach net {sense VCM} x {53.6 63.2} key {sense,1,sense force,0,VCM} {
+        wire metal4 0.3 $x $tree_y($key) $x $channel($net)
+        via via3 $x $tree_y($key)
+        via via3 $x $channel($net)
+        lappend tree_ends($key) $x
+        lappend ends($net) $x
+    }
 
     foreach key [lsort [array names tree_ends]] {
         track $tree_y($key) [tcl::mathfunc::min {*}$tree_ends($key)] [tcl::mathfunc::max {*}$tree_ends($key)]
@@ -1085,7 +1118,7 @@ proc draw_vtoi {} {
     # ------------------------------------------------------------------------
     # Rows of the loop
     # ------------------------------------------------------------------------
-    # lower row: Rset mirror, class-AB stack, loop pair and tail, fold, enable
+    # lower row: Rset mirror, class-AB stack, loop pairs about their tails, fold, enable
     set edge 4.5
     set m28 [mos_row nfet_01v8_lvt xm28 [advance edge 4   1 0]    $ground 0 w 8 l 4]
     set m30 [mos_row nfet_01v8_lvt xm30 [advance edge 0.5 1 0.53] $ground 0 w 8 l 0.5]
@@ -1094,10 +1127,14 @@ proc draw_vtoi {} {
     set m21 [mos_row nfet_01v8_lvt xm21 [advance edge 4   2 0.53] $ground 0 w 8 l 4 nf 2]
     set m22 [mos_row nfet_01v8_lvt xm22 [advance edge 1   4 0.03] $ground 0 w 2 l 1 nf 4]
     set m17 [mos_row nfet_01v8_lvt xm17 [advance edge 1   1 0.53] $ground 0 w 2 l 1]
-    set m1  [mos_row nfet_01v8_lvt xm1  [advance edge 1   1 0.03] $ground 0 w 8 l 1]
-    set m2  [mos_row nfet_01v8_lvt xm2  [advance edge 1   1 0.53] $ground 0 w 8 l 1]
-    set m3  [mos_row nfet_01v8     xm3  [advance edge 2   1 0.03] $ground 0 w 2 l 2]
-    set m20 [mos_row nfet_01v8     xm20 [advance edge 2   1 0.53] $ground 0 w 2 l 2]
+    set m1a [mos_row nfet_01v8_lvt xm1a [advance edge 1   1 0.03] $ground 0 w 8 l 1]
+    set m2a [mos_row nfet_01v8_lvt xm2a [advance edge 1   1 0.53] $ground 0 w 8 l 1]
+    set m3a [mos_row nfet_01v8     xm3a [advance edge 2   1 0.03] $ground 0 w 8 l 2]
+    set m45 [mos_row nfet_01v8     xm45 [advance edge 2   1 0.53] $ground 0 w 8 l 2]
+    set m3b [mos_row nfet_01v8     xm3b [advance edge 2   1 0.53] $ground 0 w 8 l 2]
+    set m2b [mos_row nfet_01v8_lvt xm2b [advance edge 1   1 0.03] $ground 0 w 8 l 1]
+    set m1b [mos_row nfet_01v8_lvt xm1b [advance edge 1   1 0.53] $ground 0 w 8 l 1]
+    set m20 [mos_row nfet_01v8     xm20 [advance edge 2   1 0.03] $ground 0 w 2 l 2]
     set m12 [mos_row nfet_01v8_lvt xm12 [advance edge 1   1 0.03] $ground 0 w 3 l 1]
     set m13 [mos_row nfet_01v8     xm13 [advance edge 0.5 1 0.03] $ground 0 w 4 l 0.5]
     set m14 [mos_row nfet_01v8_lvt xm14 [advance edge 1   2 0.03] $ground 0 w 3 l 1 nf 2]
@@ -1113,7 +1150,7 @@ proc draw_vtoi {} {
     }
 
     # lower row ties
-    foreach device [list $m28 $m29 $m21 $m3 $m20 $m12 $m14 $m43] {
+    foreach device [list $m28 $m29 $m21 $m3a $m45 $m3b $m20 $m12 $m14 $m43] {
         mos_tie $device
     }
     foreach name {xm35 xm36 xm38 xm39 xm40 xm44 xm33 xm37 xm41 xm42} {
@@ -1122,33 +1159,37 @@ proc draw_vtoi {} {
     foreach {first last} [list $m28 $m15 $m43 $enable(xm40) $enable(xm44) $enable(xm42)] {
         tie_line $first $last
     }
-    # The trees leave no way down past XM29: the enable group's VSS comes from XC3's plate strip.
-    foreach x [list [dict get $m28 x] [dict get $m29 x]] {
-        via via1 $x $ground
-        drop $x $ground $vss
-    }
+    # The force band leaves one way down, left of it; the enable group's VSS comes from
+    # XC3's plate strip.
+    rect metal1 2.46 [expr {$ground - 0.16}] [dict get $m28 x] [expr {$ground + 0.16}]
+    via via1 2.6 $ground
+    drop 2.6 $ground $vss
 
-    # enable PMOS tie line up to VDD
+    # The enable PMOS tie line takes VDD from the force tree's ntap strip below: a riser to the
+    # rail would cross XC3's VSS strap.
     set x [dict get $m43 x]
-    stack $x $ground 1 4
-    wire metal4 0.5 $x $ground $x $vdd
-    via via3 $x $vdd
+    set ntap [dict get $rows(force,0) ntap]
+    via via1 $x $ground
+    via via1 $x $ntap
+    column_line $x $ntap $ground
 
     # lower row gates
-    foreach {device net} [list $m28 gate_n $m29 gate_n $m30 VBN $m31 VBN $m1 FB $m2 Z $m3 vbn_on \
+    foreach {device net} [list $m28 gate_n $m29 gate_n $m30 VBN $m31 VBN $m1a FB $m2a Z $m1b VCM $m2b sense $m3a vbn_tail $m20 vbn_on \
             $m12 turn $m13 VBN $m14 turn $m15 VBN $m43 EN $enable(xm35) EN $enable(xm44) EN \
             $enable(xm33) en_n] {
         lassign [mos_gate $device] x y
         land $net $x $y
     }
-    gate_bar $m3 [dict get $m3 x] [gate_end $m20]
+    gate_bar $m3a [dict get $m3a x] [gate_end $m3b]
+    mos_diode $m45
     gate_bar $enable(xm35) [dict get $enable(xm35) x] [gate_end $enable(xm40)]
     gate_bar $enable(xm44) [dict get $enable(xm44) x] [gate_end $enable(xm32)]
     gate_bar $enable(xm33) [dict get $enable(xm33) x] [gate_end $enable(xm42)]
 
     # lower row drains
     foreach {device parity part net} [list $m30 1 full F $m31 1 full O $m17 0 full gate_n \
-            $m17 1 full gate_p $m1 1 far diode_fb $m2 1 far diode_z $m20 1 full bias_a \
+            $m17 1 full gate_p $m1a 1 far diode_fb $m2a 1 far diode_z $m1b 1 far diode_fb \
+            $m2b 1 far diode_z $m20 1 full bias_a \
             $m13 1 full turn $m15 1 far gate_n $m43 1 full en_n] {
         lassign [mos_strap $device $parity $part] x y
         land $net $x $y
@@ -1180,14 +1221,17 @@ proc draw_vtoi {} {
     via via1 $x [dict get $m22 gate]
     land bias_b $x [dict get $m22 gate]
 
-    # ota_tail and pull_down
-    mos_strap $m1 0 near
-    mos_strap $m2 0 near
-    mos_strap $m3 1
+    # tails and pull_down
+    foreach device [list $m1a $m2a $m2b $m1b] {
+        mos_strap $device 0 near
+    }
+    mos_strap $m3a 1
+    mos_strap $m3b 1
     mos_strap $m14 1
     mos_strap $m15 0 near
     set y [expr {$ground + 1.5}]
-    wire metal2 0.28 [lindex [dict get $m1 stripes] 0] $y [lindex [dict get $m3 stripes] 1] $y
+    wire metal2 0.28 [lindex [dict get $m1a stripes] 0] $y [lindex [dict get $m3a stripes] 1] $y
+    wire metal2 0.28 [lindex [dict get $m3b stripes] 1] $y [lindex [dict get $m1b stripes] 0] $y
     wire metal2 0.28 [lindex [dict get $m14 stripes] 1] $y [lindex [dict get $m15 stripes] 0] $y
 
     # upper row: Rset mirror and class-AB stack, loop amplifier loads over their cascodes
@@ -1200,16 +1244,17 @@ proc draw_vtoi {} {
     set m19 [mos_row pfet_01v8_lvt xm19 [advance edge 0.5 4 0.03] $supply 1 w 8 l 0.5 nf 4]
     set m16 [mos_row pfet_01v8_lvt xm16 [advance edge 0.5 1 0.53] $supply 1 w 8 l 0.5]
     set m8  [mos_row pfet_01v8_lvt xm8  [advance edge 1   2 0.03] $supply 1 w 4 l 1 nf 2]
-    set m4  [mos_row pfet_01v8_lvt xm4  [advance edge 1   1 0.53] $supply 1 w 4 l 1]
-    set m6  [mos_row pfet_01v8_lvt xm6  [advance edge 1   1 0.53] $supply 1 w 4 l 1]
+    set m4  [mos_row pfet_01v8_lvt xm4  [advance edge 1   2 0.53] $supply 1 w 4 l 1 nf 2]
+    set m6  [mos_row pfet_01v8_lvt xm6  [advance edge 1   2 0.53] $supply 1 w 4 l 1 nf 2]
     set m10 [mos_row pfet_01v8_lvt xm10 [advance edge 1   1 0.53] $supply 1 w 4 l 1]
     set m23 [mos_row pfet_01v8     xm23 [advance edge 2   1 0.53] $supply 1 w 4 l 2]
+    set m46 [mos_row pfet_01v8     xm46 [advance edge 2   1 0.53] $supply 1 w 4 l 2]
 
     # XM9's outer source lies under XM8's drain.
     set edge [expr {[dict get $m8 x] + 0.79 - 1.625}]
     set m9  [mos_row pfet_01v8 xm9  [advance edge 0.5 2 0]    $cascodes 1 w 4 l 0.5 nf 2]
-    set m5  [mos_row pfet_01v8 xm5  [advance edge 0.5 1 0.53] $cascodes 1 w 4 l 0.5]
-    set m7  [mos_row pfet_01v8 xm7  [advance edge 0.5 1 0.53] $cascodes 1 w 4 l 0.5]
+    set m5  [mos_row pfet_01v8 xm5  [advance edge 0.5 2 0.53] $cascodes 1 w 4 l 0.5 nf 2]
+    set m7  [mos_row pfet_01v8 xm7  [advance edge 0.5 2 0.53] $cascodes 1 w 4 l 0.5 nf 2]
     set m11 [mos_row pfet_01v8 xm11 [advance edge 0.5 1 0.53] $cascodes 1 w 4 l 0.5]
 
     # Fill the notch between the stack's well and the cascodes': it is under the nwell spacing.
@@ -1217,17 +1262,17 @@ proc draw_vtoi {} {
         [expr {[dict get $m9 x] - 1.4}] [expr {$cascodes + 0.4}]
 
     # upper row ties
-    foreach device [list $m24 $m25 $m18 $m8 $m4 $m6 $m10 $m23] {
+    foreach device [list $m24 $m25 $m18 $m8 $m4 $m6 $m10 $m23 $m46] {
         mos_tie $device
     }
     tie_line $m9 $m11
-    tie_line $m24 $m23
+    tie_line $m24 $m46
 
     # VDD strap, stacked off XM18's centre, which is its drain
     rect metal3 [expr {[dict get $m24 x] - [dict get $m24 half_width]}] [expr {$supply - 0.5}] \
-        [expr {[dict get $m23 x] + [dict get $m23 half_width]}] [expr {$supply + 0.5}]
+        [expr {[dict get $m46 x] + [dict get $m46 half_width]}] [expr {$supply + 0.5}]
     foreach x [list [dict get $m24 x] [dict get $m25 x] [expr {[dict get $m18 x] - 2.0}] [dict get $m16 x] \
-            [dict get $m4 x] [dict get $m10 x] [dict get $m23 x]] {
+            [dict get $m10 x] [dict get $m23 x] [dict get $m46 x]] {
         stack $x $supply 1 3
     }
 
@@ -1244,6 +1289,7 @@ proc draw_vtoi {} {
     }
     gate_bar $m8 [dict get $m8 x] [gate_end $m4]
     gate_bar $m9 [dict get $m9 x] [gate_end $m11]
+    gate_bar $m23 [dict get $m23 x] [gate_end $m46]
 
     # diode_z leaves its bar beyond XM10, clear of the cascodes
     set x [expr {[dict get $m10 x] + 1.17}]
@@ -1253,8 +1299,8 @@ proc draw_vtoi {} {
 
     # upper row drains
     foreach {device parity part net} [list $m26 1 full F $m27 1 full O $m16 0 near gate_p \
-            $m16 1 far gate_n $m19 1 far bias_a $m9 1 far gate_p $m5 1 full diode_fb \
-            $m7 1 full diode_z $m11 1 full turn $m23 1 full bias_b] {
+            $m16 1 far gate_n $m19 1 far bias_a $m9 1 far gate_p $m5 1 far diode_fb \
+            $m7 1 far diode_z $m11 1 full turn $m23 1 full bias_b $m46 1 full vbn_tail] {
         lassign [mos_strap $device $parity $part] x y
         land $net $x $y
     }
@@ -1282,7 +1328,7 @@ proc draw_vtoi {} {
     # compensation: series resistors beside the two plates
     set centre(c3) 88.51
     set centre(c2) 121.57
-    set comp [res xrcomp 69.48 $cap_y 24 2]
+    set comp [res xrcomp 70.1 $cap_y 24 2]
     mim xc3 $centre(c3) $cap_y 30 30
     set c2 [mim xc2 $centre(c2) $cap_y 30 30]
     lassign [dict get $comp bodies] comp_p comp_n
@@ -1320,10 +1366,10 @@ proc draw_vtoi {} {
     rect metal1 $x [expr {$ground - 0.16}] [expr {$strip(c3) + 0.2}] [expr {$ground + 0.16}]
     stack $strip(c3) $ground 1 4
 
-    # lead capacitor left of the switch row: O into its top plate, Z into its bottom plate's strip
+    # lead capacitor under the string's far end: O into its top plate, Z into its bottom plate's strip
     set lead   13.7
     set lead_x 24.0
-    set c1 [mim xc1 $lead_x [expr {$rset_y + 12.5}] $lead $lead]
+    set c1 [mim xc1 $lead_x 10.0 $lead $lead]
     set plate(c1) [expr {$lead_x + $lead / 2 - 1.23}]
     set strip(c1) [expr {$lead_x + $lead / 2 + 0.67}]
     foreach {net x wire_width reach} [list O $plate(c1) 0.5 0.5 Z $strip(c1) 0.48 0.2] {
