@@ -903,7 +903,6 @@ proc draw_vtoi {} {
     # diode_fb over gate_p, diode_z over FB and diode_fb, turn over Z and diode_z.
     array set channel {
         F        51.2
-        vbn_on   51.2
         FB       52.0
         en_n     52.0
         O        52.8
@@ -1118,13 +1117,16 @@ proc draw_vtoi {} {
     # ------------------------------------------------------------------------
     # Rows of the loop
     # ------------------------------------------------------------------------
-    # lower row: Rset mirror, class-AB stack, loop pairs about their tails, fold, enable
+    # lower row: Rset sinks interdigitated between dummies and their cascodes, class-AB stack,
+    # loop pairs about their tails, fold, enable
     set edge 4.5
-    set m28 [mos_row nfet_01v8_lvt xm28 [advance edge 4   1 0]    $ground 0 w 8 l 4]
-    set m30 [mos_row nfet_01v8_lvt xm30 [advance edge 0.5 1 0.53] $ground 0 w 8 l 0.5]
-    set m29 [mos_row nfet_01v8_lvt xm29 [advance edge 4   1 0.53] $ground 0 w 8 l 4]
+    set sink(xmsd0) [mos_row nfet_01v8_lvt xmsd0 [advance edge 2 1 0] $ground 0 w 8 l 2]
+    foreach name {xm28a xm29a xm29b xm28b xmsd1} {
+        set sink($name) [mos_row nfet_01v8_lvt $name [advance edge 2 1 0.53] $ground 0 w 8 l 2]
+    }
     set m31 [mos_row nfet_01v8_lvt xm31 [advance edge 0.5 1 0.53] $ground 0 w 8 l 0.5]
-    set m21 [mos_row nfet_01v8_lvt xm21 [advance edge 4   2 0.53] $ground 0 w 8 l 4 nf 2]
+    set m30 [mos_row nfet_01v8_lvt xm30 [advance edge 0.5 1 0.53] $ground 0 w 8 l 0.5]
+    set m21 [mos_row nfet_01v8_lvt xm21 [advance edge 2   4 0.53] $ground 0 w 8 l 2 nf 4]
     set m22 [mos_row nfet_01v8_lvt xm22 [advance edge 1   4 0.03] $ground 0 w 2 l 1 nf 4]
     set m17 [mos_row nfet_01v8_lvt xm17 [advance edge 1   1 0.53] $ground 0 w 2 l 1]
     set m1a [mos_row nfet_01v8_lvt xm1a [advance edge 1   1 0.03] $ground 0 w 8 l 1]
@@ -1134,7 +1136,7 @@ proc draw_vtoi {} {
     set m3b [mos_row nfet_01v8     xm3b [advance edge 2   1 0.53] $ground 0 w 8 l 2]
     set m2b [mos_row nfet_01v8_lvt xm2b [advance edge 1   1 0.03] $ground 0 w 8 l 1]
     set m1b [mos_row nfet_01v8_lvt xm1b [advance edge 1   1 0.53] $ground 0 w 8 l 1]
-    set m20 [mos_row nfet_01v8     xm20 [advance edge 2   1 0.03] $ground 0 w 2 l 2]
+    set m20 [mos_row nfet_01v8     xm20 [advance edge 2   1 0.03] $ground 0 w 8 l 2]
     set m12 [mos_row nfet_01v8_lvt xm12 [advance edge 1   1 0.03] $ground 0 w 3 l 1]
     set m13 [mos_row nfet_01v8     xm13 [advance edge 0.5 1 0.03] $ground 0 w 4 l 0.5]
     set m14 [mos_row nfet_01v8_lvt xm14 [advance edge 1   2 0.03] $ground 0 w 3 l 1 nf 2]
@@ -1145,23 +1147,26 @@ proc draw_vtoi {} {
     foreach name {xm35 xm36 xm38 xm39 xm40} overlap {0.03 0.53 0.53 0.53 0.53} {
         set enable($name) [mos_row pfet_01v8 $name [advance edge 0.15 1 $overlap] $ground 0 w 0.42 l 0.15]
     }
-    foreach name {xm44 xm34 xm32 xm33 xm37 xm41 xm42} overlap {-0.4 0.53 0.53 0.53 0.53 0.53 0.53} {
+    foreach name {xm44 xm34 xm37 xm41 xm42} overlap {-0.4 0.53 0.53 0.53 0.53} {
         set enable($name) [mos_row nfet_01v8 $name [advance edge 0.15 1 $overlap] $ground 0 w 0.42 l 0.15]
     }
 
     # lower row ties
-    foreach device [list $m28 $m29 $m21 $m3a $m45 $m3b $m20 $m12 $m14 $m43] {
+    foreach device [list $sink(xm28a) $sink(xm29a) $sink(xm29b) $sink(xm28b) $m21 $m3a $m45 $m3b $m20 \
+            $m12 $m14 $m43] {
         mos_tie $device
     }
-    foreach name {xm35 xm36 xm38 xm39 xm40 xm44 xm33 xm37 xm41 xm42} {
+    mos_dummy $sink(xmsd0)
+    mos_dummy $sink(xmsd1)
+    foreach name {xm35 xm36 xm38 xm39 xm40 xm44 xm37 xm41 xm42} {
         mos_tie $enable($name)
     }
-    foreach {first last} [list $m28 $m15 $m43 $enable(xm40) $enable(xm44) $enable(xm42)] {
+    foreach {first last} [list $sink(xmsd0) $m15 $m43 $enable(xm40) $enable(xm44) $enable(xm42)] {
         tie_line $first $last
     }
     # The force band leaves one way down, left of it; the enable group's VSS comes from
     # XC3's plate strip.
-    rect metal1 2.46 [expr {$ground - 0.16}] [dict get $m28 x] [expr {$ground + 0.16}]
+    rect metal1 2.46 [expr {$ground - 0.16}] [dict get $sink(xmsd0) x] [expr {$ground + 0.16}]
     via via1 2.6 $ground
     drop 2.6 $ground $vss
 
@@ -1174,20 +1179,21 @@ proc draw_vtoi {} {
     column_line $x $ntap $ground
 
     # lower row gates
-    foreach {device net} [list $m28 gate_n $m29 gate_n $m30 VBN $m31 VBN $m1a FB $m2a Z $m1b VCM $m2b sense $m3a vbn_tail $m20 vbn_on \
-            $m12 turn $m13 VBN $m14 turn $m15 VBN $m43 EN $enable(xm35) EN $enable(xm44) EN \
-            $enable(xm33) en_n] {
+    foreach {device net} [list $sink(xm28a) gate_n $m30 VBN $m31 VBN $m1a FB $m2a Z $m1b VCM $m2b sense \
+            $m3a vbn_tail $m20 vbn_tail $m12 turn $m13 VBN $m14 turn $m15 VBN $m43 EN $enable(xm35) EN \
+            $enable(xm44) EN $enable(xm37) en_n] {
         lassign [mos_gate $device] x y
         land $net $x $y
     }
+    gate_bar $sink(xm28a) [dict get $sink(xm28a) x] [gate_end $sink(xm28b)]
     gate_bar $m3a [dict get $m3a x] [gate_end $m3b]
     mos_diode $m45
     gate_bar $enable(xm35) [dict get $enable(xm35) x] [gate_end $enable(xm40)]
-    gate_bar $enable(xm44) [dict get $enable(xm44) x] [gate_end $enable(xm32)]
-    gate_bar $enable(xm33) [dict get $enable(xm33) x] [gate_end $enable(xm42)]
+    gate_bar $enable(xm44) [dict get $enable(xm44) x] [gate_end $enable(xm34)]
+    gate_bar $enable(xm37) [dict get $enable(xm37) x] [gate_end $enable(xm42)]
 
     # lower row drains
-    foreach {device parity part net} [list $m30 1 full F $m31 1 full O $m17 0 full gate_n \
+    foreach {device parity part net} [list $m30 1 full F $m31 1 far O $m17 0 full gate_n \
             $m17 1 full gate_p $m1a 1 far diode_fb $m2a 1 far diode_z $m1b 1 far diode_fb \
             $m2b 1 far diode_z $m20 1 full bias_a \
             $m13 1 full turn $m15 1 far gate_n $m43 1 full en_n] {
@@ -1196,8 +1202,8 @@ proc draw_vtoi {} {
     }
     # A strap on a 0.42 um column is shorter than one via: each takes a single via1.
     foreach {name stripe net} {xm35 1 vbp_on xm36 1 gate_p xm38 1 diode_fb xm39 1 diode_z
-            xm40 1 bias_a xm44 1 en_n xm34 0 vbp_on xm34 1 VBP xm32 0 vbn_on xm32 1 VBN
-            xm33 1 vbn_on xm37 1 gate_n xm41 1 turn xm42 1 bias_b} {
+            xm40 1 bias_a xm44 1 en_n xm34 0 vbp_on xm34 1 VBP xm37 1 gate_n xm41 1 turn
+            xm42 1 bias_b} {
         set device $enable($name)
         set x [lindex [dict get $device stripes] $stripe]
         set y [expr {([dict get $device near] + [dict get $device far]) / 2}]
@@ -1205,9 +1211,19 @@ proc draw_vtoi {} {
         land $net $x $y
     }
 
+    # sink drains: F fingers on the near half, O fingers on the far half, out to the cascodes
+    foreach {side part first last cascode} [list f near xm28a xm28b $m30 o far xm29a xm29b $m31] {
+        foreach name [list $first $last] {
+            mos_strap $sink($name) 1 $part
+        }
+        set device $sink($first)
+        set middle [expr {([dict get $device near] + [dict get $device far]) / 2}]
+        set y [expr {([dict get $device $part] + $middle) / 2}]
+        mos_strap $cascode 0 $part
+        wire metal2 0.28 [lindex [dict get $device stripes] 1] $y [lindex [dict get $cascode stripes] 0] $y
+    }
+
     # cascode sources
-    bridge $m28 $m30
-    bridge $m29 $m31
     bridge $m12 $m13
 
     # stack_n, bias_b
@@ -1234,13 +1250,16 @@ proc draw_vtoi {} {
     wire metal2 0.28 [lindex [dict get $m3b stripes] 1] $y [lindex [dict get $m1b stripes] 0] $y
     wire metal2 0.28 [lindex [dict get $m14 stripes] 1] $y [lindex [dict get $m15 stripes] 0] $y
 
-    # upper row: Rset mirror and class-AB stack, loop amplifier loads over their cascodes
+    # upper row: Rset mirror interdigitated between dummies and its cascodes, class-AB stack,
+    # loop amplifier loads over their cascodes
     set edge 0.6
-    set m24 [mos_row pfet_01v8_lvt xm24 [advance edge 4   1 0]    $supply 1 w 16 l 4]
-    set m26 [mos_row pfet_01v8     xm26 [advance edge 0.5 1 0.53] $supply 1 w 16 l 0.5]
-    set m25 [mos_row pfet_01v8_lvt xm25 [advance edge 4   1 0.53] $supply 1 w 16 l 4]
+    set mirror(xmmd0) [mos_row pfet_01v8_lvt xmmd0 [advance edge 2 1 0] $supply 1 w 16 l 2]
+    foreach name {xm24a xm25a xm25b xm24b xmmd1} {
+        set mirror($name) [mos_row pfet_01v8_lvt $name [advance edge 2 1 0.53] $supply 1 w 16 l 2]
+    }
     set m27 [mos_row pfet_01v8     xm27 [advance edge 0.5 1 0.53] $supply 1 w 16 l 0.5]
-    set m18 [mos_row pfet_01v8_lvt xm18 [advance edge 4   2 0.53] $supply 1 w 16 l 4 nf 2]
+    set m26 [mos_row pfet_01v8     xm26 [advance edge 0.5 1 0.53] $supply 1 w 16 l 0.5]
+    set m18 [mos_row pfet_01v8_lvt xm18 [advance edge 2   4 0.53] $supply 1 w 16 l 2 nf 4]
     set m19 [mos_row pfet_01v8_lvt xm19 [advance edge 0.5 4 0.03] $supply 1 w 8 l 0.5 nf 4]
     set m16 [mos_row pfet_01v8_lvt xm16 [advance edge 0.5 1 0.53] $supply 1 w 8 l 0.5]
     set m8  [mos_row pfet_01v8_lvt xm8  [advance edge 1   2 0.03] $supply 1 w 4 l 1 nf 2]
@@ -1262,17 +1281,20 @@ proc draw_vtoi {} {
         [expr {[dict get $m9 x] - 1.4}] [expr {$cascodes + 0.4}]
 
     # upper row ties
-    foreach device [list $m24 $m25 $m18 $m8 $m4 $m6 $m10 $m23 $m46] {
+    foreach device [list $mirror(xm24a) $mirror(xm25a) $mirror(xm25b) $mirror(xm24b) $m18 $m8 $m4 $m6 \
+            $m10 $m23 $m46] {
         mos_tie $device
     }
+    mos_dummy $mirror(xmmd0)
+    mos_dummy $mirror(xmmd1)
     tie_line $m9 $m11
-    tie_line $m24 $m46
+    tie_line $mirror(xmmd0) $m46
 
     # VDD strap, stacked off XM18's centre, which is its drain
-    rect metal3 [expr {[dict get $m24 x] - [dict get $m24 half_width]}] [expr {$supply - 0.5}] \
+    rect metal3 [expr {[dict get $mirror(xmmd0) x] - [dict get $mirror(xmmd0) half_width]}] [expr {$supply - 0.5}] \
         [expr {[dict get $m46 x] + [dict get $m46 half_width]}] [expr {$supply + 0.5}]
-    foreach x [list [dict get $m24 x] [dict get $m25 x] [expr {[dict get $m18 x] - 2.0}] [dict get $m16 x] \
-            [dict get $m10 x] [dict get $m23 x] [dict get $m46 x]] {
+    foreach x [list [dict get $mirror(xmmd0) x] [dict get $mirror(xm25a) x] [dict get $mirror(xmmd1) x] \
+            [expr {[dict get $m18 x] - 2.0}] [dict get $m16 x] [dict get $m10 x] [dict get $m23 x] [dict get $m46 x]] {
         stack $x $supply 1 3
     }
 
@@ -1282,11 +1304,12 @@ proc draw_vtoi {} {
     }
 
     # upper row gates
-    foreach {device net} [list $m24 gate_p $m25 gate_p $m26 VBP $m27 VBP $m8 diode_fb $m9 VBP \
+    foreach {device net} [list $mirror(xm24a) gate_p $m26 VBP $m27 VBP $m8 diode_fb $m9 VBP \
             $m23 vbp_on] {
         lassign [mos_gate $device] x y
         land $net $x $y
     }
+    gate_bar $mirror(xm24a) [dict get $mirror(xm24a) x] [gate_end $mirror(xm24b)]
     gate_bar $m8 [dict get $m8 x] [gate_end $m4]
     gate_bar $m9 [dict get $m9 x] [gate_end $m11]
     gate_bar $m23 [dict get $m23 x] [gate_end $m46]
@@ -1298,16 +1321,26 @@ proc draw_vtoi {} {
     land diode_z $x [dict get $m10 gate]
 
     # upper row drains
-    foreach {device parity part net} [list $m26 1 full F $m27 1 full O $m16 0 near gate_p \
+    foreach {device parity part net} [list $m26 1 full F $m27 1 far O $m16 0 near gate_p \
             $m16 1 far gate_n $m19 1 far bias_a $m9 1 far gate_p $m5 1 far diode_fb \
             $m7 1 far diode_z $m11 1 full turn $m23 1 full bias_b $m46 1 full vbn_tail] {
         lassign [mos_strap $device $parity $part] x y
         land $net $x $y
     }
 
+    # mirror drains as the sinks'
+    foreach {side part first last cascode} [list f near xm24a xm24b $m26 o far xm25a xm25b $m27] {
+        foreach name [list $first $last] {
+            mos_strap $mirror($name) 1 $part
+        }
+        set device $mirror($first)
+        set middle [expr {([dict get $device near] + [dict get $device far]) / 2}]
+        set y [expr {([dict get $device $part] + $middle) / 2}]
+        mos_strap $cascode 0 $part
+        wire metal2 0.28 [lindex [dict get $device stripes] 1] $y [lindex [dict get $cascode stripes] 0] $y
+    }
+
     # cascode sources
-    bridge $m24 $m26
-    bridge $m25 $m27
     foreach {load lower} [list $m8 $m9 $m4 $m5 $m6 $m7 $m10 $m11] {
         lassign [mos_strap $load 1] drain_x drain_y
         set source_x [lindex [dict get $lower stripes] 0]
@@ -1325,42 +1358,52 @@ proc draw_vtoi {} {
     set y [expr {$supply - 2.5}]
     wire metal2 0.28 $stack_x $y [lindex [dict get $m19 stripes] 0] $y
 
-    # compensation: series resistors beside the two plates
-    set centre(c3) 88.51
-    set centre(c2) 121.57
-    set comp [res xrcomp 70.1 $cap_y 24 2]
-    mim xc3 $centre(c3) $cap_y 30 30
-    set c2 [mim xc2 $centre(c2) $cap_y 30 30]
-    lassign [dict get $comp bodies] comp_p comp_n
-    set top [dict get $comp top]
-    foreach {x net} [list $comp_p gate_p $comp_n gate_n] {
-        via via1 $x [dict get $comp bottom]
-        land $net $x [dict get $comp bottom]
+    # Compensation: each 48 um resistor is two 24 um units joined at their bottom heads, its
+    # gate end and its plate end on top heads, beside the two plates.
+    set plate_size 21.2
+    set half [expr {$plate_size / 2}]
+    set centre(c2) [expr {137.5 - $half - 0.93}]
+    set centre(c3) [expr {$centre(c2) - $plate_size - 3.06}]
+    set comp [res xrcomp [expr {$centre(c3) - $half - 6.5}] $cap_y 24 4]
+    mim xc3 $centre(c3) $cap_y $plate_size $plate_size
+    set c2 [mim xc2 $centre(c2) $cap_y $plate_size $plate_size]
+    lassign [dict get $comp bodies] comp_p end_p end_n comp_n
+    set top    [dict get $comp top]
+    set bottom [dict get $comp bottom]
+    foreach {x0 x1} [list $comp_p $end_p $end_n $comp_n] {
+        wire metal1 0.5 $x0 $bottom $x1 $bottom
+    }
+    foreach {x net} [list $end_p gate_p $end_n gate_n] {
+        via via1 $x $top
+        land $net $x $top
+    }
+    foreach x [list $comp_p $comp_n] {
         stack $x $top 1 4
     }
-    wire metal4 0.5 $comp_n $top [expr {$centre(c3) - 15.0}] $top
-    set over [expr {[dict get $c2 top] + 0.6}]
+    wire metal4 0.5 $comp_n $top $centre(c3) $top
+    wire metal4 0.5 $centre(c3) $top $centre(c3) [expr {$cap_y + $half - 0.9}]
+    set over [expr {$top + 1.0}]
     wire metal4 0.5 $comp_p $top $comp_p $over
     wire metal4 0.5 $comp_p $over $centre(c2) $over
-    wire metal4 0.5 $centre(c2) $over $centre(c2) [expr {[dict get $c2 plate] - 0.5}]
+    wire metal4 0.5 $centre(c2) $over $centre(c2) [expr {$cap_y + $half - 0.9}]
 
     # Each bottom plate's metal4 strip lies 0.26 inside its cell box: XC3's runs down to VSS,
     # which the resistors' guard joins below the plate, and XC2's up to VDD.
     foreach cap {c3 c2} {
-        set strip($cap) [expr {$centre($cap) + 15.67}]
+        set strip($cap) [expr {$centre($cap) + $half + 0.67}]
     }
     set under [expr {$cap_y - 15.9}]
-    wire metal4 0.48 $strip(c3) [expr {$cap_y - 15.0}] $strip(c3) $vss
+    wire metal4 0.48 $strip(c3) [expr {$cap_y - $half}] $strip(c3) $vss
     via via3 $strip(c3) $vss
     set x [dict get $comp guard]
     wire metal1 0.23 $x $under $x [expr {$under + 1.6}]
     stack $x $under 1 4
     wire metal4 0.5 $x $under $strip(c3) $under
-    wire metal4 0.48 $strip(c2) [expr {$cap_y + 15.0}] $strip(c2) $vdd
+    wire metal4 0.48 $strip(c2) [expr {$cap_y + $half}] $strip(c2) $vdd
     via via3 $strip(c2) $vdd
 
     # XC2's strip also feeds the trees' VDD line, XC3's the enable group's tie line
-    wire metal4 0.48 $strip(c2) [expr {$cap_y - 15.0}] $strip(c2) $vdd_top
+    wire metal4 0.48 $strip(c2) [expr {$cap_y - $half}] $strip(c2) $vdd_top
     wire metal4 0.48 $strip(c2) $vdd_top $vdd_x $vdd_top
     set x [dict get $enable(xm42) x]
     rect metal1 $x [expr {$ground - 0.16}] [expr {$strip(c3) + 0.2}] [expr {$ground + 0.16}]
