@@ -895,9 +895,9 @@ proc draw_vtoi {} {
     set vdd      [expr {95.5 + $lift}]
     set ground   [expr {40.8 + $lift}]
     set supply   [expr {86.4 + $lift}]
+    set cap_y    [expr {78.6 + $lift}]
     set cascodes [expr {$supply - 5.84}]
     set jog      [expr {81.0 + $lift}]
-    set cap_y    [expr {78.6 + $lift}]
 
     # Where a rising and a falling drop share an x, the falling one's track lies higher:
     # diode_fb over gate_p, diode_z over FB and diode_fb, turn over Z and diode_z.
@@ -1117,8 +1117,8 @@ proc draw_vtoi {} {
     # ------------------------------------------------------------------------
     # Rows of the loop
     # ------------------------------------------------------------------------
-    # lower row: Rset sinks interdigitated between dummies and their cascodes, class-AB stack,
-    # loop pairs about their tails, fold, enable
+    # lower row: Rset sinks interdigitated between dummies and their cascodes, class-AB stack
+    # between dummies, loop pairs about their tails, fold, enable
     set edge 4.5
     set sink(xmsd0) [mos_row nfet_01v8_lvt xmsd0 [advance edge 2 1 0] $ground 0 w 8 l 2]
     foreach name {xm28a xm29a xm29b xm28b xmsd1} {
@@ -1126,21 +1126,23 @@ proc draw_vtoi {} {
     }
     set m31 [mos_row nfet_01v8_lvt xm31 [advance edge 0.5 1 0.53] $ground 0 w 8 l 0.5]
     set m30 [mos_row nfet_01v8_lvt xm30 [advance edge 0.5 1 0.53] $ground 0 w 8 l 0.5]
+    set sink(xmsd2) [mos_row nfet_01v8_lvt xmsd2 [advance edge 2 1 0.53] $ground 0 w 8 l 2]
     set m21 [mos_row nfet_01v8_lvt xm21 [advance edge 2   4 0.53] $ground 0 w 8 l 2 nf 4]
+    set sink(xmsd3) [mos_row nfet_01v8_lvt xmsd3 [advance edge 2 1 0.53] $ground 0 w 8 l 2]
     set m22 [mos_row nfet_01v8_lvt xm22 [advance edge 1   4 0.03] $ground 0 w 2 l 1 nf 4]
     set m17 [mos_row nfet_01v8_lvt xm17 [advance edge 1   1 0.53] $ground 0 w 2 l 1]
-    set m1a [mos_row nfet_01v8_lvt xm1a [advance edge 1   1 0.03] $ground 0 w 8 l 1]
-    set m2a [mos_row nfet_01v8_lvt xm2a [advance edge 1   1 0.53] $ground 0 w 8 l 1]
-    set m3a [mos_row nfet_01v8     xm3a [advance edge 2   1 0.03] $ground 0 w 8 l 2]
-    set m45 [mos_row nfet_01v8     xm45 [advance edge 2   1 0.53] $ground 0 w 8 l 2]
-    set m3b [mos_row nfet_01v8     xm3b [advance edge 2   1 0.53] $ground 0 w 8 l 2]
-    set m2b [mos_row nfet_01v8_lvt xm2b [advance edge 1   1 0.03] $ground 0 w 8 l 1]
-    set m1b [mos_row nfet_01v8_lvt xm1b [advance edge 1   1 0.53] $ground 0 w 8 l 1]
-    set m20 [mos_row nfet_01v8     xm20 [advance edge 2   1 0.03] $ground 0 w 8 l 2]
+    set m1a [mos_row nfet_01v8_lvt xm1a [advance edge 0.5 4 0.03] $ground 0 w 8 l 0.5 nf 4]
+    set m2a [mos_row nfet_01v8_lvt xm2a [advance edge 0.5 4 0.03] $ground 0 w 8 l 0.5 nf 4]
+    set m3a [mos_row nfet_01v8     xm3a [advance edge 2   2 0.03] $ground 0 w 8 l 2   nf 2]
+    set m45 [mos_row nfet_01v8     xm45 [advance edge 2   2 0.53] $ground 0 w 8 l 2   nf 2]
+    set m3b [mos_row nfet_01v8     xm3b [advance edge 2   2 0.53] $ground 0 w 8 l 2   nf 2]
+    set m2b [mos_row nfet_01v8_lvt xm2b [advance edge 0.5 4 0.03] $ground 0 w 8 l 0.5 nf 4]
+    set m1b [mos_row nfet_01v8_lvt xm1b [advance edge 0.5 4 0.03] $ground 0 w 8 l 0.5 nf 4]
+    set m20 [mos_row nfet_01v8     xm20 [advance edge 2   2 0.03] $ground 0 w 8 l 2   nf 2]
     set m12 [mos_row nfet_01v8_lvt xm12 [advance edge 1   1 0.03] $ground 0 w 3 l 1]
-    set m13 [mos_row nfet_01v8     xm13 [advance edge 0.5 1 0.03] $ground 0 w 4 l 0.5]
+    set m13 [mos_row nfet_01v8_lvt xm13 [advance edge 0.5 2 0.03] $ground 0 w 8 l 0.5 nf 2]
     set m14 [mos_row nfet_01v8_lvt xm14 [advance edge 1   2 0.03] $ground 0 w 3 l 1 nf 2]
-    set m15 [mos_row nfet_01v8     xm15 [advance edge 0.5 2 0.03] $ground 0 w 4 l 0.5 nf 2]
+    set m15 [mos_row nfet_01v8     xm15 [advance edge 0.5 4 0.03] $ground 0 w 8 l 0.5 nf 4]
 
     # enable group: the taller XM43, the other PMOS, the NMOS, each well kind 0.4 apart
     set m43 [mos_row pfet_01v8 xm43 [advance edge 0.15 1 -0.4] $ground 0 w 0.84 l 0.15]
@@ -1156,8 +1158,9 @@ proc draw_vtoi {} {
             $m12 $m14 $m43] {
         mos_tie $device
     }
-    mos_dummy $sink(xmsd0)
-    mos_dummy $sink(xmsd1)
+    foreach name {xmsd0 xmsd1 xmsd2 xmsd3} {
+        mos_dummy $sink($name)
+    }
     foreach name {xm35 xm36 xm38 xm39 xm40 xm44 xm37 xm41 xm42} {
         mos_tie $enable($name)
     }
@@ -1196,7 +1199,7 @@ proc draw_vtoi {} {
     foreach {device parity part net} [list $m30 1 full F $m31 1 far O $m17 0 full gate_n \
             $m17 1 full gate_p $m1a 1 far diode_fb $m2a 1 far diode_z $m1b 1 far diode_fb \
             $m2b 1 far diode_z $m20 1 full bias_a \
-            $m13 1 full turn $m15 1 far gate_n $m43 1 full en_n] {
+            $m13 1 far turn $m15 1 far gate_n $m43 1 full en_n] {
         lassign [mos_strap $device $parity $part] x y
         land $net $x $y
     }
@@ -1225,6 +1228,7 @@ proc draw_vtoi {} {
 
     # cascode sources
     bridge $m12 $m13
+    mos_strap $m13 0 near
 
     # stack_n, bias_b
     mos_diode $m21
@@ -1250,8 +1254,8 @@ proc draw_vtoi {} {
     wire metal2 0.28 [lindex [dict get $m3b stripes] 1] $y [lindex [dict get $m1b stripes] 0] $y
     wire metal2 0.28 [lindex [dict get $m14 stripes] 1] $y [lindex [dict get $m15 stripes] 0] $y
 
-    # upper row: Rset mirror interdigitated between dummies and its cascodes, class-AB stack,
-    # loop amplifier loads over their cascodes
+    # upper row: Rset mirror interdigitated between dummies and its cascodes, class-AB stack
+    # between dummies, loop amplifier loads over their cascodes
     set edge 0.6
     set mirror(xmmd0) [mos_row pfet_01v8_lvt xmmd0 [advance edge 2 1 0] $supply 1 w 16 l 2]
     foreach name {xm24a xm25a xm25b xm24b xmmd1} {
@@ -1259,14 +1263,16 @@ proc draw_vtoi {} {
     }
     set m27 [mos_row pfet_01v8     xm27 [advance edge 0.5 1 0.53] $supply 1 w 16 l 0.5]
     set m26 [mos_row pfet_01v8     xm26 [advance edge 0.5 1 0.53] $supply 1 w 16 l 0.5]
+    set mirror(xmmd2) [mos_row pfet_01v8_lvt xmmd2 [advance edge 2 1 0.53] $supply 1 w 16 l 2]
     set m18 [mos_row pfet_01v8_lvt xm18 [advance edge 2   4 0.53] $supply 1 w 16 l 2 nf 4]
+    set mirror(xmmd3) [mos_row pfet_01v8_lvt xmmd3 [advance edge 2 1 0.53] $supply 1 w 16 l 2]
     set m19 [mos_row pfet_01v8_lvt xm19 [advance edge 0.5 4 0.03] $supply 1 w 8 l 0.5 nf 4]
     set m16 [mos_row pfet_01v8_lvt xm16 [advance edge 0.5 1 0.53] $supply 1 w 8 l 0.5]
     set m8  [mos_row pfet_01v8_lvt xm8  [advance edge 1   2 0.03] $supply 1 w 4 l 1 nf 2]
     set m4  [mos_row pfet_01v8_lvt xm4  [advance edge 1   2 0.53] $supply 1 w 4 l 1 nf 2]
     set m6  [mos_row pfet_01v8_lvt xm6  [advance edge 1   2 0.53] $supply 1 w 4 l 1 nf 2]
-    set m10 [mos_row pfet_01v8_lvt xm10 [advance edge 1   1 0.53] $supply 1 w 4 l 1]
-    set m23 [mos_row pfet_01v8     xm23 [advance edge 2   1 0.53] $supply 1 w 4 l 2]
+    set m10 [mos_row pfet_01v8_lvt xm10 [advance edge 1   1 0.03] $supply 1 w 4 l 1]
+    set m23 [mos_row pfet_01v8     xm23 [advance edge 2   1 0.03] $supply 1 w 4 l 2]
     set m46 [mos_row pfet_01v8     xm46 [advance edge 2   1 0.53] $supply 1 w 4 l 2]
 
     # XM9's outer source lies under XM8's drain.
@@ -1285,8 +1291,9 @@ proc draw_vtoi {} {
             $m10 $m23 $m46] {
         mos_tie $device
     }
-    mos_dummy $mirror(xmmd0)
-    mos_dummy $mirror(xmmd1)
+    foreach name {xmmd0 xmmd1 xmmd2 xmmd3} {
+        mos_dummy $mirror($name)
+    }
     tie_line $m9 $m11
     tie_line $mirror(xmmd0) $m46
 
@@ -1364,7 +1371,7 @@ proc draw_vtoi {} {
     set half [expr {$plate_size / 2}]
     set centre(c2) [expr {137.5 - $half - 0.93}]
     set centre(c3) [expr {$centre(c2) - $plate_size - 3.06}]
-    set comp [res xrcomp [expr {$centre(c3) - $half - 6.5}] $cap_y 24 4]
+    set comp [res xrcomp [expr {$centre(c3) - $half - 5.55}] $cap_y 24 4]
     mim xc3 $centre(c3) $cap_y $plate_size $plate_size
     set c2 [mim xc2 $centre(c2) $cap_y $plate_size $plate_size]
     lassign [dict get $comp bodies] comp_p end_p end_n comp_n
@@ -1392,11 +1399,11 @@ proc draw_vtoi {} {
     foreach cap {c3 c2} {
         set strip($cap) [expr {$centre($cap) + $half + 0.67}]
     }
-    set under [expr {$cap_y - 15.9}]
+    # The guard's stack sits on its left side, above the channel tracks that pass under the resistor.
+    set under [expr {$cap_y - 13.25}]
     wire metal4 0.48 $strip(c3) [expr {$cap_y - $half}] $strip(c3) $vss
     via via3 $strip(c3) $vss
     set x [dict get $comp guard]
-    wire metal1 0.23 $x $under $x [expr {$under + 1.6}]
     stack $x $under 1 4
     wire metal4 0.5 $x $under $strip(c3) $under
     wire metal4 0.48 $strip(c2) [expr {$cap_y + $half}] $strip(c2) $vdd
@@ -1406,8 +1413,8 @@ proc draw_vtoi {} {
     wire metal4 0.48 $strip(c2) [expr {$cap_y - $half}] $strip(c2) $vdd_top
     wire metal4 0.48 $strip(c2) $vdd_top $vdd_x $vdd_top
     set x [dict get $enable(xm42) x]
-    rect metal1 $x [expr {$ground - 0.16}] [expr {$strip(c3) + 0.2}] [expr {$ground + 0.16}]
-    stack $strip(c3) $ground 1 4
+    stack $x $ground 1 4
+    wire metal4 0.48 $strip(c3) $ground $x $ground
 
     # lead capacitor under the string's far end: O into its top plate, Z into its bottom plate's strip
     set lead   13.7
@@ -1555,6 +1562,16 @@ proc bus {y x0 x1} {
     rect metal5 $x0 [expr {$y - 0.8}] $x1 [expr {$y + 0.8}]
 }
 
+proc strap {x y0 y1} {
+    rect metal4 [expr {$x - 0.5}] $y0 [expr {$x + 0.5}] $y1
+}
+
+# supply rail of a leaf up to a metal5 strap
+proc tap_strap {x y} {
+    via via3 $x $y
+    via4 $x $y
+}
+
 proc via4 {x y} {
     rect metal5 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
     rect via4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
@@ -1592,8 +1609,8 @@ set vi_right [expr {$vi_x + 138.0}]
 # Supplies
 # ----------------------------------------------------------------------------
 # VSS on metal4 at x 1 and VDD at x 3 in the left channel
-line 1.0 0.0 [expr {$row + 1.0}]
-line 3.0 [expr {95.0 + $lift}] [expr {$row + 44.52}]
+strap 1.0 0.0 [expr {$row + 1.3}]
+strap 3.0 [expr {95.0 + $lift}] [expr {$row + 44.82}]
 join 0.5 $vi_x 1.0
 join [expr {95.5 + $lift}] $vi_x 3.0
 rect metal3 1.0 0.0 $vi_x 1.0
@@ -1607,21 +1624,40 @@ via via3 3.0 [expr {$row + 44.02}]
 rect metal3 $in_right $row $ab_x [expr {$row + 1.0}]
 rect metal3 $ab_right $row 119.7 [expr {$row + 1.0}]
 via via3 119.5 [expr {$row + 0.5}]
-line 119.5 $row [expr {$row + 23.67}]
+strap 119.5 $row [expr {$row + 23.67}]
 rect metal3 119.3 [expr {$row + 22.67}] $fo_x [expr {$row + 23.67}]
 via via3 119.5 [expr {$row + 23.17}]
 
 # VDD rails of the upper leaves
 rect metal3 $in_right [expr {$row + 43.52}] 78.2 [expr {$row + 44.52}]
 via via3 78.0 [expr {$row + 44.02}]
-line 78.0 [expr {$row + 40.5}] [expr {$row + 44.52}]
+strap 78.0 [expr {$row + 40.5}] [expr {$row + 44.52}]
 rect metal3 77.8 [expr {$row + 40.5}] $ab_x [expr {$row + 41.5}]
 via via3 78.0 [expr {$row + 41.0}]
 rect metal3 $ab_right [expr {$row + 40.5}] 114.7 [expr {$row + 41.5}]
 via via3 114.5 [expr {$row + 41.0}]
-line 114.5 [expr {$row + 40.5}] [expr {$row + 47.08}]
+strap 114.5 [expr {$row + 40.5}] [expr {$row + 47.08}]
 rect metal3 114.3 [expr {$row + 46.08}] [expr {$fo_x + 1.5}] [expr {$row + 47.08}]
 via via3 114.5 [expr {$row + 46.58}]
+
+# Metal5 straps over the upper leaves' rails, so that no leaf hangs on the rails of another
+set strap_vss [expr {$row + 0.5}]
+set strap_vdd [expr {$row + 44.02}]
+bus $strap_vss 0.5 120.0
+bus $strap_vdd 2.5 115.0
+foreach x {1.0 119.5} {
+    via4 $x $strap_vss
+}
+foreach x {3.0 78.0 114.5} {
+    via4 $x $strap_vdd
+}
+foreach offset {6.0 20.0 34.0 48.0 60.0} {
+    tap_strap [expr {$in_x + $offset}] $strap_vss
+    tap_strap [expr {$in_x + $offset}] $strap_vdd
+}
+foreach offset {3.0 15.0 27.0} {
+    tap_strap [expr {$ab_x + $offset}] $strap_vss
+}
 
 # ----------------------------------------------------------------------------
 # Between input and class-AB
@@ -1632,7 +1668,6 @@ set vbp_x   79.0
 set vbn_x   80.5
 set gap_vbn [expr {$row - 3.6}]
 set gap_vbp [expr {$row - 2.6}]
-set bus_vbn [expr {$row + 17.1}]
 
 line $o1_x  [expr {$row + 9.6}]  [expr {$row + 31.6}]
 join [expr {$row + 9.6}]  $in_right $o1_x
@@ -1646,7 +1681,7 @@ line $vbp_x $gap_vbp [expr {$row + 36.62}]
 join [expr {$row + 36.62}] $in_right $vbp_x
 join [expr {$row + 34.8}]  $ab_x     $vbp_x
 
-line $vbn_x $gap_vbn $bus_vbn
+line $vbn_x $gap_vbn [expr {$row + 11.4}]
 join [expr {$row + 11.4}] $in_right $vbn_x
 join [expr {$row + 9.4}]  $ab_x     $vbn_x
 
@@ -1663,24 +1698,25 @@ via via3 10.0 $gap_vbp
 line 10.0 [expr {60.8 + $lift}] $gap_vbp
 join [expr {60.8 + $lift}] $vi_x 10.0
 
-# VBN across the class-AB to the follower
-via4 $vbn_x $bus_vbn
-bus $bus_vbn $vbn_x 117.5
-via4 117.5 $bus_vbn
-line 117.5 $bus_vbn [expr {$row + 27.4}]
+# VBN under the class-AB to the follower, clear of its Miller capacitor
+stub $gap_vbn $vbn_x 117.5
+via via3 117.5 $gap_vbn
+line 117.5 $gap_vbn [expr {$row + 27.4}]
 join [expr {$row + 27.4}] [expr {$fo_x + 0.27}] 117.5
 
 # ----------------------------------------------------------------------------
 # Z to the follower, the V-to-I and the feedback input
 # ----------------------------------------------------------------------------
-set z_y [expr {$row + 30.0}]
-join $z_y $ab_right 116.0
+# The bus runs in the gap under the upper leaves: over the input MIMs it would
+# couple z into both gates.
+set z_y [expr {$row - 5.2}]
+join [expr {$row + 30.0}] $ab_right 116.0
 line 116.0 $z_y [expr {$row + 37.6}]
 join [expr {$row + 37.6}] [expr {$fo_x + 0.27}] 116.0
 via4 116.0 $z_y
 bus $z_y 0.0 116.0
 via4 6.0 $z_y
-line 6.0 [expr {53.6 + $lift}] $z_y
+line 6.0 [expr {53.6 + $lift}] [expr {$row + 13.63}]
 join [expr {53.6 + $lift}] $vi_x 6.0
 join [expr {$row + 13.63}] $in_x 6.0
 
@@ -1719,8 +1755,8 @@ pin metal5 W    [expr {$right - 1.6}] [expr {$w_y - 0.8}] $right [expr {$w_y + 0
 foreach net {VCM T0 T1 T2 T3 T4} {
     pin metal3 $net $vi_right [expr {$vtoi($net) - 0.23}] $right [expr {$vtoi($net) + 0.23}]
 }
-pin metal4 VSS 0.85 0.0 1.15 2.0
-pin metal4 VDD 2.85 [expr {$row + 42.5}] 3.15 [expr {$row + 44.52}]
+pin metal4 VSS 0.5 0.0 1.5 2.0
+pin metal4 VDD 2.5 [expr {$row + 42.5}] 3.5 [expr {$row + 44.52}]
 
 gds write ramuf_ddta.gds
 
