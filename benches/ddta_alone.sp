@@ -1,5 +1,5 @@
 * ============================================================================
-* ddta_alone.sp    One DDTA: y-to-o phase at fo of every code
+* ddta_alone.sp    One DDTA: y-to-o phase and F capacitance by code
 * ============================================================================
 .param code=12 vcm=0.9 ibias=5u
 
@@ -34,14 +34,38 @@ CL  ol 0 40p
 LDC ol vcm 1e6
 
 * ----------------------------------------------------------------------------
+* A second DDTA, disabled, with F driven: the capacitance on F
+* ----------------------------------------------------------------------------
+* With EN low its mirror and loop are off, so VF sees only what hangs on F.
+* Its own supply and every pin on the ideal VCMS keep this DDTA out of the
+* other figures.
+VDDC vdd_cap 0 {vdd}
+IVBPC vbp_cap 0 {ibias}
+XCAP vdd_cap 0 vbp_cap rst_n vcms 0 vcms vcms vcms z_cap w_cap vcms t0 t1 t2 t3 t4 ramuf_ddta
+VF   xcap.f vcms dc 0 ac 1
+
+* ----------------------------------------------------------------------------
 * Lone Rset unit, for fo of each code
 * ----------------------------------------------------------------------------
 VU  unit_top vcm dc 10m
 XRU unit_top vcm 0 sky130_fd_pr__res_high_po_1p41 L=3.225
 
 .control
+* supply and offsets at the typical code, inputs at VCM
+alterparam code = 12
+reset
+op
+let idd_ua = -1e6*i(vdd)
+let offset_z_mv = 1e3*(v(z) - v(vcm))
+let offset_w_mv = 1e3*(v(w) - v(vcm))
+let offset_o_na = 1e9*i(vio)
+print idd_ua offset_z_mv offset_w_mv offset_o_na
+
+* y-to-o phase and F capacitance at the fo of each code
 set worst = 0
 set worst_code = -1
+set heaviest = 0
+set heaviest_code = -1
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
   alterparam code = $code
   reset
@@ -51,13 +75,20 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   set fo_hz = $&fo
   ac lin 1 $fo_hz $fo_hz
   let phase = 180/pi*cph(i(vio)/v(y1))
-  echo "# code $code: fo $fo_hz Hz, phase $&phase deg"
+  let cap_pf = -1e12*imag(i(vf))/(2*pi*$fo_hz)
+  echo "# code $code: fo $fo_hz Hz, phase $&phase deg, F $&cap_pf pF"
   if abs(phase) > abs($worst)
     set worst = $&phase
     set worst_code = $code
   end
+  if cap_pf > $heaviest
+    set heaviest = $&cap_pf
+    set heaviest_code = $code
+  end
 end
 echo "io_phase_deg = $worst"
-echo "worst_code = $worst_code"
+echo "io_phase_code = $worst_code"
+echo "f_cap_pf = $heaviest"
+echo "f_cap_code = $heaviest_code"
 .endc
 .end

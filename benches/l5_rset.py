@@ -1,5 +1,5 @@
 # ============================================================================
-# l5_rset.py    Rset against its units, tree drop, F capacitance
+# l5_rset.py    Rset against its units and force tree drop
 # ============================================================================
 import os
 import re
@@ -13,7 +13,6 @@ from ramuf.ngspice import SimulationError, check_operating_point
 from ramuf.worst import worst
 
 CODES = (0, 12, 31)
-CAP_CODES = (0, 31)
 PEAKS = ("-0.25", "0.25")
 
 # w returns its 1 Mohm pin load to VCM too (block bench harness)
@@ -51,14 +50,6 @@ def operating_points(text):
         for peak in PEAKS:
             if (code, peak) not in found:
                 fail(f"no operating point at code {code}, y1 {peak} V")
-    return found
-
-
-def capacitances(text):
-    found = {int(code): float(value) for code, value in re.findall(r"^# capacitance: code (\d+), (\S+) F$", text, re.M)}
-    for code in CAP_CODES:
-        if code not in found:
-            fail(f"no capacitance at code {code}")
     return found
 
 
@@ -109,9 +100,3 @@ print(f"rset_error_pct = {worst_error.value:.4f}")
 largest = worst(drops, max=50)
 print(f"# largest tree drop at {largest.name}")
 print(f"force_drop_mv = {largest.value:.2f}")
-
-caps = {f"code {code}": 1e12 * value for code, value in capacitances(text).items()}
-for name, value in caps.items():
-    print(f"# F capacitance at {name}: {value:.4f} pF")
-heaviest = worst(caps, max=0.2)
-print(f"f_cap_pf = {heaviest.value:.4f}")

@@ -1,5 +1,5 @@
 * ============================================================================
-* l5_rset.sp    Tapped Rset, force tree drop and F capacitance
+* l5_rset.sp    Tapped Rset and force tree drop
 * ============================================================================
 .include $ROOT/benches/ddta.inc
 .param swing=0
@@ -15,15 +15,6 @@ VIO o vcm 0
 VU  unit_top vcm dc {swing/(37+code)}
 XRU unit_top vcm 0 sky130_fd_pr__res_high_po_1p41 L=3.225
 
-* ----------------------------------------------------------------------------
-* A second DDTA, disabled, with F driven: the capacitance on F
-* ----------------------------------------------------------------------------
-* With EN low its mirror and loop are off, so the source at F sees only what
-* hangs on F: the string's top, the mirror drains and pair A's gate.
-XCAP vdd 0 ib_u2 rstn vcm 0 vcm vcm vcm zc wc oc t0 t1 t2 t3 t4 ramuf_ddta
-VF   xcap.f 0 dc {vcm} ac 1
-VOC  oc vcm 0
-
 .control
 set width=600
 foreach code 0 12 31
@@ -36,14 +27,6 @@ foreach code 0 12 31
     print all
     echo "# end of operating point"
   end
-end
-foreach code 0 31
-  alterparam code = $code
-  alterparam swing = 0
-  reset
-  ac lin 1 80k 80k
-  let cap = -imag(i(vf))/(2*pi*80e3)
-  echo "# capacitance: code $code, $&cap F"
 end
 .endc
 .end

@@ -4,8 +4,11 @@
 .subckt ramuf_ddta_classab VDD VSS VBP VBN O1 Z VBA
 *.PININFO VDD:B VSS:B VBP:I VBN:I O1:I Z:O VBA:O
 
-* output pair, about 9 uA quiescent
-XM9 Z G9 VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=10 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74
+* output pair, about 9 uA quiescent; M9 is four units of MD1
+XM9A Z G9 VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XM9B Z G9 VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XM9C Z G9 VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XM9D Z G9 VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 * equal to the FVF tail M3, so O1 rests at the FVF level
 XM6 Z O1 VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -26,8 +29,16 @@ XMD5B N5 VBN VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.5
 * NMOS translinear stack, a quarter of M6 and equal to MB
 XMD3 NA NA VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMD4 VBB VBB NA VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-* copy of MD1: VBB sits too close to VDD at 1.62 V for a VBP unit
-XMD6 VBB PA VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* feed of the NMOS stack, a half VBN unit through a long-channel mirror
+* VBB sits within 0.2 V of VDD at 1.62 V and -40 C. A short copy of MD1 there
+* carried 0.65 of MD1's current at ss and 1.25 at ff, and a VBP unit would
+* sit in triode.
+XMD7A PF  VBN N7 VSS sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD7B N7  VBN VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD8A PF  PF VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMD8B PF  PF VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMD6A VBB PF VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMD6B VBB PF VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * Miller capacitor, 0.32 pF
 XCC CZ Z sky130_fd_pr__cap_mim_m3_1 W=12.5 L=12.5

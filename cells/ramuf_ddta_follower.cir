@@ -3,19 +3,43 @@
 * ============================================================================
 .subckt ramuf_ddta_follower VDD VSS VBN INP INN OUT
 *.PININFO VDD:B VSS:B VBN:I INP:I INN:I OUT:O
-* input pair
+* input pair, four units a side
 * bulk on the tail in an isolated p-well; 60 mV less Vgs keeps the tail sink saturated lower in z
-XM1 mirror INN tail tail sky130_fd_pr__nfet_01v8_lvt L=1 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-XM2 gatep  INP tail tail sky130_fd_pr__nfet_01v8_lvt L=1 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-* mirror load
-XM3 mirror mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-XM4 gatep  mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-* tail, one VBN unit
-XM5 tail VBN VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM1A mirror INN tail tail sky130_fd_pr__nfet_01v8_lvt L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM1B mirror INN tail tail sky130_fd_pr__nfet_01v8_lvt L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM1C mirror INN tail tail sky130_fd_pr__nfet_01v8_lvt L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM1D mirror INN tail tail sky130_fd_pr__nfet_01v8_lvt L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM2A gatep  INP tail tail sky130_fd_pr__nfet_01v8_lvt L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM2B gatep  INP tail tail sky130_fd_pr__nfet_01v8_lvt L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM2C gatep  INP tail tail sky130_fd_pr__nfet_01v8_lvt L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM2D gatep  INP tail tail sky130_fd_pr__nfet_01v8_lvt L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* mirror load, four units a side
+XM3A mirror mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM3B mirror mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM3C mirror mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM3D mirror mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM4A gatep  mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM4B gatep  mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM4C gatep  mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM4D gatep  mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* tail, 5 uA at an eighth of the VBN density
+* A VBN unit kept only 10 mV over Vdsat with z at its low peak at 1.62 V and
+* -40 C, so the tail takes its own bias: a half unit mirrored into a wide diode.
+XM8A feed VBN  bottom VSS sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM8B bottom VBN VSS  VSS sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM9  feed feed VDD   VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM10 tail_bias feed VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM11 tail_bias tail_bias VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM5A tail tail_bias VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM5B tail tail_bias VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * output stage, 15 uA
 * short and wide for a small gate load; its gate sits near the mirror node, so the pair's drains match
-XM6  OUT gatep VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=18 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74
+XM6A OUT gatep VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=4.5 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XM6B OUT gatep VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=4.5 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XM6C OUT gatep VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=4.5 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XM6D OUT gatep VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=4.5 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
 XM7A OUT VBN   VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM7B OUT VBN   VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM7C OUT VBN   VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

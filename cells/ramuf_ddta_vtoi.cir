@@ -10,17 +10,24 @@
 * Two pairs force V(F) - V(Z) = V(sense) - V(VCM), which is V(F) - V(sense) =
 * V(Z) - V(VCM). Paired this way each sees only the force tree's drop; a pair
 * of F against the tap would see the whole swing of z and run out of gm.
+* Keep both pairs in moderate inversion. With F pulled low, pair A steers
+* fully one way and pair B, on the reversed tree drop, fully the other; weak-
+* inversion pairs (W=32, L=0.5) then balance there, and at ss, 1.62 V and
+* -40 C the loop held F near VSS as a second operating point.
 * pair A, F against Z; small, since its gate loads F
 XM1A diode_fb FB    tail_a VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM2A diode_z  Z     tail_a VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * pair B, the sensed tap against VCM
 XM1B diode_fb VCM   tail_b VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM2B diode_z  sense tail_b VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* tails, four units wide on a quarter-density diode, so that they keep their
+* tails, two units each on an eighth-density diode, so that they keep their
 * drain voltage with F and Z at the low peak at 1.62 V and -40 C
-XM3A tail_a   vbn_tail VSS     VSS sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM3B tail_b   vbn_tail VSS     VSS sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM45 vbn_tail vbn_tail VSS     VSS sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM3A_1 tail_a   vbn_tail VSS     VSS sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM3A_2 tail_a   vbn_tail VSS     VSS sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM3B_1 tail_b   vbn_tail VSS     VSS sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM3B_2 tail_b   vbn_tail VSS     VSS sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM45A vbn_tail vbn_tail VSS     VSS sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM45B vbn_tail vbn_tail VSS     VSS sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM46 vbn_tail vbp_on   VDD     VDD sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
 
 * load diodes, two units each for the two pairs, cascoded below the gate tap
@@ -46,13 +53,18 @@ XM10 copy_z     diode_z VDD        VDD sky130_fd_pr__pfet_01v8_lvt L=1   W=4 nf=
 XM11 turn       VBP     copy_z     VDD sky130_fd_pr__pfet_01v8     L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * W=3: the low-threshold model rejects 2 and 2.5 um fingers at L=1
 XM12 turn_drain turn    VSS        VSS sky130_fd_pr__nfet_01v8_lvt L=1   W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XM13 turn       VBN     turn_drain VSS sky130_fd_pr__nfet_01v8     L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* cascodes four times wider than the diode unit, so that turn_drain and
+* pull_down keep 50 mV over Vdsat below them
+XM13A turn       VBN     turn_drain VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM13B turn       VBN     turn_drain VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * pull-down from gate_n, two units
 XM14A pull_down turn VSS       VSS sky130_fd_pr__nfet_01v8_lvt L=1   W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XM14B pull_down turn VSS       VSS sky130_fd_pr__nfet_01v8_lvt L=1   W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XM15A gate_n    VBN  pull_down VSS sky130_fd_pr__nfet_01v8     L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM15B gate_n    VBN  pull_down VSS sky130_fd_pr__nfet_01v8     L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM15A gate_n    VBN  pull_down VSS sky130_fd_pr__nfet_01v8     L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM15B gate_n    VBN  pull_down VSS sky130_fd_pr__nfet_01v8     L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM15C gate_n    VBN  pull_down VSS sky130_fd_pr__nfet_01v8     L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM15D gate_n    VBN  pull_down VSS sky130_fd_pr__nfet_01v8     L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * ----------------------------------------------------------------------------
 * class-AB control
@@ -71,7 +83,8 @@ XM19B bias_a  bias_a  stack_p VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=8  nf=1 ad
 XM19C bias_a  bias_a  stack_p VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM19D bias_a  bias_a  stack_p VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * on the tails' low-density bias: bias_a sits near 0.2 V at 1.62 V and -40 C
-XM20  bias_a  vbn_tail VSS    VSS sky130_fd_pr__nfet_01v8     L=2   W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM20A bias_a  vbn_tail VSS    VSS sky130_fd_pr__nfet_01v8     L=2   W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM20B bias_a  vbn_tail VSS    VSS sky130_fd_pr__nfet_01v8     L=2   W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM21A stack_n stack_n VSS     VSS sky130_fd_pr__nfet_01v8_lvt L=2   W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XM21B stack_n stack_n VSS     VSS sky130_fd_pr__nfet_01v8_lvt L=2   W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XM22A bias_b  bias_b  stack_n VSS sky130_fd_pr__nfet_01v8_lvt L=1   W=2  nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
