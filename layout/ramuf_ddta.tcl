@@ -316,34 +316,46 @@ proc draw_follower {} {
     # devices
     set cc  [mim xcc 11.43 10.7 21 21]
     set rz  [res xrz 27.815 21.4 32 4]
-    set m5  [mos sky130_fd_pr__nfet_01v8     xm5   2.5   $sinks 0 w 2   l 2]
     set m7a [mos sky130_fd_pr__nfet_01v8     xm7a  5.93  $sinks 0 w 2   l 2]
     set m7b [mos sky130_fd_pr__nfet_01v8     xm7b  9.36  $sinks 0 w 2   l 2]
     set m7c [mos sky130_fd_pr__nfet_01v8     xm7c 12.79  $sinks 0 w 2   l 2]
+    set m8b [mos sky130_fd_pr__nfet_01v8     xm8b 16.22  $sinks 0 w 2   l 2]
+    set m8a [mos sky130_fd_pr__nfet_01v8     xm8a 19.65  $sinks 0 w 2   l 2]
     set m1  [mos sky130_fd_pr__nfet_01v8_lvt xm1   5.8   $pair  0 w 5   l 1   nf 4]
     set m2  [mos sky130_fd_pr__nfet_01v8_lvt xm2  12.1   $pair  0 w 5   l 1   nf 4]
     set m3  [mos sky130_fd_pr__pfet_01v8_lvt xm3   5.8   $loads 1 w 4   l 1   nf 4]
     set m4  [mos sky130_fd_pr__pfet_01v8_lvt xm4  12.1   $loads 1 w 4   l 1   nf 4]
     set m6  [mos sky130_fd_pr__pfet_01v8_lvt xm6  18.415 $loads 1 w 4.5 l 0.5 nf 4]
 
+    # Tail bias: its mirror in the corner over the Miller resistor, the tail and its diode in
+    # a column beyond it, the diode between the two tail units with their gates facing it
+    # The mirror's well keeps 4.5 from the pair's deep n-well.
+    set m10 [mos sky130_fd_pr__pfet_01v8_lvt xm10 25.8   43.925 1 w 4 l 2]
+    set m9  [mos sky130_fd_pr__pfet_01v8_lvt xm9  29.23  43.925 1 w 4 l 2]
+    set m5a [mos sky130_fd_pr__nfet_01v8     xm5a 34.61  5.13   0 w 8 l 2]
+    set m11 [mos sky130_fd_pr__nfet_01v8     xm11 34.61  14.95  1 w 8 l 2]
+    set m5b [mos sky130_fd_pr__nfet_01v8     xm5b 34.61  24.21  0 w 8 l 2]
+    set vss [dict get $m7a guard]
+
     # wells
     deep_well 1.94 29.16 19.4 36.84
     rect nwell 0.51 36.84 20.83 46.97
 
     # sources on the body
-    foreach device [list $m1 $m2 $m3 $m4 $m6 $m5 $m7a $m7b $m7c] {
+    foreach device [list $m1 $m2 $m3 $m4 $m6 $m7a $m7b $m7c $m8b $m9 $m10 $m5a $m11 $m5b] {
         mos_tie $device
     }
+    mos_guard $m8a
 
     # gates
-    foreach {device side net} [list $m5 lower VBN $m7a lower VBN $m7b lower VBN $m7c lower VBN \
+    foreach {device side net} [list $m7a lower VBN $m7b lower VBN $m7c lower VBN $m8b lower VBN $m8a lower VBN \
             $m1 upper INN $m2 upper INP $m3 upper mirror $m4 upper mirror $m6 upper gatep] {
         lassign [mos_gate $device] x y
         drop $x $y $channel($side,$net)
     }
 
     # drains
-    foreach {device side net} [list $m5 lower tail $m7a lower OUT $m7b lower OUT $m7c lower OUT \
+    foreach {device side net} [list $m7a lower OUT $m7b lower OUT $m7c lower OUT \
             $m1 upper mirror $m2 upper gatep $m3 upper mirror $m4 upper gatep $m6 upper OUT] {
         lassign [mos_strap $device 1] x y
         drop $x $y $channel($side,$net)
@@ -380,10 +392,46 @@ proc draw_follower {} {
         via via2 $strip $y
     }
 
+    # Tail bias: the VBN pair into the mirror's diode bar. XM8A's drain leaves on metal1, as
+    # the output's riser to the bottom plate passes over it on metal2.
+    bridge $m8b $m8a
+    set x [lindex [dict get $m8a stripes] 1]
+    set middle [expr {([dict get $m8a near] + [dict get $m8a far]) / 2}]
+    set feed_x 22.5
+    rect metal1 [expr {$x - 0.115}] [expr {$middle - 0.2}] [expr {$feed_x + 0.14}] [expr {$middle + 0.2}]
+    via via1 $feed_x $middle
+    mos_diode $m9 [expr {$feed_x - 0.14}]
+    via via1 $feed_x [dict get $m9 gate]
+    wire metal2 0.28 $feed_x $middle $feed_x [dict get $m9 gate]
+
+    # mirror output down to the three gates of the column, the diode's drain on its bar
+    mos_diode $m11
+    foreach device [list $m5a $m11 $m5b] {
+        lassign [mos_gate $device] gate_x gate_y($device)
+    }
+    wire metal2 0.28 $gate_x $gate_y($m5a) $gate_x $gate_y($m5b)
+    lassign [mos_strap $m10 1] x y
+    wire metal2 0.28 $x $y $x $gate_y($m5b)
+    wire metal2 0.28 $x $gate_y($m5b) $gate_x $gate_y($m5b)
+
+    # tail drains up to the tail track
+    mos_strap $m5a 1
+    lassign [mos_strap $m5b 1] tail_x
+    wire metal2 0.28 $tail_x [expr {[dict get $m5a near] + 0.1}] $tail_x $channel(lower,tail)
+    via via2 $tail_x $channel(lower,tail)
+
+    # column guards: the lower on metal4 to the shared one, that on metal3 to the VSS rail
+    set x [dict get $m11 x]
+    foreach device [list $m5a $m11] {
+        stack $x [dict get $device guard] 1 4
+    }
+    wire metal4 0.5 $x [dict get $m5a guard] $x [dict get $m11 guard]
+    wire metal3 0.6 $x [dict get $m11 guard] $x $vss
+
     # tracks
-    track $channel(lower,VBN)    0.5 [lindex [dict get $m7c stripes] 0]
+    track $channel(lower,VBN)    0.5 [lindex [dict get $m8a stripes] 0]
     track $channel(lower,OUT)    [lindex [dict get $m7a stripes] 1] $strip
-    track $channel(lower,tail)   [lindex [dict get $m5 stripes] 1] [dict get $m2 x]
+    track $channel(lower,tail)   [dict get $m1 x] $tail_x
     track $channel(upper,INN)    0.5 [lindex [dict get $m1 stripes] 0]
     track $channel(upper,INP)    0.5 [lindex [dict get $m2 stripes] 0]
     track $channel(upper,gatep)  [lindex [dict get $m2 stripes] 3] $body1
@@ -391,13 +439,12 @@ proc draw_follower {} {
     track $channel(upper,OUT)    [lindex [dict get $m6 stripes] 3] $strip
 
     # rails
-    set vss [dict get $m5 guard]
-    wire metal3 1.0 2.0 $vdd 21.0 $vdd
-    wire metal3 1.0 0.5 $vss [dict get $rz guard] $vss
-    foreach device [list $m3 $m4 $m6] {
+    wire metal3 1.0 2.0 $vdd 30.5 $vdd
+    wire metal3 1.0 0.5 $vss [dict get $m11 x] $vss
+    foreach device [list $m3 $m4 $m6 $m9 $m10] {
         stack [dict get $device x] [dict get $device guard] 1 3
     }
-    foreach device [list $m5 $m7a $m7b $m7c] {
+    foreach device [list $m7a $m7b $m7c $m8b] {
         stack [dict get $device x] $vss 1 3
     }
     stack [dict get $rz guard] $vss 1 3
@@ -657,7 +704,6 @@ proc draw_classab {} {
     set mf  [mos sky130_fd_pr__pfet_01v8     xmf  6.93   [expr {$vdd - 2.655}] 1 w 4 l 2]
     set m9  [mos sky130_fd_pr__pfet_01v8_lvt xm9  13.3   $upper 1 w 2.5 l 0.5 nf 4]
     set md1 [mos sky130_fd_pr__pfet_01v8_lvt xmd1 16.415 $upper 1 w 2.5 l 0.5]
-    set md6 [mos sky130_fd_pr__pfet_01v8_lvt xmd6 18.345 $upper 1 w 2.5 l 0.5]
     set md2 [mos sky130_fd_pr__pfet_01v8_lvt xmd2 22.5   $upper 1 w 2.5 l 0.5 nf 2]
 
     set md5b [mos sky130_fd_pr__nfet_01v8     xmd5b 14.18 [expr {$vss + 1.63}]  0 w 2   l 2]
@@ -667,20 +713,30 @@ proc draw_classab {} {
     set md3  [mos sky130_fd_pr__nfet_01v8     xmd3  25.4  [expr {$vss + 1.13}]  0 w 1   l 1]
     set m6   [mos sky130_fd_pr__nfet_01v8     xm6   28.33 [expr {$vss + 2.63}]  0 w 4   l 1]
 
+    # NMOS stack feed: its long-channel mirror above the VDD rail, the VBN pair in the free
+    # column between the risers and the Miller capacitor. The mirror's well keeps 1.27 from
+    # the private wells of MA and MD2 below it, which lifts it out of the row.
+    set feed [expr {$vdd + 1.85 + 2.655}]
+    set md8  [mos sky130_fd_pr__pfet_01v8_lvt xmd8  8.56  $feed 0 w 4 l 2 nf 5]
+    set md6  [mos sky130_fd_pr__pfet_01v8_lvt xmd6  21.65 $feed 0 w 4 l 2 nf 5]
+    set md7b [mos sky130_fd_pr__nfet_01v8     xmd7b 13.58 14.23 0 w 2 l 2]
+    set md7a [mos sky130_fd_pr__nfet_01v8     xmd7a 13.58 18.05 1 w 2 l 2]
+
     # one VDD well under the feed and the output row
     rect nwell [expr {[dict get $mf x] + 1.98}] [expr {$vdd - 4.075}] \
         [expr {[dict get $m9 x] - 2.415}] [expr {$vdd + 0.265}]
 
     # sources on the body
-    foreach device [list $ma $mf $m9 $md1 $md6 $md2 $md5b $m6 $md3] {
+    foreach device [list $ma $mf $m9 $md1 $md8 $md6 $md2 $md5b $m6 $md3 $md7b] {
         mos_tie $device
     }
+    mos_guard $md7a
     foreach device [list $md5a $mb $md4] {
         mos_guard $device
     }
 
     # diodes and shared gates
-    mos_diode $md1 [expr {[dict get $md6 x] + 0.23}]
+    mos_diode $md1
     mos_diode $md2
     mos_diode $md4 [expr {[dict get $mb x] - 0.23}]
     mos_diode $md3
@@ -735,6 +791,33 @@ proc draw_classab {} {
     # output into the top of the bottom plate
     wire metal3 0.5 $strip $channel(Z) $strip [expr {[dict get $cc top] - 0.3}]
 
+    # feed mirror: MD8's diode bar over both gates
+    mos_diode $md8 [gate_end $md6]
+
+    # VBN pair: gates joined over the rings and down to VBN, guard down to the VSS rail on metal4
+    lassign [mos_gate $md7b] x y
+    drop $x $y $channel(VBN)
+    lassign [mos_gate $md7a] x top
+    wire metal2 0.28 $x $y $x $top
+    set x [dict get $md7b x]
+    stack $x [dict get $md7b guard] 1 4
+    wire metal4 0.5 $x [dict get $md7b guard] $x $vss
+    via via3 $x $vss
+
+    # N7 from MD7B's drain round MD7A's drain to its source, PF past M9 up to the feed bar
+    lassign [mos_strap $md7b 1] drain_x drain_y
+    lassign [mos_strap $md7a 0 far] source_x source_y
+    set n7 [expr {$source_y + 0.2}]
+    wire metal2 0.28 $drain_x $drain_y $drain_x $n7
+    wire metal2 0.28 $drain_x $n7 $source_x $n7
+    lassign [mos_strap $md7a 1 near] drain_x drain_y
+    set bend [expr {[dict get $md7a guard] + 1.0}]
+    set pf_x 15.9
+    via via1 $pf_x [dict get $md8 gate]
+    wire metal2 0.28 $drain_x $drain_y $drain_x $bend
+    wire metal2 0.28 $drain_x $bend $pf_x $bend
+    wire metal2 0.28 $pf_x $bend $pf_x [dict get $md8 gate]
+
     # risers between the channels
     foreach net {G9 O1 VBA VBB} {
         wire metal2 0.28 $riser($net) $channel($net,n) $riser($net) $channel($net)
@@ -755,7 +838,7 @@ proc draw_classab {} {
     track $channel(O1)    0.23                               $riser(O1)
     track $channel(VBA)   0.23                               [dict get $md2 x]
     track $channel(PA)    [lindex [dict get $md1 stripes] 1] [lindex [dict get $md2 stripes] 2]
-    track $channel(VBB)   $riser(VBB)                        [lindex [dict get $md6 stripes] 1]
+    track $channel(VBB)   $riser(VBB)                        [lindex [dict get $md6 stripes] end]
     track $channel(VBP)   0.23                               [lindex [dict get $mf stripes] 0]
 
     # rails
@@ -765,8 +848,12 @@ proc draw_classab {} {
         stack [dict get $device x] $vss 1 3
     }
     stack [dict get $rz guard] $vss 1 3
-    foreach device [list $mf $m9 $md1 $md6] {
+    foreach device [list $mf $m9 $md1] {
         stack [dict get $device x] $vdd 1 3
+    }
+    foreach x {4.0 10.5 20.0 25.5} {
+        wire metal3 0.6 $x $vdd $x [dict get $md8 guard]
+        stack $x [dict get $md8 guard] 1 3
     }
 
     # ports
@@ -1131,13 +1218,13 @@ proc draw_vtoi {} {
     set sink(xmsd3) [mos_row nfet_01v8_lvt xmsd3 [advance edge 2 1 0.53] $ground 0 w 8 l 2]
     set m22 [mos_row nfet_01v8_lvt xm22 [advance edge 1   4 0.03] $ground 0 w 2 l 1 nf 4]
     set m17 [mos_row nfet_01v8_lvt xm17 [advance edge 1   1 0.53] $ground 0 w 2 l 1]
-    set m1a [mos_row nfet_01v8_lvt xm1a [advance edge 0.5 4 0.03] $ground 0 w 8 l 0.5 nf 4]
-    set m2a [mos_row nfet_01v8_lvt xm2a [advance edge 0.5 4 0.03] $ground 0 w 8 l 0.5 nf 4]
+    set m1a [mos_row nfet_01v8_lvt xm1a [advance edge 1   1 0.03] $ground 0 w 8 l 1]
+    set m2a [mos_row nfet_01v8_lvt xm2a [advance edge 1   1 0.53] $ground 0 w 8 l 1]
     set m3a [mos_row nfet_01v8     xm3a [advance edge 2   2 0.03] $ground 0 w 8 l 2   nf 2]
     set m45 [mos_row nfet_01v8     xm45 [advance edge 2   2 0.53] $ground 0 w 8 l 2   nf 2]
     set m3b [mos_row nfet_01v8     xm3b [advance edge 2   2 0.53] $ground 0 w 8 l 2   nf 2]
-    set m2b [mos_row nfet_01v8_lvt xm2b [advance edge 0.5 4 0.03] $ground 0 w 8 l 0.5 nf 4]
-    set m1b [mos_row nfet_01v8_lvt xm1b [advance edge 0.5 4 0.03] $ground 0 w 8 l 0.5 nf 4]
+    set m2b [mos_row nfet_01v8_lvt xm2b [advance edge 1   1 0.03] $ground 0 w 8 l 1]
+    set m1b [mos_row nfet_01v8_lvt xm1b [advance edge 1   1 0.53] $ground 0 w 8 l 1]
     set m20 [mos_row nfet_01v8     xm20 [advance edge 2   2 0.03] $ground 0 w 8 l 2   nf 2]
     set m12 [mos_row nfet_01v8_lvt xm12 [advance edge 1   1 0.03] $ground 0 w 3 l 1]
     set m13 [mos_row nfet_01v8_lvt xm13 [advance edge 0.5 2 0.03] $ground 0 w 8 l 0.5 nf 2]
@@ -1592,7 +1679,7 @@ set vi_x         $channel_left
 set in_x         $channel_left
 set ab_x         [expr {$in_x + 62.79 + 8.0}]
 set fo_x         [expr {$ab_x + 30.5 + 8.0}]
-set right        [expr {$fo_x + 32.13}]
+set right        [expr {$fo_x + 37.0}]
 set top          [expr {$row + 47.08}]
 
 leaf ramuf_ddta_vtoi     $vi_x 0
