@@ -392,8 +392,8 @@ proc draw_follower {} {
         via via2 $strip $y
     }
 
-    # Tail bias: the VBN pair into the mirror's diode bar. XM8A's drain leaves on metal1, as
-    # the output's riser to the bottom plate passes over it on metal2.
+    # VBN pair into the mirror's diode bar. XM8A's drain leaves on metal1, as the output's
+    # riser to the bottom plate passes over it on metal2.
     bridge $m8b $m8a
     set x [lindex [dict get $m8a stripes] 1]
     set middle [expr {([dict get $m8a near] + [dict get $m8a far]) / 2}]
