@@ -48,7 +48,7 @@ VF   xcap.f vcms dc 0 ac 1
 * Lone Rset unit, for fo of each code
 * ----------------------------------------------------------------------------
 VU  unit_top vcm dc 10m
-XRU unit_top vcm 0 sky130_fd_pr__res_high_po_1p41 L=3.225
+XRU unit_top vcm 0 sky130_fd_pr__res_high_po_1p41 L=3.23
 
 .control
 * supply and offsets at the typical code, inputs at VCM

@@ -13,7 +13,7 @@ VIO o vcm 0
 * Lone unit of the kit, at one unit's share of the swing
 * ----------------------------------------------------------------------------
 VU  unit_top vcm dc {swing/(37+code)}
-XRU unit_top vcm 0 sky130_fd_pr__res_high_po_1p41 L=3.225
+XRU unit_top vcm 0 sky130_fd_pr__res_high_po_1p41 L=3.23
 
 .control
 set width=600

@@ -72,19 +72,33 @@ def device_table(block, order):
     return {full: {key: rows[key][index] for key in rows} for index, full in enumerate(expected)}
 
 
-def triode_by_design(name, terminals, values, voltages, gates_of_sources):
+def triode_by_design(name, terminals, values, voltages, lower_halves):
     """Switches, cut-off devices and the lower device of a series pair, judged by terminals and bias."""
-    drain, gate, source, _ = terminals
+    _, gate, _, _ = terminals
     vgate = voltages.get(gate)
     if vgate is None:
         fail(f"no voltage for the gate node {gate} of {name}")
     if abs(vgate - voltages["0"]) < RAIL_V or abs(vgate - voltages["vdd"]) < RAIL_V:
         return "switch"
-    if gate == source or abs(values["id"]) < OFF_A:
+    # Cut off by current, not by terminals: the extraction may swap drain and
+    # source, which shows a diode's gate on its source.
+    if abs(values["id"]) < OFF_A:
         return "off"
-    if (drain, gate) in gates_of_sources:
+    if name in lower_halves:
         return "series"
     return None
+
+
+def lower_halves(voltages):
+    """The device nearer its bulk in each pair that shares a gate and an otherwise unused node."""
+    found = set()
+    for node, pair in series_nodes.items():
+        def far_from_bulk(name):
+            drain, _, source, bulk = listing[name]
+            far = source if drain == node else drain
+            return abs(voltages[far] - voltages[bulk])
+        found.add(min(pair, key=far_from_bulk))
+    return found
 
 
 text_path = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
@@ -96,19 +110,19 @@ text = text_path.read_text(errors="replace")
 listing = devices(text)
 order = list(listing)
 
-# Inner nodes of a stack of devices that share one gate: the devices whose
-# drains sit on such a node are the lower halves of one long device.
+# Inner nodes of a stack of two devices that share one gate: the pair is one
+# long device, and its lower half runs in triode by design.
 attached = {}
 for name, (drain, gate, source, bulk) in listing.items():
-    attached.setdefault(drain, []).append(("drain", gate))
-    attached.setdefault(source, []).append(("source", gate))
-    attached.setdefault(gate, []).append(("gate", gate))
-series_keys = set()
+    attached.setdefault(drain, []).append((name, gate))
+    attached.setdefault(source, []).append((name, gate))
+gated = {gate for _, gate, _, _ in listing.values()}
+series_nodes = {}
 for node, uses in attached.items():
-    roles = {role for role, _ in uses}
+    names = {name for name, _ in uses}
     gates = {gate for _, gate in uses}
-    if roles == {"drain", "source"} and len(gates) == 1:
-        series_keys.add((node, gates.pop()))
+    if len(uses) == 2 and len(names) == 2 and len(gates) == 1 and node not in gated:
+        series_nodes[node] = sorted(names)
 
 margins = {}
 skipped = {"switch": 0, "off": 0, "series": 0}
@@ -117,11 +131,12 @@ for condition, block in operating_points(text):
     if "vdd" not in voltages:
         fail("the log holds no voltage for vdd")
     table = device_table(block, order)
+    halves = lower_halves(voltages)
     for name, terminals in listing.items():
         if not name.startswith("m." + DUT):
             continue
         values = table[name]
-        kind = triode_by_design(name, terminals, values, voltages, series_keys)
+        kind = triode_by_design(name, terminals, values, voltages, halves)
         if kind:
             skipped[kind] += 1
             continue
@@ -137,7 +152,14 @@ least = worst(margins, min=0)
 judged = len(margins) // PEAKS
 print(f"# {judged} devices judged at each of {PEAKS} operating points; left out as switches "
       f"{skipped['switch'] // PEAKS}, off {skipped['off'] // PEAKS}, lower of a series pair {skipped['series'] // PEAKS}")
+# The extraction renumbers devices, so each is named with its terminals too.
+def described(key):
+    name = key.split(" at ")[0]
+    drain, gate, source, _ = listing[name]
+    return f"{key} (d {drain}, g {gate}, s {source})"
+
+
 for key, value in sorted(margins.items(), key=lambda item: item[1])[:12]:
-    print(f"# {value:9.1f} mV  {key}")
-print(f"# least margin in {least.name}")
+    print(f"# {value:9.1f} mV  {described(key)}")
+print(f"# least margin in {described(least.name)}")
 print(f"sat_margin_mv = {least.value:.2f}")

@@ -74,10 +74,12 @@ XM16 gate_n bias_a gate_p VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=8 nf=1 ad=2.32
 XM17 gate_p bias_b gate_n VSS sky130_fd_pr__nfet_01v8_lvt L=1   W=2 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
 
 * translinear stacks
-* Two mirror fingers under four floating-pair fingers at 5 uA give about
-* 1.6 uA of quiescent current in each mirror device at 27 C.
-XM18A stack_p stack_p VDD     VDD sky130_fd_pr__pfet_01v8_lvt L=2   W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XM18B stack_p stack_p VDD     VDD sky130_fd_pr__pfet_01v8_lvt L=2   W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* The stacks are two mirror devices wide under four floating-pair fingers,
+* which sets the mirrors' quiescent current.
+XM18A stack_p stack_p VDD     VDD sky130_fd_pr__pfet_01v8_lvt L=2   W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM18B stack_p stack_p VDD     VDD sky130_fd_pr__pfet_01v8_lvt L=2   W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM18C stack_p stack_p VDD     VDD sky130_fd_pr__pfet_01v8_lvt L=2   W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM18D stack_p stack_p VDD     VDD sky130_fd_pr__pfet_01v8_lvt L=2   W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XM19A bias_a  bias_a  stack_p VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM19B bias_a  bias_a  stack_p VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM19C bias_a  bias_a  stack_p VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -85,8 +87,10 @@ XM19D bias_a  bias_a  stack_p VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=8  nf=1 ad
 * on the tails' low-density bias: bias_a sits near 0.2 V at 1.62 V and -40 C
 XM20A bias_a  vbn_tail VSS    VSS sky130_fd_pr__nfet_01v8     L=2   W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM20B bias_a  vbn_tail VSS    VSS sky130_fd_pr__nfet_01v8     L=2   W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM21A stack_n stack_n VSS     VSS sky130_fd_pr__nfet_01v8_lvt L=2   W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XM21B stack_n stack_n VSS     VSS sky130_fd_pr__nfet_01v8_lvt L=2   W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM21A stack_n stack_n VSS     VSS sky130_fd_pr__nfet_01v8_lvt L=2   W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM21B stack_n stack_n VSS     VSS sky130_fd_pr__nfet_01v8_lvt L=2   W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM21C stack_n stack_n VSS     VSS sky130_fd_pr__nfet_01v8_lvt L=2   W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM21D stack_n stack_n VSS     VSS sky130_fd_pr__nfet_01v8_lvt L=2   W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM22A bias_b  bias_b  stack_n VSS sky130_fd_pr__nfet_01v8_lvt L=1   W=2  nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
 XM22B bias_b  bias_b  stack_n VSS sky130_fd_pr__nfet_01v8_lvt L=1   W=2  nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
 XM22C bias_b  bias_b  stack_n VSS sky130_fd_pr__nfet_01v8_lvt L=1   W=2  nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
@@ -106,12 +110,16 @@ XC3 comp_n VSS sky130_fd_pr__cap_mim_m3_1 W=21.2 L=21.2
 * ----------------------------------------------------------------------------
 * W/L of 16 keeps Vdsat near 0.1 V at the 7 uA peak; the area, and with it the
 * flicker noise, is that of the former L=4 W=16
-XM24 source_f gate_p VDD      VDD sky130_fd_pr__pfet_01v8_lvt L=2   W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XM25 source_o gate_p VDD      VDD sky130_fd_pr__pfet_01v8_lvt L=2   W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XM24A source_f gate_p VDD      VDD sky130_fd_pr__pfet_01v8_lvt L=2   W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM24B source_f gate_p VDD      VDD sky130_fd_pr__pfet_01v8_lvt L=2   W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM25A source_o gate_p VDD      VDD sky130_fd_pr__pfet_01v8_lvt L=2   W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM25B source_o gate_p VDD      VDD sky130_fd_pr__pfet_01v8_lvt L=2   W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XM26 F        VBP    source_f VDD sky130_fd_pr__pfet_01v8     L=0.5 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XM27 O        VBP    source_o VDD sky130_fd_pr__pfet_01v8     L=0.5 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XM28 sink_f   gate_n VSS      VSS sky130_fd_pr__nfet_01v8_lvt L=2   W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XM29 sink_o   gate_n VSS      VSS sky130_fd_pr__nfet_01v8_lvt L=2   W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM28A sink_f   gate_n VSS      VSS sky130_fd_pr__nfet_01v8_lvt L=2   W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM28B sink_f   gate_n VSS      VSS sky130_fd_pr__nfet_01v8_lvt L=2   W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM29A sink_o   gate_n VSS      VSS sky130_fd_pr__nfet_01v8_lvt L=2   W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM29B sink_o   gate_n VSS      VSS sky130_fd_pr__nfet_01v8_lvt L=2   W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * low threshold on VBN, sink drains near 0.25 V
 XM30 F        VBN    sink_f   VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM31 O        VBN    sink_o   VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -141,74 +149,76 @@ XM44 en_n     EN   VSS    VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12
 * Rset
 * ----------------------------------------------------------------------------
 * unit resistors, about 1.02 kohm with heads; code c returns through tap r(37+c)
-XR1  F   r1  VSS sky130_fd_pr__res_high_po_1p41 L=3.225
-XR2  r1  r2  VSS sky130_fd_pr__res_high_po_1p41 L=3.225
-XR3  r2  r3  VSS sky130_fd_pr__res_high_po_1p41 L=3.225
-XR4  r3  r4  VSS sky130_fd_pr__res_high_po_1p41 L=3.225
-XR5  r4  r5  VSS sky130_fd_pr__res_high_po_1p41 L=3.225
-XR6  r5  r6  VSS sky130_fd_pr__res_high_po_1p41 L=3.225
-XR7  r6  r7  VSS sky130_fd_pr__res_high_po_1p41 L=3.225
-XR8  r7  r8  VSS sky130_fd_pr__res_high_po_1p41 L=3.225
-XR9  r8  r9  VSS sky130_fd_pr__res_high_po_1p41 L=3.225
-XR10 r9  r10 VSS sky130_fd_pr__res_high_po_1p41 L=3.225
-XR11 r10 r11 VSS sky130_fd_pr__res_high_po_1p41 L=3.225
-XR12 r11 r12 VSS sky130_fd_pr__res_high_po_1p41 L=3.225
-XR13 r12 r13 VSS sky130_fd_pr__res_high_po_1p41 L=3.225
-XR14 r13 r14 VSS sky130_fd_pr__res_high_po_1p41 L=3.225
-XR15 r14 r15 VSS sky130_fd_pr__res_high_po_1p41 L=3.225
-XR16 r15 r16 VSS sky130_fd_pr__res_high_po_1p41 L=3.225
-XR17 r16 r17 VSS sky130_fd_pr__res_high_po_1p41 L=3.225
-XR18 r17 r18 VSS sky130_fd_pr__res_high_po_1p41 L=3.225
-XR19 r18 r19 VSS sky130_fd_pr__res_high_po_1p41 L=3.225
-XR20 r19 r20 VSS sky130_fd_pr__res_high_po_1p41 L=3.225
-XR21 r20 r21 VSS sky130_fd_pr__res_high_po_1p41 L=3.225
-XR22 r21 r22 VSS sky130_fd_pr__res_high_po_1p41 L=3.225
-XR23 r22 r23 VSS sky130_fd_pr__res_high_po_1p41 L=3.225
-XR24 r23 r24 VSS sky130_fd_pr__res_high_po_1p41 L=3.225
-XR25 r24 r25 VSS sky130_fd_pr__res_high_po_1p41 L=3.225
-XR26 r25 r26 VSS sky130_fd_pr__res_high_po_1p41 L=3.225
-XR27 r26 r27 VSS sky130_fd_pr__res_high_po_1p41 L=3.225
-XR28 r27 r28 VSS sky130_fd_pr__res_high_po_1p41 L=3.225
-XR29 r28 r29 VSS sky130_fd_pr__res_high_po_1p41 L=3.225
-XR30 r29 r30 VSS sky130_fd_pr__res_high_po_1p41 L=3.225
-XR31 r30 r31 VSS sky130_fd_pr__res_high_po_1p41 L=3.225
-XR32 r31 r32 VSS sky130_fd_pr__res_high_po_1p41 L=3.225
-XR33 r32 r33 VSS sky130_fd_pr__res_high_po_1p41 L=3.225
-XR34 r33 r34 VSS sky130_fd_pr__res_high_po_1p41 L=3.225
-XR35 r34 r35 VSS sky130_fd_pr__res_high_po_1p41 L=3.225
-XR36 r35 r36 VSS sky130_fd_pr__res_high_po_1p41 L=3.225
-XR37 r36 r37 VSS sky130_fd_pr__res_high_po_1p41 L=3.225
-XR38 r37 r38 VSS sky130_fd_pr__res_high_po_1p41 L=3.225
-XR39 r38 r39 VSS sky130_fd_pr__res_high_po_1p41 L=3.225
-XR40 r39 r40 VSS sky130_fd_pr__res_high_po_1p41 L=3.225
-XR41 r40 r41 VSS sky130_fd_pr__res_high_po_1p41 L=3.225
-XR42 r41 r42 VSS sky130_fd_pr__res_high_po_1p41 L=3.225
-XR43 r42 r43 VSS sky130_fd_pr__res_high_po_1p41 L=3.225
-XR44 r43 r44 VSS sky130_fd_pr__res_high_po_1p41 L=3.225
-XR45 r44 r45 VSS sky130_fd_pr__res_high_po_1p41 L=3.225
-XR46 r45 r46 VSS sky130_fd_pr__res_high_po_1p41 L=3.225
-XR47 r46 r47 VSS sky130_fd_pr__res_high_po_1p41 L=3.225
-XR48 r47 r48 VSS sky130_fd_pr__res_high_po_1p41 L=3.225
-XR49 r48 r49 VSS sky130_fd_pr__res_high_po_1p41 L=3.225
-XR50 r49 r50 VSS sky130_fd_pr__res_high_po_1p41 L=3.225
-XR51 r50 r51 VSS sky130_fd_pr__res_high_po_1p41 L=3.225
-XR52 r51 r52 VSS sky130_fd_pr__res_high_po_1p41 L=3.225
-XR53 r52 r53 VSS sky130_fd_pr__res_high_po_1p41 L=3.225
-XR54 r53 r54 VSS sky130_fd_pr__res_high_po_1p41 L=3.225
-XR55 r54 r55 VSS sky130_fd_pr__res_high_po_1p41 L=3.225
-XR56 r55 r56 VSS sky130_fd_pr__res_high_po_1p41 L=3.225
-XR57 r56 r57 VSS sky130_fd_pr__res_high_po_1p41 L=3.225
-XR58 r57 r58 VSS sky130_fd_pr__res_high_po_1p41 L=3.225
-XR59 r58 r59 VSS sky130_fd_pr__res_high_po_1p41 L=3.225
-XR60 r59 r60 VSS sky130_fd_pr__res_high_po_1p41 L=3.225
-XR61 r60 r61 VSS sky130_fd_pr__res_high_po_1p41 L=3.225
-XR62 r61 r62 VSS sky130_fd_pr__res_high_po_1p41 L=3.225
-XR63 r62 r63 VSS sky130_fd_pr__res_high_po_1p41 L=3.225
-XR64 r63 r64 VSS sky130_fd_pr__res_high_po_1p41 L=3.225
-XR65 r64 r65 VSS sky130_fd_pr__res_high_po_1p41 L=3.225
-XR66 r65 r66 VSS sky130_fd_pr__res_high_po_1p41 L=3.225
-XR67 r66 r67 VSS sky130_fd_pr__res_high_po_1p41 L=3.225
-XR68 r67 r68 VSS sky130_fd_pr__res_high_po_1p41 L=3.225
+* L=3.23 as the generator draws it on its grid; 3.225 put every extracted
+* Rset 0.11 % above the units that the benches take for reference.
+XR1  F   r1  VSS sky130_fd_pr__res_high_po_1p41 L=3.23
+XR2  r1  r2  VSS sky130_fd_pr__res_high_po_1p41 L=3.23
+XR3  r2  r3  VSS sky130_fd_pr__res_high_po_1p41 L=3.23
+XR4  r3  r4  VSS sky130_fd_pr__res_high_po_1p41 L=3.23
+XR5  r4  r5  VSS sky130_fd_pr__res_high_po_1p41 L=3.23
+XR6  r5  r6  VSS sky130_fd_pr__res_high_po_1p41 L=3.23
+XR7  r6  r7  VSS sky130_fd_pr__res_high_po_1p41 L=3.23
+XR8  r7  r8  VSS sky130_fd_pr__res_high_po_1p41 L=3.23
+XR9  r8  r9  VSS sky130_fd_pr__res_high_po_1p41 L=3.23
+XR10 r9  r10 VSS sky130_fd_pr__res_high_po_1p41 L=3.23
+XR11 r10 r11 VSS sky130_fd_pr__res_high_po_1p41 L=3.23
+XR12 r11 r12 VSS sky130_fd_pr__res_high_po_1p41 L=3.23
+XR13 r12 r13 VSS sky130_fd_pr__res_high_po_1p41 L=3.23
+XR14 r13 r14 VSS sky130_fd_pr__res_high_po_1p41 L=3.23
+XR15 r14 r15 VSS sky130_fd_pr__res_high_po_1p41 L=3.23
+XR16 r15 r16 VSS sky130_fd_pr__res_high_po_1p41 L=3.23
+XR17 r16 r17 VSS sky130_fd_pr__res_high_po_1p41 L=3.23
+XR18 r17 r18 VSS sky130_fd_pr__res_high_po_1p41 L=3.23
+XR19 r18 r19 VSS sky130_fd_pr__res_high_po_1p41 L=3.23
+XR20 r19 r20 VSS sky130_fd_pr__res_high_po_1p41 L=3.23
+XR21 r20 r21 VSS sky130_fd_pr__res_high_po_1p41 L=3.23
+XR22 r21 r22 VSS sky130_fd_pr__res_high_po_1p41 L=3.23
+XR23 r22 r23 VSS sky130_fd_pr__res_high_po_1p41 L=3.23
+XR24 r23 r24 VSS sky130_fd_pr__res_high_po_1p41 L=3.23
+XR25 r24 r25 VSS sky130_fd_pr__res_high_po_1p41 L=3.23
+XR26 r25 r26 VSS sky130_fd_pr__res_high_po_1p41 L=3.23
+XR27 r26 r27 VSS sky130_fd_pr__res_high_po_1p41 L=3.23
+XR28 r27 r28 VSS sky130_fd_pr__res_high_po_1p41 L=3.23
+XR29 r28 r29 VSS sky130_fd_pr__res_high_po_1p41 L=3.23
+XR30 r29 r30 VSS sky130_fd_pr__res_high_po_1p41 L=3.23
+XR31 r30 r31 VSS sky130_fd_pr__res_high_po_1p41 L=3.23
+XR32 r31 r32 VSS sky130_fd_pr__res_high_po_1p41 L=3.23
+XR33 r32 r33 VSS sky130_fd_pr__res_high_po_1p41 L=3.23
+XR34 r33 r34 VSS sky130_fd_pr__res_high_po_1p41 L=3.23
+XR35 r34 r35 VSS sky130_fd_pr__res_high_po_1p41 L=3.23
+XR36 r35 r36 VSS sky130_fd_pr__res_high_po_1p41 L=3.23
+XR37 r36 r37 VSS sky130_fd_pr__res_high_po_1p41 L=3.23
+XR38 r37 r38 VSS sky130_fd_pr__res_high_po_1p41 L=3.23
+XR39 r38 r39 VSS sky130_fd_pr__res_high_po_1p41 L=3.23
+XR40 r39 r40 VSS sky130_fd_pr__res_high_po_1p41 L=3.23
+XR41 r40 r41 VSS sky130_fd_pr__res_high_po_1p41 L=3.23
+XR42 r41 r42 VSS sky130_fd_pr__res_high_po_1p41 L=3.23
+XR43 r42 r43 VSS sky130_fd_pr__res_high_po_1p41 L=3.23
+XR44 r43 r44 VSS sky130_fd_pr__res_high_po_1p41 L=3.23
+XR45 r44 r45 VSS sky130_fd_pr__res_high_po_1p41 L=3.23
+XR46 r45 r46 VSS sky130_fd_pr__res_high_po_1p41 L=3.23
+XR47 r46 r47 VSS sky130_fd_pr__res_high_po_1p41 L=3.23
+XR48 r47 r48 VSS sky130_fd_pr__res_high_po_1p41 L=3.23
+XR49 r48 r49 VSS sky130_fd_pr__res_high_po_1p41 L=3.23
+XR50 r49 r50 VSS sky130_fd_pr__res_high_po_1p41 L=3.23
+XR51 r50 r51 VSS sky130_fd_pr__res_high_po_1p41 L=3.23
+XR52 r51 r52 VSS sky130_fd_pr__res_high_po_1p41 L=3.23
+XR53 r52 r53 VSS sky130_fd_pr__res_high_po_1p41 L=3.23
+XR54 r53 r54 VSS sky130_fd_pr__res_high_po_1p41 L=3.23
+XR55 r54 r55 VSS sky130_fd_pr__res_high_po_1p41 L=3.23
+XR56 r55 r56 VSS sky130_fd_pr__res_high_po_1p41 L=3.23
+XR57 r56 r57 VSS sky130_fd_pr__res_high_po_1p41 L=3.23
+XR58 r57 r58 VSS sky130_fd_pr__res_high_po_1p41 L=3.23
+XR59 r58 r59 VSS sky130_fd_pr__res_high_po_1p41 L=3.23
+XR60 r59 r60 VSS sky130_fd_pr__res_high_po_1p41 L=3.23
+XR61 r60 r61 VSS sky130_fd_pr__res_high_po_1p41 L=3.23
+XR62 r61 r62 VSS sky130_fd_pr__res_high_po_1p41 L=3.23
+XR63 r62 r63 VSS sky130_fd_pr__res_high_po_1p41 L=3.23
+XR64 r63 r64 VSS sky130_fd_pr__res_high_po_1p41 L=3.23
+XR65 r64 r65 VSS sky130_fd_pr__res_high_po_1p41 L=3.23
+XR66 r65 r66 VSS sky130_fd_pr__res_high_po_1p41 L=3.23
+XR67 r66 r67 VSS sky130_fd_pr__res_high_po_1p41 L=3.23
+XR68 r67 r68 VSS sky130_fd_pr__res_high_po_1p41 L=3.23
 
 * ----------------------------------------------------------------------------
 * trim bit inverters
