@@ -911,8 +911,11 @@ proc group_rows {base wn wp} {
         well [expr {$gate_p - 0.18}] top [expr {$ntap + 0.385}]
 }
 
-# one column's NMOS and PMOS with their gate jogs and stripe vias; returns the stripe centres
-proc gate_column {name x rows types wn wp} {
+# One column's NMOS and PMOS with their gate jogs and stripe vias; returns the stripe centres
+# and the stripes' inner ends. With inner set, the right stripes take their vias at the inner
+# ends, so that a tap line on the left stripes and the node line on the right overlap only
+# across the gates.
+proc gate_column {name x rows types wn wp {inner 0}} {
     lassign $types ntype ptype lp
     set gate_n [dict get $rows gate_n]
     set gate_p [dict get $rows gate_p]
@@ -929,10 +932,12 @@ proc gate_column {name x rows types wn wp} {
     via via1 [expr {$x + 1.08}] $gate_p
     set stripe_n [expr {$gate_n - 0.275 - $wn / 2}]
     set stripe_p [expr {$gate_p + 0.32 + $wp / 2}]
+    set top_n    [expr {$stripe_n + max(0.0, $wn / 2 - 0.45)}]
+    set bottom_p [expr {$stripe_p - max(0.0, $wp / 2 - 0.45)}]
     set offset [expr {($lp + 0.29) / 2}]
-    via via1 [expr {$x + 0.22}] $stripe_n
-    via via1 [expr {$x + $offset}] $stripe_p
-    list $stripe_n $stripe_p $offset
+    via via1 [expr {$x + 0.22}] [expr {$inner ? $top_n : $stripe_n}]
+    via via1 [expr {$x + $offset}] [expr {$inner ? $bottom_p : $stripe_p}]
+    list $stripe_n $stripe_p $offset $top_n $bottom_p
 }
 
 # metal2 line over all the heights given
@@ -1074,29 +1079,32 @@ proc draw_vtoi {} {
     # ------------------------------------------------------------------------
     # Tap trees
     # ------------------------------------------------------------------------
-    # level 0: each tap's strap on the left stripes of both trees, the pair's node on the right
+    # Level 0: each tap's strap on the left stripes of both trees, the pair's node on the right.
+    # Both stop at the gates, as a tap line beside its node line over the whole switch put
+    # 8 fF between them on every tap.
     foreach tree {force sense} prefix {fa sa} {
         lassign $kind($tree) ntype ptype lp wn wp
         set rows_here $rows($tree,0)
         for {set i 0} {$i < 32} {incr i} {
             set x [column_x $i]
-            set stripes($tree,$i) [gate_column x${prefix}0_$i $x $rows_here [list $ntype $ptype $lp] $wn $wp]
-            lassign $stripes($tree,$i) stripe_n stripe_p offset
-            via via1 [expr {$x - $offset}] $stripe_p
+            set stripes($tree,$i) [gate_column x${prefix}0_$i $x $rows_here [list $ntype $ptype $lp] $wn $wp 1]
+            lassign $stripes($tree,$i) stripe_n stripe_p offset top_n bottom_p
+            via via1 [expr {$x - $offset}] $bottom_p
             via via1 [expr {$x - 0.22}] $stripe_n
             lassign [expr {$i >= 16 ? "T4 t4_n" : "t4_n T4"}] gate_n gate_p
             tree_land $tree,0,$gate_n [expr {$x + 0.65}] $track($tree,0,$gate_n) [dict get $rows_here gate_n]
             tree_land $tree,0,$gate_p [expr {$x + 1.08}] $track($tree,0,$gate_p) [dict get $rows_here gate_p]
             set group [expr {$tree eq "force" ? 0 : 1}]
             tree_land $tree,$group,${prefix}0_[expr {$i % 16}] [expr {$x + 0.22}] \
-                $track($tree,$group,node0_[expr {$i % 16}]) $stripe_n $stripe_p
+                $track($tree,$group,node0_[expr {$i % 16}]) $top_n $bottom_p
         }
     }
     for {set i 0} {$i < 32} {incr i} {
         set k [expr {37 + $i}]
         set x [expr {[column_x $i] - 0.22}]
         via via1 $x [expr {$k % 2 ? $head(top) : $head(bottom)}]
-        column_line $x {*}[lrange $stripes(force,$i) 0 1] {*}[lrange $stripes(sense,$i) 0 1]
+        column_line $x {*}[lrange $stripes(force,$i) 0 0] {*}[lrange $stripes(force,$i) 4 4] \
+            {*}[lrange $stripes(sense,$i) 0 0] {*}[lrange $stripes(sense,$i) 4 4]
     }
 
     # Levels 1 to 4: the force tree's slots are columns -32 to -1, the sense tree's its
