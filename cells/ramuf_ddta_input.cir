@@ -12,13 +12,18 @@ XMB3 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.5
 
 * FVF source, 5 uA
 XM5 D5 VBP VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* twice MA at twice its current and in its own well like MA, so D5 sits at G9 like the drain of MF
-XMC5 FV VBA D5 D5 sky130_fd_pr__pfet_01v8_lvt L=0.5 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* twice MA at twice its current, four half-units as drawn, and in its own well like MA, so D5 sits at G9 like the drain of MF
+XMC5A FV VBA D5 D5 sky130_fd_pr__pfet_01v8_lvt L=0.5 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMC5B FV VBA D5 D5 sky130_fd_pr__pfet_01v8_lvt L=0.5 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMC5C FV VBA D5 D5 sky130_fd_pr__pfet_01v8_lvt L=0.5 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMC5D FV VBA D5 D5 sky130_fd_pr__pfet_01v8_lvt L=0.5 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * MI-MOST pair, weak inversion for gm; lvt keeps the tail node near 0.35 V
 * M1 draws its standing current from MF in the class-AB stage
-XM1 O1 G1 X VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XM2 FV G2 X VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM1A O1 G1 X VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM1B O1 G1 X VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM2A FV G2 X VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM2B FV G2 X VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * FVF tail, equal to M6 at the same current, so FV and O1 rest at one level
 XM3 X FV VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

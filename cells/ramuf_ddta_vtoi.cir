@@ -243,139 +243,141 @@ XMIN4 t4_n T4 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.
 * the taps nearest the selected one, where the string barely moves. With the
 * least significant bit first, every other active tap dragged a tree node and
 * F reached 0.4 pF at code 31.
+* W=16 both: the closed gates' channels load the taps above the selected one,
+* so the PMOS is no wider than the drop at ss, 1.62 V and -40 C needs.
 * level 0 on T4, taps to fa0
-XMFN0_0  r37 t4_n fa0_0  VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMFP0_0  r37 T4   fa0_0  VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMFN0_1  r38 t4_n fa0_1  VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMFP0_1  r38 T4   fa0_1  VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMFN0_2  r39 t4_n fa0_2  VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMFP0_2  r39 T4   fa0_2  VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMFN0_3  r40 t4_n fa0_3  VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMFP0_3  r40 T4   fa0_3  VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMFN0_4  r41 t4_n fa0_4  VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMFP0_4  r41 T4   fa0_4  VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMFN0_5  r42 t4_n fa0_5  VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMFP0_5  r42 T4   fa0_5  VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMFN0_6  r43 t4_n fa0_6  VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMFP0_6  r43 T4   fa0_6  VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMFN0_7  r44 t4_n fa0_7  VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMFP0_7  r44 T4   fa0_7  VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMFN0_8  r45 t4_n fa0_8  VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMFP0_8  r45 T4   fa0_8  VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMFN0_9  r46 t4_n fa0_9  VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMFP0_9  r46 T4   fa0_9  VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMFN0_10 r47 t4_n fa0_10 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMFP0_10 r47 T4   fa0_10 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMFN0_11 r48 t4_n fa0_11 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMFP0_11 r48 T4   fa0_11 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMFN0_12 r49 t4_n fa0_12 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMFP0_12 r49 T4   fa0_12 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMFN0_13 r50 t4_n fa0_13 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMFP0_13 r50 T4   fa0_13 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMFN0_14 r51 t4_n fa0_14 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMFP0_14 r51 T4   fa0_14 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMFN0_15 r52 t4_n fa0_15 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMFP0_15 r52 T4   fa0_15 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMFN0_16 r53 T4   fa0_0  VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMFP0_16 r53 t4_n fa0_0  VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMFN0_17 r54 T4   fa0_1  VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMFP0_17 r54 t4_n fa0_1  VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMFN0_18 r55 T4   fa0_2  VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMFP0_18 r55 t4_n fa0_2  VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMFN0_19 r56 T4   fa0_3  VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMFP0_19 r56 t4_n fa0_3  VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMFN0_20 r57 T4   fa0_4  VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMFP0_20 r57 t4_n fa0_4  VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMFN0_21 r58 T4   fa0_5  VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMFP0_21 r58 t4_n fa0_5  VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMFN0_22 r59 T4   fa0_6  VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMFP0_22 r59 t4_n fa0_6  VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMFN0_23 r60 T4   fa0_7  VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMFP0_23 r60 t4_n fa0_7  VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMFN0_24 r61 T4   fa0_8  VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMFP0_24 r61 t4_n fa0_8  VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMFN0_25 r62 T4   fa0_9  VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMFP0_25 r62 t4_n fa0_9  VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMFN0_26 r63 T4   fa0_10 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMFP0_26 r63 t4_n fa0_10 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMFN0_27 r64 T4   fa0_11 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMFP0_27 r64 t4_n fa0_11 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMFN0_28 r65 T4   fa0_12 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMFP0_28 r65 t4_n fa0_12 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMFN0_29 r66 T4   fa0_13 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMFP0_29 r66 t4_n fa0_13 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMFN0_30 r67 T4   fa0_14 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMFP0_30 r67 t4_n fa0_14 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMFN0_31 r68 T4   fa0_15 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMFP0_31 r68 t4_n fa0_15 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMFN0_0  r37 t4_n fa0_0  VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFP0_0  r37 T4   fa0_0  VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFN0_1  r38 t4_n fa0_1  VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFP0_1  r38 T4   fa0_1  VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFN0_2  r39 t4_n fa0_2  VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFP0_2  r39 T4   fa0_2  VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFN0_3  r40 t4_n fa0_3  VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFP0_3  r40 T4   fa0_3  VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFN0_4  r41 t4_n fa0_4  VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFP0_4  r41 T4   fa0_4  VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFN0_5  r42 t4_n fa0_5  VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFP0_5  r42 T4   fa0_5  VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFN0_6  r43 t4_n fa0_6  VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFP0_6  r43 T4   fa0_6  VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFN0_7  r44 t4_n fa0_7  VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFP0_7  r44 T4   fa0_7  VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFN0_8  r45 t4_n fa0_8  VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFP0_8  r45 T4   fa0_8  VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFN0_9  r46 t4_n fa0_9  VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFP0_9  r46 T4   fa0_9  VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFN0_10 r47 t4_n fa0_10 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFP0_10 r47 T4   fa0_10 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFN0_11 r48 t4_n fa0_11 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFP0_11 r48 T4   fa0_11 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFN0_12 r49 t4_n fa0_12 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFP0_12 r49 T4   fa0_12 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFN0_13 r50 t4_n fa0_13 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFP0_13 r50 T4   fa0_13 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFN0_14 r51 t4_n fa0_14 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFP0_14 r51 T4   fa0_14 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFN0_15 r52 t4_n fa0_15 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFP0_15 r52 T4   fa0_15 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFN0_16 r53 T4   fa0_0  VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFP0_16 r53 t4_n fa0_0  VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFN0_17 r54 T4   fa0_1  VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFP0_17 r54 t4_n fa0_1  VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFN0_18 r55 T4   fa0_2  VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFP0_18 r55 t4_n fa0_2  VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFN0_19 r56 T4   fa0_3  VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFP0_19 r56 t4_n fa0_3  VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFN0_20 r57 T4   fa0_4  VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFP0_20 r57 t4_n fa0_4  VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFN0_21 r58 T4   fa0_5  VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFP0_21 r58 t4_n fa0_5  VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFN0_22 r59 T4   fa0_6  VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFP0_22 r59 t4_n fa0_6  VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFN0_23 r60 T4   fa0_7  VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFP0_23 r60 t4_n fa0_7  VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFN0_24 r61 T4   fa0_8  VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFP0_24 r61 t4_n fa0_8  VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFN0_25 r62 T4   fa0_9  VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFP0_25 r62 t4_n fa0_9  VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFN0_26 r63 T4   fa0_10 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFP0_26 r63 t4_n fa0_10 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFN0_27 r64 T4   fa0_11 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFP0_27 r64 t4_n fa0_11 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFN0_28 r65 T4   fa0_12 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFP0_28 r65 t4_n fa0_12 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFN0_29 r66 T4   fa0_13 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFP0_29 r66 t4_n fa0_13 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFN0_30 r67 T4   fa0_14 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFP0_30 r67 t4_n fa0_14 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFN0_31 r68 T4   fa0_15 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFP0_31 r68 t4_n fa0_15 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * level 1 on T3, fa0 to fa1
-XMFN1_0  fa0_0  t3_n fa1_0 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMFP1_0  fa0_0  T3   fa1_0 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMFN1_1  fa0_1  t3_n fa1_1 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMFP1_1  fa0_1  T3   fa1_1 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMFN1_2  fa0_2  t3_n fa1_2 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMFP1_2  fa0_2  T3   fa1_2 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMFN1_3  fa0_3  t3_n fa1_3 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMFP1_3  fa0_3  T3   fa1_3 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMFN1_4  fa0_4  t3_n fa1_4 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMFP1_4  fa0_4  T3   fa1_4 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMFN1_5  fa0_5  t3_n fa1_5 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMFP1_5  fa0_5  T3   fa1_5 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMFN1_6  fa0_6  t3_n fa1_6 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMFP1_6  fa0_6  T3   fa1_6 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMFN1_7  fa0_7  t3_n fa1_7 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMFP1_7  fa0_7  T3   fa1_7 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMFN1_8  fa0_8  T3   fa1_0 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMFP1_8  fa0_8  t3_n fa1_0 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMFN1_9  fa0_9  T3   fa1_1 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMFP1_9  fa0_9  t3_n fa1_1 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMFN1_10 fa0_10 T3   fa1_2 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMFP1_10 fa0_10 t3_n fa1_2 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMFN1_11 fa0_11 T3   fa1_3 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMFP1_11 fa0_11 t3_n fa1_3 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMFN1_12 fa0_12 T3   fa1_4 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMFP1_12 fa0_12 t3_n fa1_4 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMFN1_13 fa0_13 T3   fa1_5 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMFP1_13 fa0_13 t3_n fa1_5 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMFN1_14 fa0_14 T3   fa1_6 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMFP1_14 fa0_14 t3_n fa1_6 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMFN1_15 fa0_15 T3   fa1_7 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMFP1_15 fa0_15 t3_n fa1_7 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMFN1_0  fa0_0  t3_n fa1_0 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFP1_0  fa0_0  T3   fa1_0 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFN1_1  fa0_1  t3_n fa1_1 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFP1_1  fa0_1  T3   fa1_1 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFN1_2  fa0_2  t3_n fa1_2 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFP1_2  fa0_2  T3   fa1_2 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFN1_3  fa0_3  t3_n fa1_3 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFP1_3  fa0_3  T3   fa1_3 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFN1_4  fa0_4  t3_n fa1_4 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFP1_4  fa0_4  T3   fa1_4 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFN1_5  fa0_5  t3_n fa1_5 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFP1_5  fa0_5  T3   fa1_5 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFN1_6  fa0_6  t3_n fa1_6 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFP1_6  fa0_6  T3   fa1_6 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFN1_7  fa0_7  t3_n fa1_7 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFP1_7  fa0_7  T3   fa1_7 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFN1_8  fa0_8  T3   fa1_0 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFP1_8  fa0_8  t3_n fa1_0 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFN1_9  fa0_9  T3   fa1_1 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFP1_9  fa0_9  t3_n fa1_1 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFN1_10 fa0_10 T3   fa1_2 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFP1_10 fa0_10 t3_n fa1_2 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFN1_11 fa0_11 T3   fa1_3 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFP1_11 fa0_11 t3_n fa1_3 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFN1_12 fa0_12 T3   fa1_4 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFP1_12 fa0_12 t3_n fa1_4 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFN1_13 fa0_13 T3   fa1_5 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFP1_13 fa0_13 t3_n fa1_5 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFN1_14 fa0_14 T3   fa1_6 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFP1_14 fa0_14 t3_n fa1_6 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFN1_15 fa0_15 T3   fa1_7 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFP1_15 fa0_15 t3_n fa1_7 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * level 2 on T2, fa1 to fa2
-XMFN2_0  fa1_0 t2_n fa2_0 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMFP2_0  fa1_0 T2   fa2_0 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMFN2_1  fa1_1 t2_n fa2_1 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMFP2_1  fa1_1 T2   fa2_1 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMFN2_2  fa1_2 t2_n fa2_2 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMFP2_2  fa1_2 T2   fa2_2 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMFN2_3  fa1_3 t2_n fa2_3 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMFP2_3  fa1_3 T2   fa2_3 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMFN2_4  fa1_4 T2   fa2_0 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMFP2_4  fa1_4 t2_n fa2_0 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMFN2_5  fa1_5 T2   fa2_1 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMFP2_5  fa1_5 t2_n fa2_1 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMFN2_6  fa1_6 T2   fa2_2 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMFP2_6  fa1_6 t2_n fa2_2 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMFN2_7  fa1_7 T2   fa2_3 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMFP2_7  fa1_7 t2_n fa2_3 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMFN2_0  fa1_0 t2_n fa2_0 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFP2_0  fa1_0 T2   fa2_0 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFN2_1  fa1_1 t2_n fa2_1 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFP2_1  fa1_1 T2   fa2_1 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFN2_2  fa1_2 t2_n fa2_2 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFP2_2  fa1_2 T2   fa2_2 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFN2_3  fa1_3 t2_n fa2_3 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFP2_3  fa1_3 T2   fa2_3 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFN2_4  fa1_4 T2   fa2_0 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFP2_4  fa1_4 t2_n fa2_0 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFN2_5  fa1_5 T2   fa2_1 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFP2_5  fa1_5 t2_n fa2_1 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFN2_6  fa1_6 T2   fa2_2 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFP2_6  fa1_6 t2_n fa2_2 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFN2_7  fa1_7 T2   fa2_3 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFP2_7  fa1_7 t2_n fa2_3 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * level 3 on T1, fa2 to fa3
-XMFN3_0  fa2_0 t1_n fa3_0 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMFP3_0  fa2_0 T1   fa3_0 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMFN3_1  fa2_1 t1_n fa3_1 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMFP3_1  fa2_1 T1   fa3_1 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMFN3_2  fa2_2 T1   fa3_0 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMFP3_2  fa2_2 t1_n fa3_0 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMFN3_3  fa2_3 T1   fa3_1 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMFP3_3  fa2_3 t1_n fa3_1 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMFN3_0  fa2_0 t1_n fa3_0 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFP3_0  fa2_0 T1   fa3_0 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFN3_1  fa2_1 t1_n fa3_1 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFP3_1  fa2_1 T1   fa3_1 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFN3_2  fa2_2 T1   fa3_0 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFP3_2  fa2_2 t1_n fa3_0 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFN3_3  fa2_3 T1   fa3_1 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFP3_3  fa2_3 t1_n fa3_1 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * level 4 on T0, fa3 to VCM
-XMFN4_0  fa3_0 t0_n VCM VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMFP4_0  fa3_0 T0   VCM VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMFN4_1  fa3_1 T0   VCM VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMFP4_1  fa3_1 t0_n VCM VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMFN4_0  fa3_0 t0_n VCM VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFP4_0  fa3_0 T0   VCM VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFN4_1  fa3_1 T0   VCM VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFP4_1  fa3_1 t0_n VCM VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * ----------------------------------------------------------------------------
 * sense tree, selected tap to sense
