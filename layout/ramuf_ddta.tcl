@@ -992,14 +992,15 @@ proc draw_vtoi {} {
     set jog      [expr {81.0 + $lift}]
 
     # Where a rising and a falling drop share an x, the falling one's track lies higher:
-    # diode_fb over gate_p, diode_z over FB and diode_fb, turn over Z and diode_z.
+    # diode_fb over gate_p, diode_z over FB and diode_fb, turn over Z and diode_z. Z runs
+    # beside FB, which follows it, and O one track further off F.
     array set channel {
         F        51.2
         FB       52.0
         en_n     52.0
-        O        52.8
+        Z        52.8
         vbp_on   52.8
-        Z        53.6
+        O        53.6
         gate_p   54.4
         diode_fb 55.2
         diode_z  56.0
@@ -1811,8 +1812,8 @@ join [expr {$row + 37.6}] [expr {$fo_x + 0.27}] 116.0
 via4 116.0 $z_y
 bus $z_y 0.0 116.0
 via4 6.0 $z_y
-line 6.0 [expr {53.6 + $lift}] [expr {$row + 13.63}]
-join [expr {53.6 + $lift}] $vi_x 6.0
+line 6.0 [expr {52.8 + $lift}] [expr {$row + 13.63}]
+join [expr {52.8 + $lift}] $vi_x 6.0
 join [expr {$row + 13.63}] $in_x 6.0
 
 # ----------------------------------------------------------------------------
@@ -1838,7 +1839,7 @@ line 11.0 [expr {51.2 + $lift}] [expr {52.0 + $lift}]
 # Ports
 # ----------------------------------------------------------------------------
 # signals on the left and right edges, supplies on the channel lines
-pin metal3 O    0.0 [expr {52.57 + $lift}] $vi_x [expr {53.03 + $lift}]
+pin metal3 O    0.0 [expr {53.37 + $lift}] $vi_x [expr {53.83 + $lift}]
 pin metal3 VBP  0.0 [expr {60.57 + $lift}] 10.0 [expr {61.03 + $lift}]
 pin metal3 EN   0.0 [expr {61.37 + $lift}] $vi_x [expr {61.83 + $lift}]
 pin metal3 Y3   0.0 [expr {$row + 1.37}]  $in_x [expr {$row + 1.83}]
