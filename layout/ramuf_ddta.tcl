@@ -992,11 +992,11 @@ proc draw_vtoi {} {
     set jog      [expr {81.0 + $lift}]
 
     # Where a rising and a falling drop share an x, the falling one's track lies higher:
-    # diode_fb over gate_p, diode_z over FB and diode_fb, turn over Z and diode_z. Z runs
-    # beside FB, which follows it, and O one track further off F.
+    # diode_fb over gate_p, diode_z over diode_fb, turn over Z and diode_z. FB is F in the
+    # DDTA, so XM1A's gate lands on F's track. Z's track, which F follows, lies nearest F,
+    # and O's further off.
     array set channel {
         F        51.2
-        FB       52.0
         en_n     52.0
         Z        52.8
         vbp_on   52.8
@@ -1278,7 +1278,7 @@ proc draw_vtoi {} {
     column_line $x $ntap $ground
 
     # lower row gates
-    foreach {device net} [list $sink(xm28a) gate_n $m30 VBN $m31 VBN $m1a FB $m2a Z $m1b VCM $m2b sense \
+    foreach {device net} [list $sink(xm28a) gate_n $m30 VBN $m31 VBN $m1a F $m2a Z $m1b VCM $m2b sense \
             $m3a vbn_tail $m20 vbn_tail $m12 turn $m13 VBN $m14 turn $m15 VBN $m43 EN $enable(xm35) EN \
             $enable(xm44) EN $enable(xm37) en_n] {
         lassign [mos_gate $device] x y
@@ -1531,7 +1531,7 @@ proc draw_vtoi {} {
     # ports
     pin metal3 VDD 0 [expr {$vdd - 0.5}] 1.0 [expr {$vdd + 0.5}]
     pin metal3 VSS 0 [expr {$vss - 0.5}] 1.0 [expr {$vss + 0.5}]
-    foreach net {F FB O Z VBN VBP EN} {
+    foreach net {F O Z VBN VBP EN} {
         lappend ends($net) 0.23
         pin metal3 $net 0 [expr {$channel($net) - 0.23}] 0.5 [expr {$channel($net) + 0.23}]
     }
@@ -1827,13 +1827,6 @@ via4 118.5 $w_y
 bus $w_y 118.5 $right
 via via3 $out_x $w_y
 via4 $out_x $w_y
-
-# ----------------------------------------------------------------------------
-# V-to-I loop, F to FB
-# ----------------------------------------------------------------------------
-join [expr {51.2 + $lift}] $vi_x 11.0
-join [expr {52.0 + $lift}] $vi_x 11.0
-line 11.0 [expr {51.2 + $lift}] [expr {52.0 + $lift}]
 
 # ----------------------------------------------------------------------------
 # Ports
