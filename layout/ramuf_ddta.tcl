@@ -963,7 +963,7 @@ proc draw_vtoi {} {
     # Floor plan
     # ------------------------------------------------------------------------
     # switch and inverter devices: NMOS, PMOS, PMOS length, NMOS width, PMOS width
-    set kind(force)    {nfet_01v8_lvt pfet_01v8_lvt 0.35 8.0  32.0}
+    set kind(force)    {nfet_01v8_lvt pfet_01v8_lvt 0.35 16.0 16.0}
     set kind(sense)    {nfet_01v8_lvt pfet_01v8_lvt 0.35 0.42 0.42}
     set kind(inverter) {nfet_01v8     pfet_01v8     0.15 0.42 0.84}
 
@@ -1161,16 +1161,21 @@ proc draw_vtoi {} {
         via via1 $vss_x [dict get $rows_here base]
         via via1 $vdd_x [dict get $rows_here ntap]
     }
-    # The force PMOS reach 32 um from their ntap strip, past the 15 um latch-up limit: an ntap
-    # strip in li runs down between every two columns.
+    # The force switches reach 16 um from their tap strips, past the 15 um latch-up limit: a tap
+    # strip in li runs between every two columns, ntap up from the PMOS and ptap down from the
+    # NMOS, the latter short of the gate contacts.
     set rows_here $rows(force,0)
+    set well_low [expr {[dict get $rows_here gate_p] + 0.32}]
+    set well_high [dict get $rows_here ntap]
+    set substrate_low [dict get $rows_here base]
+    set substrate_high [expr {[dict get $rows_here gate_n] - 0.575}]
     for {set i -35} {$i < 32} {incr i} {
         set x [expr {[column_x $i] + 0.945}]
-        set y0 [expr {[dict get $rows_here gate_p] + 0.32}]
-        set y1 [dict get $rows_here ntap]
-        rect nsc [expr {$x - 0.085}] [expr {$y0 + 0.3}] [expr {$x + 0.085}] [expr {$y1 - 0.3}]
-        rect nsd [expr {$x - 0.085}] $y0 [expr {$x + 0.085}] $y1
-        rect li  [expr {$x - 0.085}] $y0 [expr {$x + 0.085}] $y1
+        foreach {contact diffusion y0 y1} [list nsc nsd $well_low $well_high psc psd $substrate_low $substrate_high] {
+            rect $contact   [expr {$x - 0.085}] [expr {$y0 + 0.3}] [expr {$x + 0.085}] [expr {$y1 - 0.3}]
+            rect $diffusion [expr {$x - 0.085}] $y0 [expr {$x + 0.085}] $y1
+            rect li         [expr {$x - 0.085}] $y0 [expr {$x + 0.085}] $y1
+        }
     }
     column_line $vss_x $vss [dict get $rows(force,0) base]
     via via2 $vss_x $vss
