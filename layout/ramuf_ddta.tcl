@@ -1020,12 +1020,12 @@ proc draw_vtoi {} {
     }
 
     # Tree tracks: gate tracks on the NMOS side, node tracks over the PMOS rows. Every force
-    # level-0 node crosses to the left part, so each takes a track of its own.
-    set base [dict get $rows(force,0) base]
+    # level-0 node crosses to the left part, so each takes a track of its own. The force gate
+    # tracks lie just under the gates, which keeps the gate lines short beside the tap straps.
     set edge [dict get $rows(force,0) edge]
     set k 0
     foreach name {T0 t0_n T1 t1_n T2 t2_n T3 t3_n T4 t4_n} {
-        set track(force,0,$name) [expr {$base + 0.4 + 0.8 * $k}]
+        set track(force,0,$name) [expr {[dict get $rows(force,0) gate_n] - 0.6 - 0.8 * $k}]
         incr k
     }
     set k 0
@@ -1073,9 +1073,12 @@ proc draw_vtoi {} {
     via via1 $rset_guard $head(bottom)
     drop $rset_guard $head(bottom) $vss
 
-    # F
-    via via1 [lindex $bodies 1] $head(bottom)
-    land F [lindex $bodies 1] $head(bottom)
+    # F rises on metal4, further off the substrate than metal2
+    set x [lindex $bodies 1]
+    stack $x $head(bottom) 1 4
+    wire metal4 0.3 $x $head(bottom) $x $channel(F)
+    via via3 $x $channel(F)
+    lappend ends(F) $x
 
     # ------------------------------------------------------------------------
     # Tap trees
@@ -1297,7 +1300,7 @@ proc draw_vtoi {} {
     gate_bar $enable(xm37) [dict get $enable(xm37) x] [gate_end $enable(xm42)]
 
     # lower row drains
-    foreach {device parity part net} [list $m30 1 full F $m31 1 far O $m17 0 full gate_n \
+    foreach {device parity part net} [list $m30 1 far F $m31 1 far O $m17 0 full gate_n \
             $m17 1 full gate_p $m1a 1 far diode_fb $m2a 1 far diode_z $m1b 1 far diode_fb \
             $m2b 1 far diode_z $m20 1 full bias_a \
             $m13 1 far turn $m15 1 far gate_n $m43 1 full en_n] {
@@ -1429,7 +1432,7 @@ proc draw_vtoi {} {
     land diode_z $x [dict get $m10 gate]
 
     # upper row drains
-    foreach {device parity part net} [list $m26 1 full F $m27 1 far O $m16 0 near gate_p \
+    foreach {device parity part net} [list $m26 1 far F $m27 1 far O $m16 0 near gate_p \
             $m16 1 far gate_n $m19 1 far bias_a $m9 1 far gate_p $m5 1 far diode_fb \
             $m7 1 far diode_z $m11 1 full turn $m23 1 full bias_b $m46 1 full vbn_tail] {
         lassign [mos_strap $device $parity $part] x y
