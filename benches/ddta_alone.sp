@@ -62,17 +62,30 @@ let offset_o_na = 1e9*i(vio)
 print idd_ua offset_z_mv offset_w_mv offset_o_na
 
 * y-to-o phase and F capacitance at the fo of each code
+* The trim sources are altered in place, which spares a reset, and the ac
+* analysis finds each code's operating point itself.
+let unit = 10m/abs(i(vu))
+set unit_ohm = "$&unit"
+let supply = v(vdd)
+set supply_v = "$&supply"
 set worst = 0
 set worst_code = -1
 set heaviest = 0
 set heaviest_code = -1
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
-  alterparam code = $code
-  reset
-  op
-  let unit = 10m/abs(i(vu))
-  let fo = 1/(2*pi*(37 + $code)*unit*40p)
-  set fo_hz = $&fo
+  let c = $code
+  let bit0 = $supply_v*(c - 2*floor(c/2))
+  let bit1 = $supply_v*(floor(c/2) - 2*floor(c/4))
+  let bit2 = $supply_v*(floor(c/4) - 2*floor(c/8))
+  let bit3 = $supply_v*(floor(c/8) - 2*floor(c/16))
+  let bit4 = $supply_v*floor(c/16)
+  alter vt0 dc = $&bit0
+  alter vt1 dc = $&bit1
+  alter vt2 dc = $&bit2
+  alter vt3 dc = $&bit3
+  alter vt4 dc = $&bit4
+  let fo = 1/(2*pi*(37 + $code)*$unit_ohm*40p)
+  set fo_hz = "$&fo"
   ac lin 1 $fo_hz $fo_hz
   let phase = 180/pi*cph(i(vio)/v(y1))
   let cap_pf = -1e12*imag(i(vf))/(2*pi*$fo_hz)
