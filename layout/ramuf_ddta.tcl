@@ -316,34 +316,46 @@ proc draw_follower {} {
     # devices
     set cc  [mim xcc 11.43 10.7 21 21]
     set rz  [res xrz 27.815 21.4 32 4]
-    set m5  [mos sky130_fd_pr__nfet_01v8     xm5   2.5   $sinks 0 w 2   l 2]
     set m7a [mos sky130_fd_pr__nfet_01v8     xm7a  5.93  $sinks 0 w 2   l 2]
     set m7b [mos sky130_fd_pr__nfet_01v8     xm7b  9.36  $sinks 0 w 2   l 2]
     set m7c [mos sky130_fd_pr__nfet_01v8     xm7c 12.79  $sinks 0 w 2   l 2]
+    set m8b [mos sky130_fd_pr__nfet_01v8     xm8b 16.22  $sinks 0 w 2   l 2]
+    set m8a [mos sky130_fd_pr__nfet_01v8     xm8a 19.65  $sinks 0 w 2   l 2]
     set m1  [mos sky130_fd_pr__nfet_01v8_lvt xm1   5.8   $pair  0 w 5   l 1   nf 4]
     set m2  [mos sky130_fd_pr__nfet_01v8_lvt xm2  12.1   $pair  0 w 5   l 1   nf 4]
     set m3  [mos sky130_fd_pr__pfet_01v8_lvt xm3   5.8   $loads 1 w 4   l 1   nf 4]
     set m4  [mos sky130_fd_pr__pfet_01v8_lvt xm4  12.1   $loads 1 w 4   l 1   nf 4]
     set m6  [mos sky130_fd_pr__pfet_01v8_lvt xm6  18.415 $loads 1 w 4.5 l 0.5 nf 4]
 
+    # Tail bias: its mirror in the corner over the Miller resistor, the tail and its diode in
+    # a column beyond it, the diode between the two tail units with their gates facing it
+    # The mirror's well keeps 4.5 from the pair's deep n-well.
+    set m10 [mos sky130_fd_pr__pfet_01v8_lvt xm10 25.8   43.925 1 w 4 l 2]
+    set m9  [mos sky130_fd_pr__pfet_01v8_lvt xm9  29.23  43.925 1 w 4 l 2]
+    set m5a [mos sky130_fd_pr__nfet_01v8     xm5a 34.61  5.13   0 w 8 l 2]
+    set m11 [mos sky130_fd_pr__nfet_01v8     xm11 34.61  14.95  1 w 8 l 2]
+    set m5b [mos sky130_fd_pr__nfet_01v8     xm5b 34.61  24.21  0 w 8 l 2]
+    set vss [dict get $m7a guard]
+
     # wells
     deep_well 1.94 29.16 19.4 36.84
     rect nwell 0.51 36.84 20.83 46.97
 
     # sources on the body
-    foreach device [list $m1 $m2 $m3 $m4 $m6 $m5 $m7a $m7b $m7c] {
+    foreach device [list $m1 $m2 $m3 $m4 $m6 $m7a $m7b $m7c $m8b $m9 $m10 $m5a $m11 $m5b] {
         mos_tie $device
     }
+    mos_guard $m8a
 
     # gates
-    foreach {device side net} [list $m5 lower VBN $m7a lower VBN $m7b lower VBN $m7c lower VBN \
+    foreach {device side net} [list $m7a lower VBN $m7b lower VBN $m7c lower VBN $m8b lower VBN $m8a lower VBN \
             $m1 upper INN $m2 upper INP $m3 upper mirror $m4 upper mirror $m6 upper gatep] {
         lassign [mos_gate $device] x y
         drop $x $y $channel($side,$net)
     }
 
     # drains
-    foreach {device side net} [list $m5 lower tail $m7a lower OUT $m7b lower OUT $m7c lower OUT \
+    foreach {device side net} [list $m7a lower OUT $m7b lower OUT $m7c lower OUT \
             $m1 upper mirror $m2 upper gatep $m3 upper mirror $m4 upper gatep $m6 upper OUT] {
         lassign [mos_strap $device 1] x y
         drop $x $y $channel($side,$net)
@@ -380,10 +392,46 @@ proc draw_follower {} {
         via via2 $strip $y
     }
 
+    # VBN pair into the mirror's diode bar. XM8A's drain leaves on metal1, as the output's
+    # riser to the bottom plate passes over it on metal2.
+    bridge $m8b $m8a
+    set x [lindex [dict get $m8a stripes] 1]
+    set middle [expr {([dict get $m8a near] + [dict get $m8a far]) / 2}]
+    set feed_x 22.5
+    rect metal1 [expr {$x - 0.115}] [expr {$middle - 0.2}] [expr {$feed_x + 0.14}] [expr {$middle + 0.2}]
+    via via1 $feed_x $middle
+    mos_diode $m9 [expr {$feed_x - 0.14}]
+    via via1 $feed_x [dict get $m9 gate]
+    wire metal2 0.28 $feed_x $middle $feed_x [dict get $m9 gate]
+
+    # mirror output down to the three gates of the column, the diode's drain on its bar
+    mos_diode $m11
+    foreach device [list $m5a $m11 $m5b] {
+        lassign [mos_gate $device] gate_x gate_y($device)
+    }
+    wire metal2 0.28 $gate_x $gate_y($m5a) $gate_x $gate_y($m5b)
+    lassign [mos_strap $m10 1] x y
+    wire metal2 0.28 $x $y $x $gate_y($m5b)
+    wire metal2 0.28 $x $gate_y($m5b) $gate_x $gate_y($m5b)
+
+    # tail drains up to the tail track
+    mos_strap $m5a 1
+    lassign [mos_strap $m5b 1] tail_x
+    wire metal2 0.28 $tail_x [expr {[dict get $m5a near] + 0.1}] $tail_x $channel(lower,tail)
+    via via2 $tail_x $channel(lower,tail)
+
+    # column guards: the lower on metal4 to the shared one, that on metal3 to the VSS rail
+    set x [dict get $m11 x]
+    foreach device [list $m5a $m11] {
+        stack $x [dict get $device guard] 1 4
+    }
+    wire metal4 0.5 $x [dict get $m5a guard] $x [dict get $m11 guard]
+    wire metal3 0.6 $x [dict get $m11 guard] $x $vss
+
     # tracks
-    track $channel(lower,VBN)    0.5 [lindex [dict get $m7c stripes] 0]
+    track $channel(lower,VBN)    0.5 [lindex [dict get $m8a stripes] 0]
     track $channel(lower,OUT)    [lindex [dict get $m7a stripes] 1] $strip
-    track $channel(lower,tail)   [lindex [dict get $m5 stripes] 1] [dict get $m2 x]
+    track $channel(lower,tail)   [dict get $m1 x] $tail_x
     track $channel(upper,INN)    0.5 [lindex [dict get $m1 stripes] 0]
     track $channel(upper,INP)    0.5 [lindex [dict get $m2 stripes] 0]
     track $channel(upper,gatep)  [lindex [dict get $m2 stripes] 3] $body1
@@ -391,13 +439,12 @@ proc draw_follower {} {
     track $channel(upper,OUT)    [lindex [dict get $m6 stripes] 3] $strip
 
     # rails
-    set vss [dict get $m5 guard]
-    wire metal3 1.0 2.0 $vdd 21.0 $vdd
-    wire metal3 1.0 0.5 $vss [dict get $rz guard] $vss
-    foreach device [list $m3 $m4 $m6] {
+    wire metal3 1.0 2.0 $vdd 30.5 $vdd
+    wire metal3 1.0 0.5 $vss [dict get $m11 x] $vss
+    foreach device [list $m3 $m4 $m6 $m9 $m10] {
         stack [dict get $device x] [dict get $device guard] 1 3
     }
-    foreach device [list $m5 $m7a $m7b $m7c] {
+    foreach device [list $m7a $m7b $m7c $m8b] {
         stack [dict get $device x] $vss 1 3
     }
     stack [dict get $rz guard] $vss 1 3
@@ -657,7 +704,6 @@ proc draw_classab {} {
     set mf  [mos sky130_fd_pr__pfet_01v8     xmf  6.93   [expr {$vdd - 2.655}] 1 w 4 l 2]
     set m9  [mos sky130_fd_pr__pfet_01v8_lvt xm9  13.3   $upper 1 w 2.5 l 0.5 nf 4]
     set md1 [mos sky130_fd_pr__pfet_01v8_lvt xmd1 16.415 $upper 1 w 2.5 l 0.5]
-    set md6 [mos sky130_fd_pr__pfet_01v8_lvt xmd6 18.345 $upper 1 w 2.5 l 0.5]
     set md2 [mos sky130_fd_pr__pfet_01v8_lvt xmd2 22.5   $upper 1 w 2.5 l 0.5 nf 2]
 
     set md5b [mos sky130_fd_pr__nfet_01v8     xmd5b 14.18 [expr {$vss + 1.63}]  0 w 2   l 2]
@@ -667,20 +713,30 @@ proc draw_classab {} {
     set md3  [mos sky130_fd_pr__nfet_01v8     xmd3  25.4  [expr {$vss + 1.13}]  0 w 1   l 1]
     set m6   [mos sky130_fd_pr__nfet_01v8     xm6   28.33 [expr {$vss + 2.63}]  0 w 4   l 1]
 
+    # NMOS stack feed: its long-channel mirror above the VDD rail, the VBN pair in the free
+    # column between the risers and the Miller capacitor. The mirror's well keeps 1.27 from
+    # the private wells of MA and MD2 below it, which lifts it out of the row.
+    set feed [expr {$vdd + 1.85 + 2.655}]
+    set md8  [mos sky130_fd_pr__pfet_01v8_lvt xmd8  8.56  $feed 0 w 4 l 2 nf 5]
+    set md6  [mos sky130_fd_pr__pfet_01v8_lvt xmd6  21.65 $feed 0 w 4 l 2 nf 5]
+    set md7b [mos sky130_fd_pr__nfet_01v8     xmd7b 13.58 14.23 0 w 2 l 2]
+    set md7a [mos sky130_fd_pr__nfet_01v8     xmd7a 13.58 18.05 1 w 2 l 2]
+
     # one VDD well under the feed and the output row
     rect nwell [expr {[dict get $mf x] + 1.98}] [expr {$vdd - 4.075}] \
         [expr {[dict get $m9 x] - 2.415}] [expr {$vdd + 0.265}]
 
     # sources on the body
-    foreach device [list $ma $mf $m9 $md1 $md6 $md2 $md5b $m6 $md3] {
+    foreach device [list $ma $mf $m9 $md1 $md8 $md6 $md2 $md5b $m6 $md3 $md7b] {
         mos_tie $device
     }
+    mos_guard $md7a
     foreach device [list $md5a $mb $md4] {
         mos_guard $device
     }
 
     # diodes and shared gates
-    mos_diode $md1 [expr {[dict get $md6 x] + 0.23}]
+    mos_diode $md1
     mos_diode $md2
     mos_diode $md4 [expr {[dict get $mb x] - 0.23}]
     mos_diode $md3
@@ -735,6 +791,33 @@ proc draw_classab {} {
     # output into the top of the bottom plate
     wire metal3 0.5 $strip $channel(Z) $strip [expr {[dict get $cc top] - 0.3}]
 
+    # feed mirror: MD8's diode bar over both gates
+    mos_diode $md8 [gate_end $md6]
+
+    # VBN pair: gates joined over the rings and down to VBN, guard down to the VSS rail on metal4
+    lassign [mos_gate $md7b] x y
+    drop $x $y $channel(VBN)
+    lassign [mos_gate $md7a] x top
+    wire metal2 0.28 $x $y $x $top
+    set x [dict get $md7b x]
+    stack $x [dict get $md7b guard] 1 4
+    wire metal4 0.5 $x [dict get $md7b guard] $x $vss
+    via via3 $x $vss
+
+    # N7 from MD7B's drain round MD7A's drain to its source, PF past M9 up to the feed bar
+    lassign [mos_strap $md7b 1] drain_x drain_y
+    lassign [mos_strap $md7a 0 far] source_x source_y
+    set n7 [expr {$source_y + 0.2}]
+    wire metal2 0.28 $drain_x $drain_y $drain_x $n7
+    wire metal2 0.28 $drain_x $n7 $source_x $n7
+    lassign [mos_strap $md7a 1 near] drain_x drain_y
+    set bend [expr {[dict get $md7a guard] + 1.0}]
+    set pf_x 15.9
+    via via1 $pf_x [dict get $md8 gate]
+    wire metal2 0.28 $drain_x $drain_y $drain_x $bend
+    wire metal2 0.28 $drain_x $bend $pf_x $bend
+    wire metal2 0.28 $pf_x $bend $pf_x [dict get $md8 gate]
+
     # risers between the channels
     foreach net {G9 O1 VBA VBB} {
         wire metal2 0.28 $riser($net) $channel($net,n) $riser($net) $channel($net)
@@ -755,7 +838,7 @@ proc draw_classab {} {
     track $channel(O1)    0.23                               $riser(O1)
     track $channel(VBA)   0.23                               [dict get $md2 x]
     track $channel(PA)    [lindex [dict get $md1 stripes] 1] [lindex [dict get $md2 stripes] 2]
-    track $channel(VBB)   $riser(VBB)                        [lindex [dict get $md6 stripes] 1]
+    track $channel(VBB)   $riser(VBB)                        [lindex [dict get $md6 stripes] end]
     track $channel(VBP)   0.23                               [lindex [dict get $mf stripes] 0]
 
     # rails
@@ -765,8 +848,12 @@ proc draw_classab {} {
         stack [dict get $device x] $vss 1 3
     }
     stack [dict get $rz guard] $vss 1 3
-    foreach device [list $mf $m9 $md1 $md6] {
+    foreach device [list $mf $m9 $md1] {
         stack [dict get $device x] $vdd 1 3
+    }
+    foreach x {4.0 10.5 20.0 25.5} {
+        wire metal3 0.6 $x $vdd $x [dict get $md8 guard]
+        stack $x [dict get $md8 guard] 1 3
     }
 
     # ports
@@ -780,57 +867,189 @@ proc draw_classab {} {
     # The cell is written before it is saved: saving under a path renames it.
 }
 
+# ----------------------------------------------------------------------------
+# Tap trees
+# ----------------------------------------------------------------------------
+# A tree switch is a transmission gate in one column on the unit pitch: the NMOS with its gate
+# contact up and the PMOS flipped above it. Metal2 takes the left stripe at -0.22, the right
+# stripe at +0.22, the NMOS gate at +0.65 and the PMOS gate at +1.08. A PMOS of L=0.35 has its
+# stripes at +-0.32, which leaves no room for the NMOS gate line beside it: gate tracks lie on
+# the NMOS side of the PMOS row.
+
+proc column_x {i} {
+    expr {67.0 + ($i + 3) * 1.89}
+}
+
+# Level l of a tree splits on bit 4 - l, the most significant at the taps: switch j joins
+# node j of level l - 1 to node j mod 2^(4-l). Reversing j's 5 - l bits gives its place in
+# an in-order row, slot 2^l p + 2^(l-1) - 1, where every node joins neighbours.
+proc tree_slot {level j} {
+    set place 0
+    for {set bit 0} {$bit < 5 - $level} {incr bit} {
+        set place [expr {($place << 1) | (($j >> $bit) & 1)}]
+    }
+    expr {(1 << $level) * $place + (1 << ($level - 1)) - 1}
+}
+
+# tap strip along y with its contacts and metal1
+proc tie_strip {kind x0 x1 y} {
+    lassign [expr {$kind eq "ptap" ? "psd psc" : "nsd nsc"}] diff contact
+    rect $contact [expr {$x0 + 0.3}] [expr {$y - 0.085}] [expr {$x1 - 0.3}] [expr {$y + 0.085}]
+    rect $diff    $x0 [expr {$y - 0.085}] $x1 [expr {$y + 0.085}]
+    rect li       $x0 [expr {$y - 0.085}] $x1 [expr {$y + 0.085}]
+    rect mcon     [expr {$x0 + 0.3}] [expr {$y - 0.085}] [expr {$x1 - 0.3}] [expr {$y + 0.085}]
+    rect metal1   [expr {$x0 + 0.24}] [expr {$y - 0.115}] [expr {$x1 - 0.24}] [expr {$y + 0.115}]
+}
+
+# heights in a group from its ptap strip: gate contacts, the edge of the NMOS side, ntap
+# strip, well
+proc group_rows {base wn wp} {
+    set gate_n [expr {$base + 0.71 + $wn}]
+    set gate_p [expr {$gate_n + 0.75}]
+    set ntap   [expr {$gate_p + 0.755 + $wp}]
+    dict create base $base gate_n $gate_n gate_p $gate_p edge [expr {$gate_n + 0.375}] ntap $ntap \
+        well [expr {$gate_p - 0.18}] top [expr {$ntap + 0.385}]
+}
+
+# One column's NMOS and PMOS with their gate jogs and stripe vias; returns the stripe centres
+# and the stripes' inner ends. With inner set, the right stripes take their vias at the inner
+# ends, so that a tap line on the left stripes and the node line on the right overlap only
+# across the gates.
+proc gate_column {name x rows types wn wp {inner 0}} {
+    lassign $types ntype ptype lp
+    set gate_n [dict get $rows gate_n]
+    set gate_p [dict get $rows gate_p]
+    place sky130_fd_pr__$ntype ${name}n $x [expr {$gate_n - $wn / 2 - 0.12}] \
+        w $wn l 0.15 nf 1 guard 0 topc 1 botc 0
+    place sky130_fd_pr__$ptype ${name}p $x [expr {$gate_p + $wp / 2 + 0.225}] \
+        w $wp l $lp nf 1 guard 0 topc 1 botc 0
+    select cell ${name}p
+    upsidedown
+    select clear
+    rect metal1 [expr {$x - 0.155}] [expr {$gate_n - 0.115}] [expr {$x + 0.79}] [expr {$gate_n + 0.115}]
+    rect metal1 [expr {$x - 0.155}] [expr {$gate_p - 0.115}] [expr {$x + 1.22}] [expr {$gate_p + 0.115}]
+    via via1 [expr {$x + 0.65}] $gate_n
+    via via1 [expr {$x + 1.08}] $gate_p
+    set stripe_n [expr {$gate_n - 0.275 - $wn / 2}]
+    set stripe_p [expr {$gate_p + 0.32 + $wp / 2}]
+    set top_n    [expr {$stripe_n + max(0.0, $wn / 2 - 0.45)}]
+    set bottom_p [expr {$stripe_p - max(0.0, $wp / 2 - 0.45)}]
+    set offset [expr {($lp + 0.29) / 2}]
+    via via1 [expr {$x + 0.22}] [expr {$inner ? $top_n : $stripe_n}]
+    via via1 [expr {$x + $offset}] [expr {$inner ? $bottom_p : $stripe_p}]
+    list $stripe_n $stripe_p $offset $top_n $bottom_p
+}
+
+# metal2 line over all the heights given
+proc column_line {x args} {
+    wire metal2 0.28 $x [tcl::mathfunc::min {*}$args] $x [tcl::mathfunc::max {*}$args]
+}
+
+# a column line onto its track: key is tree,group,net
+proc tree_land {key x y args} {
+    global tree_ends tree_y
+    column_line $x $y {*}$args
+    via via2 $x $y
+    lappend tree_ends($key) $x
+    set tree_y($key) $y
+}
+
 proc draw_vtoi {} {
-    global channel ends
-    # floor plan: rails, the switch row, the two rows' tie lines and capacitors
-    set width    138.0
-    set vss      0.5
-    set vdd      95.5
-    set switch_y 25.12
-    set ground   40.8
-    set supply   86.4
+    global channel ends tree_ends tree_y vtoi
+    set width 138.0
+    set vss   0.5
+
+    # ------------------------------------------------------------------------
+    # Floor plan
+    # ------------------------------------------------------------------------
+    # switch and inverter devices: NMOS, PMOS, PMOS length, NMOS width, PMOS width
+    set kind(force)    {nfet_01v8_lvt pfet_01v8_lvt 0.35 16.0 16.0}
+    set kind(sense)    {nfet_01v8_lvt pfet_01v8_lvt 0.35 0.42 0.42}
+    set kind(inverter) {nfet_01v8     pfet_01v8     0.15 0.42 0.84}
+
+    # The sense tree lies below the string as a level-0 group beside the taps and a group of
+    # levels 1 to 4 below it. Its lower gate tracks run down towards the VSS rail; between
+    # the groups lie the upper nodes, the sixteen level-0 nodes and the gate tracks of bit 4.
+    # The force tree is one band above the string, level 0 at the taps and levels 1 to 4
+    # with the inverters to their left.
+    lassign [lrange $kind(sense) 3 4] wn wp
+    set sense_edge [expr {max(7.63, 1.5 + 0.71 + $wn + 0.375)}]
+    set rows(sense,1) [group_rows [expr {$sense_edge - 1.085 - $wn}] $wn $wp]
+    set rows(sense,0) [group_rows [expr {$sense_edge + 18.1}] $wn $wp]
+    set rset_y [expr {max([dict get $rows(sense,0) top] + 0.5, 18.06) + 4.345}]
+    lassign [lrange $kind(force) 3 4] wn wp
+    set rows(force,0) [group_rows [expr {$rset_y + 4.345 + 0.585}] $wn $wp]
+    set tracks_top [dict get $rows(force,0) top]
+
+    # everything above the trees moves up with them
+    set lift [expr {ceil(max(0.0, $tracks_top + 1.8 - 40.8) * 10) / 10.0}]
+    set vtoi(lift) $lift
+    set vdd      [expr {95.5 + $lift}]
+    set ground   [expr {40.8 + $lift}]
+    set supply   [expr {86.4 + $lift}]
+    set cap_y    [expr {78.6 + $lift}]
     set cascodes [expr {$supply - 5.84}]
-    set jog      81.0
-    set cap_y    78.6
+    set jog      [expr {81.0 + $lift}]
 
     # Where a rising and a falling drop share an x, the falling one's track lies higher:
-    # diode_fb over gate_p, diode_z over FB, turn over Z.
-    set channel(F)        51.2
-    set channel(vbn_on)   51.2
-    set channel(FB)       52.0
-    set channel(en_n)     52.0
-    set channel(O)        52.8
-    set channel(vbp_on)   52.8
-    set channel(Z)        53.6
-    set channel(gate_p)   54.4
-    set channel(diode_z)  55.2
-    set channel(turn)     56.0
-    set channel(diode_fb) 56.8
-    set channel(gate_n)   57.6
-    set channel(bias_a)   58.4
-    set channel(bias_b)   59.2
-    set channel(VBN)      60.0
-    set channel(VBP)      60.8
-    set channel(EN)       61.6
+    # diode_fb over gate_p, diode_z over diode_fb, turn over Z and diode_z. FB is F in the
+    # DDTA, so XM1A's gate lands on F's track. Z's track, which F follows, lies nearest F,
+    # and O's further off.
+    array set channel {
+        F        51.2
+        en_n     52.0
+        Z        52.8
+        vbp_on   52.8
+        O        53.6
+        gate_p   54.4
+        diode_fb 55.2
+        diode_z  56.0
+        turn     56.8
+        gate_n   57.6
+        bias_a   58.4
+        bias_b   59.2
+        VBN      60.0
+        VBP      60.8
+        EN       61.6
+        sense    62.4
+        VCM      63.2
+        vbn_tail 64.0
+    }
+    foreach net [array names channel] {
+        set channel($net) [expr {$channel($net) + $lift}]
+    }
 
-    # Three tap tracks fit between the Rset's heads and the switch row. The gate tracks
-    # run over the switch fingers, which carry no metal3.
-    set channel(r53) 9.1
-    set channel(r67) 9.1
-    set channel(r37) 9.9
-    set channel(r61) 9.9
-    set channel(r65) 10.7
-    set channel(VCM) 10.7
+    # Tree tracks: gate tracks on the NMOS side, node tracks over the PMOS rows. Every force
+    # level-0 node crosses to the left part, so each takes a track of its own. The force gate
+    # tracks lie just under the gates, which keeps the gate lines short beside the tap straps.
+    set edge [dict get $rows(force,0) edge]
+    set k 0
+    foreach name {T0 t0_n T1 t1_n T2 t2_n T3 t3_n T4 t4_n} {
+        set track(force,0,$name) [expr {[dict get $rows(force,0) gate_n] - 0.6 - 0.8 * $k}]
+        incr k
+    }
+    set k 0
+    foreach name {node1 node2 node3 root} {
+        set track(force,0,$name) [expr {$edge + 0.5 + 0.8 * $k}]
+        set track(sense,1,$name) [expr {$sense_edge + 0.5 + 0.8 * $k}]
+        incr k
+    }
+    for {set j 0} {$j < 16} {incr j} {
+        set track(force,0,node0_$j) [expr {$edge + 0.5 + 0.8 * ($j + 4)}]
+        set track(sense,1,node0_$j) [expr {$sense_edge + 0.5 + 0.8 * ($j + 4)}]
+    }
+    set track(sense,0,T4)   [expr {$sense_edge + 16.5}]
+    set track(sense,0,t4_n) [expr {$sense_edge + 17.3}]
+    foreach name {T0 t0_n T1 t1_n T2 t2_n T3 t3_n} k {0 1 2 3 4 5 6 7} {
+        set track(sense,1,$name) [expr {$sense_edge - 0.5 - 0.8 * $k}]
+    }
 
-    set channel(T0) 34.4
-    set channel(T1) 35.2
-    set channel(T2) 36.0
-    set channel(T3) 36.8
-    set channel(T4) 37.6
-
-    # Rset: 68 units in series between two dummies. F and VCM sit on bottom heads, which puts
-    # every tap, all odd, on a top junction.
-    set rset [res xrset 67.0 4.55 3.225 70]
+    # ------------------------------------------------------------------------
+    # Rset
+    # ------------------------------------------------------------------------
+    # 68 units in series between two dummies. F sits on a bottom head, so odd taps lie on top
+    # junctions and even ones on bottom junctions; r68 is the last unit's bottom head.
+    set rset [res xrset 67.0 $rset_y 3.225 70]
     set bodies [dict get $rset bodies]
     set head(top)    [dict get $rset top]
     set head(bottom) [dict get $rset bottom]
@@ -838,125 +1057,260 @@ proc draw_vtoi {} {
         set y [expr {$k % 2 ? $head(top) : $head(bottom)}]
         wire metal1 0.5 [lindex $bodies $k] $y [lindex $bodies [expr {$k + 1}]] $y
     }
+    wire metal1 0.5 [lindex $bodies 68] $head(bottom) [expr {[column_x 31] - 0.22}] $head(bottom)
 
-    # dummies to VSS
+    # dummies and the guard to VSS, the right one onto the trees' VSS line
+    set vss_x  134.3
+    set vdd_x  136.9
     set rset_guard [dict get $rset guard]
     foreach y [list $head(top) $head(bottom)] {
         wire metal1 0.5 $rset_guard $y [lindex $bodies 0] $y
     }
     set last [lindex $bodies 69]
     wire metal1 0.5 $last $head(bottom) $last $head(top)
-    via via1 $last $head(bottom)
-    drop $last $head(bottom) $vss
-    stack $rset_guard $vss 1 3
+    wire metal1 0.5 $last $head(bottom) $vss_x $head(bottom)
+    via via1 $vss_x $head(bottom)
+    via via1 $rset_guard $head(bottom)
+    drop $rset_guard $head(bottom) $vss
 
-    # ends and taps
-    via via1 [lindex $bodies 1] $head(bottom)
-    land F [lindex $bodies 1] $head(bottom)
-    via via1 [lindex $bodies 68] $head(bottom)
-    land VCM [lindex $bodies 68] $head(bottom)
-    foreach k {37 53 61 65 67} {
-        set x [expr {([lindex $bodies $k] + [lindex $bodies [expr {$k + 1}]]) / 2}]
-        via via1 $x $head(top)
-        land r$k $x $head(top)
+    # F rises on metal4, further off the substrate than metal2
+    set x [lindex $bodies 1]
+    stack $x $head(bottom) 1 4
+    wire metal4 0.3 $x $head(bottom) $x $channel(F)
+    via via3 $x $channel(F)
+    lappend ends(F) $x
+
+    # ------------------------------------------------------------------------
+    # Tap trees
+    # ------------------------------------------------------------------------
+    # Level 0: each tap's strap on the left stripes of both trees, the pair's node on the right.
+    # Both stop at the gates, as a tap line beside its node line over the whole switch put
+    # 8 fF between them on every tap.
+    foreach tree {force sense} prefix {fa sa} {
+        lassign $kind($tree) ntype ptype lp wn wp
+        set rows_here $rows($tree,0)
+        for {set i 0} {$i < 32} {incr i} {
+            set x [column_x $i]
+            set stripes($tree,$i) [gate_column x${prefix}0_$i $x $rows_here [list $ntype $ptype $lp] $wn $wp 1]
+            lassign $stripes($tree,$i) stripe_n stripe_p offset top_n bottom_p
+            via via1 [expr {$x - $offset}] $bottom_p
+            via via1 [expr {$x - 0.22}] $stripe_n
+            lassign [expr {$i >= 16 ? "T4 t4_n" : "t4_n T4"}] gate_n gate_p
+            tree_land $tree,0,$gate_n [expr {$x + 0.65}] $track($tree,0,$gate_n) [dict get $rows_here gate_n]
+            tree_land $tree,0,$gate_p [expr {$x + 1.08}] $track($tree,0,$gate_p) [dict get $rows_here gate_p]
+            set group [expr {$tree eq "force" ? 0 : 1}]
+            tree_land $tree,$group,${prefix}0_[expr {$i % 16}] [expr {$x + 0.22}] \
+                $track($tree,$group,node0_[expr {$i % 16}]) $top_n $bottom_p
+        }
+    }
+    for {set i 0} {$i < 32} {incr i} {
+        set k [expr {37 + $i}]
+        set x [expr {[column_x $i] - 0.22}]
+        via via1 $x [expr {$k % 2 ? $head(top) : $head(bottom)}]
+        column_line $x {*}[lrange $stripes(force,$i) 0 0] {*}[lrange $stripes(force,$i) 4 4] \
+            {*}[lrange $stripes(sense,$i) 0 0] {*}[lrange $stripes(sense,$i) 4 4]
     }
 
-    # segment switches in a row of their own above the Rset, 19.58 apart for the 1.27
-    # between wells on different nets; drain, body and gate each onto its track
-    set x 49.68
-    set gaps {}
-    foreach {name drain body gate stripe} {
-        xm45 r37 r53 T4 25
-        xm46 r53 r61 T3 1
-        xm47 r61 r65 T2 1
-        xm48 r65 r67 T1 1
-        xm49 r67 VCM T0 1
-    } {
-        set switch [mos sky130_fd_pr__pfet_01v8_lvt $name $x $switch_y 0 w 26 l 0.35 nf 26]
-        mos_tie $switch
-        mos_strap $switch 1
-        land $drain [lindex [dict get $switch stripes] $stripe] [expr {[dict get $switch near] + 0.1}]
-        set body_x [expr {[lindex [dict get $switch stripes] end] + 0.28}]
-        via via1 $body_x [dict get $switch guard]
-        land $body $body_x [dict get $switch guard]
-        lassign [mos_gate $switch] gate_x gate_y
-        land $gate $gate_x $gate_y
-        lappend gaps [expr {$x + 9.79}]
-        set x [expr {$x + 19.58}]
+    # Levels 1 to 4: the force tree's slots are columns -32 to -1, the sense tree's its
+    # level-0 columns. The input takes the left stripe, whose line rises to the sense tree's
+    # level-0 nodes clear of the lines coming down from level 0.
+    foreach tree {force sense} prefix {fa sa} root {VCM sense} group {0 1} shift {-32 0} {
+        lassign $kind($tree) ntype ptype lp wn wp
+        set rows_here $rows($tree,$group)
+        for {set level 1} {$level <= 4} {incr level} {
+            set nodes [expr {16 >> $level}]
+            for {set j 0} {$j < 2 * $nodes} {incr j} {
+                set x [column_x [expr {[tree_slot $level $j] + $shift}]]
+                set pair [gate_column x${prefix}${level}_$j $x $rows_here [list $ntype $ptype $lp] $wn $wp]
+                lassign $pair stripe_n stripe_p offset
+                via via1 [expr {$x - $offset}] $stripe_p
+                via via1 [expr {$x - 0.22}] $stripe_n
+                set input  ${prefix}[expr {$level - 1}]_$j
+                set output [expr {$level == 4 ? $root : "${prefix}${level}_[expr {$j % $nodes}]"}]
+                set class  [expr {$level == 4 ? "root" : "node$level"}]
+                set from   [expr {$level == 1 ? "node0_$j" : "node[expr {$level - 1}]"}]
+                tree_land $tree,$group,$input [expr {$x - 0.22}] $track($tree,$group,$from) $stripe_n $stripe_p
+                tree_land $tree,$group,$output [expr {$x + 0.22}] $track($tree,$group,$class) $stripe_n $stripe_p
+                set bit [expr {4 - $level}]
+                lassign [expr {$j >= $nodes ? "T$bit t${bit}_n" : "t${bit}_n T$bit"}] gate_n gate_p
+                tree_land $tree,$group,$gate_n [expr {$x + 0.65}] $track($tree,$group,$gate_n) \
+                    [dict get $rows_here gate_n]
+                tree_land $tree,$group,$gate_p [expr {$x + 1.08}] $track($tree,$group,$gate_p) \
+                    [dict get $rows_here gate_p]
+            }
+        }
     }
 
-    # lower row: Rset mirror, class-AB stack, loop pair and tail, fold, enable
+    # inverters in the force band's free slots and left of it
+    lassign $kind(inverter) ntype ptype lp wn wp
+    set rows_here $rows(force,0)
+    foreach bit {0 1 2 3 4} column {-1 -17 -33 -34 -35} {
+        set x [column_x $column]
+        lassign [gate_column xminv$bit $x $rows_here [list $ntype $ptype $lp] $wn $wp] stripe_n stripe_p
+        rect metal1 [expr {$x - 0.335}] [dict get $rows_here base] [expr {$x - 0.105}] $stripe_n
+        rect metal1 [expr {$x - 0.335}] $stripe_p [expr {$x - 0.105}] [dict get $rows_here ntap]
+        tree_land force,0,t${bit}_n [expr {$x + 0.22}] $track(force,0,t${bit}_n) $stripe_n $stripe_p
+        tree_land force,0,T$bit [expr {$x + 0.65}] $track(force,0,T$bit) [dict get $rows_here gate_n]
+        tree_land force,0,T$bit [expr {$x + 1.08}] $track(force,0,T$bit) [dict get $rows_here gate_p]
+    }
+
+    # tie strips and wells, VSS and VDD lines at the right end
+    foreach tree {force sense sense} group {0 0 1} left {-35 0 0} {
+        set rows_here $rows($tree,$group)
+        set x0 [expr {[column_x $left] - 1.0}]
+        tie_strip ptap $x0 [expr {$vss_x + 0.3}] [dict get $rows_here base]
+        tie_strip ntap $x0 [expr {$vdd_x + 0.3}] [dict get $rows_here ntap]
+        rect nwell [expr {$x0 - 0.4}] [dict get $rows_here well] [expr {$vdd_x + 0.6}] [dict get $rows_here top]
+        via via1 $vss_x [dict get $rows_here base]
+        via via1 $vdd_x [dict get $rows_here ntap]
+    }
+    # The force switches reach 16 um from their tap strips, past the 15 um latch-up limit: a tap
+    # strip in li runs between every two columns, ntap up from the PMOS and ptap down from the
+    # NMOS, the latter short of the gate contacts.
+    set rows_here $rows(force,0)
+    set well_low [expr {[dict get $rows_here gate_p] + 0.32}]
+    set well_high [dict get $rows_here ntap]
+    set substrate_low [dict get $rows_here base]
+    set substrate_high [expr {[dict get $rows_here gate_n] - 0.575}]
+    for {set i -35} {$i < 32} {incr i} {
+        set x [expr {[column_x $i] + 0.945}]
+        foreach {contact diffusion y0 y1} [list nsc nsd $well_low $well_high psc psd $substrate_low $substrate_high] {
+            rect $contact   [expr {$x - 0.085}] [expr {$y0 + 0.3}] [expr {$x + 0.085}] [expr {$y1 - 0.3}]
+            rect $diffusion [expr {$x - 0.085}] $y0 [expr {$x + 0.085}] $y1
+            rect li         [expr {$x - 0.085}] $y0 [expr {$x + 0.085}] $y1
+        }
+    }
+    column_line $vss_x $vss [dict get $rows(force,0) base]
+    via via2 $vss_x $vss
+    set vdd_top [expr {$tracks_top + 0.3}]
+    column_line $vdd_x [dict get $rows(sense,1) ntap] $vdd_top
+    stack $vdd_x $vdd_top 2 4
+
+    # gate lines from the force band down to the sense groups
+    set x 61.6
+    foreach net {T4 t4_n T0 t0_n T1 t1_n T2 t2_n T3 t3_n} group {0 0 1 1 1 1 1 1 1 1} {
+        wire metal4 0.3 $x $tree_y(sense,$group,$net) $x $tree_y(force,0,$net)
+        via via3 $x $tree_y(sense,$group,$net)
+        via via3 $x $tree_y(force,0,$net)
+        lappend tree_ends(sense,$group,$net) $x
+        lappend tree_ends(force,0,$net) $x
+        set x [expr {$x - 0.8}]
+    }
+
+    # trim bits and VCM at the right edge
+    foreach net {T0 T1 T2 T3 T4 VCM} {
+        set key force,0,$net
+        lappend tree_ends($key) [expr {$width - 0.23}]
+        set vtoi($net) $tree_y($key)
+        pin metal3 $net [expr {$width - 0.5}] [expr {$tree_y($key) - 0.23}] $width [expr {$tree_y($key) + 0.23}]
+    }
+
+    # sense and VCM up to the loop pair B
+    foreach net {sense VCM} x {53.6 63.2} key {sense,1,sense force,0,VCM} {
+        wire metal4 0.3 $x $tree_y($key) $x $channel($net)
+        via via3 $x $tree_y($key)
+        via via3 $x $channel($net)
+        lappend tree_ends($key) $x
+        lappend ends($net) $x
+    }
+
+    foreach key [lsort [array names tree_ends]] {
+        track $tree_y($key) [tcl::mathfunc::min {*}$tree_ends($key)] [tcl::mathfunc::max {*}$tree_ends($key)]
+    }
+
+    # ------------------------------------------------------------------------
+    # Rows of the loop
+    # ------------------------------------------------------------------------
+    # lower row: Rset sinks interdigitated between dummies and their cascodes, class-AB stack
+    # between dummies, loop pairs about their tails, fold, enable
     set edge 4.5
-    set m28 [mos_row nfet_01v8_lvt xm28 [advance edge 4   1 0]    $ground 0 w 8 l 4]
-    set m30 [mos_row nfet_01v8_lvt xm30 [advance edge 0.5 1 0.53] $ground 0 w 8 l 0.5]
-    set m29 [mos_row nfet_01v8_lvt xm29 [advance edge 4   1 0.53] $ground 0 w 8 l 4]
+    set sink(xmsd0) [mos_row nfet_01v8_lvt xmsd0 [advance edge 2 1 0] $ground 0 w 8 l 2]
+    foreach name {xm28a xm29a xm29b xm28b xmsd1} {
+        set sink($name) [mos_row nfet_01v8_lvt $name [advance edge 2 1 0.53] $ground 0 w 8 l 2]
+    }
     set m31 [mos_row nfet_01v8_lvt xm31 [advance edge 0.5 1 0.53] $ground 0 w 8 l 0.5]
-    set m21 [mos_row nfet_01v8_lvt xm21 [advance edge 4   2 0.53] $ground 0 w 8 l 4 nf 2]
+    set m30 [mos_row nfet_01v8_lvt xm30 [advance edge 0.5 1 0.53] $ground 0 w 8 l 0.5]
+    set sink(xmsd2) [mos_row nfet_01v8_lvt xmsd2 [advance edge 2 1 0.53] $ground 0 w 8 l 2]
+    set m21 [mos_row nfet_01v8_lvt xm21 [advance edge 2   4 0.53] $ground 0 w 8 l 2 nf 4]
+    set sink(xmsd3) [mos_row nfet_01v8_lvt xmsd3 [advance edge 2 1 0.53] $ground 0 w 8 l 2]
     set m22 [mos_row nfet_01v8_lvt xm22 [advance edge 1   4 0.03] $ground 0 w 2 l 1 nf 4]
     set m17 [mos_row nfet_01v8_lvt xm17 [advance edge 1   1 0.53] $ground 0 w 2 l 1]
-    set m1  [mos_row nfet_01v8_lvt xm1  [advance edge 1   1 0.03] $ground 0 w 8 l 1]
-    set m2  [mos_row nfet_01v8_lvt xm2  [advance edge 1   1 0.53] $ground 0 w 8 l 1]
-    set m3  [mos_row nfet_01v8     xm3  [advance edge 2   1 0.03] $ground 0 w 2 l 2]
-    set m20 [mos_row nfet_01v8     xm20 [advance edge 2   1 0.53] $ground 0 w 2 l 2]
+    set m1a [mos_row nfet_01v8_lvt xm1a [advance edge 1   1 0.03] $ground 0 w 8 l 1]
+    set m2a [mos_row nfet_01v8_lvt xm2a [advance edge 1   1 0.53] $ground 0 w 8 l 1]
+    set m3a [mos_row nfet_01v8     xm3a [advance edge 2   2 0.03] $ground 0 w 8 l 2   nf 2]
+    set m45 [mos_row nfet_01v8     xm45 [advance edge 2   2 0.53] $ground 0 w 8 l 2   nf 2]
+    set m3b [mos_row nfet_01v8     xm3b [advance edge 2   2 0.53] $ground 0 w 8 l 2   nf 2]
+    set m2b [mos_row nfet_01v8_lvt xm2b [advance edge 1   1 0.03] $ground 0 w 8 l 1]
+    set m1b [mos_row nfet_01v8_lvt xm1b [advance edge 1   1 0.53] $ground 0 w 8 l 1]
+    set m20 [mos_row nfet_01v8     xm20 [advance edge 2   2 0.03] $ground 0 w 8 l 2   nf 2]
     set m12 [mos_row nfet_01v8_lvt xm12 [advance edge 1   1 0.03] $ground 0 w 3 l 1]
-    set m13 [mos_row nfet_01v8     xm13 [advance edge 0.5 1 0.03] $ground 0 w 4 l 0.5]
+    set m13 [mos_row nfet_01v8_lvt xm13 [advance edge 0.5 2 0.03] $ground 0 w 8 l 0.5 nf 2]
     set m14 [mos_row nfet_01v8_lvt xm14 [advance edge 1   2 0.03] $ground 0 w 3 l 1 nf 2]
-    set m15 [mos_row nfet_01v8     xm15 [advance edge 0.5 2 0.03] $ground 0 w 4 l 0.5 nf 2]
+    set m15 [mos_row nfet_01v8     xm15 [advance edge 0.5 4 0.03] $ground 0 w 8 l 0.5 nf 4]
 
     # enable group: the taller XM43, the other PMOS, the NMOS, each well kind 0.4 apart
     set m43 [mos_row pfet_01v8 xm43 [advance edge 0.15 1 -0.4] $ground 0 w 0.84 l 0.15]
     foreach name {xm35 xm36 xm38 xm39 xm40} overlap {0.03 0.53 0.53 0.53 0.53} {
         set enable($name) [mos_row pfet_01v8 $name [advance edge 0.15 1 $overlap] $ground 0 w 0.42 l 0.15]
     }
-    foreach name {xm44 xm34 xm32 xm33 xm37 xm41 xm42} overlap {-0.4 0.53 0.53 0.53 0.53 0.53 0.53} {
+    foreach name {xm44 xm34 xm37 xm41 xm42} overlap {-0.4 0.53 0.53 0.53 0.53} {
         set enable($name) [mos_row nfet_01v8 $name [advance edge 0.15 1 $overlap] $ground 0 w 0.42 l 0.15]
     }
 
     # lower row ties
-    foreach device [list $m28 $m29 $m21 $m3 $m20 $m12 $m14 $m43] {
+    foreach device [list $sink(xm28a) $sink(xm29a) $sink(xm29b) $sink(xm28b) $m21 $m3a $m45 $m3b $m20 \
+            $m12 $m14 $m43] {
         mos_tie $device
     }
-    foreach name {xm35 xm36 xm38 xm39 xm40 xm44 xm33 xm37 xm41 xm42} {
+    foreach name {xmsd0 xmsd1 xmsd2 xmsd3} {
+        mos_dummy $sink($name)
+    }
+    foreach name {xm35 xm36 xm38 xm39 xm40 xm44 xm37 xm41 xm42} {
         mos_tie $enable($name)
     }
-    foreach {first last} [list $m28 $m15 $m43 $enable(xm40) $enable(xm44) $enable(xm42)] {
+    foreach {first last} [list $sink(xmsd0) $m15 $m43 $enable(xm40) $enable(xm44) $enable(xm42)] {
         tie_line $first $last
     }
-    # Past XM29 the drops to VSS pass between the switch wells, the only way down.
-    foreach x [list [dict get $m28 x] [dict get $m29 x] [lindex $gaps 0] [lindex $gaps 1]] {
-        via via1 $x $ground
-        drop $x $ground $vss
-    }
+    # The force band leaves one way down, left of it; the enable group's VSS comes from
+    # XC3's plate strip.
+    rect metal1 2.46 [expr {$ground - 0.16}] [dict get $sink(xmsd0) x] [expr {$ground + 0.16}]
+    via via1 2.6 $ground
+    drop 2.6 $ground $vss
 
-    # enable PMOS tie line up to VDD
+    # The enable PMOS tie line takes VDD from the force tree's ntap strip below: a riser to the
+    # rail would cross XC3's VSS strap.
     set x [dict get $m43 x]
-    stack $x $ground 1 4
-    wire metal4 0.5 $x $ground $x $vdd
-    via via3 $x $vdd
+    set ntap [dict get $rows(force,0) ntap]
+    via via1 $x $ground
+    via via1 $x $ntap
+    column_line $x $ntap $ground
 
     # lower row gates
-    foreach {device net} [list $m28 gate_n $m29 gate_n $m30 VBN $m31 VBN $m1 FB $m2 Z $m3 vbn_on \
-            $m12 turn $m13 VBN $m14 turn $m15 VBN $m43 EN $enable(xm35) EN $enable(xm44) EN \
-            $enable(xm33) en_n] {
+    foreach {device net} [list $sink(xm28a) gate_n $m30 VBN $m31 VBN $m1a F $m2a Z $m1b VCM $m2b sense \
+            $m3a vbn_tail $m20 vbn_tail $m12 turn $m13 VBN $m14 turn $m15 VBN $m43 EN $enable(xm35) EN \
+            $enable(xm44) EN $enable(xm37) en_n] {
         lassign [mos_gate $device] x y
         land $net $x $y
     }
-    gate_bar $m3 [dict get $m3 x] [gate_end $m20]
+    gate_bar $sink(xm28a) [dict get $sink(xm28a) x] [gate_end $sink(xm28b)]
+    gate_bar $m3a [dict get $m3a x] [gate_end $m3b]
+    mos_diode $m45
     gate_bar $enable(xm35) [dict get $enable(xm35) x] [gate_end $enable(xm40)]
-    gate_bar $enable(xm44) [dict get $enable(xm44) x] [gate_end $enable(xm32)]
-    gate_bar $enable(xm33) [dict get $enable(xm33) x] [gate_end $enable(xm42)]
+    gate_bar $enable(xm44) [dict get $enable(xm44) x] [gate_end $enable(xm34)]
+    gate_bar $enable(xm37) [dict get $enable(xm37) x] [gate_end $enable(xm42)]
 
     # lower row drains
-    foreach {device parity part net} [list $m30 1 full F $m31 1 full O $m17 0 full gate_n \
-            $m17 1 full gate_p $m1 1 far diode_fb $m2 1 far diode_z $m20 1 full bias_a \
-            $m13 1 full turn $m15 1 far gate_n $m43 1 full en_n] {
+    foreach {device parity part net} [list $m30 1 far F $m31 1 far O $m17 0 full gate_n \
+            $m17 1 full gate_p $m1a 1 far diode_fb $m2a 1 far diode_z $m1b 1 far diode_fb \
+            $m2b 1 far diode_z $m20 1 full bias_a \
+            $m13 1 far turn $m15 1 far gate_n $m43 1 full en_n] {
         lassign [mos_strap $device $parity $part] x y
         land $net $x $y
     }
     # A strap on a 0.42 um column is shorter than one via: each takes a single via1.
     foreach {name stripe net} {xm35 1 vbp_on xm36 1 gate_p xm38 1 diode_fb xm39 1 diode_z
-            xm40 1 bias_a xm44 1 en_n xm34 0 vbp_on xm34 1 VBP xm32 0 vbn_on xm32 1 VBN
-            xm33 1 vbn_on xm37 1 gate_n xm41 1 turn xm42 1 bias_b} {
+            xm40 1 bias_a xm44 1 en_n xm34 0 vbp_on xm34 1 VBP xm37 1 gate_n xm41 1 turn
+            xm42 1 bias_b} {
         set device $enable($name)
         set x [lindex [dict get $device stripes] $stripe]
         set y [expr {([dict get $device near] + [dict get $device far]) / 2}]
@@ -964,10 +1318,21 @@ proc draw_vtoi {} {
         land $net $x $y
     }
 
+    # sink drains: F fingers on the near half, O fingers on the far half, out to the cascodes
+    foreach {side part first last cascode} [list f near xm28a xm28b $m30 o far xm29a xm29b $m31] {
+        foreach name [list $first $last] {
+            mos_strap $sink($name) 1 $part
+        }
+        set device $sink($first)
+        set middle [expr {([dict get $device near] + [dict get $device far]) / 2}]
+        set y [expr {([dict get $device $part] + $middle) / 2}]
+        mos_strap $cascode 0 $part
+        wire metal2 0.28 [lindex [dict get $device stripes] 1] $y [lindex [dict get $cascode stripes] 0] $y
+    }
+
     # cascode sources
-    bridge $m28 $m30
-    bridge $m29 $m31
     bridge $m12 $m13
+    mos_strap $m13 0 near
 
     # stack_n, bias_b
     mos_diode $m21
@@ -980,36 +1345,45 @@ proc draw_vtoi {} {
     via via1 $x [dict get $m22 gate]
     land bias_b $x [dict get $m22 gate]
 
-    # ota_tail and pull_down
-    mos_strap $m1 0 near
-    mos_strap $m2 0 near
-    mos_strap $m3 1
+    # tails and pull_down
+    foreach device [list $m1a $m2a $m2b $m1b] {
+        mos_strap $device 0 near
+    }
+    mos_strap $m3a 1
+    mos_strap $m3b 1
     mos_strap $m14 1
     mos_strap $m15 0 near
     set y [expr {$ground + 1.5}]
-    wire metal2 0.28 [lindex [dict get $m1 stripes] 0] $y [lindex [dict get $m3 stripes] 1] $y
+    wire metal2 0.28 [lindex [dict get $m1a stripes] 0] $y [lindex [dict get $m3a stripes] 1] $y
+    wire metal2 0.28 [lindex [dict get $m3b stripes] 1] $y [lindex [dict get $m1b stripes] 0] $y
     wire metal2 0.28 [lindex [dict get $m14 stripes] 1] $y [lindex [dict get $m15 stripes] 0] $y
 
-    # upper row: Rset mirror and class-AB stack, loop amplifier loads over their cascodes
+    # upper row: Rset mirror interdigitated between dummies and its cascodes, class-AB stack
+    # between dummies, loop amplifier loads over their cascodes
     set edge 0.6
-    set m24 [mos_row pfet_01v8_lvt xm24 [advance edge 4   1 0]    $supply 1 w 16 l 4]
-    set m26 [mos_row pfet_01v8     xm26 [advance edge 0.5 1 0.53] $supply 1 w 16 l 0.5]
-    set m25 [mos_row pfet_01v8_lvt xm25 [advance edge 4   1 0.53] $supply 1 w 16 l 4]
+    set mirror(xmmd0) [mos_row pfet_01v8_lvt xmmd0 [advance edge 2 1 0] $supply 1 w 16 l 2]
+    foreach name {xm24a xm25a xm25b xm24b xmmd1} {
+        set mirror($name) [mos_row pfet_01v8_lvt $name [advance edge 2 1 0.53] $supply 1 w 16 l 2]
+    }
     set m27 [mos_row pfet_01v8     xm27 [advance edge 0.5 1 0.53] $supply 1 w 16 l 0.5]
-    set m18 [mos_row pfet_01v8_lvt xm18 [advance edge 4   2 0.53] $supply 1 w 16 l 4 nf 2]
+    set m26 [mos_row pfet_01v8     xm26 [advance edge 0.5 1 0.53] $supply 1 w 16 l 0.5]
+    set mirror(xmmd2) [mos_row pfet_01v8_lvt xmmd2 [advance edge 2 1 0.53] $supply 1 w 16 l 2]
+    set m18 [mos_row pfet_01v8_lvt xm18 [advance edge 2   4 0.53] $supply 1 w 16 l 2 nf 4]
+    set mirror(xmmd3) [mos_row pfet_01v8_lvt xmmd3 [advance edge 2 1 0.53] $supply 1 w 16 l 2]
     set m19 [mos_row pfet_01v8_lvt xm19 [advance edge 0.5 4 0.03] $supply 1 w 8 l 0.5 nf 4]
     set m16 [mos_row pfet_01v8_lvt xm16 [advance edge 0.5 1 0.53] $supply 1 w 8 l 0.5]
     set m8  [mos_row pfet_01v8_lvt xm8  [advance edge 1   2 0.03] $supply 1 w 4 l 1 nf 2]
-    set m4  [mos_row pfet_01v8_lvt xm4  [advance edge 1   1 0.53] $supply 1 w 4 l 1]
-    set m6  [mos_row pfet_01v8_lvt xm6  [advance edge 1   1 0.53] $supply 1 w 4 l 1]
-    set m10 [mos_row pfet_01v8_lvt xm10 [advance edge 1   1 0.53] $supply 1 w 4 l 1]
-    set m23 [mos_row pfet_01v8     xm23 [advance edge 2   1 0.53] $supply 1 w 4 l 2]
+    set m4  [mos_row pfet_01v8_lvt xm4  [advance edge 1   2 0.53] $supply 1 w 4 l 1 nf 2]
+    set m6  [mos_row pfet_01v8_lvt xm6  [advance edge 1   2 0.53] $supply 1 w 4 l 1 nf 2]
+    set m10 [mos_row pfet_01v8_lvt xm10 [advance edge 1   1 0.03] $supply 1 w 4 l 1]
+    set m23 [mos_row pfet_01v8     xm23 [advance edge 2   1 0.03] $supply 1 w 4 l 2]
+    set m46 [mos_row pfet_01v8     xm46 [advance edge 2   1 0.53] $supply 1 w 4 l 2]
 
     # XM9's outer source lies under XM8's drain.
     set edge [expr {[dict get $m8 x] + 0.79 - 1.625}]
     set m9  [mos_row pfet_01v8 xm9  [advance edge 0.5 2 0]    $cascodes 1 w 4 l 0.5 nf 2]
-    set m5  [mos_row pfet_01v8 xm5  [advance edge 0.5 1 0.53] $cascodes 1 w 4 l 0.5]
-    set m7  [mos_row pfet_01v8 xm7  [advance edge 0.5 1 0.53] $cascodes 1 w 4 l 0.5]
+    set m5  [mos_row pfet_01v8 xm5  [advance edge 0.5 2 0.53] $cascodes 1 w 4 l 0.5 nf 2]
+    set m7  [mos_row pfet_01v8 xm7  [advance edge 0.5 2 0.53] $cascodes 1 w 4 l 0.5 nf 2]
     set m11 [mos_row pfet_01v8 xm11 [advance edge 0.5 1 0.53] $cascodes 1 w 4 l 0.5]
 
     # Fill the notch between the stack's well and the cascodes': it is under the nwell spacing.
@@ -1017,17 +1391,21 @@ proc draw_vtoi {} {
         [expr {[dict get $m9 x] - 1.4}] [expr {$cascodes + 0.4}]
 
     # upper row ties
-    foreach device [list $m24 $m25 $m18 $m8 $m4 $m6 $m10 $m23] {
+    foreach device [list $mirror(xm24a) $mirror(xm25a) $mirror(xm25b) $mirror(xm24b) $m18 $m8 $m4 $m6 \
+            $m10 $m23 $m46] {
         mos_tie $device
     }
+    foreach name {xmmd0 xmmd1 xmmd2 xmmd3} {
+        mos_dummy $mirror($name)
+    }
     tie_line $m9 $m11
-    tie_line $m24 $m23
+    tie_line $mirror(xmmd0) $m46
 
     # VDD strap, stacked off XM18's centre, which is its drain
-    rect metal3 [expr {[dict get $m24 x] - [dict get $m24 half_width]}] [expr {$supply - 0.5}] \
-        [expr {[dict get $m23 x] + [dict get $m23 half_width]}] [expr {$supply + 0.5}]
-    foreach x [list [dict get $m24 x] [dict get $m25 x] [expr {[dict get $m18 x] - 2.0}] [dict get $m16 x] \
-            [dict get $m4 x] [dict get $m10 x] [dict get $m23 x]] {
+    rect metal3 [expr {[dict get $mirror(xmmd0) x] - [dict get $mirror(xmmd0) half_width]}] [expr {$supply - 0.5}] \
+        [expr {[dict get $m46 x] + [dict get $m46 half_width]}] [expr {$supply + 0.5}]
+    foreach x [list [dict get $mirror(xmmd0) x] [dict get $mirror(xm25a) x] [dict get $mirror(xmmd1) x] \
+            [expr {[dict get $m18 x] - 2.0}] [dict get $m16 x] [dict get $m10 x] [dict get $m23 x] [dict get $m46 x]] {
         stack $x $supply 1 3
     }
 
@@ -1037,13 +1415,15 @@ proc draw_vtoi {} {
     }
 
     # upper row gates
-    foreach {device net} [list $m24 gate_p $m25 gate_p $m26 VBP $m27 VBP $m8 diode_fb $m9 VBP \
+    foreach {device net} [list $mirror(xm24a) gate_p $m26 VBP $m27 VBP $m8 diode_fb $m9 VBP \
             $m23 vbp_on] {
         lassign [mos_gate $device] x y
         land $net $x $y
     }
+    gate_bar $mirror(xm24a) [dict get $mirror(xm24a) x] [gate_end $mirror(xm24b)]
     gate_bar $m8 [dict get $m8 x] [gate_end $m4]
     gate_bar $m9 [dict get $m9 x] [gate_end $m11]
+    gate_bar $m23 [dict get $m23 x] [gate_end $m46]
 
     # diode_z leaves its bar beyond XM10, clear of the cascodes
     set x [expr {[dict get $m10 x] + 1.17}]
@@ -1052,16 +1432,26 @@ proc draw_vtoi {} {
     land diode_z $x [dict get $m10 gate]
 
     # upper row drains
-    foreach {device parity part net} [list $m26 1 full F $m27 1 full O $m16 0 near gate_p \
-            $m16 1 far gate_n $m19 1 far bias_a $m9 1 far gate_p $m5 1 full diode_fb \
-            $m7 1 full diode_z $m11 1 full turn $m23 1 full bias_b] {
+    foreach {device parity part net} [list $m26 1 far F $m27 1 far O $m16 0 near gate_p \
+            $m16 1 far gate_n $m19 1 far bias_a $m9 1 far gate_p $m5 1 far diode_fb \
+            $m7 1 far diode_z $m11 1 full turn $m23 1 full bias_b $m46 1 full vbn_tail] {
         lassign [mos_strap $device $parity $part] x y
         land $net $x $y
     }
 
+    # mirror drains as the sinks'
+    foreach {side part first last cascode} [list f near xm24a xm24b $m26 o far xm25a xm25b $m27] {
+        foreach name [list $first $last] {
+            mos_strap $mirror($name) 1 $part
+        }
+        set device $mirror($first)
+        set middle [expr {([dict get $device near] + [dict get $device far]) / 2}]
+        set y [expr {([dict get $device $part] + $middle) / 2}]
+        mos_strap $cascode 0 $part
+        wire metal2 0.28 [lindex [dict get $device stripes] 1] $y [lindex [dict get $cascode stripes] 0] $y
+    }
+
     # cascode sources
-    bridge $m24 $m26
-    bridge $m25 $m27
     foreach {load lower} [list $m8 $m9 $m4 $m5 $m6 $m7 $m10 $m11] {
         lassign [mos_strap $load 1] drain_x drain_y
         set source_x [lindex [dict get $lower stripes] 0]
@@ -1079,44 +1469,61 @@ proc draw_vtoi {} {
     set y [expr {$supply - 2.5}]
     wire metal2 0.28 $stack_x $y [lindex [dict get $m19 stripes] 0] $y
 
-    # compensation: series resistors beside the two plates
-    set centre(c3) 88.51
-    set centre(c2) 121.57
-    set comp [res xrcomp 69.48 $cap_y 24 2]
-    mim xc3 $centre(c3) $cap_y 30 30
-    set c2 [mim xc2 $centre(c2) $cap_y 30 30]
-    lassign [dict get $comp bodies] comp_p comp_n
-    set top [dict get $comp top]
-    foreach {x net} [list $comp_p gate_p $comp_n gate_n] {
-        via via1 $x [dict get $comp bottom]
-        land $net $x [dict get $comp bottom]
+    # Compensation: each 48 um resistor is two 24 um units joined at their bottom heads, its
+    # gate end and its plate end on top heads, beside the two plates.
+    set plate_size 21.2
+    set half [expr {$plate_size / 2}]
+    set centre(c2) [expr {137.5 - $half - 0.93}]
+    set centre(c3) [expr {$centre(c2) - $plate_size - 3.06}]
+    set comp [res xrcomp [expr {$centre(c3) - $half - 5.55}] $cap_y 24 4]
+    mim xc3 $centre(c3) $cap_y $plate_size $plate_size
+    set c2 [mim xc2 $centre(c2) $cap_y $plate_size $plate_size]
+    lassign [dict get $comp bodies] comp_p end_p end_n comp_n
+    set top    [dict get $comp top]
+    set bottom [dict get $comp bottom]
+    foreach {x0 x1} [list $comp_p $end_p $end_n $comp_n] {
+        wire metal1 0.5 $x0 $bottom $x1 $bottom
+    }
+    foreach {x net} [list $end_p gate_p $end_n gate_n] {
+        via via1 $x $top
+        land $net $x $top
+    }
+    foreach x [list $comp_p $comp_n] {
         stack $x $top 1 4
     }
-    wire metal4 0.5 $comp_n $top [expr {$centre(c3) - 15.0}] $top
-    set over [expr {[dict get $c2 top] + 0.6}]
+    wire metal4 0.5 $comp_n $top $centre(c3) $top
+    wire metal4 0.5 $centre(c3) $top $centre(c3) [expr {$cap_y + $half - 0.9}]
+    set over [expr {$top + 1.0}]
     wire metal4 0.5 $comp_p $top $comp_p $over
     wire metal4 0.5 $comp_p $over $centre(c2) $over
-    wire metal4 0.5 $centre(c2) $over $centre(c2) [expr {[dict get $c2 plate] - 0.5}]
+    wire metal4 0.5 $centre(c2) $over $centre(c2) [expr {$cap_y + $half - 0.9}]
 
     # Each bottom plate's metal4 strip lies 0.26 inside its cell box: XC3's runs down to VSS,
     # which the resistors' guard joins below the plate, and XC2's up to VDD.
     foreach cap {c3 c2} {
-        set strip($cap) [expr {$centre($cap) + 15.67}]
+        set strip($cap) [expr {$centre($cap) + $half + 0.67}]
     }
-    set under [expr {$cap_y - 15.9}]
-    wire metal4 0.48 $strip(c3) [expr {$cap_y - 15.0}] $strip(c3) $vss
+    # The guard's stack sits on its left side, above the channel tracks that pass under the resistor.
+    set under [expr {$cap_y - 13.25}]
+    wire metal4 0.48 $strip(c3) [expr {$cap_y - $half}] $strip(c3) $vss
     via via3 $strip(c3) $vss
     set x [dict get $comp guard]
-    wire metal1 0.23 $x $under $x [expr {$under + 1.6}]
     stack $x $under 1 4
     wire metal4 0.5 $x $under $strip(c3) $under
-    wire metal4 0.48 $strip(c2) [expr {$cap_y + 15.0}] $strip(c2) $vdd
+    wire metal4 0.48 $strip(c2) [expr {$cap_y + $half}] $strip(c2) $vdd
     via via3 $strip(c2) $vdd
 
-    # lead capacitor left of the switch row: O into its top plate, Z into its bottom plate's strip
+    # XC2's strip also feeds the trees' VDD line, XC3's the enable group's tie line
+    wire metal4 0.48 $strip(c2) [expr {$cap_y - $half}] $strip(c2) $vdd_top
+    wire metal4 0.48 $strip(c2) $vdd_top $vdd_x $vdd_top
+    set x [dict get $enable(xm42) x]
+    stack $x $ground 1 4
+    wire metal4 0.48 $strip(c3) $ground $x $ground
+
+    # lead capacitor under the string's far end: O into its top plate, Z into its bottom plate's strip
     set lead   13.7
     set lead_x 24.0
-    set c1 [mim xc1 $lead_x 31.0 $lead $lead]
+    set c1 [mim xc1 $lead_x 10.0 $lead $lead]
     set plate(c1) [expr {$lead_x + $lead / 2 - 1.23}]
     set strip(c1) [expr {$lead_x + $lead / 2 + 0.67}]
     foreach {net x wire_width reach} [list O $plate(c1) 0.5 0.5 Z $strip(c1) 0.48 0.2] {
@@ -1132,14 +1539,9 @@ proc draw_vtoi {} {
     # ports
     pin metal3 VDD 0 [expr {$vdd - 0.5}] 1.0 [expr {$vdd + 0.5}]
     pin metal3 VSS 0 [expr {$vss - 0.5}] 1.0 [expr {$vss + 0.5}]
-    foreach net {F FB O Z VBN VBP EN} {
+    foreach net {F O Z VBN VBP EN} {
         lappend ends($net) 0.23
         pin metal3 $net 0 [expr {$channel($net) - 0.23}] 0.5 [expr {$channel($net) + 0.23}]
-    }
-    foreach net {VCM T0 T1 T2 T3 T4} {
-        lappend ends($net) [expr {$width - 0.23}]
-        pin metal3 $net [expr {$width - 0.5}] [expr {$channel($net) - 0.23}] $width \
-            [expr {$channel($net) + 0.23}]
     }
 
     # tracks
@@ -1264,6 +1666,16 @@ proc bus {y x0 x1} {
     rect metal5 $x0 [expr {$y - 0.8}] $x1 [expr {$y + 0.8}]
 }
 
+proc strap {x y0 y1} {
+    rect metal4 [expr {$x - 0.5}] $y0 [expr {$x + 0.5}] $y1
+}
+
+# supply rail of a leaf up to a metal5 strap
+proc tap_strap {x y} {
+    via via3 $x $y
+    via4 $x $y
+}
+
 proc via4 {x y} {
     rect metal5 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
     rect via4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
@@ -1277,13 +1689,14 @@ proc join {y x0 x1} {
 
 # floor plan: the V-to-I along the bottom, input, class-AB and follower above,
 # with a channel on the left and one between each pair of upper leaves
+set lift         $vtoi(lift)
 set channel_left 12.0
-set row          102.0
+set row          [expr {102.0 + $lift}]
 set vi_x         $channel_left
 set in_x         $channel_left
 set ab_x         [expr {$in_x + 62.79 + 8.0}]
 set fo_x         [expr {$ab_x + 30.5 + 8.0}]
-set right        [expr {$fo_x + 32.13}]
+set right        [expr {$fo_x + 37.0}]
 set top          [expr {$row + 47.08}]
 
 leaf ramuf_ddta_vtoi     $vi_x 0
@@ -1300,12 +1713,12 @@ set vi_right [expr {$vi_x + 138.0}]
 # Supplies
 # ----------------------------------------------------------------------------
 # VSS on metal4 at x 1 and VDD at x 3 in the left channel
-line 1.0 0.0 [expr {$row + 1.0}]
-line 3.0 95.0 [expr {$row + 44.52}]
+strap 1.0 0.0 [expr {$row + 1.3}]
+strap 3.0 [expr {95.0 + $lift}] [expr {$row + 44.82}]
 join 0.5 $vi_x 1.0
-join 95.5 $vi_x 3.0
+join [expr {95.5 + $lift}] $vi_x 3.0
 rect metal3 1.0 0.0 $vi_x 1.0
-rect metal3 3.0 95.0 $vi_x 96.0
+rect metal3 3.0 [expr {95.0 + $lift}] $vi_x [expr {96.0 + $lift}]
 rect metal3 1.0 $row $in_x [expr {$row + 1.0}]
 via via3 1.0 [expr {$row + 0.5}]
 rect metal3 3.0 [expr {$row + 43.52}] $in_x [expr {$row + 44.52}]
@@ -1315,21 +1728,40 @@ via via3 3.0 [expr {$row + 44.02}]
 rect metal3 $in_right $row $ab_x [expr {$row + 1.0}]
 rect metal3 $ab_right $row 119.7 [expr {$row + 1.0}]
 via via3 119.5 [expr {$row + 0.5}]
-line 119.5 $row [expr {$row + 23.67}]
+strap 119.5 $row [expr {$row + 23.67}]
 rect metal3 119.3 [expr {$row + 22.67}] $fo_x [expr {$row + 23.67}]
 via via3 119.5 [expr {$row + 23.17}]
 
 # VDD rails of the upper leaves
 rect metal3 $in_right [expr {$row + 43.52}] 78.2 [expr {$row + 44.52}]
 via via3 78.0 [expr {$row + 44.02}]
-line 78.0 [expr {$row + 40.5}] [expr {$row + 44.52}]
+strap 78.0 [expr {$row + 40.5}] [expr {$row + 44.52}]
 rect metal3 77.8 [expr {$row + 40.5}] $ab_x [expr {$row + 41.5}]
 via via3 78.0 [expr {$row + 41.0}]
 rect metal3 $ab_right [expr {$row + 40.5}] 114.7 [expr {$row + 41.5}]
 via via3 114.5 [expr {$row + 41.0}]
-line 114.5 [expr {$row + 40.5}] [expr {$row + 47.08}]
+strap 114.5 [expr {$row + 40.5}] [expr {$row + 47.08}]
 rect metal3 114.3 [expr {$row + 46.08}] [expr {$fo_x + 1.5}] [expr {$row + 47.08}]
 via via3 114.5 [expr {$row + 46.58}]
+
+# Metal5 straps over the upper leaves' rails, so that no leaf hangs on the rails of another
+set strap_vss [expr {$row + 0.5}]
+set strap_vdd [expr {$row + 44.02}]
+bus $strap_vss 0.5 120.0
+bus $strap_vdd 2.5 115.0
+foreach x {1.0 119.5} {
+    via4 $x $strap_vss
+}
+foreach x {3.0 78.0 114.5} {
+    via4 $x $strap_vdd
+}
+foreach offset {6.0 20.0 34.0 48.0 60.0} {
+    tap_strap [expr {$in_x + $offset}] $strap_vss
+    tap_strap [expr {$in_x + $offset}] $strap_vdd
+}
+foreach offset {3.0 15.0 27.0} {
+    tap_strap [expr {$ab_x + $offset}] $strap_vss
+}
 
 # ----------------------------------------------------------------------------
 # Between input and class-AB
@@ -1340,7 +1772,6 @@ set vbp_x   79.0
 set vbn_x   80.5
 set gap_vbn [expr {$row - 3.6}]
 set gap_vbp [expr {$row - 2.6}]
-set bus_vbn [expr {$row + 17.1}]
 
 line $o1_x  [expr {$row + 9.6}]  [expr {$row + 31.6}]
 join [expr {$row + 9.6}]  $in_right $o1_x
@@ -1354,7 +1785,7 @@ line $vbp_x $gap_vbp [expr {$row + 36.62}]
 join [expr {$row + 36.62}] $in_right $vbp_x
 join [expr {$row + 34.8}]  $ab_x     $vbp_x
 
-line $vbn_x $gap_vbn $bus_vbn
+line $vbn_x $gap_vbn [expr {$row + 11.4}]
 join [expr {$row + 11.4}] $in_right $vbn_x
 join [expr {$row + 9.4}]  $ab_x     $vbn_x
 
@@ -1363,33 +1794,34 @@ join [expr {$row + 9.4}]  $ab_x     $vbn_x
 # ----------------------------------------------------------------------------
 join $gap_vbn 8.0 $vbn_x
 via via3 8.0 $gap_vbn
-line 8.0 60.0 $gap_vbn
-join 60.0 $vi_x 8.0
+line 8.0 [expr {60.0 + $lift}] $gap_vbn
+join [expr {60.0 + $lift}] $vi_x 8.0
 
 join $gap_vbp 10.0 $vbp_x
 via via3 10.0 $gap_vbp
-line 10.0 60.8 $gap_vbp
-join 60.8 $vi_x 10.0
+line 10.0 [expr {60.8 + $lift}] $gap_vbp
+join [expr {60.8 + $lift}] $vi_x 10.0
 
-# VBN across the class-AB to the follower
-via4 $vbn_x $bus_vbn
-bus $bus_vbn $vbn_x 117.5
-via4 117.5 $bus_vbn
-line 117.5 $bus_vbn [expr {$row + 27.4}]
+# VBN under the class-AB to the follower, clear of its Miller capacitor
+stub $gap_vbn $vbn_x 117.5
+via via3 117.5 $gap_vbn
+line 117.5 $gap_vbn [expr {$row + 27.4}]
 join [expr {$row + 27.4}] [expr {$fo_x + 0.27}] 117.5
 
 # ----------------------------------------------------------------------------
 # Z to the follower, the V-to-I and the feedback input
 # ----------------------------------------------------------------------------
-set z_y [expr {$row + 30.0}]
-join $z_y $ab_right 116.0
+# The bus runs in the gap under the upper leaves: over the input MIMs it would
+# couple z into both gates.
+set z_y [expr {$row - 5.2}]
+join [expr {$row + 30.0}] $ab_right 116.0
 line 116.0 $z_y [expr {$row + 37.6}]
 join [expr {$row + 37.6}] [expr {$fo_x + 0.27}] 116.0
 via4 116.0 $z_y
 bus $z_y 0.0 116.0
 via4 6.0 $z_y
-line 6.0 53.6 $z_y
-join 53.6 $vi_x 6.0
+line 6.0 [expr {52.8 + $lift}] [expr {$row + 13.63}]
+join [expr {52.8 + $lift}] $vi_x 6.0
 join [expr {$row + 13.63}] $in_x 6.0
 
 # ----------------------------------------------------------------------------
@@ -1405,33 +1837,23 @@ via via3 $out_x $w_y
 via4 $out_x $w_y
 
 # ----------------------------------------------------------------------------
-# V-to-I loop, F to FB
-# ----------------------------------------------------------------------------
-join 51.2 $vi_x 11.0
-join 52.0 $vi_x 11.0
-line 11.0 51.2 52.0
-
-# ----------------------------------------------------------------------------
 # Ports
 # ----------------------------------------------------------------------------
 # signals on the left and right edges, supplies on the channel lines
-pin metal3 O    0.0 52.57 $vi_x 53.03
-pin metal3 VBP  0.0 60.57 10.0 61.03
-pin metal3 EN   0.0 61.37 $vi_x 61.83
+pin metal3 O    0.0 [expr {53.37 + $lift}] $vi_x [expr {53.83 + $lift}]
+pin metal3 VBP  0.0 [expr {60.57 + $lift}] 10.0 [expr {61.03 + $lift}]
+pin metal3 EN   0.0 [expr {61.37 + $lift}] $vi_x [expr {61.83 + $lift}]
 pin metal3 Y3   0.0 [expr {$row + 1.37}]  $in_x [expr {$row + 1.83}]
 pin metal2 RSTN 0.0 [expr {$row + 21.76}] $in_x [expr {$row + 22.76}]
 pin metal3 Y1   0.0 [expr {$row + 30.39}] $in_x [expr {$row + 31.39}]
 pin metal3 Y2   0.0 [expr {$row + 42.69}] $in_x [expr {$row + 43.15}]
 pin metal5 Z    0.0 [expr {$z_y - 0.8}] 1.6 [expr {$z_y + 0.8}]
 pin metal5 W    [expr {$right - 1.6}] [expr {$w_y - 0.8}] $right [expr {$w_y + 0.8}]
-pin metal3 VCM  $vi_right 10.47 $right 10.93
-set bit 0
-foreach y {34.4 35.2 36.0 36.8 37.6} {
-    pin metal3 T$bit $vi_right [expr {$y - 0.23}] $right [expr {$y + 0.23}]
-    incr bit
+foreach net {VCM T0 T1 T2 T3 T4} {
+    pin metal3 $net $vi_right [expr {$vtoi($net) - 0.23}] $right [expr {$vtoi($net) + 0.23}]
 }
-pin metal4 VSS 0.85 0.0 1.15 2.0
-pin metal4 VDD 2.85 [expr {$row + 42.5}] 3.15 [expr {$row + 44.52}]
+pin metal4 VSS 0.5 0.0 1.5 2.0
+pin metal4 VDD 2.5 [expr {$row + 42.5}] 3.5 [expr {$row + 44.52}]
 
 gds write ramuf_ddta.gds
 
