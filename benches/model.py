@@ -18,6 +18,7 @@ from ramuf import model
 from ramuf.ngspice import run_ngspice
 from ramuf.spicedata import read_log_values, read_wrdata
 from ramuf.trim import TRIM_TEMP_C, TRIM_VDD
+from ramuf.worst import highest
 from trimmed import ROW, SimulatedDie, trim_die
 
 CODES          = range(32)
@@ -29,11 +30,11 @@ THD_FREQ_HZ    = 10e3
 THD_TEMPS      = (-40.0, 27.0, 105.0)
 THD_WINDOW     = (100e-6, 4)  # the thd bench's settling time and periods
 NOISE_TEMP     = 105.0
-SWEEP_V        = 0.45        # ramp of y1 about VCM, as model_ddta.inc shapes it
+SWEEP_V        = 0.35        # ramp of y1 about VCM, as model_ddta.inc shapes it
 RAMP_RISE_S    = (30e-6, 80e-6)
 RAMP_STEP_S    = 0.1e-6
 RAMP_END_S     = 105e-6
-FIT_V          = 0.40        # span of the polynomial fit
+FIT_V          = 0.33        # span of the polynomial fit
 FIT_ORDER      = 7
 
 # Yield study
@@ -755,7 +756,7 @@ def main() -> int:
         "trim_q":            q_own,
         "trim_code":         own_record.final_code,
         "lp_noise_uvrms":    noise_uvrms,
-        "lp_thd_pct":        max(thd.values()),
+        "lp_thd_pct":        highest((f"{temp:g} C", value) for temp, value in thd.items()).value,
     }
     for thd_temp, value in thd.items():
         figures[f"lp_thd_{thd_temp:g}c_pct".replace("-", "m")] = value

@@ -23,7 +23,12 @@ are MIM capacitors shunted by pseudo-resistors, and its tail is a flipped
 voltage follower. A DDTA gives ``z = y1 - y2 + y3`` about VCM, a buffered copy
 ``w`` of z on the pin, and an output current ``o = (z - VCM)/Rset``. Every Rset
 is ``(37 + code)`` equal units of res_high_po, so one code scales fo and leaves
-Q alone.
+Q alone. The trim network is transmission gates on a tapped string: F drives
+the top of a string of 68 units, a force tree of transmission gates returns
+the tap ``37 + code`` units down to VCM, and a sense tree reads that tap for
+the V-to-I loop, which holds ``V(F) - V(tap) = V(z) - VCM``. The trees sit near
+VCM and carry no current in the sensed path, so neither their resistance nor
+their capacitance enters Rset or F.
 
 The features are listed below.
 
@@ -192,13 +197,14 @@ ss at 1.62 V and -40 C with high resistors and capacitors, and ff at 1.98 V and
 105 C with low resistors and capacitors. Rows that name other temperatures run
 at the corner's process and supply and at each temperature given. Unless a row
 says otherwise, VIN is driven through 1 kohm, VCM through 100 ohm, every output
-is loaded by 5 pF and 1 Mohm, and the code is 12.
+is loaded by 5 pF and 1 Mohm, and the code is the one that the trim procedure
+(section 5) finds for that die at 27 C and 1.8 V in the same bench.
 
 3.1 Filter
 ----------
 
 The figures below come from ``signoff run signoff/ramuf.toml`` in ``make
-test``, which ended SIGNOFF PASS, with the DDTA and the bias cell as their
+test``, which ended SIGNOFF OPEN (the unmet rows are in section 9), with the DDTA and the bias cell as their
 Magic extractions in all five instances (extracted). Each gives the bench that
 made it, and the tt / ss / ff column is at each corner's own temperature unless
 the condition names others.
@@ -310,6 +316,23 @@ the condition names others.
 
 The supply current is simulated on the extracted cells, which the row's
 schematic condition covers.
+
+The supply rejection comes from an AC run of the trimmed filter with 1 V of
+ripple on VDD and VIN held at VCM (``make psrr``, tt, code 12, extracted). No
+row holds it. The table below gives the ratio of the ripple to the output.
+
+.. list-table::
+   :header-rows: 1
+
+   * - output
+     - 1 kHz
+     - 80 kHz
+   * - LP
+     - 32.8 dB
+     - 33.9 dB
+   * - BP
+     - 65.1 dB
+     - 30.5 dB
 
 3.2 Trim register
 -----------------
@@ -454,10 +477,22 @@ model as its die.
    * - o current against z/Rset of xhp and of xbp
      - 0.99 %
      - the same copies, less the Rset string's own spread
+   * - MOS process, every DDTA of the die together: tracking a1 and a2
+     - @PA@
+     - one DDTA at the kit's ss and ff MOS corners, read as three sigma
+   * - MOS process: first pole of each DDA
+     - @PT@
+     - the same two runs
+   * - MOS process: o current against z/Rset
+     - @PG@
+     - the same two runs
 
-Transistor process is not drawn: the DDTA parameters stay at their typical
-values, and its effect after trim is held by the ``k_ap_spread`` row at the
-corners (section 3.1).
+The MOS process is one normal draw a die, shared by the five DDTAs, that
+moves their tracking, first pole and o current together along the line from
+the kit's ss to its ff corner. Resistors and capacitors keep their own
+process draws, so the MOS draw holds what the trim cannot remove, the BP fo
+over AP crossing ratio that sets the procedure's estimate. The figures above
+are toward ff and come from the same ``model`` run at tt.
 
 6 Power-up, reset and the trim code
 ===================================
@@ -481,13 +516,17 @@ reset, and a stray write cannot change it.
 ========
 
 The DDTA is drawn by one Magic Tcl script (``layout/ramuf_ddta.tcl``) from the
-kit's device generators, and measures 22,872 um2 (153.4 by 149.1 um). The
-same script draws the bias cell, 822 um2. Both pass the kit's KLayout and Magic DRC and LVS
-(``signoff run signoff/ramuf_ddta.toml``). The MI-MOST pair is drawn in common
-centroid with dummies, the four input MIMs as a 2 by 2 array with each gate on
-a diagonal, the Rset units as one row with a dummy at each end, the five
-segment switches in a row of their own just above it, and the follower pair in
-an isolated p-well. The
+kit's device generators, and measures 29,288 um2 (158.3 by 185.0 um). The
+same script draws the bias cell, 822 um2. Both pass the kit's KLayout and Magic
+DRC and LVS (``signoff run signoff/ramuf_ddta.toml``). The MI-MOST pair is
+drawn in common centroid with dummies, the four input MIMs as a 2 by 2 array
+with each gate on a diagonal, and the follower pair in an isolated p-well. The
+Rset string runs as one row of 68 units with a dummy at each end. Each tap
+leaves on its own short strap to its level-0 switches. The force tree stands
+as one band above the string, with level 0 at the taps, and the sense tree
+lies below it. The Rset mirrors, the sinks and the class-AB stacks are interdigitated
+between dummies, the Z and VBN buses keep clear of the input MIMs and the
+Miller capacitor, and metal5 straps feed VDD and VSS to every upper leaf. The
 integrating capacitors are eight 69 by 69 um MIM units at the filter level.
 
 .. image:: layout.png
@@ -520,7 +559,10 @@ evaluated in full, and BP fo and Q are read from them as the benches read
 them. The noise of each DDTA (at z, at w and out of o) is carried to LP
 through the filter's transfer functions and integrated from 1 to 100 kHz.
 The distortion comes from the DDTA's static transfer, read on a slow ramp of
-y1 and fitted by polynomials, in a time-domain solution of the filter.
+y1 and on a common ramp of y1 and y2 and fitted by polynomials, and from the
+conduction of the floating gates' pseudo-resistors, in a time-domain solution
+of the filter. The pair's common mode follows y1, so each DDTA's z takes the
+difference term at y1 - y2 + y3 and the common-mode term at y1.
 
 8.2 Parameters
 --------------
@@ -577,20 +619,28 @@ also holds its own figures to the specification's limits (rows
 9 Known limits
 ==============
 
-The list below gives what is not met or not covered, each with its figure.
+The list below gives what is not met or not covered, each with its figure. The
+first four are rows of ``signoff/pending``, each after three recorded attempts
+(design notes, section 9).
 
-- The closed trim switches take 0.27 % of Rset at code 0 at ss, 1.62 V and
-  -40 C on the capacitance-only extraction (``l5_rset``), within the design
-  budget of 0.3 %, but 0.53 % once the resistance of their wiring is extracted
-  as well (Magic's ``extresist``, run outside the sign-off). Three widths were
-  tried. The model carries the switches in its Rset table, and the trim takes
-  out what the code law loses.
-- The model reads BP Q up to 2.5 % below the transistors (ss); at ff the two
-  agree within 0.2 %.
+- The DDTA's y-to-o phase at the fo of each code spans -0.690 to +0.569
+  degrees over tt, ss and ff against +-0.3 (``ddta_io_phase``). The V-to-I
+  loop's lag grows as the code falls, and one lead capacitor cannot follow it.
+  The filter rows at each corner's trimmed code hold all the same.
+- The capacitance on F reaches 0.270 pF at code 31 at ss against the plan's
+  0.2 pF (``f_capacitance``), 0.197 pF at tt.
+- The least Vds - Vdsat over the DDTA's saturated devices at the signal
+  peaks is -91.4 mV at ff and 105 C, where the class-AB pull-up cascode leaves
+  saturation at the low peak, and at most 42.3 mV elsewhere, against 50 mV
+  (``saturation_margin``).
+- The worst output offset under mismatch exceeds 20 mV: 47.2 mV on the
+  schematic of the drawn DDTA over 10 samples at tt
+  (``output_offset_mismatch``).
+- The current outputs, the current input, the 40 kHz centre and the whole
+  macro's layout are not built yet.
 - THD against amplitude and frequency comes from the model only; the
   transistors were run at 10 kHz and 200 mV.
 - Noise figures come from ``.noise``. The transistors' noise is silent in a
   transient run, and the reset switches are static in normal operation.
-- The yield study draws no transistor process (section 5.2).
 - The kit's DRC deck was not run on the routed trim register, and the flow's
-  own LVS was not run.
+  own LVS was not run. Antenna rules are not run by the sign-off.

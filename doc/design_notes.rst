@@ -470,11 +470,21 @@ prints the steady state, and its agreement row
 (``model_thd_agreement``, inside the thd bench) compares the bench-like
 figure with the transistors at every corner and temperature of the thd row.
 
-8 Open
-======
+7.5 Ramp past the V-to-I's range
+--------------------------------
 
-8.1 Trim switch resistance (open)
----------------------------------
+On the tapped Rset the model bench stopped at tt with a negative V-to-I gain
+from the fit. At -40 C the ramp of y1 to -0.45 V drove z past the V-to-I's
+range: the o current jumped from 10 to 90 uA at the turn of the ramp and
+recovered only 4 us later, at -0.38 V, inside the fit. The ramp now spans
++-0.35 V and the fit +-0.33 V, which covers the largest DDTA input of the
+filter at 200 mV peak with margin and stays clear of the overload.
+
+8 Trim network
+==============
+
+8.1 Segment switch resistance (replaced)
+----------------------------------------
 
 At code 0 the five closed PMOS segment switches took 0.71 % of Rset at tt and
 0.86 % at ss and -40 C, at 1.62 V (``l5_rset``), against the 0.3 % planned; the
@@ -516,3 +526,211 @@ the path through the five switches add about 110 ohm in series, while the
 channels leave the wiring about 12 ohm of the budget. Via arrays and direct
 metal2 links between neighbouring switches would bring it to about 35 ohm by a
 hand count, so 0.3 % with wiring also needs wider switches still.
+
+The segment switches were then replaced by the tapped Rset string of the plan,
+section 3: F drives the top of one 68-unit string, the force tree of
+transmission gates returns the tap ``37 + code`` units down to VCM, and a sense
+tree reads that tap. The switches carry no Rset current in the sense path, so
+their resistance leaves the figure (``l5_rset`` reads 0.0003 % at tt and
+0.0006 % at ss on the extraction, ``signoff sim signoff/ramuf_ddta.toml
+l5_rset``).
+
+8.2 Tree order and the capacitance on F
+---------------------------------------
+
+With the trees selecting the least significant bit at the taps, every other
+tap along the string had its level-0 switch closed, so at code 31 tree nodes
+hung on taps that swing with the signal, and F read 0.40 pF against the
+plan's 0.2 pF (schematic, tt). The trees now select the most significant bit
+at the taps, which keeps the closed level-0 switches within 16 taps of the
+selected one: 0.15 pF at tt on the schematic. In the layout each tap strap
+first ran beside its tree-node line over the whole switch (7.7 fF a tap), F
+rose from the string on metal2, and a feedback track ran beside O. The straps
+now stop at the switch gates, F rises on metal4, and XM1A's gate lands on F's
+own track, which brought F to 0.197 pF at code 31 at tt on the extraction
+(``ddta`` bench).
+
+8.3 Force tree width
+--------------------
+
+One force PMOS of W = 8 um measured 3.3 kohm at ss, 1.62 V and -40 C, so
+five in series took 80 mV and the V-to-I loop latched. The tree went to
+32 um PMOS and 8 um NMOS, and then to 16 um for both halves, which took F
+from 0.219 to 0.180 pF at code 15 at tt (extraction). The drop across the
+tree at the largest Rset current is 5.2 mV at tt and 39.8 mV at ss, 1.62 V,
+-40 C, within the plan's 50 mV (``force_tree_drop``).
+
+8.4 A second operating point of the loop pair
+---------------------------------------------
+
+Widening the differential-difference loop pairs to W = 32 um and L = 0.5 um
+raised the tail's margin at ss from 6 to 41 mV, but the loop then found a
+second operating point with F near VSS at ss, both pairs steered fully in
+opposite directions. Removing the cascodes of the loop's mirrors gave the same
+state. Both were reverted, and the pairs stay at W = 8 um, L = 1 um. A start-up
+transient with F forced low did not find the state with these pairs, but the
+operating-point benches alone cannot exclude it.
+
+8.5 Rset unit length
+--------------------
+
+The kit's resistor generator draws the unit at L = 3.23 um, not the 3.225 um
+of the schematic, which put the extracted Rset 0.113 % high against the
+schematic's units and failed ``l5_rset``. The schematic now gives 3.23 um.
+
+8.6 Headroom bench on the extraction
+------------------------------------
+
+The extraction names devices by number and often swaps drain and source, so
+the first headroom bench found 14 diode-connected devices cut off. The bench
+now finds cut-off devices by their current, orders a series pair by its
+distance from the bulk, and prints each device's nets.
+
+8.7 Headroom repairs
+--------------------
+
+The class-AB XMD6 was a short copy at 0.17 V of drain and carried 0.65 (ss)
+to 1.25 (ff) of MD1's current, so M9's rest current moved with the corner. It
+is now fed by a long-channel half-unit mirror, and M9 rests at 7.8, 10.6 and
+13.9 uA at ss, tt and ff. The follower tail on one VBN unit kept -0.6 mV at
+ss. It now has its own bias at an eighth of the density and keeps 86 mV.
+XM20 followed the wider loop tails to W = 16 um to keep its current.
+
+8.8 Schematic and layout fingers
+--------------------------------
+
+The kit's models give a multi-finger instance another current than the same
+fingers drawn apart, while Magic extracts one device a finger. Every ratioed
+device is now written as repeated nf=1 instances of the drawn finger width.
+With that, one DDTA at tt and code 12 with its inputs at VCM draws 96.74 uA
+on the schematic and 96.75 uA on the extraction, and its worst offset is
+0.122 mV at z on the schematic against -0.291 mV at w on the extraction
+(``ddta`` bench of ``signoff/ramuf_ddta.toml``, tt).
+
+8.9 Layout slips
+----------------
+
+- Two dummies shared one instance name, so the script moved the first one and
+  VBN shorted to gate_n. Every dummy now has its own name.
+- In the shared channel band, metal2 falling from the upper row overlapped
+  metal2 rising from the lower row (compensation resistor to VBN and to the
+  sense node, XM23 to the tail bias). The resistor and the XM10 to XM23
+  spacing moved.
+- The class-AB feed mirror's n-well merged with the private wells of MA and
+  MD2 and shorted two gates to VDD. The mirror sits 1.27 um higher.
+- XM8A's drain via sat on the Miller capacitor's bottom-plate riser, which
+  shorted the feed to W. The drain now leaves on metal1.
+- The follower's tail-bias well stood 3.8 um from the pair's deep n-well
+  against 4.5 um, and 16 um force NMOS fingers broke the latch-up rule
+  (134 errors). The well moved and p-tap strips now stand between the
+  columns.
+
+8.10 k_ap, trim range and lead capacitor on the tapped string
+-------------------------------------------------------------
+
+Each was derived again on the redrawn DDTA from the ``trim`` bench of
+``signoff run signoff/ramuf.toml`` at 27 C and each corner's trimmed code.
+BP fo over the AP crossing reads 1.00415 at tt, 1.00879 at ss and 1.00115 at
+ff, whose middle is 1.0050, within 0.03 % of the 1.0047 in use. One code step
+moves fo by 1.5 to 2.7 %, so ``k_ap`` stays at 1.0047, which leaves the three
+corners at -0.05, +0.41 and -0.35 % (``k_ap_spread``, within 0.5 %).
+
+The procedure finds codes 2, 12 and 27 at ss, tt and ff, as on the previous
+DDTA, because the string keeps its 68 units and the tap of code 0 at 37 units.
+That leaves two codes, about 5 % of fo, at the slow end and four, about 6 %,
+at the fast end for mismatch, so the trim range stays at 37 to 68 units.
+
+XC1 (13.7 by 13.7 um, O to Z), which gives the phase lead, stays as drawn. With it the
+y-to-o phase at tt runs from -0.46 degrees at code 0 to +0.47 degrees at code
+31, centred over the code range, so a larger or smaller lead moves one end
+further out (section 9.1).
+
+9 Open
+======
+
+9.1 Y-to-o phase over the code (open)
+-------------------------------------
+
+The DDTA's y-to-o phase at the fo of each code (``ddta_io_phase``, every code
+0 to 31) spans -0.455 to +0.468 degrees at tt and reaches +0.569 degrees at
+ss (extraction) and -0.664 degrees at ff (schematic), against +-0.3. The
+V-to-I loop's lag grows as 1/Rset squared, which a fixed lead from XC1 cannot
+follow. Three attempts: the compensation halved to 0.45 pF narrowed the spread
+over the code from 0.77 to 0.60 degrees but left 41.6 degrees of loop margin;
+0.65 pF with a zero resistor of L = 64 um gave 0.67 degrees at about 55
+degrees of margin; W = 32 um loop pairs moved code 0 from -0.447 to -0.317
+degrees but gave the second operating point of section 8.4. The force tree
+at 16 um then brought code 31 from 0.398 to 0.368 degrees.
+
+9.2 Capacitance on F at ss (open)
+---------------------------------
+
+At ss the force tree's resistance lifts the selected tap, and the closed
+subtrees' capacitance then shows at F: 0.270 pF at code 31 on the extraction
+against 0.2 pF. The three attempts of sections 8.2 and 8.3 and the wiring
+changes of section 8.2 took it from 0.274 to 0.270 pF at ss, while tt went to
+0.197 pF.
+
+9.3 Saturation margin when hot (open)
+-------------------------------------
+
+The least Vds - Vdsat over the DDTA's saturated devices at both signal peaks
+(``saturation_margin``) is 18.1, 42.3 and 5.2 mV at ss and -40, 27 and 105 C
+on the extraction, and -91.4 mV at ff and 105 C (schematic), where the
+class-AB pull-up cascode XM9A/B leaves saturation at the low peak: at the off
+side, XM24's gate at about 0.26 V cannot hold XM8 and XM9 both saturated.
+Three attempts: the XMD6 feed, the follower tail bias, wider tails and XM20,
+XM15 and XM13 took ss at -40 C from -0.6 to 22.4 mV but left ff at -92 mV;
+W = 32 um loop pairs took the ss tail from 6.3 to 41.3 mV; removing the
+cascodes took ff at 105 C from -92.6 to 7.7 mV. The last two gave the second
+operating point of section 8.4 and were reverted. The input FVF tail XM3 also
+keeps only 4 to 5 mV at ss and 105 C.
+
+9.4 Output offset under mismatch (open)
+---------------------------------------
+
+Under the kit's mismatch model the worst output offset over 10 samples at tt
+is 47.2 mV at AP on the schematic of the drawn DDTA against 20 mV (the function bench, 10 samples), and 30.0 mV at LP on the extraction of the previous DDTA; ``output_offset_mismatch`` prints the extraction's figure. The
+DC of x1 and x2 is set where the o currents of xhp and xbp are zero, so at LP
+the V-to-I offsets of xhp and xbp add to the input offsets of the four DDAs on
+the path, and at AP the V-to-I offset of xbp counts twice. A 1 mV source in
+series with each gate of one DDTA in turn (154 devices, tt, code 13, schematic)
+with the kit's Pelgrom coefficients gave 19.1 mV of sigma at LP and 24.1 mV at
+AP. The V-to-I loop amplifier's mirrors hold 64 % of AP's variance, the
+MI-MOST pair 12 %, the loop pairs 10 % and the Rset mirrors 9 %.
+
+Three attempts, each on the schematic at tt with the same 10 samples (the
+function bench, one run a sample):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 50 45
+
+   * - attempt
+     - sizes
+     - worst offset and cost
+   * - 0
+     - as drawn
+     - 47.2 mV (AP), 4 of 10 samples over 20 mV
+   * - 1
+     - MI-MOST pair W = 40 um, L = 1 um with 1 pF input capacitors (gate
+       division 0.486), V-to-I loop pairs W = 16 um, L = 2 um, every loop
+       mirror at L = 3 um with its W/L kept
+     - 27.6 mV, 5 of 5 responses on every sample, +2,260 um2 of gate and
+       +4,413 um2 of MIM for the filter
+   * - 2
+     - attempt 1 with the Rset mirrors at L = 4 um, the NMOS fold at
+       12/4 um and the pair's current feeds at 8/4 um
+     - 16.8 mV, 5 of 5 responses, supply 374.1 uA, but BS depth -38.0 to
+       -42.9 dB against about -50 dB, and +5,695 um2 of gate
+   * - 3
+     - attempt 2 with the pair at W = 80 um and 1.6 pF, the PMOS loop
+       mirrors at 16/4 um
+     - 8.7 mV on two samples, one of which had BS 1.01 dB off (4 of 5);
+       stopped
+
+Attempt 2 meets the limit on the schematic but was not run through the DDTA's
+own rows (y-to-o phase, F capacitance, loop margin, headroom) or drawn, and
+the larger loop-amplifier gates slow the V-to-I loop, which likely costs the
+notch depth. The function bench runs on the extraction only, because its
+operating-point seed names the extraction's flat gate nodes.

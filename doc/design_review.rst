@@ -335,6 +335,138 @@ outcome.
        ``xbp_trim_reversed`` (the trim bus of xbp in the order of the macro
        pins) moves the model's trimmed fo out of 77.6 to 82.4 kHz.
 
+5 Review of the built filter
+============================
+
+The filter as built (DDTA and bias cell drawn, model, trim register,
+datasheet) was read as at a design review after one run of ``.ci/run`` on a
+clean clone, with operating points on the schematic and the extraction at tt
+and ss, the DDTA's y-to-o phase swept over the code, and deliberate slips in a
+copy of the Python package and of the benches. The findings below give the
+failing case, its severity, the fix taken and the run that covers it, with the
+figure before and after. Before figures are the review's. After figures come
+from ``signoff run`` in ``make test`` (section 9 of the design notes names
+the one-corner runs), on the extraction unless a row says otherwise. Rows
+still open stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 28 32
+
+   * - id
+     - failing case
+     - severity
+     - fix taken
+     - run and figure, before and after
+   * - G1
+     - Every filter bench but trim ran at code 12, which a trimmed ss die
+       (code 2) or ff die (code 27) never takes, so function, noise, THD,
+       stability and the DDTA's phase row were judged away from the
+       product's condition.
+     - high
+     - Every filter bench trims its own die with the production procedure at
+       27 C and 1.8 V, runs its deck at that code, and prints ``code``. The
+       DDTA row sweeps every code at the fo that code gives, and the
+       crossings run prints ``k_ap_error_pct``.
+     - Every filter row prints its code (codes 12, 2 and 27 at tt, ss and ff). ``ddta_io_phase`` at every
+       code: +0.21 degrees at code 12 and -0.33 at code 2 at ss before;
+       -0.690 to +0.569 degrees over tt, ss and ff after (open, design notes, section 9.1).
+   * - G2
+     - Multi-finger instances in the schematic carried another current than
+       the drawn single fingers: V-to-I F to Z 10.8 mV against 0.24 mV, LP
+       and AP offset 20.4 and 20.7 mV against under 0.4 mV, supply 313.0
+       against 319.6 uA.
+     - high
+     - Every ratioed device written as repeated nf=1 instances of the drawn
+       finger width.
+     - ``ddta`` bench at tt, one DDTA: supply 96.74 uA on the schematic
+       against 96.75 uA on the extraction, worst offset 0.122 against
+       0.291 mV.
+   * - G3
+     - At ss, 1.62 V and -40 C XM20 sat in triode, XMD6 halved M9's rest
+       current, and the follower tail kept about 10 mV at the LP and HP
+       peaks. ``r5_headroom`` looked at the input pair alone.
+     - high
+     - XMD6 fed by a long-channel mirror, the follower tail on its own bias,
+       wider loop tails and XM20. ``r5_headroom`` now covers every device
+       meant to be saturated at both signal peaks, with its own row at
+       50 mV.
+     - ``saturation_margin``: XM20 in triode at ss and -40 C before (0.099 V against a Vdsat of 0.145 V, schematic); after, 18.1 to 42.3 mV at ss and tt, but -91.4 mV at ff and 105 C, where the class-AB pull-up cascode XM9 leaves saturation at the low peak (open, design notes, section 9.3).
+   * - G4
+     - The PMOS segment switches took 0.53 % of Rset(0) with their wiring
+       against 0.3 %, put about 2 pF on every tap and 10 pF on each TRIM
+       pin.
+     - medium
+     - A tapped Rset string with force and sense trees of transmission
+       gates (plan, section 3), with a differential-difference loop pair.
+     - ``l5_rset`` (new row, within 0.1 % at codes 0, 12 and 31): 0.53 % with wiring before (segment switches, Magic extresist outside the sign-off); 0.0002 to 0.0006 % after.
+       ``force_tree_drop``: 3.9 to 39.8 mV over the corners, 50 mV allowed. ``vtoi_phase_margin`` at codes 0 and
+       31: 59.9 to 71.5 degrees. ``f_capacitance``: about 2 pF on every tap before; 0.186 to 0.270 pF on F after (open at ss, section 9.2).
+   * - G5
+     - The benches picked their worst cases with their own min and max, so
+       a flipped pick passed every test.
+     - medium
+     - Every worst-case pick goes through the one helper that pytest checks
+       with unequal values in both orders.
+     - pytest ``test_worst.py``; stability, start-up, VCM-last and the model
+       import the helper.
+   * - G6
+     - The noise and supply benches never checked their operating point.
+     - medium
+     - Both refuse a failed operating point.
+     - ``noise`` and ``supply`` stop on a failed operating point, as the
+       others do.
+   * - G7
+     - ``k_ap`` was the middle of the three corners' ratios that then judged
+       it, and no mismatch sample or crossing judged it.
+     - medium
+     - ``k_ap_spread`` also on the 10 mismatch samples, and the crossings
+       print ``k_ap_error_pct``.
+     - ``k_ap_mismatch``: printed over the 10 samples at tt by ``make test``. Crossings: -0.230 to +0.356 % over four
+       crossings (previous DDTA, ``make crossings``).
+   * - G8
+     - The model's THD read 0.003 against 0.022 % at tt and 105 C and 0.046
+       against 0.081 % at ss, with no row comparing them.
+     - medium
+     - The floating gates' conduction and the pair's common mode in the
+       model, and a row on the model's THD over the transistors'.
+     - ``model_thd_agreement`` (0.67 to 1.5): 0.81 at ff and 27 C on the trimmed code (``thd`` bench), and every corner and temperature in ``make test``. Attempts in the design
+       notes, section 7.4.
+   * - G9
+     - The 200 yield draws never varied the MOS process.
+     - low
+     - One die-wide MOS draw along the kit's ss to ff line, and the
+       datasheet says how each spread was obtained.
+     - ``model`` at tt: the 200 draws with the MOS process in ``trim_yield``.
+   * - G10
+     - Rset mirrors without dummies, the Z bus over the input MIMs, the VBN
+       bus over the Miller capacitor, one 0.3 um line of VDD and VSS to each
+       upper leaf.
+     - low
+     - Mirrors and sinks interdigitated between dummies, both buses moved
+       off, metal5 and 1 um metal4 supply straps.
+     - DRC and LVS of ``signoff/ramuf_ddta.toml``: clean.
+   * - G11
+     - The output offset was never simulated under mismatch, and there was
+       no PSRR figure.
+     - low
+     - ``output_offset_mismatch`` on 10 samples; ``make psrr`` gives VDD to
+       LP and BP at 1 and 80 kHz.
+     - ``output_offset_mismatch``: 30.0 mV on the extraction of the previous DDTA and 47.2 mV on the schematic of the drawn one against 20 mV (open, design
+       notes, section 9.4). PSRR in the datasheet, section 3.1.
+   * - G12
+     - The command benches included both the extracted and the schematic
+       DDTA, and the tester's measurement also read BP.
+     - low
+     - One definition of each cell included, and the procedure reads AP
+       alone.
+     - pytest: the tester's decks hold one DDTA; a die at 30 kHz trims.
+   * - G13
+     - Antenna rules are not run, and density only on a finished tile.
+     - low
+     - Taken up with the whole macro drawn (plan, section 8.3).
+     - Pending ``macro_layout``.
+
 6 Review of the plan for the modes, the second centre and the macro
 ===================================================================
 

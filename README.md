@@ -11,6 +11,9 @@ difference transconductance amplifiers (DDTAs) and two grounded MIM integrating
 capacitors. Each DDTA gives `w = y1 - y2 + y3` at a follower output and
 `o = (z - VCM)/Rset` as a current, where Rset is `(37 + code)` units of
 res_high_po. One trim code scales every Rset alike, so Q does not move with it.
+The trim network is transmission gates on a tapped string: F drives the top of
+68 units, a force tree returns the selected tap to VCM, and a sense tree reads
+it for the V-to-I loop, so the switches carry no current in the sensed path.
 
 ## 1 Block diagram
 
@@ -66,8 +69,9 @@ their own temperatures and those the row adds). The model rows come from the
 Python model with its parameters from the same corner's block benches. The
 datasheet, `doc/datasheet.rst`, gives the full characteristics, curves and
 limits. The full list of rows, met and unmet, is printed by `make test`, whose
-last run ended SIGNOFF PASS for both configurations, and unmet rows and parts
-stand in `signoff/pending`.
+last run ended SIGNOFF OPEN for both configurations: every row that fails
+stands in `signoff/pending` with its figure and reason, together with the parts
+not built yet, so neither configuration is signed off.
 
 | figure | value | limit | run |
 |---|---|---|---|
@@ -102,10 +106,19 @@ OpenROAD flow on sky130hd, timed with a 5 % derate at the slow corner
 (ss, 1.60 V, 100 C) and the fast one (ff, 1.95 V, -40 C). The routed register
 has 72 cells, 30 of them taps, in 587 um2.
 
-The drawn DDTA measures 22,872 um2 and the bias cell 822 um2; both
-pass DRC and LVS in `signoff run signoff/ramuf_ddta.toml`, which also holds the
-DDTA's y-to-o phase at 80 kHz (-0.08 to +0.21 degrees over tt, ss and ff against +-0.3) and the bias cell's copy error
-(+5.3 to +7.2 % with the copy's drain at 1.4 V, against +-10 %).
+The drawn DDTA measures 29,288 um2 and the bias cell 822 um2. Both pass DRC
+and LVS in `signoff run signoff/ramuf_ddta.toml`, which also holds the DDTA's
+own rows on the extraction at tt, ss and ff. The table below gives them.
+
+| figure | value | limit | run |
+|---|---|---|---|
+| Rset against (37 + code) units, codes 0, 12 and 31 | 0.0002 to 0.0006 % | 0.1 % | `l5_rset` |
+| force tree drop at the largest Rset current | 3.9 to 39.8 mV (ss) | 50 mV | `l5_rset` |
+| V-to-I loop margin, codes 0 and 31 | 59.9 to 71.5 degrees | 55 degrees | `vtoi_loop` |
+| y-to-o phase at the fo of every code (unmet) | -0.690 to +0.569 degrees | 0.3 degrees | `ddta` |
+| capacitance on F, worst code (unmet at ss) | 0.186 to 0.270 pF | 0.2 pF | `ddta` |
+| least Vds - Vdsat at the signal peaks (unmet) | -91.4 mV (ff, 105 C) to 42.3 mV | 50 mV | `r5_headroom` |
+| bias cell copy error, drain at 1.4 V | +5.3 to +7.2 % | 10 % | `bias` |
 
 ## 4 Getting started
 
