@@ -30,11 +30,11 @@ THD_FREQ_HZ    = 10e3
 THD_TEMPS      = (-40.0, 27.0, 105.0)
 THD_WINDOW     = (100e-6, 4)  # the thd bench's settling time and periods
 NOISE_TEMP     = 105.0
-SWEEP_V        = 0.35        # ramp of y1 about VCM, as model_ddta.inc shapes it
+SWEEP_V        = 0.30        # ramp of y1 about VCM, as model_ddta.inc shapes it
 RAMP_RISE_S    = (30e-6, 80e-6)
 RAMP_STEP_S    = 0.1e-6
 RAMP_END_S     = 105e-6
-FIT_V          = 0.33        # span of the polynomial fit
+FIT_V          = 0.28        # span of the polynomial fit
 FIT_ORDER      = 7
 
 # Yield study

@@ -476,9 +476,10 @@ figure with the transistors at every corner and temperature of the thd row.
 On the tapped Rset the model bench stopped at tt with a negative V-to-I gain
 from the fit. At -40 C the ramp of y1 to -0.45 V drove z past the V-to-I's
 range: the o current jumped from 10 to 90 uA at the turn of the ramp and
-recovered only 4 us later, at -0.38 V, inside the fit. The ramp now spans
-+-0.35 V and the fit +-0.33 V, which covers the largest DDTA input of the
-filter at 200 mV peak with margin and stays clear of the overload.
+recovered only 4 us later, at -0.38 V, inside the fit. At ss, 1.62 V and
+-40 C the overload starts between -0.32 and -0.35 V and lasts 10 us. The ramp
+now spans +-0.30 V and the fit +-0.28 V, which covers the largest DDTA input of
+the filter at 200 mV peak (about 0.22 V) and stays clear of the overload.
 
 8 Trim network
 ==============
