@@ -36,7 +36,7 @@ The features are listed below.
   of its ideal biquad form from 0.2 to 2 fo at every corner.
 - BP fo 80 kHz within 3 % after trim at every process and supply corner, and
   within 12 % over -40 to 105 C with the same code.
-- LP noise of 85 uVrms from 1 to 100 kHz at 105 C, and LP THD at or below
+- LP noise of 101 to 106 uVrms from 1 to 100 kHz at 105 C, and LP THD at or below
   0.16 % at 10 kHz and 200 mV peak.
 - 320 uA from 1.8 V at the typical corner.
 - A synthesisable trim register with a lock, which the system loads from its
@@ -219,23 +219,23 @@ the condition names others.
      - limit
      - bench
    * - outputs matching their ideal form
-     - code 12
+     - trimmed code
      - 5 / 5 / 5 of 5
      - 5
      - function
    * - BP fo, Q
-     - code 12
-     - 80.30 kHz, 1.006 (tt)
+     - trimmed code
+     - 80.46 kHz, 1.008 (tt, code 12)
      - -
      - function
    * - BS depth between 0.9 and 1.1 fo
-     - code 12
-     - -56.3 / -55.3 / -42.5 dB
+     - trimmed code
+     - -52.4 / -33.6 / -44.8 dB
      - -30 dB
      - function
    * - worst output delay against the ideal
-     - code 12
-     - 29.2 / 27.7 / 40.9 ns
+     - trimmed code
+     - 33.4 / 64.6 / 32.5 ns
      - -
      - function
    * - worst output offset from VCM
@@ -250,17 +250,17 @@ the condition names others.
      - trim
    * - trimmed BP fo
      - 27 C, corner supply
-     - 80.30 / 80.34 / 80.12 kHz
+     - 80.46 / 80.54 / 80.14 kHz
      - 77.6 to 82.4 kHz
      - trim
    * - trimmed BP fo
      - -40 C and 105 C, 27 C code
-     - 77.29 to 82.19 kHz
+     - 76.44 to 82.44 kHz
      - 70.4 to 89.6 kHz
      - trim
    * - BP Q at the trimmed code
      - -40, 27, 105 C
-     - 1.000 to 1.022
+     - 1.000 to 1.023
      - 0.9 to 1.1
      - trim
    * - trimmed BP fo and Q, mismatch
@@ -270,7 +270,7 @@ the condition names others.
      - trim
    * - BP fo over the AP crossing against k_ap
      - 27 C
-     - -0.15 / +0.34 / -0.35 %
+     - -0.05 / +0.41 / -0.35 %
      - +-0.5 %
      - trim
    * - LP THD, 10 kHz, 200 mV peak
@@ -280,7 +280,7 @@ the condition names others.
      - thd
    * - LP noise, 1 to 100 kHz
      - 105 C
-     - 85.1 / 83.7 / 83.2 uVrms
+     - 100.7 / 100.7 / 106.2 uVrms
      - 150 uVrms
      - noise
    * - supply current
@@ -443,9 +443,11 @@ memory. One code step moves fo by 1.5 to 2.7 %, and the codes span 0.755 to
 5.2 Yield
 ---------
 
-The model's trim yield is 100 % of 200 draws at tt (``model`` bench, row
-``trim_yield``, in the same run): every draw trimmed to within -1.00 to +1.17 % of 80 kHz at
-27 C, none clamped and none failed the procedure's verification. Each draw is
+The model's trim yield was 100 % of 200 draws at tt on the previous DDTA
+(``model`` bench, row ``trim_yield``): every draw trimmed to within -1.00 to
++1.17 % of 80 kHz at 27 C, none clamped and none failed the procedure's
+verification. The spreads below are from that run, and the MOS process rows
+were added since. Each run of the bench prints its own spreads and yield. Each draw is
 the typical model with its parameters moved by the one-sigma spreads below,
 drawn with a fixed seed and trimmed by the same Python procedure with the
 model as its die.
@@ -478,13 +480,13 @@ model as its die.
      - 0.99 %
      - the same copies, less the Rset string's own spread
    * - MOS process, every DDTA of the die together: tracking a1 and a2
-     - @PA@
+     - printed by the ``model`` bench at tt
      - one DDTA at the kit's ss and ff MOS corners, read as three sigma
    * - MOS process: first pole of each DDA
-     - @PT@
+     - printed by the ``model`` bench at tt
      - the same two runs
    * - MOS process: o current against z/Rset
-     - @PG@
+     - printed by the ``model`` bench at tt
      - the same two runs
 
 The MOS process is one normal draw a die, shared by the five DDTAs, that
@@ -492,7 +494,7 @@ moves their tracking, first pole and o current together along the line from
 the kit's ss to its ff corner. Resistors and capacitors keep their own
 process draws, so the MOS draw holds what the trim cannot remove, the BP fo
 over AP crossing ratio that sets the procedure's estimate. The figures above
-are toward ff and come from the same ``model`` run at tt.
+are toward ff.
 
 6 Power-up, reset and the trim code
 ===================================

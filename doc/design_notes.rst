@@ -641,10 +641,10 @@ DDTA, because the string keeps its 68 units and the tap of code 0 at 37 units.
 That leaves two codes, about 5 % of fo, at the slow end and four, about 6 %,
 at the fast end for mismatch, so the trim range stays at 37 to 68 units.
 
-XC1 (13.7 by 13.7 um, O to Z), which gives the phase lead, stays as drawn. With it the
-y-to-o phase at tt runs from -0.46 degrees at code 0 to +0.47 degrees at code
-31, centred over the code range, so a larger or smaller lead moves one end
-further out (section 9.1).
+XC1 (13.7 by 13.7 um, O to Z), which gives the phase lead, stays as drawn.
+With it the y-to-o phase at tt runs from -0.46 degrees at code 0 to +0.47
+degrees at code 31, centred over the code range, so a larger or smaller lead
+moves one end further out (section 9.1).
 
 9 Open
 ======

@@ -75,18 +75,18 @@ not built yet, so neither configuration is signed off.
 
 | figure | value | limit | run |
 |---|---|---|---|
-| outputs matching their ideal form, code 12 (tt / ss / ff) | 5 / 5 / 5 of 5 | 5 | `function` |
-| BP fo and Q at code 12, tt | 80.30 kHz, 1.006 | - | `function` |
-| BS depth (tt / ss / ff) | -56.3 / -55.3 / -42.5 dB | -30 dB | `function` |
-| worst output delay against the ideal (tt / ss / ff) | 29.2 / 27.7 / 40.9 ns | - | `function` |
+| outputs matching their ideal form at the trimmed code (tt / ss / ff) | 5 / 5 / 5 of 5 | 5 | `function` |
+| BP fo and Q at the trimmed code 12, tt | 80.46 kHz, 1.008 | - | `function` |
+| BS depth (tt / ss / ff) | -52.4 / -33.6 / -44.8 dB | -30 dB | `function` |
+| worst output delay against the ideal (tt / ss / ff) | 33.4 / 64.6 / 32.5 ns | - | `function` |
 | worst output offset from VCM, every corner and temperature | 7.1 mV (ff, 105 C) | 20 mV | `function` |
-| trimmed BP fo, 27 C (tt / ss / ff) | 80.30 / 80.34 / 80.12 kHz | 77.6 to 82.4 kHz | `trim` |
+| trimmed BP fo, 27 C (tt / ss / ff) | 80.46 / 80.54 / 80.14 kHz | 77.6 to 82.4 kHz | `trim` |
 | trimmed code (tt / ss / ff) | 12 / 2 / 27 | 0 to 31 | `trim` |
-| trimmed BP fo over -40 to 105 C | 77.29 (ff, 105 C) to 82.19 kHz (ss, -40 C) | 70.4 to 89.6 kHz | `trim` |
-| BP Q at the trimmed code, every corner and temperature | 1.000 to 1.022 | 0.9 to 1.1 | `trim` |
+| trimmed BP fo over -40 to 105 C | 76.44 (ff, 105 C) to 82.44 kHz (ss, -40 C) | 70.4 to 89.6 kHz | `trim` |
+| BP Q at the trimmed code, every corner and temperature | 1.000 to 1.023 | 0.9 to 1.1 | `trim` |
 | trimmed BP fo and Q, 10 mismatch seeds at tt | 79.14 to 80.37 kHz, 0.995 to 1.012 | as above | `trim` |
 | LP THD, 10 kHz, 200 mV, worst | 0.157 % (ff, 105 C) | 1 % (0.3 % stretch) | `thd` |
-| LP noise, 1 to 100 kHz, 105 C (tt / ss / ff) | 85.1 / 83.7 / 83.2 uVrms | 150 uVrms | `noise` |
+| LP noise, 1 to 100 kHz, 105 C (tt / ss / ff) | 100.7 / 100.7 / 106.2 uVrms | 150 uVrms | `noise` |
 | supply current, tt | 319.6 uA | 400 uA | `supply` |
 | least phase margin, DDA / follower / V-to-I | 69.8 / 64.4 / 69.2 degrees | 55 degrees | `stability` |
 | start-up settling, worst of -40 and 105 C | 4.5 us (ss, -40 C) | 1000 us | `startup` |
