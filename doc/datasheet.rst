@@ -239,7 +239,7 @@ the condition names others.
      - -
      - function
    * - worst output offset from VCM
-     - -40, 27, 105 C
+     - -40, 27, 105 C, previous DDTA
      - 1.6 / 4.5 / 7.1 mV
      - 20 mV
      - function
@@ -264,7 +264,7 @@ the condition names others.
      - 0.9 to 1.1
      - trim
    * - trimmed BP fo and Q, mismatch
-     - tt, 10 seeds
+     - tt, 10 seeds, previous DDTA
      - 79.14 to 80.37 kHz, 0.995 to 1.012
      - as above
      - trim
@@ -274,7 +274,7 @@ the condition names others.
      - +-0.5 %
      - trim
    * - LP THD, 10 kHz, 200 mV peak
-     - -40, 27, 105 C
+     - -40, 27, 105 C, previous DDTA
      - 0.022 / 0.081 / 0.157 % worst
      - 1 % (0.3 % stretch)
      - thd
@@ -284,32 +284,32 @@ the condition names others.
      - 150 uVrms
      - noise
    * - supply current
-     - 1.8 V
+     - 1.8 V, previous DDTA
      - 319.6 uA (tt)
      - 400 uA
      - supply
    * - least phase margin of the five w followers
-     - -40, 27, 105 C
+     - -40, 27, 105 C, previous DDTA
      - 72.1 / 78.9 / 64.4 deg
      - 55 deg
      - stability
    * - least phase margin of the five DDA loops
-     - -40, 27, 105 C
+     - -40, 27, 105 C, previous DDTA
      - 71.9 / 69.8 / 71.9 deg
      - 55 deg
      - stability
    * - least phase margin of the V-to-I loops of xhp and xbp
-     - -40, 27, 105 C
+     - -40, 27, 105 C, previous DDTA
      - 73.4 / 77.5 / 69.2 deg
      - 55 deg
      - stability
    * - start-up, VDD at 90 % to every output within 20 mV
-     - -40 and 105 C
+     - -40 and 105 C, previous DDTA
      - 2.4 / 4.5 / 1.8 us
      - 1000 us
      - startup
    * - floating-gate offset, VCM settling 100 us after VDD
-     - -40 C
+     - -40 C, previous DDTA
      - 1.2 / 0.9 / 1.6 mV
      - 10 mV
      - vcm_last

@@ -79,22 +79,22 @@ not built yet, so neither configuration is signed off.
 | BP fo and Q at the trimmed code 12, tt | 80.46 kHz, 1.008 | - | `function` |
 | BS depth (tt / ss / ff) | -52.4 / -33.6 / -44.8 dB | -30 dB | `function` |
 | worst output delay against the ideal (tt / ss / ff) | 33.4 / 64.6 / 32.5 ns | - | `function` |
-| worst output offset from VCM, every corner and temperature | 7.1 mV (ff, 105 C) | 20 mV | `function` |
+| worst output offset from VCM, every corner and temperature, previous DDTA | 7.1 mV (ff, 105 C) | 20 mV | `function` |
 | trimmed BP fo, 27 C (tt / ss / ff) | 80.46 / 80.54 / 80.14 kHz | 77.6 to 82.4 kHz | `trim` |
 | trimmed code (tt / ss / ff) | 12 / 2 / 27 | 0 to 31 | `trim` |
 | trimmed BP fo over -40 to 105 C | 76.44 (ff, 105 C) to 82.44 kHz (ss, -40 C) | 70.4 to 89.6 kHz | `trim` |
 | BP Q at the trimmed code, every corner and temperature | 1.000 to 1.023 | 0.9 to 1.1 | `trim` |
-| trimmed BP fo and Q, 10 mismatch seeds at tt | 79.14 to 80.37 kHz, 0.995 to 1.012 | as above | `trim` |
-| LP THD, 10 kHz, 200 mV, worst | 0.157 % (ff, 105 C) | 1 % (0.3 % stretch) | `thd` |
+| trimmed BP fo and Q, 10 mismatch seeds at tt, previous DDTA | 79.14 to 80.37 kHz, 0.995 to 1.012 | as above | `trim` |
+| LP THD, 10 kHz, 200 mV, worst, previous DDTA | 0.157 % (ff, 105 C) | 1 % (0.3 % stretch) | `thd` |
 | LP noise, 1 to 100 kHz, 105 C (tt / ss / ff) | 100.7 / 100.7 / 106.2 uVrms | 150 uVrms | `noise` |
-| supply current, tt | 319.6 uA | 400 uA | `supply` |
-| least phase margin, DDA / follower / V-to-I | 69.8 / 64.4 / 69.2 degrees | 55 degrees | `stability` |
-| start-up settling, worst of -40 and 105 C | 4.5 us (ss, -40 C) | 1000 us | `startup` |
-| model BP fo against the transistors at the procedure's code (tt / ss / ff) | -0.10 / -0.57 / +0.12 % | 2 % | `model` |
-| model's own trimmed BP fo, 27 C (tt / ss / ff) | 80.21 / 79.88 / 80.21 kHz | 77.6 to 82.4 kHz | `model` |
-| model LP noise, 105 C (tt / ss / ff) | 84.8 / 83.5 / 82.8 uVrms | 150 uVrms | `model` |
-| model LP THD, 10 kHz, 200 mV, worst | 0.109 % (ff, 105 C) | 1 % | `model` |
-| trim yield, 200 draws of process and mismatch at tt | 100 % | 99 % (stretch) | `model` |
+| supply current, tt, previous DDTA | 319.6 uA | 400 uA | `supply` |
+| least phase margin, DDA / follower / V-to-I, previous DDTA | 69.8 / 64.4 / 69.2 degrees | 55 degrees | `stability` |
+| start-up settling, worst of -40 and 105 C, previous DDTA | 4.5 us (ss, -40 C) | 1000 us | `startup` |
+| model BP fo against the transistors at the procedure's code (tt / ss / ff), previous DDTA | -0.10 / -0.57 / +0.12 % | 2 % | `model` |
+| model's own trimmed BP fo, 27 C (tt / ss / ff), previous DDTA | 80.21 / 79.88 / 80.21 kHz | 77.6 to 82.4 kHz | `model` |
+| model LP noise, 105 C (tt / ss / ff), previous DDTA | 84.8 / 83.5 / 82.8 uVrms | 150 uVrms | `model` |
+| model LP THD, 10 kHz, 200 mV, worst, previous DDTA | 0.109 % (ff, 105 C) | 1 % | `model` |
+| trim yield, 200 draws of process and mismatch at tt, previous DDTA | 100 % | 99 % (stretch) | `model` |
 | trim register cycles that differ from its reference model | 0 of 12,199 | 0 | `logic` |
 | trim register output bits unknown after reset | 0 of 6 | 0 | `logic` |
 | trim register routing violations | 0 | 0 | `flow` |
