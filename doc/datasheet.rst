@@ -372,6 +372,10 @@ run, which have no process corner of their own. The table below gives them.
 4 Typical curves
 ================
 
+The curves and the sweep table of this section were made on the previous
+DDTA, with segment switches in place of the tapped string, and have not been
+redrawn on the tapped Rset.
+
 The Bode plot below is the function bench at tt with code 12 on the extracted
 DDTA (``make bode``).
 
@@ -582,7 +586,7 @@ The DDTA is its extraction, as in every other bench.
 The ``model`` bench trims the transistor filter with the production procedure
 and compares BP fo at that code with the model's at the same code (row
 ``model_fo``, at most 2 %). The table below gives the figures of the model
-against the transistors, from the same run of ``make test``.
+against the transistors, from the run of ``make test`` on the previous DDTA.
 
 .. list-table::
    :header-rows: 1
@@ -641,7 +645,10 @@ first four are rows of ``signoff/pending``, each after three recorded attempts
 - The current outputs, the current input, the 40 kHz centre and the whole
   macro's layout are not built yet.
 - THD against amplitude and frequency comes from the model only; the
-  transistors were run at 10 kHz and 200 mV.
+  transistors were run at 10 kHz and 200 mV. The model's static transfer is
+  now fitted over +-0.28 V at a DDTA input, because the V-to-I overloads near
+  -0.32 V at ss, 1.62 V and -40 C, so a sweep beyond about 250 mV peak
+  extrapolates the fit.
 - Noise figures come from ``.noise``. The transistors' noise is silent in a
   transient run, and the reset switches are static in normal operation.
 - The kit's DRC deck was not run on the routed trim register, and the flow's
