@@ -37,8 +37,8 @@ The features are listed below.
 - BP fo 80 kHz within 3 % after trim at every process and supply corner, and
   within 12 % over -40 to 105 C with the same code.
 - LP noise of 101 to 106 uVrms from 1 to 100 kHz at 105 C, and LP THD at or below
-  0.16 % at 10 kHz and 200 mV peak.
-- 320 uA from 1.8 V at the typical corner.
+  0.12 % at 10 kHz and 200 mV peak.
+- 374 uA from 1.8 V at the typical corner.
 - A synthesisable trim register with a lock, which the system loads from its
   non-volatile memory after every reset.
 - A Python model of the filter's errors, noise and distortion, with its
@@ -274,8 +274,8 @@ the condition names others.
      - +-0.5 %
      - trim
    * - LP THD, 10 kHz, 200 mV peak
-     - -40, 27, 105 C, previous DDTA
-     - 0.022 / 0.081 / 0.157 % worst
+     - -40, 27, 105 C
+     - 0.026 / 0.057 / 0.115 % worst
      - 1 % (0.3 % stretch)
      - thd
    * - LP noise, 1 to 100 kHz
@@ -284,23 +284,23 @@ the condition names others.
      - 150 uVrms
      - noise
    * - supply current
-     - 1.8 V, previous DDTA
-     - 319.6 uA (tt)
+     - 1.8 V
+     - 374.2 uA (tt)
      - 400 uA
      - supply
    * - least phase margin of the five w followers
-     - -40, 27, 105 C, previous DDTA
-     - 72.1 / 78.9 / 64.4 deg
+     - -40, 27, 105 C
+     - 72.3 / 79.3 / 64.5 deg
      - 55 deg
      - stability
    * - least phase margin of the five DDA loops
-     - -40, 27, 105 C, previous DDTA
-     - 71.9 / 69.8 / 71.9 deg
+     - -40, 27, 105 C
+     - 74.8 / 74.6 / 67.1 deg
      - 55 deg
      - stability
    * - least phase margin of the V-to-I loops of xhp and xbp
-     - -40, 27, 105 C, previous DDTA
-     - 73.4 / 77.5 / 69.2 deg
+     - -40, 27, 105 C
+     - 73.4 / 86.4 / 59.0 deg
      - 55 deg
      - stability
    * - start-up, VDD at 90 % to every output within 20 mV

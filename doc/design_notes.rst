@@ -469,6 +469,8 @@ common-mode part, plus the common-mode part at y1. With that the model reads
 prints the steady state, and its agreement row
 (``model_thd_agreement``, inside the thd bench) compares the bench-like
 figure with the transistors at every corner and temperature of the thd row.
+On the redrawn DDTA it reads 0.81 (ff, 27 C) to 1.08 (ss, 27 C) in
+``make test``.
 
 7.5 Ramp past the V-to-I's range
 --------------------------------

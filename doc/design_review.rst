@@ -430,7 +430,7 @@ still open stand in ``signoff/pending``.
      - medium
      - The floating gates' conduction and the pair's common mode in the
        model, and a row on the model's THD over the transistors'.
-     - ``model_thd_agreement`` (0.67 to 1.5): 0.81 at ff and 27 C on the trimmed code (``thd`` bench), and every corner and temperature in ``make test``. Attempts in the design
+     - ``model_thd_agreement`` (0.67 to 1.5): 0.81 to 1.08 over tt, ss and ff at -40, 27 and 105 C on the trimmed code (``thd`` bench in ``make test``). Attempts in the design
        notes, section 7.4.
    * - G9
      - The 200 yield draws never varied the MOS process.

@@ -85,10 +85,11 @@ not built yet, so neither configuration is signed off.
 | trimmed BP fo over -40 to 105 C | 76.44 (ff, 105 C) to 82.44 kHz (ss, -40 C) | 70.4 to 89.6 kHz | `trim` |
 | BP Q at the trimmed code, every corner and temperature | 1.000 to 1.023 | 0.9 to 1.1 | `trim` |
 | trimmed BP fo and Q, 10 mismatch seeds at tt, previous DDTA | 79.14 to 80.37 kHz, 0.995 to 1.012 | as above | `trim` |
-| LP THD, 10 kHz, 200 mV, worst, previous DDTA | 0.157 % (ff, 105 C) | 1 % (0.3 % stretch) | `thd` |
+| LP THD, 10 kHz, 200 mV, worst | 0.115 % (ff, 105 C) | 1 % (0.3 % stretch) | `thd` |
+| model LP THD over the transistors', every corner and temperature | 0.81 to 1.08 | 0.67 to 1.5 | `thd` |
 | LP noise, 1 to 100 kHz, 105 C (tt / ss / ff) | 100.7 / 100.7 / 106.2 uVrms | 150 uVrms | `noise` |
-| supply current, tt, previous DDTA | 319.6 uA | 400 uA | `supply` |
-| least phase margin, DDA / follower / V-to-I, previous DDTA | 69.8 / 64.4 / 69.2 degrees | 55 degrees | `stability` |
+| supply current, tt | 374.2 uA | 400 uA | `supply` |
+| least phase margin, DDA / follower / V-to-I | 67.1 / 64.5 / 59.0 degrees | 55 degrees | `stability` |
 | start-up settling, worst of -40 and 105 C, previous DDTA | 4.5 us (ss, -40 C) | 1000 us | `startup` |
 | model BP fo against the transistors at the procedure's code (tt / ss / ff), previous DDTA | -0.10 / -0.57 / +0.12 % | 2 % | `model` |
 | model's own trimmed BP fo, 27 C (tt / ss / ff), previous DDTA | 80.21 / 79.88 / 80.21 kHz | 77.6 to 82.4 kHz | `model` |
