@@ -447,14 +447,12 @@ memory. One code step moves fo by 1.5 to 2.7 %, and the codes span 0.755 to
 5.2 Yield
 ---------
 
-The model's trim yield was 100 % of 200 draws at tt on the previous DDTA
-(``model`` bench, row ``trim_yield``): every draw trimmed to within -1.00 to
-+1.17 % of 80 kHz at 27 C, none clamped and none failed the procedure's
-verification. The spreads below are from that run, and the MOS process rows
-were added since. Each run of the bench prints its own spreads and yield. Each draw is
-the typical model with its parameters moved by the one-sigma spreads below,
-drawn with a fixed seed and trimmed by the same Python procedure with the
-model as its die.
+The model's trim yield is 100 % of 200 draws at tt (``model`` bench, row
+``trim_yield``, in ``make test``): every draw trimmed to within -0.95 to
++1.26 % of 80 kHz at 27 C, none clamped and none failed the procedure's
+verification. Each draw is the typical model with its parameters moved by the
+one-sigma spreads below, drawn with a fixed seed and trimmed by the same Python
+procedure with the model as its die.
 
 .. list-table::
    :header-rows: 1
@@ -475,22 +473,22 @@ model as its die.
      - 0.003 %
      - 40 arrays of four units under the kit's mismatch model, one run
    * - tracking of each DDTA input
-     - 0.00085
+     - 0.00087
      - 8 DDTA copies under the kit's mismatch model, one run
    * - first pole of each DDA
-     - 0.22 ns
+     - 0.17 ns
      - the same copies
    * - o current against z/Rset of xhp and of xbp
-     - 0.99 %
+     - 1.80 %
      - the same copies, less the Rset string's own spread
    * - MOS process, every DDTA of the die together: tracking a1 and a2
-     - printed by the ``model`` bench at tt
+     - -0.000045
      - one DDTA at the kit's ss and ff MOS corners, read as three sigma
    * - MOS process: first pole of each DDA
-     - printed by the ``model`` bench at tt
+     - under 0.005 ns
      - the same two runs
    * - MOS process: o current against z/Rset
-     - printed by the ``model`` bench at tt
+     - -0.25 %
      - the same two runs
 
 The MOS process is one normal draw a die, shared by the five DDTAs, that
@@ -498,7 +496,7 @@ moves their tracking, first pole and o current together along the line from
 the kit's ss to its ff corner. Resistors and capacitors keep their own
 process draws, so the MOS draw holds what the trim cannot remove, the BP fo
 over AP crossing ratio that sets the procedure's estimate. The figures above
-are toward ff.
+are toward ff, from the same run.
 
 6 Power-up, reset and the trim code
 ===================================

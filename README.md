@@ -91,11 +91,11 @@ not built yet, so neither configuration is signed off.
 | supply current, tt | 374.2 uA | 400 uA | `supply` |
 | least phase margin, DDA / follower / V-to-I | 67.1 / 64.5 / 59.0 degrees | 55 degrees | `stability` |
 | start-up settling, worst of -40 and 105 C, previous DDTA | 4.5 us (ss, -40 C) | 1000 us | `startup` |
-| model BP fo against the transistors at the procedure's code (tt / ss / ff), previous DDTA | -0.10 / -0.57 / +0.12 % | 2 % | `model` |
-| model's own trimmed BP fo, 27 C (tt / ss / ff), previous DDTA | 80.21 / 79.88 / 80.21 kHz | 77.6 to 82.4 kHz | `model` |
-| model LP noise, 105 C (tt / ss / ff), previous DDTA | 84.8 / 83.5 / 82.8 uVrms | 150 uVrms | `model` |
-| model LP THD, 10 kHz, 200 mV, worst, previous DDTA | 0.109 % (ff, 105 C) | 1 % | `model` |
-| trim yield, 200 draws of process and mismatch at tt, previous DDTA | 100 % | 99 % (stretch) | `model` |
+| model BP fo against the transistors at the procedure's code (tt / ss / ff) | -0.10 / -0.49 / +0.17 % | 2 % | `model` |
+| model's own trimmed BP fo, 27 C (tt / ss / ff) | 80.38 / 80.15 / 80.28 kHz | 77.6 to 82.4 kHz | `model` |
+| model LP noise, 105 C (tt / ss / ff) | 100.4 / 87.0 / 123.3 uVrms | 150 uVrms | `model` |
+| model LP THD, 10 kHz, 200 mV, worst | 0.127 % (ff, 105 C) | 1 % | `model` |
+| trim yield, 200 draws of process, MOS process and mismatch at tt | 100 % | 99 % (stretch) | `model` |
 | trim register cycles that differ from its reference model | 0 of 12,199 | 0 | `logic` |
 | trim register output bits unknown after reset | 0 of 6 | 0 | `logic` |
 | trim register routing violations | 0 | 0 | `flow` |
