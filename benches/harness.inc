@@ -60,3 +60,10 @@ RAP ap vcm 1meg
 .nodeset v(xdut.xap.xin_g1)={vcm} v(xdut.xap.xin_g2)={vcm}
 .nodeset v(xdut.x1)={vcm} v(xdut.x2)={vcm}
 .nodeset v(xdut.z_bs)={vcm} v(xdut.z_hp)={vcm} v(xdut.z_bp)={vcm} v(xdut.z_lp)={vcm} v(xdut.z_ap)={vcm}
+
+* ----------------------------------------------------------------------------
+* Linear solver
+* ----------------------------------------------------------------------------
+* With SPARSE 1.3 Newton fails on this netlist even from a seed of the same
+* point, and gmin stepping then takes minutes; KLU solves it directly.
+.options klu

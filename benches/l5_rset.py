@@ -9,7 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
-from ramuf.ngspice import SimulationError, check_operating_point
+from ramuf.ngspice import SimulationError, solved_log
 from ramuf.worst import worst
 
 CODES = (0, 12, 31)
@@ -53,12 +53,10 @@ def operating_points(text):
     return found
 
 
-log = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
 try:
-    check_operating_point(log)
+    text = solved_log(Path(os.environ["SIGNOFF_DIR"]) / "run.log")
 except SimulationError as exc:
     fail(str(exc))
-text = log.read_text(errors="replace")
 points = operating_points(text)
 
 errors = {}

@@ -289,7 +289,9 @@ def measure_noise(folder: Path, conditions: Conditions) -> model.NoiseSources:
                   "setplot previous",
                   f"wrdata noise_{label}_{conditions.tag}.txt onoise_spectrum",
                   "setplot const"]
-    run_deck(folder, name, ddta_deck(name, "noise", conditions, "\n".join(lines)))
+    # KLU gives wrong .noise results, so this deck keeps SPARSE 1.3
+    run_deck(folder, name, ddta_deck(name, "noise", conditions, "\n".join(lines),
+                                     parameters=".options sparse"))
     spectra = {}
     for label in ("z", "w", "o"):
         table = read_wrdata(folder / f"noise_{label}_{conditions.tag}.txt", ["onoise_spectrum"])
@@ -478,6 +480,8 @@ VY1  y1 vcm dc 0 ac 0
 VY2  y2 vcm dc 0 ac 0
 {trims}
 {copies}
+* KLU, as in model_ddta.inc
+.options klu
 .control
 {control}
 .endc

@@ -53,3 +53,10 @@ HIO io 0 VO 1
 * Operating point aid
 * ----------------------------------------------------------------------------
 .nodeset v(xdut.xin_g1)={vcm} v(xdut.xin_g2)={vcm} v(z)={vcm}
+
+* ----------------------------------------------------------------------------
+* Linear solver
+* ----------------------------------------------------------------------------
+* With SPARSE 1.3 Newton fails on this netlist even from a seed of the same
+* point, and gmin stepping then takes minutes; KLU solves it directly.
+.options klu

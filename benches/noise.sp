@@ -4,6 +4,9 @@
 .include $ROOT/benches/harness.inc
 .include $ROOT/benches/supplies.inc
 
+* KLU gives wrong .noise results; this deck keeps SPARSE 1.3
+.options sparse
+
 VIN  vin_src 0 dc {vcm} ac 1
 VRST rst_src 0 {vdd}
 

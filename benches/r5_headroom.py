@@ -9,7 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
-from ramuf.ngspice import SimulationError, check_operating_point
+from ramuf.ngspice import SimulationError, solved_log
 from ramuf.worst import worst
 
 PEAKS = 4
@@ -101,12 +101,10 @@ def lower_halves(voltages):
     return found
 
 
-text_path = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
 try:
-    check_operating_point(text_path)
+    text = solved_log(Path(os.environ["SIGNOFF_DIR"]) / "run.log")
 except SimulationError as exc:
     fail(str(exc))
-text = text_path.read_text(errors="replace")
 listing = devices(text)
 order = list(listing)
 

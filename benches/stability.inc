@@ -94,3 +94,10 @@ RAP ap vcm 1meg
 .nodeset v(xap.xin_g1)={vcm} v(xap.xin_g2)={vcm}
 .nodeset v(x1)={vcm} v(x2)={vcm}
 .nodeset v(z_bs)={vcm} v(z_hp)={vcm} v(z_bp)={vcm} v(z_lp)={vcm} v(z_ap)={vcm}
+
+* ----------------------------------------------------------------------------
+* Linear solver
+* ----------------------------------------------------------------------------
+* With SPARSE 1.3 Newton fails on this netlist even from a seed of the same
+* point, and gmin stepping then takes minutes; KLU solves it directly.
+.options klu

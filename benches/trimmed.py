@@ -33,16 +33,20 @@ ROW = "* row temperature and corner supply"
 # ----------------------------------------------------------------------------
 # Decks of the tester
 # ----------------------------------------------------------------------------
-SEED_DECK = """\
-* {name}.sp    Filter operating point at code {code}
+# The filter on this run's header and netlist, at one code
+DECK_HEAD = """\
+* {name}.sp    Filter {what} at code {code}
 .include {header}
 {conditions}
 .include {netlist}
 {harness}
 .param code={code}
 {nodesets}
-VIN  vin_src 0 dc {{vcm}}
 VRST rst_src 0 {{vdd}}
+"""
+
+SEED_DECK = DECK_HEAD + """\
+VIN  vin_src 0 dc {{vcm}}
 
 .control
 op
@@ -51,16 +55,8 @@ write {name}.raw all
 .end
 """
 
-AC_DECK = """\
-* {name}.sp    Filter AC at code {code}
-.include {header}
-{conditions}
-.include {netlist}
-{harness}
-.param code={code}
-{nodesets}
+AC_DECK = DECK_HEAD + """\
 VIN  vin_src 0 dc {{vcm}} ac 1
-VRST rst_src 0 {{vdd}}
 
 .control
 ac dec {points} {start:g} {stop:g}
@@ -77,12 +73,18 @@ write {name}.raw {vectors}
 # ============================================================================
 
 
+# Nodes that a source sets need no seed, and KLU refuses a .nodeset on vbias,
+# where no device but the sources meets the node.
+SOURCE_NODES = {"vdd", "vbias", "vcm_src", "vin_src", "rst_src",
+                "t0_src", "t1_src", "t2_src", "t3_src", "t4_src"}
+
+
 class Nodesets:
     """Node voltages of one solved operating point, given back as .nodeset lines.
 
     From ngspice's own start the DDTAs' bias and loop nodes need gmin stepping,
-    about 2300 iterations for each operating point; from these voltages the
-    same point takes about ten. They steer only where Newton starts: at tt the
+    about 2300 iterations for each operating point under SPARSE 1.3; from
+    these voltages the same point takes about ten. They steer only where Newton starts: at tt the
     outputs land within 30 uV of the point that gmin stepping finds, well
     inside ngspice's own tolerance.
     """
@@ -97,7 +99,7 @@ class Nodesets:
     @classmethod
     def solve(cls, folder: Path, code: int = RESET_CODE, conditions: str = TESTER,
               name: str = "seed_op", start: "Nodesets | None" = None) -> "Nodesets":
-        deck = SEED_DECK.format(name=name, code=code, header=environment("SIGNOFF_HEADER"),
+        deck = SEED_DECK.format(name=name, what="operating point", code=code, header=environment("SIGNOFF_HEADER"),
                                 conditions=conditions, netlist=environment("SIGNOFF_NETLIST"),
                                 harness=filter_harness(), nodesets=start.lines() if start else "")
         result = run_ngspice(deck, folder, deck_name=f"{name}.sp", log_name=f"{name}.log",
@@ -111,7 +113,7 @@ class Nodesets:
         voltages = {}
         for name in plot.names:
             match = re.fullmatch(r"v\((.+)\)", name)
-            if match and "#" not in match.group(1):
+            if match and "#" not in match.group(1) and match.group(1) not in SOURCE_NODES:
                 voltages[match.group(1)] = float(plot[name].real[0])
         return cls(voltages)
 
@@ -164,7 +166,7 @@ class SimulatedDie:
         self.runs += 1
         name = f"{tag}_{self.runs:02d}_code{self.code}"
         responses = "\n".join(f"let r_{output} = (v({output}) - v(vcm))/vi" for output in outputs)
-        deck = AC_DECK.format(name=name, code=self.code, header=environment("SIGNOFF_HEADER"),
+        deck = AC_DECK.format(name=name, what="AC", code=self.code, header=environment("SIGNOFF_HEADER"),
                               conditions=self.conditions, netlist=environment("SIGNOFF_NETLIST"),
                               harness=filter_harness(), nodesets=self.nodesets.lines(),
                               points=self.points, start=AP_START_HZ, stop=AP_STOP_HZ,

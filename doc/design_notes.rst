@@ -693,14 +693,17 @@ keeps only 4 to 5 mV at ss and 105 C.
 ---------------------------------------
 
 Under the kit's mismatch model the worst output offset over 10 samples at tt
-is 47.2 mV at AP on the schematic of the drawn DDTA against 20 mV (the function bench, 10 samples), and 30.0 mV at LP on the extraction of the previous DDTA; ``output_offset_mismatch`` prints the extraction's figure. The
-DC of x1 and x2 is set where the o currents of xhp and xbp are zero, so at LP
-the V-to-I offsets of xhp and xbp add to the input offsets of the four DDAs on
-the path, and at AP the V-to-I offset of xbp counts twice. A 1 mV source in
-series with each gate of one DDTA in turn (154 devices, tt, code 13, schematic)
-with the kit's Pelgrom coefficients gave 19.1 mV of sigma at LP and 24.1 mV at
-AP. The V-to-I loop amplifier's mirrors hold 64 % of AP's variance, the
-MI-MOST pair 12 %, the loop pairs 10 % and the Rset mirrors 9 %.
+is 47.2 mV at AP on the schematic of the drawn DDTA against 20 mV (the
+function bench, 10 samples), and 61.1 mV on its extraction, 11.2 to 61.1 mV
+over the samples with 6 of 10 over the limit (``output_offset_mismatch``,
+``signoff sim signoff/ramuf.toml function --corner tt``). The DC of x1 and x2
+is set where the o currents of xhp and xbp are zero, so at LP the V-to-I
+offsets of xhp and xbp add to the input offsets of the four DDAs on the path,
+and at AP the V-to-I offset of xbp counts twice. A 1 mV source in series with
+each gate of one DDTA in turn (154 devices, tt, code 13, schematic) with the
+kit's Pelgrom coefficients gave 19.1 mV of sigma at LP and 24.1 mV at AP. The
+V-to-I loop amplifier's mirrors hold 64 % of AP's variance, the MI-MOST pair
+12 %, the loop pairs 10 % and the Rset mirrors 9 %.
 
 Three attempts, each on the schematic at tt with the same 10 samples (the
 function bench, one run a sample):
@@ -737,3 +740,24 @@ own rows (y-to-o phase, F capacitance, loop margin, headroom) or drawn, and
 the larger loop-amplifier gates slow the V-to-I loop, which likely costs the
 notch depth. The function bench runs on the extraction only, because its
 operating-point seed names the extraction's flat gate nodes.
+
+10 Simulation
+=============
+
+10.1 Operating points under SPARSE 1.3
+--------------------------------------
+
+With the tapped Rset the DDTA grew from 90 to 417 MOSFETs, and on the
+five-DDTA extraction ngspice's default solver, SPARSE 1.3, failed Newton at
+most operating points, even from a seed of the same die at another code, and
+fell to gmin stepping: 1.5 to 3 minutes an operating point, and a clean-clone
+``.ci/run`` of about 100 minutes. KLU solves the same points directly. From
+the last CI run's decks at tt and 27 C: the trim's AC run at code 12 took 27 s
+against 195 s, with AP within 2.7e-9 of the SPARSE result, and the thd
+transient took 363 s against 877 s, with the same LP THD, 0.01082 %, and the
+same harmonics. Every filter and model deck now selects KLU, except the noise
+decks, since KLU gives wrong ``.noise`` results. KLU refuses a ``.nodeset`` on
+a node that only sources meet (vbias), so the operating-point seed leaves out
+the nodes that a source sets. The function bench at tt, its three
+temperatures and its 10 mismatch samples now take 5 minutes on 8 cores, with
+the figures of the last CI run.

@@ -290,6 +290,22 @@ proc bridge {lower upper} {
         [expr {[lindex [dict get $upper stripes] 0] + 0.115}] [expr {$middle + 0.2}]
 }
 
+# Drains of a split pair, F fingers and O fingers on their halves, out to the
+# sources of their cascodes; `pairs` holds side, half, first, last, cascode.
+proc drains_to_cascodes {row_name pairs} {
+    upvar $row_name row
+    foreach {side part first last cascode} $pairs {
+        foreach name [list $first $last] {
+            mos_strap $row($name) 1 $part
+        }
+        set device $row($first)
+        set middle [expr {([dict get $device near] + [dict get $device far]) / 2}]
+        set y [expr {([dict get $device $part] + $middle) / 2}]
+        mos_strap $cascode 0 $part
+        wire metal2 0.28 [lindex [dict get $device stripes] 1] $y [lindex [dict get $cascode stripes] 0] $y
+    }
+}
+
 # Drop from (x, y) onto the net's track, and let the track reach x.
 proc land {net x y} {
     global channel ends
@@ -1319,16 +1335,7 @@ proc draw_vtoi {} {
     }
 
     # sink drains: F fingers on the near half, O fingers on the far half, out to the cascodes
-    foreach {side part first last cascode} [list f near xm28a xm28b $m30 o far xm29a xm29b $m31] {
-        foreach name [list $first $last] {
-            mos_strap $sink($name) 1 $part
-        }
-        set device $sink($first)
-        set middle [expr {([dict get $device near] + [dict get $device far]) / 2}]
-        set y [expr {([dict get $device $part] + $middle) / 2}]
-        mos_strap $cascode 0 $part
-        wire metal2 0.28 [lindex [dict get $device stripes] 1] $y [lindex [dict get $cascode stripes] 0] $y
-    }
+    drains_to_cascodes sink [list f near xm28a xm28b $m30 o far xm29a xm29b $m31]
 
     # cascode sources
     bridge $m12 $m13
@@ -1440,16 +1447,7 @@ proc draw_vtoi {} {
     }
 
     # mirror drains as the sinks'
-    foreach {side part first last cascode} [list f near xm24a xm24b $m26 o far xm25a xm25b $m27] {
-        foreach name [list $first $last] {
-            mos_strap $mirror($name) 1 $part
-        }
-        set device $mirror($first)
-        set middle [expr {([dict get $device near] + [dict get $device far]) / 2}]
-        set y [expr {([dict get $device $part] + $middle) / 2}]
-        mos_strap $cascode 0 $part
-        wire metal2 0.28 [lindex [dict get $device stripes] 1] $y [lindex [dict get $cascode stripes] 0] $y
-    }
+    drains_to_cascodes mirror [list f near xm24a xm24b $m26 o far xm25a xm25b $m27]
 
     # cascode sources
     foreach {load lower} [list $m8 $m9 $m4 $m5 $m6 $m7 $m10 $m11] {

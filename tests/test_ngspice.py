@@ -6,7 +6,7 @@ import shutil
 
 import pytest
 
-from ramuf.ngspice import SimulationError, check_operating_point, error_lines, run_ngspice
+from ramuf.ngspice import SimulationError, check_operating_point, error_lines, run_ngspice, solved_log
 
 needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 
@@ -104,3 +104,13 @@ def test_check_operating_point_reads_the_log(tmp_path):
         check_operating_point(bad)
     with pytest.raises(SimulationError, match="cannot read"):
         check_operating_point(tmp_path / "missing.log")
+
+
+def test_solved_log_gives_the_text_of_a_solved_run(tmp_path):
+    good = tmp_path / "good.log"
+    good.write_text("half = 0.5\n")
+    assert solved_log(good) == "half = 0.5\n"
+    bad = tmp_path / "bad.log"
+    bad.write_text("Warning: source stepping failed\nNote: Transient op started\n")
+    with pytest.raises(SimulationError, match="transient fallback"):
+        solved_log(bad)

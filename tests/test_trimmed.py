@@ -48,18 +48,18 @@ def op_raw(folder, nodes):
 
 
 def test_nodesets_from_an_operating_point(tmp_path):
-    path = op_raw(tmp_path, {"v(vdd)": 1.8, "v(xdut.x1)": 0.8998531, "v(xdut.xhp.xab_cz)": 1.31501,
-                             "i(vdd)": -3.2e-4, "v(xdut.xhp.xm1#body)": 0.1})
+    path = op_raw(tmp_path, {"v(vdd)": 1.8, "v(vbias)": 1.8, "v(xdut.x1)": 0.8998531,
+                             "v(xdut.xhp.xab_cz)": 1.31501, "i(vdd)": -3.2e-4, "v(xdut.xhp.xm1#body)": 0.1})
     seed = trimmed.Nodesets.from_raw(path)
-    assert seed.voltages == {"vdd": 1.8, "xdut.x1": 0.8998531, "xdut.xhp.xab_cz": 1.31501}
+    # nodes that a source sets are left out
+    assert seed.voltages == {"xdut.x1": 0.8998531, "xdut.xhp.xab_cz": 1.31501}
 
     harness = seed.lines().splitlines()
-    assert harness == [".nodeset v(vdd)=1.8", ".nodeset v(xdut.x1)=0.899853",
-                       ".nodeset v(xdut.xhp.xab_cz)=1.31501"]
+    assert harness == [".nodeset v(xdut.x1)=0.899853", ".nodeset v(xdut.xhp.xab_cz)=1.31501"]
 
     # DDTAs at the top level, as in the stability deck
     flat = seed.lines("").splitlines()
-    assert flat == [".nodeset v(vdd)=1.8", ".nodeset v(x1)=0.899853", ".nodeset v(xhp.xab_cz)=1.31501"]
+    assert flat == [".nodeset v(x1)=0.899853", ".nodeset v(xhp.xab_cz)=1.31501"]
 
 
 def test_nodesets_refuse_a_raw_without_voltages(tmp_path):

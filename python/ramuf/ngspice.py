@@ -11,7 +11,7 @@ from dataclasses import dataclass
 from pathlib import Path
 from typing import Sequence
 
-__all__ = ["SimulationError", "RunResult", "error_lines", "run_ngspice"]
+__all__ = ["SimulationError", "RunResult", "error_lines", "run_ngspice", "solved_log"]
 
 TAIL_LINES = 40
 
@@ -66,6 +66,12 @@ def check_operating_point(log) -> None:
         raise SimulationError(f"cannot read {log}: {exc}", log) from None
     if fell_back(text):
         raise SimulationError(f"an operating point in {log} came from ngspice's transient fallback", log)
+
+
+def solved_log(log) -> str:
+    """The text of `log`, after check_operating_point has passed it."""
+    check_operating_point(log)
+    return Path(log).read_text(errors="replace")
 
 
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
