@@ -10,7 +10,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from command import ROOT, environment, filter_instances
+from command import ROOT, environment, filter_instances, netlist_names
 
 sys.path.insert(0, str(ROOT / "python"))
 
@@ -143,7 +143,7 @@ DDTA_DECK = """\
 .include {header}
 {conditions}
 .include {netlist}
-.include {root}/benches/model_ddta.inc
+{loads}
 {parameters}
 .control
 {control}
@@ -189,7 +189,8 @@ def unit_devices(suffix: str, top: str, unit_size) -> tuple[list[str], list[str]
 
 
 def run_deck(folder: Path, name: str, text: str) -> Path:
-    result = run_ngspice(text, folder, deck_name=f"{name}.sp", log_name=f"{name}.log", raw_files=[])
+    result = run_ngspice(netlist_names(text), folder, deck_name=f"{name}.sp", log_name=f"{name}.log",
+                         raw_files=[])
     return result.log
 
 
@@ -197,7 +198,8 @@ def ddta_deck(name: str, what: str, conditions: Conditions, control: str, parame
               header: str | None = None) -> str:
     return DDTA_DECK.format(name=name, what=what, header=header or environment("SIGNOFF_HEADER"),
                             conditions=conditions.lines(), netlist=environment("SIGNOFF_NETLIST"),
-                            root=ROOT, parameters=parameters, control=control)
+                            loads=(ROOT / "benches" / "model_ddta.inc").read_text(),
+                            parameters=parameters, control=control)
 
 
 def first_pole(h: complex) -> tuple[float, float]:

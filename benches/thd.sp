@@ -13,7 +13,8 @@ VRST rst_src 0 {vdd}
 
 .control
 save v(lp) v(vcm) v(vin)
-tran 50n 500u 0 50n
+* at most 100 ns a step, 1,000 a period of the tone: 50 ns gave the same THD
+tran 50n 500u 0 100n
 linearize v(lp) v(vcm) v(vin)
 let lp_out = v(lp) - v(vcm)
 let vin_in = v(vin) - v(vcm)

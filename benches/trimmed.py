@@ -8,12 +8,12 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from command import ROOT, environment, filter_harness
+from command import ROOT, bias_instance, environment, filter_harness, filter_instances, netlist_names
 
 sys.path.insert(0, str(ROOT / "python"))
 
 from ramuf.ngspice import run_ngspice
-from ramuf.response import ap_crossing, bp_fo_q
+from ramuf.response import ResponseError, ap_crossing, bp_fo_q
 from ramuf.spicedata import read_log_values, read_raw
 from ramuf.trim import (
     AP_POINTS_PER_DECADE,
@@ -68,6 +68,37 @@ write {name}.raw {vectors}
 """
 
 
+# Two DDTAs at rest with the bias cell, the V-to-I of one on and of the other
+# off, as in the filter; VCM and IBIAS as in the harness
+CELL_DECK = """\
+* {name}.sp    Two DDTAs at rest at code {code}
+.include {header}
+{conditions}
+.include {netlist}
+.param code={code} vcm=0.9 ibias=5u
+VDD  vdd   0 {{vdd}}
+VCMS vcm   0 {{vcm}}
+IIB  vdd   ibias {{ibias}}
+VRST rst_n 0 {{vdd}}
+{trims}
+XB   vdd 0 ibias rst_n rstn ib_on ib_off ib_3 ib_4 ib_5 ramuf_bias
+VB3  vdd ib_3 0.9
+VB4  vdd ib_4 0.9
+VB5  vdd ib_5 0.9
+XON  vdd 0 ib_on  rstn vcm vdd vcm vcm vcm z_on  w_on  vcm t0 t1 t2 t3 t4 ramuf_ddta
+XOFF vdd 0 ib_off rstn vcm 0   vcm vcm vcm z_off w_off vcm t0 t1 t2 t3 t4 ramuf_ddta
+.nodeset v(xon.xin_g1)={{vcm}} v(xon.xin_g2)={{vcm}} v(z_on)={{vcm}}
+.nodeset v(xoff.xin_g1)={{vcm}} v(xoff.xin_g2)={{vcm}} v(z_off)={{vcm}}
+.options klu
+
+.control
+op
+write {name}.raw all
+.endc
+.end
+"""
+
+
 # ============================================================================
 # Operating point seed
 # ============================================================================
@@ -78,15 +109,17 @@ write {name}.raw {vectors}
 SOURCE_NODES = {"vdd", "vbias", "vcm_src", "vin_src", "rst_src",
                 "t0_src", "t1_src", "t2_src", "t3_src", "t4_src"}
 
+# Trim bits and their inverters follow the code. Held at another code's levels
+# they fight the sources, and Newton then fails at every code but the seed's.
+CODE_NODES = re.compile(r"trim[0-4]|.*\bxvi[._]t[0-4]_n")
+
 
 class Nodesets:
     """Node voltages of one solved operating point, given back as .nodeset lines.
 
-    From ngspice's own start the DDTAs' bias and loop nodes need gmin stepping,
-    about 2300 iterations for each operating point under SPARSE 1.3; from
-    these voltages the same point takes about ten. They steer only where Newton starts: at tt the
-    outputs land within 30 uV of the point that gmin stepping finds, well
-    inside ngspice's own tolerance.
+    From ngspice's own start the DDTAs' bias and loop nodes need gmin stepping
+    for each operating point; from these voltages the same point, at any
+    code, takes about ten iterations. They steer only where Newton starts.
     """
 
     _shared: "Nodesets | None" = None
@@ -98,13 +131,38 @@ class Nodesets:
 
     @classmethod
     def solve(cls, folder: Path, code: int = RESET_CODE, conditions: str = TESTER,
-              name: str = "seed_op", start: "Nodesets | None" = None) -> "Nodesets":
+              name: str = "seed_op") -> "Nodesets":
+        """The filter's operating point, started from two lone DDTAs'."""
+        start = cls.from_cells(folder, code, conditions, f"{name}_cells")
         deck = SEED_DECK.format(name=name, what="operating point", code=code, header=environment("SIGNOFF_HEADER"),
                                 conditions=conditions, netlist=environment("SIGNOFF_NETLIST"),
-                                harness=filter_harness(), nodesets=start.lines() if start else "")
+                                harness=filter_harness(), nodesets=start.lines())
         result = run_ngspice(deck, folder, deck_name=f"{name}.sp", log_name=f"{name}.log",
                              raw_files=[f"{name}.raw"])
         return cls.from_raw(result.raw_files[0])
+
+    @classmethod
+    def from_cells(cls, folder: Path, code: int, conditions: str, name: str) -> "Nodesets":
+        """Each DDTA of the filter and its bias cell seeded from two DDTAs at rest.
+
+        On the filter Newton needs gmin stepping, about 2,500 iterations; two
+        lone DDTAs take about 1,500 far cheaper ones, and from their voltages
+        the filter's point then takes about a dozen.
+        """
+        trims = "\n".join(f"VT{bit} t{bit} 0 {{vdd*(floor(code/{2 ** bit})%2)}}" for bit in range(5))
+        deck = CELL_DECK.format(name=name, code=code, header=environment("SIGNOFF_HEADER"),
+                                conditions=conditions, netlist=environment("SIGNOFF_NETLIST"), trims=trims)
+        result = run_ngspice(netlist_names(deck), folder, deck_name=f"{name}.sp", log_name=f"{name}.log",
+                             raw_files=[f"{name}.raw"])
+        cells = cls.from_raw(result.raw_files[0]).voltages
+        copies = [(f"xdut.{instance}.", "xon." if pins["EN"].upper() == "VDD" else "xoff.")
+                  for instance, pins in filter_instances()]
+        copies.append((f"xdut.{bias_instance()}.", "xb."))
+        voltages = {}
+        for target, copy in copies:
+            voltages.update({target + node[len(copy):]: value for node, value in cells.items()
+                             if node.startswith(copy)})
+        return cls(voltages)
 
     @classmethod
     def from_raw(cls, path) -> "Nodesets":
@@ -113,8 +171,9 @@ class Nodesets:
         voltages = {}
         for name in plot.names:
             match = re.fullmatch(r"v\((.+)\)", name)
-            if match and "#" not in match.group(1) and match.group(1) not in SOURCE_NODES:
-                voltages[match.group(1)] = float(plot[name].real[0])
+            node = match.group(1) if match else "#"
+            if "#" not in node and node not in SOURCE_NODES and not CODE_NODES.fullmatch(node):
+                voltages[node] = float(plot[name].real[0])
         return cls(voltages)
 
     @classmethod
@@ -214,17 +273,15 @@ class Bench:
     echoed: tuple[str, ...] = ()      # figures the deck prints in its log
     post: str | None = None           # script under benches/ that reads the run
     top: str = "xdut."                # where the filter's nodes sit
-    row_seed: bool = False            # several operating points at the row's conditions
 
 
 STABILITY_RAWS = tuple(f"stability_{name}.raw" for name in ("bs", "hp", "bp", "lp", "ap"))
 
 BENCHES = {
-    "function":  Bench("function.sp", ("function_op.raw", "function.raw"), post="function.py",
-                       row_seed=True),
+    "function":  Bench("function.sp", ("function_op.raw", "function.raw"), post="function.py"),
     "thd":       Bench("thd.sp", ("thd.raw",), post="thd.py"),
     "noise":     Bench("noise.sp", echoed=("lp_noise_uvrms",), post="noise.py"),
-    "stability": Bench("stability.sp", STABILITY_RAWS, post="stability.py", top="", row_seed=True),
+    "stability": Bench("stability.sp", STABILITY_RAWS, post="stability.py", top=""),
     "startup":   Bench("startup.sp", ("startup_op.raw", "startup_vcm_first.raw", "startup_vcm_with.raw"),
                        post="startup.py"),
     "supply":    Bench("supply.sp", echoed=("idd_ua",), post="supply.py"),
@@ -252,7 +309,7 @@ def inline(text: str) -> str:
 def render(bench: Bench, code: int, nodesets: Nodesets) -> str:
     """The bench's deck on this corner's header and netlist, at `code`."""
     title, _, body = (ROOT / "benches" / bench.deck).read_text().partition("\n")
-    body = inline(body)
+    body = netlist_names(inline(body))
     control = re.search(r"^\.control\b", body, re.M | re.I)
     if control is None:
         raise SystemExit(f"trimmed: {bench.deck} has no .control section")
@@ -268,22 +325,29 @@ def run_bench(name: str) -> int:
     bench = BENCHES[name]
     folder = Path(environment("SIGNOFF_DIR"))
 
-    # Trim at 27 C and 1.8 V
-    record, nodesets = trim_die(folder)
-    for line in trim_comments(record):
-        print(line)
-    print(f"code = {record.final_code}")
-    print(f"trim_verify_ok = {int(record.verify_ok)}")
+    # Trim at 27 C and 1.8 V. A die whose AP crossing the tester cannot find
+    # fails the procedure and keeps the reset code, where the bench still runs.
+    try:
+        record, nodesets = trim_die(folder)
+    except ResponseError as exc:
+        print(f"# trim failed at the tester: {exc}")
+        code, verify_ok, nodesets = RESET_CODE, False, Nodesets.shared(folder)
+    else:
+        for line in trim_comments(record):
+            print(line)
+        code, verify_ok = record.final_code, record.verify_ok
+    print(f"code = {code}")
+    print(f"trim_verify_ok = {int(verify_ok)}")
 
     # A seed of the tester's conditions does not reach a cold operating point,
-    # where Newton fails even from a few degrees away. A deck that solves
-    # several points away from them takes one seed at its own conditions.
+    # where Newton fails even from a few degrees away, so a row away from them
+    # takes one seed at its own conditions.
     conditions = (float(environment("SIGNOFF_TEMP")), float(environment("SIGNOFF_VDD")))
-    if bench.row_seed and conditions != (TRIM_TEMP_C, TRIM_VDD):
-        nodesets = Nodesets.solve(folder, record.final_code, ROW, "row_op", nodesets)
+    if conditions != (TRIM_TEMP_C, TRIM_VDD):
+        nodesets = Nodesets.solve(folder, code, ROW, "row_op")
 
     # Own deck at the row's temperature and the corner's supply
-    deck = render(bench, record.final_code, nodesets)
+    deck = render(bench, code, nodesets)
     result = run_ngspice(deck, folder, deck_name=bench.deck, log_name="run.log",
                          raw_files=list(bench.raws))
     if bench.echoed:
@@ -295,7 +359,7 @@ def run_bench(name: str) -> int:
     if bench.post:
         process = subprocess.run([sys.executable, str(ROOT / "benches" / bench.post)], cwd=ROOT,
                                  env=dict(os.environ, SIGNOFF_DIR=str(folder),
-                                           RAMUF_CODE=str(record.final_code)))
+                                           RAMUF_CODE=str(code)))
         if process.returncode != 0:
             print(f"trimmed: {bench.post} failed with status {process.returncode}", file=sys.stderr)
             return 1

@@ -637,16 +637,16 @@ first four are rows of ``signoff/pending``, each after three recorded attempts
   peaks is -91.4 mV at ff and 105 C, where the class-AB pull-up cascode leaves
   saturation at the low peak, and at most 42.3 mV elsewhere, against 50 mV
   (``saturation_margin``).
-- The worst output offset under mismatch exceeds 20 mV: 47.2 mV on the
-  schematic of the drawn DDTA over 10 samples at tt
-  (``output_offset_mismatch``).
+- The worst output offset under mismatch exceeds 20 mV: 61.1 mV on the
+  extraction of the drawn DDTA over 10 samples at tt, and 47.2 mV on its
+  schematic (``output_offset_mismatch``).
 - The current outputs, the current input, the 40 kHz centre and the whole
   macro's layout are not built yet.
 - THD against amplitude and frequency comes from the model only; the
   transistors were run at 10 kHz and 200 mV. The model's static transfer is
   now fitted over +-0.28 V at a DDTA input, because the V-to-I overloads near
-  -0.32 V at ss, 1.62 V and -40 C, so a sweep beyond about 250 mV peak
-  extrapolates the fit.
+  -0.32 V at ss, 1.62 V and -40 C, so the amplitude sweep of section 4
+  stops at 250 mV peak.
 - Noise figures come from ``.noise``. The transistors' noise is silent in a
   transient run, and the reset switches are static in normal operation.
 - The kit's DRC deck was not run on the routed trim register, and the flow's

@@ -749,15 +749,50 @@ operating-point seed names the extraction's flat gate nodes.
 
 With the tapped Rset the DDTA grew from 90 to 417 MOSFETs, and on the
 five-DDTA extraction ngspice's default solver, SPARSE 1.3, failed Newton at
-most operating points, even from a seed of the same die at another code, and
-fell to gmin stepping: 1.5 to 3 minutes an operating point, and a clean-clone
-``.ci/run`` of about 100 minutes. KLU solves the same points directly. From
-the last CI run's decks at tt and 27 C: the trim's AC run at code 12 took 27 s
-against 195 s, with AP within 2.7e-9 of the SPARSE result, and the thd
-transient took 363 s against 877 s, with the same LP THD, 0.01082 %, and the
-same harmonics. Every filter and model deck now selects KLU, except the noise
-decks, since KLU gives wrong ``.noise`` results. KLU refuses a ``.nodeset`` on
-a node that only sources meet (vbias), so the operating-point seed leaves out
-the nodes that a source sets. The function bench at tt, its three
-temperatures and its 10 mismatch samples now take 5 minutes on 8 cores, with
-the figures of the last CI run.
+most operating points and fell to gmin stepping: 1.5 to 3 minutes an
+operating point, and a clean-clone ``.ci/run`` of about 100 minutes. KLU
+solves the same points with the same results. From the last CI run's decks at
+tt and 27 C: the thd transient took 363 s against 877 s, with the same LP
+THD, 0.01082 %, and the same harmonics, and a trim AC run gave AP within
+2.7e-9 of the SPARSE result. Every filter and model deck now selects KLU,
+except the noise decks, since KLU gives wrong ``.noise`` results. KLU refuses
+a ``.nodeset`` on a node that only sources meet (vbias), so the seed leaves
+out the nodes that a source sets.
+
+10.2 Seeds that held the trim bits
+----------------------------------
+
+With KLU a clean-clone ``.ci/run`` still took 70 minutes, and most operating
+points still went through gmin stepping, about 2,500 iterations each on the
+filter. The seed of each bench, solved at the reset code 16, also held the
+trim bits and their inverters in the V-to-I cells at code 16; at any other
+code those nodesets fought the trim sources and Newton failed. Left out, the
+trim's AC run at code 12 from the code-16 seed took 9 iterations (3.6 s)
+against 2,374 (27 s). The seed itself now starts from two lone DDTAs with the
+bias cell, one with its V-to-I on and one off, whose rest voltages seed the
+five instances: 1,459 cheap iterations on the two DDTAs and 12 on the filter,
+12 s against 26 s, landing within 0.6 uV of the point that gmin stepping
+finds. A row away from 27 C and 1.8 V takes its own seed the same way. The
+function bench at tt and its three temperatures then took 84 s on 8 cores,
+with the figures of the last CI run.
+
+10.3 A die that the tester cannot trim
+--------------------------------------
+
+The planted fault that feeds xhp's y2 from x1 stopped the function bench
+itself: the tester found no AP crossing, the bench exited with an error, and
+the fault check counts an error as not caught. A die that fails the
+procedure keeps the reset code, so the bench now prints
+``trim_verify_ok = 0`` and code 16 and runs its own deck there; under the
+fault it reads 0 of 5 responses.
+
+10.4 THD time step
+------------------
+
+The thd bench's transient, 500 us at most 50 ns a step, took the longest of
+any run. At most 100 ns a step, 1,000 steps a period of the 10 kHz tone, the
+LP THD from the last CI run's decks read 0.01082 % at tt and 27 C and
+0.00598 % at ff and 27 C, against 0.01082 and 0.00599 % at 50 ns, with the
+second to fifth harmonics within 0.5 dB, in 199 s against 364 s side by side. The bench
+now steps at most 100 ns.
+

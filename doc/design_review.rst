@@ -452,8 +452,10 @@ still open stand in ``signoff/pending``.
      - low
      - ``output_offset_mismatch`` on 10 samples; ``make psrr`` gives VDD to
        LP and BP at 1 and 80 kHz.
-     - ``output_offset_mismatch``: 30.0 mV on the extraction of the previous DDTA and 47.2 mV on the schematic of the drawn one against 20 mV (open, design
-       notes, section 9.4). PSRR in the datasheet, section 3.1.
+     - ``output_offset_mismatch``: 61.1 mV on the extraction of the drawn
+       DDTA (11.2 to 61.1 mV, 6 of 10 samples over) and 47.2 mV on its
+       schematic, against 20 mV (open, design notes, section 9.4). PSRR in
+       the datasheet, section 3.1.
    * - G12
      - The command benches included both the extracted and the schematic
        DDTA, and the tester's measurement also read BP.

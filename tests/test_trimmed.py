@@ -49,9 +49,10 @@ def op_raw(folder, nodes):
 
 def test_nodesets_from_an_operating_point(tmp_path):
     path = op_raw(tmp_path, {"v(vdd)": 1.8, "v(vbias)": 1.8, "v(xdut.x1)": 0.8998531,
-                             "v(xdut.xhp.xab_cz)": 1.31501, "i(vdd)": -3.2e-4, "v(xdut.xhp.xm1#body)": 0.1})
+                             "v(xdut.xhp.xab_cz)": 1.31501, "i(vdd)": -3.2e-4, "v(xdut.xhp.xm1#body)": 0.1,
+                             "v(trim3)": 1.8, "v(xdut.xhp.xvi_t3_n)": 0.0, "v(xdut.xbp.xvi.t0_n)": 1.8})
     seed = trimmed.Nodesets.from_raw(path)
-    # nodes that a source sets are left out
+    # nodes that a source or the code sets are left out
     assert seed.voltages == {"xdut.x1": 0.8998531, "xdut.xhp.xab_cz": 1.31501}
 
     harness = seed.lines().splitlines()
@@ -60,6 +61,29 @@ def test_nodesets_from_an_operating_point(tmp_path):
     # DDTAs at the top level, as in the stability deck
     flat = seed.lines("").splitlines()
     assert flat == [".nodeset v(x1)=0.899853", ".nodeset v(xhp.xab_cz)=1.31501"]
+
+
+def test_two_lone_ddtas_seed_the_filter(corner, monkeypatch):
+    decks = []
+
+    def run(deck, folder, deck_name, log_name, raw_files):
+        decks.append(deck)
+        path = op_raw(corner, {"v(vcm)": 0.9, "v(xon.xab_cz)": 1.31, "v(xoff.xab_cz)": 1.29,
+                               "v(xon.xvi_tail_a)": 0.76, "v(xoff.xvi_t4_n)": 1.8, "v(xb.xm3_d)": 0.52})
+        return SimpleNamespace(raw_files=[path])
+
+    monkeypatch.setattr(trimmed, "run_ngspice", run)
+    seed = trimmed.Nodesets.from_cells(corner, 16, trimmed.TESTER, "seed_op_cells")
+
+    # the V-to-I of xhp and xbp is on, of xbs, xlp and xap off
+    assert seed.voltages == {
+        "xdut.xbs.xab_cz": 1.29, "xdut.xlp.xab_cz": 1.29, "xdut.xap.xab_cz": 1.29,
+        "xdut.xhp.xab_cz": 1.31, "xdut.xbp.xab_cz": 1.31,
+        "xdut.xhp.xvi_tail_a": 0.76, "xdut.xbp.xvi_tail_a": 0.76,
+        "xdut.xbias.xm3_d": 0.52}
+    assert re.search(r"^XON +vdd 0 \S+ +rstn vcm vdd ", decks[0], re.M)
+    assert re.search(r"^XOFF +vdd 0 \S+ +rstn vcm 0 ", decks[0], re.M)
+    assert "VT4 t4 0 {vdd*(floor(code/16)%2)}" in decks[0] and ".param code=16" in decks[0]
 
 
 def test_nodesets_refuse_a_raw_without_voltages(tmp_path):
@@ -81,10 +105,16 @@ def test_nodesets_refuse_a_truncated_raw(tmp_path):
 # ============================================================================
 
 
+# one gate line of each netlist's ramuf_ddta
+EXTRACTED = "X0 xin_g2 RSTN Z Z sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35\n"
+SCHEMATIC = "XIN VDD VSS VBP RSTN Y1 Y2 Y3 Z VBN O1 VBA ramuf_ddta_input\n"
+
+
 @pytest.fixture
 def corner(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    (tmp_path / "cells.spice").write_text(EXTRACTED)
     return tmp_path
 
 
@@ -109,6 +139,15 @@ def test_every_bench_deck_renders_at_the_code(corner, name):
     assert codes[-1] < control and len(codes) == 2
     top = trimmed.BENCHES[name].top
     assert f".nodeset v({top}x1)=0.9" in lines[codes[-1]:control]
+
+
+def test_gate_nodes_follow_the_netlist(corner):
+    deck = trimmed.render(trimmed.BENCHES["function"], 12, SEED)
+    assert ".nodeset v(xdut.xbs.xin_g1)={vcm}" in deck and ".xin.g" not in deck
+
+    (corner / "cells.spice").write_text(SCHEMATIC)
+    deck = trimmed.render(trimmed.BENCHES["function"], 12, SEED)
+    assert ".nodeset v(xdut.xbs.xin.g1)={vcm}" in deck and ".xin_g" not in deck
 
 
 def test_deck_without_control_is_refused(corner, tmp_path):

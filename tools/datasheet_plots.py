@@ -31,7 +31,9 @@ sys.path.insert(0, str(ROOT / "python"))
 from ramuf import model
 from ramuf.spicedata import read_wrdata
 
-AMPLITUDES_V = (0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4)
+# The model bench fits the DDTA's transfer over +-0.28 V of y1, so the sweep
+# stops inside that span.
+AMPLITUDES_V = (0.05, 0.1, 0.15, 0.2, 0.25)
 FREQS_HZ     = (1e3, 2e3, 5e3, 10e3, 20e3, 40e3)
 THD_POINT    = (0.2, 10e3)
 CODE         = 12
