@@ -738,8 +738,7 @@ function bench, one run a sample):
 Attempt 2 meets the limit on the schematic but was not run through the DDTA's
 own rows (y-to-o phase, F capacitance, loop margin, headroom) or drawn, and
 the larger loop-amplifier gates slow the V-to-I loop, which likely costs the
-notch depth. The function bench runs on the extraction only, because its
-operating-point seed names the extraction's flat gate nodes.
+notch depth.
 
 10 Simulation
 =============
@@ -791,8 +790,18 @@ fault it reads 0 of 5 responses.
 
 The thd bench's transient, 500 us at most 50 ns a step, took the longest of
 any run. At most 100 ns a step, 1,000 steps a period of the 10 kHz tone, the
-LP THD from the last CI run's decks read 0.01082 % at tt and 27 C and
-0.00598 % at ff and 27 C, against 0.01082 and 0.00599 % at 50 ns, with the
-second to fifth harmonics within 0.5 dB, in 199 s against 364 s side by side. The bench
+LP THD from the last CI run's decks read 0.01082 % at tt and 27 C and 0.00598
+% at ff and 27 C, against 0.01082 and 0.00599 % at 50 ns, with the second to
+fifth harmonics within 0.5 dB, in 199 s against 364 s side by side. The bench
 now steps at most 100 ns.
 
+10.5 Schematic runs
+-------------------
+
+The benches named the MI-MOST gates as Magic's extraction flattens them
+(``xin_g1``), so a ``--schematic`` run of a filter bench failed on its
+nodesets. They now name the gates as the run's netlist does. On the
+schematic at tt the function bench trims to code 13 (12 on the extraction),
+with BP fo 79.20 kHz at 27 C and output offsets of 1.4 to 6.1 mV over -40 to
+105 C (``signoff sim signoff/ramuf.toml function --corner tt --schematic
+--samples 0``).
