@@ -735,11 +735,6 @@ def main() -> int:
     # Model against the transistors at the corner
     fo_model, q_model = model.bp_fo_q(models.at(temp, vdd, linear_only=True).filter, code)
 
-    # Model on its own: trimmed as a die, then at 27 C and the corner's supply
-    own_record, _, _ = model.trimmed(models.at(TRIM_TEMP_C, TRIM_VDD, linear_only=True).filter)
-    fo_own, q_own = model.bp_fo_q(models.at(TRIM_TEMP_C, vdd, linear_only=True).filter,
-                                  own_record.final_code)
-
     # Noise at 105 C and THD at three temperatures, trimmed code, corner supply
     hot = models.at(NOISE_TEMP, vdd)
     noise_uvrms = model.lp_noise_uvrms(hot.filter, code, hot.noise)
@@ -758,9 +753,6 @@ def main() -> int:
         "q_model":           q_model,
         "q_transistor":      q_transistor,
         "code":              code,
-        "trim_fo_khz":       fo_own / 1e3,
-        "trim_q":            q_own,
-        "trim_code":         own_record.final_code,
         "lp_noise_uvrms":    noise_uvrms,
         "lp_thd_pct":        highest((f"{temp:g} C", value) for temp, value in thd.items()).value,
     }
