@@ -239,8 +239,13 @@ the condition names others.
      - -
      - function
    * - worst output offset from VCM
-     - -40, 27, 105 C, previous DDTA
-     - 1.6 / 4.5 / 7.1 mV
+     - -40, 27, 105 C
+     - 6.5 / 8.8 / 10.2 mV
+     - 20 mV
+     - function
+   * - worst output offset from VCM, mismatch (unmet)
+     - tt, 10 seeds
+     - 11.2 to 61.1 mV
      - 20 mV
      - function
    * - trimmed code
@@ -264,13 +269,18 @@ the condition names others.
      - 0.9 to 1.1
      - trim
    * - trimmed BP fo and Q, mismatch
-     - tt, 10 seeds, previous DDTA
-     - 79.14 to 80.37 kHz, 0.995 to 1.012
+     - tt, 10 seeds
+     - 79.66 to 80.43 kHz, 0.974 to 1.031
      - as above
      - trim
    * - BP fo over the AP crossing against k_ap
      - 27 C
      - -0.05 / +0.41 / -0.35 %
+     - +-0.5 %
+     - trim
+   * - BP fo over the AP crossing against k_ap, mismatch
+     - tt, 10 seeds, 27 C
+     - -0.131 to +0.010 %
      - +-0.5 %
      - trim
    * - LP THD, 10 kHz, 200 mV peak
@@ -304,13 +314,13 @@ the condition names others.
      - 55 deg
      - stability
    * - start-up, VDD at 90 % to every output within 20 mV
-     - -40 and 105 C, previous DDTA
-     - 2.4 / 4.5 / 1.8 us
+     - -40 and 105 C
+     - 5.0 / 12.3 / 2.1 us
      - 1000 us
      - startup
    * - floating-gate offset, VCM settling 100 us after VDD
-     - -40 C, previous DDTA
-     - 1.2 / 0.9 / 1.6 mV
+     - -40 C
+     - 1.24 / 0.93 / 1.62 mV
      - 10 mV
      - vcm_last
 
@@ -372,12 +382,12 @@ run, which have no process corner of their own. The table below gives them.
 4 Typical curves
 ================
 
-The curves and the sweep table of this section were made on the previous
-DDTA, with segment switches in place of the tapped string, and have not been
-redrawn on the tapped Rset.
+The curves of this section come from the extracted DDTA with the tapped Rset
+(``make bode`` and ``make plots``, after the clean-clone ``make test`` whose
+figures section 3 gives).
 
-The Bode plot below is the function bench at tt with code 12 on the extracted
-DDTA (``make bode``).
+The Bode plot below is the function bench at tt with its trimmed code, 12, on
+the extracted DDTA (``make bode``).
 
 .. image:: bode.png
 
@@ -389,7 +399,9 @@ that corner's supply (trim bench, extracted).
 The LP THD below is the model's, swept against amplitude at 10 kHz and against
 frequency at 200 mV peak at tt and 27 C, with the thd bench's transistor point
 at 10 kHz and 200 mV beside it (``make plots``). The model carries the DDTA's
-static transfer through the filter and leaves out its dynamic errors.
+static transfer through the filter and leaves out its dynamic errors. The
+amplitude sweep stops at 250 mV peak, inside the span over which the model
+bench fits that transfer.
 
 .. image:: thd.png
 
@@ -401,21 +413,21 @@ The sweep gave the values below.
    * - amplitude, frequency
      - LP THD, model
    * - 50 mV, 10 kHz
-     - 0.0035 %
+     - 0.0026 %
    * - 100 mV, 10 kHz
-     - 0.0069 %
+     - 0.0053 %
+   * - 150 mV, 10 kHz
+     - 0.0083 %
    * - 200 mV, 10 kHz
-     - 0.0142 % (thd bench, transistors: 0.0148 %)
-   * - 300 mV, 10 kHz
-     - 0.031 %
-   * - 400 mV, 10 kHz
-     - 0.088 %
+     - 0.0116 % (thd bench, transistors: 0.0108 %)
+   * - 250 mV, 10 kHz
+     - 0.0155 %
    * - 200 mV, 1 kHz
-     - 0.0136 %
+     - 0.0116 %
    * - 200 mV, 20 kHz
-     - 0.0161 %
+     - 0.0111 %
    * - 200 mV, 40 kHz
-     - 0.024 %
+     - 0.0080 %
 
 The LP noise density at tt and 105 C is given below, from the noise bench's
 ``.noise`` run on the extracted filter and from the model (``make plots``).
@@ -506,7 +518,7 @@ have all settled. While it is low, every pseudo-resistor is shorted, so the
 floating gates settle to the mean of their inputs within microseconds. After
 release the pseudo-resistors hold them there. From VDD at 90 % with RST_N
 released 20 us later, every output is within 20 mV of its operating point
-after 4.5 us at most (section 3.1). With VCM arriving 100 us after VDD, the
+after 12.3 us at most (section 3.1). With VCM arriving 100 us after VDD, the
 gates end within 1.6 mV of the mean of their inputs.
 
 The trim register comes out of reset with code 16 and ``locked`` low. Its
@@ -584,7 +596,9 @@ The DDTA is its extraction, as in every other bench.
 The ``model`` bench trims the transistor filter with the production procedure
 and compares BP fo at that code with the model's at the same code (row
 ``model_fo``, at most 2 %). The table below gives the figures of the model
-against the transistors, from the run of ``make test`` on the previous DDTA.
+against the transistors, from the clean-clone ``.ci/run`` (``make test``) on
+the tapped Rset; the thd bench runs the model at its own die, code,
+temperature and supply (row ``model_thd_agreement``).
 
 .. list-table::
    :header-rows: 1
@@ -595,30 +609,37 @@ against the transistors, from the run of ``make test`` on the previous DDTA.
      - ff
    * - BP fo at the procedure's code, model against transistors
      - -0.10 %
-     - -0.57 %
-     - +0.12 %
+     - -0.49 %
+     - +0.17 %
    * - BP Q, model / transistors
-     - 0.997 / 1.006
-     - 0.996 / 1.022
-     - 1.003 / 1.004
-   * - model's own trimmed BP fo at 27 C (row ``model_trim_fo``)
-     - 80.21 kHz
-     - 79.88 kHz
-     - 80.21 kHz
+     - 0.999 / 1.008
+     - 0.998 / 1.023
+     - 1.003 / 1.003
+   * - model's own trimmed BP fo at 27 C (row ``model_trim_fo``, ``model_trim``
+       bench)
+     - 80.38 kHz
+     - 80.15 kHz
+     - 80.28 kHz
    * - LP noise at 105 C, model / noise bench
-     - 84.8 / 85.1 uVrms
-     - 83.5 / 83.7 uVrms
-     - 82.8 / 83.2 uVrms
-   * - LP THD at 105 C, model / thd bench
-     - 0.003 / 0.022 %
-     - 0.046 / 0.081 %
-     - 0.109 / 0.157 %
+     - 100.4 / 100.7 uVrms
+     - 87.0 / 100.7 uVrms
+     - 123.3 / 106.2 uVrms
+   * - LP THD at 105 C, model in the steady state (row ``model_thd``)
+     - 0.010 %
+     - 0.046 %
+     - 0.127 %
+   * - LP THD at 105 C, model over the thd bench's window / thd bench
+     - 0.029 / 0.026 %
+     - 0.061 / 0.057 %
+     - 0.112 / 0.115 %
 
-At tt and 105 C the model's noise splits into 28.6 uVrms from xbs's z, 47.5
-and 56.0 uVrms from the o currents of xhp and xbp, and 31.3 uVrms from xlp's
-follower output. A circuit slip moves the model and the transistors alike, so the model
-also holds its own figures to the specification's limits (rows
-``model_trim_fo``, ``model_noise`` and ``model_thd``).
+At tt and 105 C the model's noise splits into 28.5 uVrms from xbs's z, 59.0
+and 69.4 uVrms from the o currents of xhp and xbp, and 31.3 uVrms from xlp's
+follower output. At ss the model reads 13.6 % below the noise bench, and at
+ff 16.0 % above it; no row compares the two. A circuit slip moves the model
+and the transistors alike, so the model also holds its own figures to the
+specification's limits (rows ``model_trim_fo``, ``model_noise`` and
+``model_thd``).
 
 9 Known limits
 ==============
@@ -647,6 +668,8 @@ first four are rows of ``signoff/pending``, each after three recorded attempts
   now fitted over +-0.28 V at a DDTA input, because the V-to-I overloads near
   -0.32 V at ss, 1.62 V and -40 C, so the amplitude sweep of section 4
   stops at 250 mV peak.
+- The model's LP noise at 105 C reads 13.6 % below the noise bench at ss and
+  16.0 % above it at ff (section 8.3); no row compares the two.
 - Noise figures come from ``.noise``. The transistors' noise is silent in a
   transient run, and the reset switches are static in normal operation.
 - The kit's DRC deck was not run on the routed trim register, and the flow's

@@ -295,53 +295,59 @@ names no loop uses.
 ===========
 
 ``make crossings`` ran the function and trim benches once at four corners
-outside the locked set, on the extracted DDTA: the slow process at 1.98 V, the
-fast process at 1.62 V, and each process with the passives of the other
-extreme. Each runs at its process's temperature (-40 C for ss, 105 C for ff).
-The trim bench trims at 27 C and 1.8 V and then measures at the corner. The
-table below gives the results; no case failed.
+outside the locked set, on the extracted DDTA with the tapped Rset: the slow
+process at 1.98 V, the fast process at 1.62 V, and each process with the
+passives of the other extreme. Each runs at its process's temperature (-40 C
+for ss, 105 C for ff). Both benches trim the die at 27 C and 1.8 V and then
+measure at the corner. The table below gives the results; no case failed.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - outputs matching, code 12
+     - outputs matching
      - worst output offset
      - output delay
      - trimmed code
      - trimmed BP fo at the corner
      - Q
+     - k_ap error
    * - ss, 1.98 V, -40 C, high R and C
      - 5 of 5
-     - 0.3 mV
-     - 32.8 ns
+     - 5.3 mV
+     - 40.4 ns
      - 2
-     - 81.33 kHz
-     - 1.009
+     - 82.24 kHz
+     - 1.013
+     - +0.099 %
    * - ff, 1.62 V, 105 C, low R and C
      - 5 of 5
-     - 3.2 mV
-     - 47.2 ns
+     - 6.8 mV
+     - 32.6 ns
      - 27
-     - 76.95 kHz
+     - 76.01 kHz
      - 1.006
+     - -0.147 %
    * - ss, 1.62 V, -40 C, low R and C
      - 5 of 5
-     - 4.5 mV
-     - 44.3 ns
+     - 8.8 mV
+     - 23.4 ns
      - 28
-     - 81.56 kHz
-     - 1.006
+     - 82.06 kHz
+     - 1.007
+     - -0.219 %
    * - ff, 1.98 V, 105 C, high R and C
      - 5 of 5
-     - 7.1 mV
-     - 41.0 ns
-     - 1
-     - 77.74 kHz
-     - 1.013
+     - 10.2 mV
+     - 51.1 ns
+     - 2
+     - 75.23 kHz
+     - 1.012
+     - +0.205 %
 
-Every trim passed its own verification at 27 C. The first run of the same
-target, on the schematic before the layout, also passed every case.
+Every trim passed its own verification at 27 C. The runs on the previous
+DDTA, with segment switches, and on the schematic before the layout also
+passed every case.
 
 6 Trim register
 ===============

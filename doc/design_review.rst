@@ -422,8 +422,9 @@ still open stand in ``signoff/pending``.
      - medium
      - ``k_ap_spread`` also on the 10 mismatch samples, and the crossings
        print ``k_ap_error_pct``.
-     - ``k_ap_mismatch``: printed over the 10 samples at tt by ``make test``. Crossings: -0.230 to +0.356 % over four
-       crossings (previous DDTA, ``make crossings``).
+     - ``k_ap_mismatch``: -0.131 to +0.010 % over the 10 samples at tt
+       (``make test``). Crossings: -0.219 to +0.205 % over four crossings
+       (``make crossings``).
    * - G8
      - The model's THD read 0.003 against 0.022 % at tt and 105 C and 0.046
        against 0.081 % at ss, with no row comparing them.

@@ -30,10 +30,13 @@ RAW = ROOT / "build/signoff/ramuf.sim.function/spec/function/tt/function.raw"
 def main() -> int:
     out = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "doc" / "bode.png"
 
-    # Simulation
-    command = ["signoff", "sim", "signoff/ramuf.toml", "function", "--corner", "tt"]
-    done = subprocess.run(command, cwd=ROOT)
-    if done.returncode != 0 or not RAW.exists():
+    # Simulation, without mismatch samples. `signoff sim` also exits non-zero
+    # when a row of the bench misses its limit, so the run is judged by the
+    # raw file that it must write afresh.
+    RAW.unlink(missing_ok=True)
+    command = ["signoff", "sim", "signoff/ramuf.toml", "function", "--corner", "tt", "--samples", "0"]
+    subprocess.run(command, cwd=ROOT)
+    if not RAW.exists():
         print("bode: the function bench did not run", file=sys.stderr)
         return 1
     plot = read_raw(RAW).plot("ac")

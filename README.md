@@ -79,20 +79,21 @@ not built yet, so neither configuration is signed off.
 | BP fo and Q at the trimmed code 12, tt | 80.46 kHz, 1.008 | - | `function` |
 | BS depth (tt / ss / ff) | -52.4 / -33.6 / -44.8 dB | -30 dB | `function` |
 | worst output delay against the ideal (tt / ss / ff) | 33.4 / 64.6 / 32.5 ns | - | `function` |
-| worst output offset from VCM, every corner and temperature, previous DDTA | 7.1 mV (ff, 105 C) | 20 mV | `function` |
+| worst output offset from VCM, every corner and temperature | 10.2 mV (ff, 105 C) | 20 mV | `function` |
+| worst output offset from VCM, 10 mismatch seeds at tt (unmet) | 61.1 mV | 20 mV | `function` |
 | trimmed BP fo, 27 C (tt / ss / ff) | 80.46 / 80.54 / 80.14 kHz | 77.6 to 82.4 kHz | `trim` |
 | trimmed code (tt / ss / ff) | 12 / 2 / 27 | 0 to 31 | `trim` |
 | trimmed BP fo over -40 to 105 C | 76.44 (ff, 105 C) to 82.44 kHz (ss, -40 C) | 70.4 to 89.6 kHz | `trim` |
 | BP Q at the trimmed code, every corner and temperature | 1.000 to 1.023 | 0.9 to 1.1 | `trim` |
-| trimmed BP fo and Q, 10 mismatch seeds at tt, previous DDTA | 79.14 to 80.37 kHz, 0.995 to 1.012 | as above | `trim` |
+| trimmed BP fo and Q, 10 mismatch seeds at tt | 79.66 to 80.43 kHz, 0.974 to 1.031 | as above | `trim` |
 | LP THD, 10 kHz, 200 mV, worst | 0.115 % (ff, 105 C) | 1 % (0.3 % stretch) | `thd` |
 | model LP THD over the transistors', every corner and temperature | 0.81 to 1.08 | 0.67 to 1.5 | `thd` |
 | LP noise, 1 to 100 kHz, 105 C (tt / ss / ff) | 100.7 / 100.7 / 106.2 uVrms | 150 uVrms | `noise` |
 | supply current, tt | 374.2 uA | 400 uA | `supply` |
 | least phase margin, DDA / follower / V-to-I | 67.1 / 64.5 / 59.0 degrees | 55 degrees | `stability` |
-| start-up settling, worst of -40 and 105 C, previous DDTA | 4.5 us (ss, -40 C) | 1000 us | `startup` |
+| start-up settling, worst of -40 and 105 C | 12.3 us (ss, -40 C) | 1000 us | `startup` |
 | model BP fo against the transistors at the procedure's code (tt / ss / ff) | -0.10 / -0.49 / +0.17 % | 2 % | `model` |
-| model's own trimmed BP fo, 27 C (tt / ss / ff) | 80.38 / 80.15 / 80.28 kHz | 77.6 to 82.4 kHz | `model` |
+| model's own trimmed BP fo, 27 C (tt / ss / ff) | 80.38 / 80.15 / 80.28 kHz | 77.6 to 82.4 kHz | `model_trim` |
 | model LP noise, 105 C (tt / ss / ff) | 100.4 / 87.0 / 123.3 uVrms | 150 uVrms | `model` |
 | model LP THD, 10 kHz, 200 mV, worst | 0.127 % (ff, 105 C) | 1 % | `model` |
 | trim yield, 200 draws of process, MOS process and mismatch at tt | 100 % | 99 % (stretch) | `model` |
