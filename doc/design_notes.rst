@@ -781,6 +781,11 @@ finds. A row away from 27 C and 1.8 V takes its own seed the same way. The
 function bench at tt and its three temperatures then took 84 s on 8 cores,
 with the figures of the last CI run.
 
+With these and the thd step of section 10.4, and the model's own trim run
+as a bench of its own so that the fault aimed at ``model_trim_fo`` runs it
+alone, a clean-clone ``.ci/run`` took 27 minutes (1,476 s of filter rows and
+127 s of faults), with the same figures as the 70-minute run.
+
 10.3 A die that the tester cannot trim
 --------------------------------------
 
