@@ -57,6 +57,6 @@ HIO io 0 VO 1
 * ----------------------------------------------------------------------------
 * Linear solver
 * ----------------------------------------------------------------------------
-* With SPARSE 1.3 Newton fails on this netlist even from a seed of the same
-* point, and gmin stepping then takes minutes; KLU solves it directly.
+* KLU: under SPARSE 1.3 most operating points of this netlist fell to gmin
+* stepping (design notes, section 10.1). Noise decks select SPARSE again.
 .options klu

@@ -339,9 +339,8 @@ def run_bench(name: str) -> int:
     print(f"code = {code}")
     print(f"trim_verify_ok = {int(verify_ok)}")
 
-    # A seed of the tester's conditions does not reach a cold operating point,
-    # where Newton fails even from a few degrees away, so a row away from them
-    # takes one seed at its own conditions.
+    # From the seed at the tester's conditions Newton failed at -40 C, so a
+    # row away from them takes one seed at its own conditions.
     conditions = (float(environment("SIGNOFF_TEMP")), float(environment("SIGNOFF_VDD")))
     if conditions != (TRIM_TEMP_C, TRIM_VDD):
         nodesets = Nodesets.solve(folder, code, ROW, "row_op")
