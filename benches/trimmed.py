@@ -288,6 +288,7 @@ BENCHES = {
     "vdd_step":  Bench("vdd_step.sp", ("vdd_step.raw", "vdd_step_low.raw"), post="vdd_step.py"),
     "vcm_last":  Bench("vcm_last.sp", ("vcm_last.raw",), post="vcm_last.py"),
     "psrr":      Bench("psrr.sp", ("psrr.raw",), post="psrr.py"),
+    "step":      Bench("step.sp", ("step.raw",), post="step.py"),
 }
 
 
