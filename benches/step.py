@@ -12,6 +12,7 @@ sys.path.insert(0, str(ROOT / "python"))
 from ramuf.settling import window_mean
 from ramuf.spicedata import read_raw
 from ramuf.transfer import level_error_db
+from ramuf.worst import highest
 
 OUTPUTS = ("lp", "hp", "bp", "bs", "ap")
 T0 = 10e-6
@@ -39,11 +40,11 @@ if time[-1] < back + 100e-6:
 rest = {output: level(output, T0) for output in OUTPUTS}
 
 # LP at the end of each half period against the input level
-errors = []
+errors = {}
 for half in range(HALVES):
     stop = T0 + (half + 1) * THALF
     error = level_error_db(level("lp", stop) - rest["lp"], level("vin", stop))
-    errors.append(abs(error))
+    errors[f"half period {half + 1}"] = abs(error)
     print(f"# half period {half + 1}: LP {level('lp', stop) * 1e3:+8.2f} mV, "
           f"input {level('vin', stop) * 1e3:+8.2f} mV, {error:+.2f} dB")
 
@@ -55,9 +56,11 @@ for node in ("xdut.x1", "xdut.x2", "xdut.z_hp"):
 # Outputs at rest after VIN returns to VCM
 offsets = {}
 for output in OUTPUTS:
-    offsets[output] = level(output, time[-1]) - rest[output]
-    print(f"# {output}: {offsets[output] * 1e3:+.2f} mV from its operating point")
-worst = max(offsets, key=lambda output: abs(offsets[output]))
-print(f"# {worst} is furthest from its operating point at the end")
-print(f"lp_level_db = {max(errors):.3f}")
-print(f"offset_mv = {abs(offsets[worst]) * 1e3:.2f}")
+    offset = level(output, time[-1]) - rest[output]
+    offsets[output] = abs(offset)
+    print(f"# {output}: {offset * 1e3:+.2f} mV from its operating point")
+furthest = highest(offsets)
+largest = highest(errors)
+print(f"# {furthest.name} is furthest from its operating point at the end, LP is furthest off at {largest.name}")
+print(f"lp_level_db = {largest.value:.3f}")
+print(f"offset_mv = {furthest.value * 1e3:.2f}")

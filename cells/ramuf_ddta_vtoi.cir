@@ -30,6 +30,25 @@ XM45A vbn_tail vbn_tail VSS     VSS sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad=2.32
 XM45B vbn_tail vbn_tail VSS     VSS sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM46 vbn_tail vbp_on   VDD     VDD sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
 
+* pair A', PMOS, for F and Z below the reach of pair A
+* A full-scale input step moves HP's z 0.4 V from VCM, where pair A's tail
+* runs out of drain voltage at ss and -40 C. The switch, eight times the
+* pair's W/L on the tails' bias, takes the tail current while F and Z sit
+* above that bias, so pair A' adds nothing to the loop in normal operation.
+* Short and narrow, so its gate adds little to F.
+XM47  ptail    vbp_on   VDD     VDD sky130_fd_pr__pfet_01v8     L=2   W=4  nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XM48A pd_f     FB       ptail   VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM48B pd_z     Z        ptail   VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM49A VSS      vbn_tail ptail   VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM49B VSS      vbn_tail ptail   VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM49C VSS      vbn_tail ptail   VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM49D VSS      vbn_tail ptail   VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* fold into the opposite loads, so the sign matches pair A's
+XM50A pd_f     pd_f     VSS     VSS sky130_fd_pr__nfet_01v8_lvt L=1   W=4  nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XM50B diode_z  pd_f     VSS     VSS sky130_fd_pr__nfet_01v8_lvt L=1   W=4  nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XM51A pd_z     pd_z     VSS     VSS sky130_fd_pr__nfet_01v8_lvt L=1   W=4  nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XM51B diode_fb pd_z     VSS     VSS sky130_fd_pr__nfet_01v8_lvt L=1   W=4  nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+
 * load diodes, two units each for the two pairs, cascoded below the gate tap
 * A standard-threshold cascode on VBP leaves the low-threshold device above it
 * about 0.2 V, the same as in the pull-up copy, so the copy ratio holds exactly.
@@ -114,8 +133,10 @@ XM24A source_f gate_p VDD      VDD sky130_fd_pr__pfet_01v8_lvt L=2   W=16 nf=1 a
 XM24B source_f gate_p VDD      VDD sky130_fd_pr__pfet_01v8_lvt L=2   W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XM25A source_o gate_p VDD      VDD sky130_fd_pr__pfet_01v8_lvt L=2   W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XM25B source_o gate_p VDD      VDD sky130_fd_pr__pfet_01v8_lvt L=2   W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XM26 F        VBP    source_f VDD sky130_fd_pr__pfet_01v8     L=0.5 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XM27 O        VBP    source_o VDD sky130_fd_pr__pfet_01v8     L=0.5 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* high-threshold cascodes lift the mirror drains, so F reaches VCM + 0.42 V
+* at 1.62 V and 105 C
+XM26 F        VBP    source_f VDD sky130_fd_pr__pfet_01v8_hvt L=0.5 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM27 O        VBP    source_o VDD sky130_fd_pr__pfet_01v8_hvt L=0.5 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XM28A sink_f   gate_n VSS      VSS sky130_fd_pr__nfet_01v8_lvt L=2   W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM28B sink_f   gate_n VSS      VSS sky130_fd_pr__nfet_01v8_lvt L=2   W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM29A sink_o   gate_n VSS      VSS sky130_fd_pr__nfet_01v8_lvt L=2   W=8  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58

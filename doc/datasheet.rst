@@ -28,7 +28,11 @@ the top of a string of 68 units, a force tree of transmission gates returns
 the tap ``37 + code`` units down to VCM, and a sense tree reads that tap for
 the V-to-I loop, which holds ``V(F) - V(tap) = V(z) - VCM``. The trees sit near
 VCM and carry no current in the sensed path, so neither their resistance nor
-their capacitance enters Rset or F.
+their capacitance enters Rset or F. The loop's NMOS pair compares F with z, and
+a PMOS pair takes over when both fall below that pair's reach, so the V-to-I
+follows z over VCM +-0.42 V at either supply end. A full-scale step of VIN
+passes whole through HP and takes HP's z 0.39 V from VCM, twice the reach of
+a sine of the same peak.
 
 The features are listed below.
 
@@ -36,9 +40,9 @@ The features are listed below.
   of its ideal biquad form from 0.2 to 2 fo at every corner.
 - BP fo 80 kHz within 3 % after trim at every process and supply corner, and
   within 12 % over -40 to 105 C with the same code.
-- LP noise of 101 to 106 uVrms from 1 to 100 kHz at 105 C, and LP THD at or below
+- LP noise of 100 to 106 uVrms from 1 to 100 kHz at 105 C, and LP THD at or below
   0.12 % at 10 kHz and 200 mV peak.
-- 374 uA from 1.8 V at the typical corner.
+- 384 uA from 1.8 V at the typical corner.
 - A synthesisable trim register with a lock, which the system loads from its
   non-volatile memory after every reset.
 - A Python model of the filter's errors, noise and distortion, with its
@@ -204,10 +208,10 @@ is loaded by 5 pF and 1 Mohm, and the code is the one that the trim procedure
 ----------
 
 The figures below come from ``signoff run signoff/ramuf.toml`` in ``make
-test``, which ended SIGNOFF OPEN (the unmet rows are in section 9), with the DDTA and the bias cell as their
-Magic extractions in all five instances (extracted). Each gives the bench that
-made it, and the tt / ss / ff column is at each corner's own temperature unless
-the condition names others.
+test``, which ended SIGNOFF OPEN (the unmet rows are in section 9), with the
+DDTA and the bias cell as their Magic extractions in all five instances
+(extracted). Each gives the bench that made it, and the tt / ss / ff column is
+at each corner's own temperature unless the condition names others.
 
 .. list-table::
    :header-rows: 1
@@ -225,17 +229,17 @@ the condition names others.
      - function
    * - BP fo, Q
      - trimmed code
-     - 80.46 kHz, 1.008 (tt, code 12)
+     - 80.45 kHz, 1.008 (tt, code 12)
      - -
      - function
    * - BS depth between 0.9 and 1.1 fo
      - trimmed code
-     - -52.4 / -33.6 / -44.8 dB
+     - -54.1 / -33.9 / -44.1 dB
      - -30 dB
      - function
    * - worst output delay against the ideal
      - trimmed code
-     - 33.4 / 64.6 / 32.5 ns
+     - 33.0 / 63.4 / 33.0 ns
      - -
      - function
    * - worst output offset from VCM
@@ -245,9 +249,20 @@ the condition names others.
      - function
    * - worst output offset from VCM, mismatch (unmet)
      - tt, 10 seeds
-     - 11.2 to 61.1 mV
+     - 11.8 to 40.2 mV
      - 20 mV
      - function
+   * - LP at the end of each half period against the input, +-200 mV
+       square wave at 10 kHz, 10 ns edges, eight half periods
+     - trimmed code
+     - 0.03 / 0.03 / 0.59 dB
+     - 1 dB
+     - step
+   * - worst output offset 150 us after that square wave
+     - trimmed code
+     - 0.04 / 0.00 / 12.28 mV
+     - 20 mV
+     - step
    * - trimmed code
      - trimmed at 27 C, 1.8 V
      - 12 / 2 / 27
@@ -255,32 +270,32 @@ the condition names others.
      - trim
    * - trimmed BP fo
      - 27 C, corner supply
-     - 80.46 / 80.54 / 80.14 kHz
+     - 80.45 / 80.53 / 80.13 kHz
      - 77.6 to 82.4 kHz
      - trim
    * - trimmed BP fo
      - -40 C and 105 C, 27 C code
-     - 76.44 to 82.44 kHz
+     - 76.41 to 82.42 kHz
      - 70.4 to 89.6 kHz
      - trim
    * - BP Q at the trimmed code
      - -40, 27, 105 C
-     - 1.000 to 1.023
+     - 1.000 to 1.022
      - 0.9 to 1.1
      - trim
    * - trimmed BP fo and Q, mismatch
      - tt, 10 seeds
-     - 79.66 to 80.43 kHz, 0.974 to 1.031
+     - 79.08 to 80.64 kHz, 0.987 to 1.015
      - as above
      - trim
    * - BP fo over the AP crossing against k_ap
      - 27 C
-     - -0.05 / +0.41 / -0.35 %
+     - -0.07 / +0.40 / -0.37 %
      - +-0.5 %
      - trim
    * - BP fo over the AP crossing against k_ap, mismatch
      - tt, 10 seeds, 27 C
-     - -0.131 to +0.010 %
+     - -0.139 to +0.020 %
      - +-0.5 %
      - trim
    * - LP THD, 10 kHz, 200 mV peak
@@ -290,12 +305,12 @@ the condition names others.
      - thd
    * - LP noise, 1 to 100 kHz
      - 105 C
-     - 100.7 / 100.7 / 106.2 uVrms
+     - 100.4 / 100.5 / 105.8 uVrms
      - 150 uVrms
      - noise
    * - supply current
      - 1.8 V
-     - 374.2 uA (tt)
+     - 384.0 uA (tt)
      - 400 uA
      - supply
    * - least phase margin of the five w followers
@@ -305,17 +320,17 @@ the condition names others.
      - stability
    * - least phase margin of the five DDA loops
      - -40, 27, 105 C
-     - 74.8 / 74.6 / 67.1 deg
+     - 74.8 / 74.4 / 67.3 deg
      - 55 deg
      - stability
    * - least phase margin of the V-to-I loops of xhp and xbp
      - -40, 27, 105 C
-     - 73.4 / 86.4 / 59.0 deg
+     - 71.1 / 84.3 / 56.1 deg
      - 55 deg
      - stability
    * - start-up, VDD at 90 % to every output within 20 mV
      - -40 and 105 C
-     - 5.0 / 12.3 / 2.1 us
+     - 2.9 / 5.5 / 1.8 us
      - 1000 us
      - startup
    * - floating-gate offset, VCM settling 100 us after VDD
@@ -339,7 +354,7 @@ row holds it. The table below gives the ratio of the ripple to the output.
      - 80 kHz
    * - LP
      - 32.8 dB
-     - 33.9 dB
+     - 34.0 dB
    * - BP
      - 65.1 dB
      - 30.5 dB
@@ -382,9 +397,9 @@ run, which have no process corner of their own. The table below gives them.
 4 Typical curves
 ================
 
-The curves of this section come from the extracted DDTA with the tapped Rset
-(``make bode`` and ``make plots``, after the clean-clone ``make test`` whose
-figures section 3 gives).
+The curves of this section come from the extracted DDTA with the PMOS loop
+pair (``make bode`` and ``make plots``, after the ``make test`` whose figures
+section 3 gives).
 
 The Bode plot below is the function bench at tt with its trimmed code, 12, on
 the extracted DDTA (``make bode``).
@@ -417,17 +432,17 @@ The sweep gave the values below.
    * - 100 mV, 10 kHz
      - 0.0053 %
    * - 150 mV, 10 kHz
-     - 0.0083 %
+     - 0.0082 %
    * - 200 mV, 10 kHz
-     - 0.0116 % (thd bench, transistors: 0.0108 %)
+     - 0.0115 % (thd bench, transistors: 0.0109 %)
    * - 250 mV, 10 kHz
      - 0.0155 %
    * - 200 mV, 1 kHz
      - 0.0116 %
    * - 200 mV, 20 kHz
-     - 0.0111 %
+     - 0.0112 %
    * - 200 mV, 40 kHz
-     - 0.0080 %
+     - 0.0096 %
 
 The LP noise density at tt and 105 C is given below, from the noise bench's
 ``.noise`` run on the extracted filter and from the model (``make plots``).
@@ -460,8 +475,8 @@ memory. One code step moves fo by 1.5 to 2.7 %, and the codes span 0.755 to
 ---------
 
 The model's trim yield is 100 % of 200 draws at tt (``model`` bench, row
-``trim_yield``, in ``make test``): every draw trimmed to within -0.95 to
-+1.26 % of 80 kHz at 27 C, none clamped and none failed the procedure's
+``trim_yield``, in ``make test``): every draw trimmed to within -0.91 to
++1.21 % of 80 kHz at 27 C, none clamped and none failed the procedure's
 verification. Each draw is the typical model with its parameters moved by the
 one-sigma spreads below, drawn with a fixed seed and trimmed by the same Python
 procedure with the model as its die.
@@ -485,13 +500,13 @@ procedure with the model as its die.
      - 0.003 %
      - 40 arrays of four units under the kit's mismatch model, one run
    * - tracking of each DDTA input
-     - 0.00087
+     - 0.00076
      - 8 DDTA copies under the kit's mismatch model, one run
    * - first pole of each DDA
-     - 0.17 ns
+     - 0.22 ns
      - the same copies
    * - o current against z/Rset of xhp and of xbp
-     - 1.80 %
+     - 2.31 %
      - the same copies, less the Rset string's own spread
    * - MOS process, every DDTA of the die together: tracking a1 and a2
      - -0.000045
@@ -518,7 +533,7 @@ have all settled. While it is low, every pseudo-resistor is shorted, so the
 floating gates settle to the mean of their inputs within microseconds. After
 release the pseudo-resistors hold them there. From VDD at 90 % with RST_N
 released 20 us later, every output is within 20 mV of its operating point
-after 12.3 us at most (section 3.1). With VCM arriving 100 us after VDD, the
+after 5.5 us at most (section 3.1). With VCM arriving 100 us after VDD, the
 gates end within 1.6 mV of the mean of their inputs.
 
 The trim register comes out of reset with code 16 and ``locked`` low. Its
@@ -532,7 +547,7 @@ reset, and a stray write cannot change it.
 ========
 
 The DDTA is drawn by one Magic Tcl script (``layout/ramuf_ddta.tcl``) from the
-kit's device generators, and measures 29,288 um2 (158.3 by 185.0 um). The
+kit's device generators, and measures 29,511 um2 (159.5 by 185.0 um). The
 same script draws the bias cell, 822 um2. Both pass the kit's KLayout and Magic
 DRC and LVS (``signoff run signoff/ramuf_ddta.toml``). The MI-MOST pair is
 drawn in common centroid with dummies, the four input MIMs as a 2 by 2 array
@@ -596,8 +611,8 @@ The DDTA is its extraction, as in every other bench.
 The ``model`` bench trims the transistor filter with the production procedure
 and compares BP fo at that code with the model's at the same code (row
 ``model_fo``, at most 2 %). The table below gives the figures of the model
-against the transistors, from the clean-clone ``.ci/run`` (``make test``) on
-the tapped Rset; the thd bench runs the model at its own die, code,
+against the transistors, from ``make test`` on the DDTA with the PMOS loop
+pair; the thd bench runs the model at its own die, code,
 temperature and supply (row ``model_thd_agreement``).
 
 .. list-table::
@@ -609,21 +624,21 @@ temperature and supply (row ``model_thd_agreement``).
      - ff
    * - BP fo at the procedure's code, model against transistors
      - -0.10 %
-     - -0.49 %
+     - -0.51 %
      - +0.17 %
    * - BP Q, model / transistors
-     - 0.999 / 1.008
-     - 0.998 / 1.023
-     - 1.003 / 1.003
+     - 0.998 / 1.008
+     - 0.998 / 1.022
+     - 1.003 / 1.002
    * - model's own trimmed BP fo at 27 C (row ``model_trim_fo``, ``model_trim``
        bench)
-     - 80.38 kHz
-     - 80.15 kHz
-     - 80.28 kHz
+     - 80.37 kHz
+     - 80.13 kHz
+     - 80.27 kHz
    * - LP noise at 105 C, model / noise bench
-     - 100.4 / 100.7 uVrms
-     - 87.0 / 100.7 uVrms
-     - 123.3 / 106.2 uVrms
+     - 100.2 / 100.4 uVrms
+     - 86.8 / 100.5 uVrms
+     - 122.9 / 105.8 uVrms
    * - LP THD at 105 C, model in the steady state (row ``model_thd``)
      - 0.010 %
      - 0.046 %
@@ -633,10 +648,10 @@ temperature and supply (row ``model_thd_agreement``).
      - 0.061 / 0.057 %
      - 0.112 / 0.115 %
 
-At tt and 105 C the model's noise splits into 28.5 uVrms from xbs's z, 59.0
-and 69.4 uVrms from the o currents of xhp and xbp, and 31.3 uVrms from xlp's
+At tt and 105 C the model's noise splits into 28.5 uVrms from xbs's z, 58.8
+and 69.1 uVrms from the o currents of xhp and xbp, and 31.3 uVrms from xlp's
 follower output. At ss the model reads 13.6 % below the noise bench, and at
-ff 16.0 % above it; no row compares the two. A circuit slip moves the model
+ff 16.2 % above it; no row compares the two. A circuit slip moves the model
 and the transistors alike, so the model also holds its own figures to the
 specification's limits (rows ``model_trim_fo``, ``model_noise`` and
 ``model_thd``).
@@ -648,28 +663,36 @@ The list below gives what is not met or not covered, each with its figure. The
 first four are rows of ``signoff/pending``, each after three recorded attempts
 (design notes, section 9).
 
-- The DDTA's y-to-o phase at the fo of each code spans -0.690 to +0.569
+- The DDTA's y-to-o phase at the fo of each code spans -0.684 to +0.594
   degrees over tt, ss and ff against +-0.3 (``ddta_io_phase``). The V-to-I
   loop's lag grows as the code falls, and one lead capacitor cannot follow it.
   The filter rows at each corner's trimmed code hold all the same.
-- The capacitance on F reaches 0.270 pF at code 31 at ss against the plan's
-  0.2 pF (``f_capacitance``), 0.197 pF at tt.
+- The capacitance on F reaches 0.285 pF at code 31 at ss against the plan's
+  0.2 pF (``f_capacitance``), 0.211 pF at tt and 0.199 pF at ff. The PMOS
+  loop pair's gate and its route add about 14 fF.
 - The least Vds - Vdsat over the DDTA's saturated devices at the signal
-  peaks is -91.4 mV at ff and 105 C, where the class-AB pull-up cascode leaves
-  saturation at the low peak, and at most 42.3 mV elsewhere, against 50 mV
-  (``saturation_margin``).
-- The worst output offset under mismatch exceeds 20 mV: 61.1 mV on the
-  extraction of the drawn DDTA over 10 samples at tt, and 47.2 mV on its
-  schematic (``output_offset_mismatch``).
+  peaks is -92.3 mV at ff and 105 C and -31.7 mV at tt and 105 C, where the
+  V-to-I's pull-up cascode leaves saturation at the low peak, and at most
+  5.6 mV elsewhere, where the Rset mirror sits at the edge of saturation under
+  its high-threshold cascodes, against 50 mV (``saturation_margin``).
+- The worst output offset under mismatch exceeds 20 mV: 40.2 mV on the
+  extraction of the drawn DDTA over 10 samples at tt, 7 of them over
+  (``output_offset_mismatch``).
 - The current outputs, the current input, the 40 kHz centre and the whole
   macro's layout are not built yet.
 - THD against amplitude and frequency comes from the model only; the
   transistors were run at 10 kHz and 200 mV. The model's static transfer is
-  now fitted over +-0.28 V at a DDTA input, because the V-to-I overloads near
-  -0.32 V at ss, 1.62 V and -40 C, so the amplitude sweep of section 4
-  stops at 250 mV peak.
+  fitted over +-0.28 V at a DDTA input, the reach of a sine of 200 mV peak,
+  so the amplitude sweep of section 4 stops at 250 mV peak. The model says
+  nothing of steps, which take HP's z to 0.39 V; the ``step`` bench judges
+  them on the transistors.
+- After eight half periods of the +-200 mV square wave at ff and 105 C, LP
+  is 12.3 mV and AP 9.5 mV from their operating points 150 us after VIN
+  returns to VCM, and LP's level at the end of each half period rises by 3.0
+  to 3.9 mV a period while the square wave runs. Both are within the rows'
+  limits. No longer square wave was run.
 - The model's LP noise at 105 C reads 13.6 % below the noise bench at ss and
-  16.0 % above it at ff (section 8.3); no row compares the two.
+  16.2 % above it at ff (section 8.3); no row compares the two.
 - Noise figures come from ``.noise``. The transistors' noise is silent in a
   transient run, and the reset switches are static in normal operation.
 - The kit's DRC deck was not run on the routed trim register, and the flow's

@@ -295,9 +295,9 @@ names no loop uses.
 ===========
 
 ``make crossings`` ran the function and trim benches once at four corners
-outside the locked set, on the extracted DDTA with the tapped Rset: the slow
-process at 1.98 V, the fast process at 1.62 V, and each process with the
-passives of the other extreme. Each runs at its process's temperature (-40 C
+outside the locked set, on the extracted DDTA with the PMOS loop pair of
+section 11.1: the slow process at 1.98 V, the fast process at 1.62 V, and
+each process with the passives of the other extreme. Each runs at its process's temperature (-40 C
 for ss, 105 C for ff). Both benches trim the die at 27 C and 1.8 V and then
 measure at the corner. The table below gives the results; no case failed.
 
@@ -315,39 +315,37 @@ measure at the corner. The table below gives the results; no case failed.
    * - ss, 1.98 V, -40 C, high R and C
      - 5 of 5
      - 5.3 mV
-     - 40.4 ns
+     - 39.7 ns
      - 2
-     - 82.24 kHz
+     - 82.23 kHz
      - 1.013
-     - +0.099 %
+     - +0.091 %
    * - ff, 1.62 V, 105 C, low R and C
      - 5 of 5
      - 6.8 mV
      - 32.6 ns
      - 27
-     - 76.01 kHz
-     - 1.006
-     - -0.147 %
+     - 75.98 kHz
+     - 1.005
+     - -0.163 %
    * - ss, 1.62 V, -40 C, low R and C
      - 5 of 5
      - 8.8 mV
-     - 23.4 ns
+     - 23.3 ns
      - 28
-     - 82.06 kHz
-     - 1.007
-     - -0.219 %
+     - 82.04 kHz
+     - 1.006
+     - -0.240 %
    * - ff, 1.98 V, 105 C, high R and C
      - 5 of 5
-     - 10.2 mV
-     - 51.1 ns
+     - 10.1 mV
+     - 50.8 ns
      - 2
-     - 75.23 kHz
+     - 75.20 kHz
      - 1.012
-     - +0.205 %
+     - +0.196 %
 
-Every trim passed its own verification at 27 C. The runs on the previous
-DDTA, with segment switches, and on the schematic before the layout also
-passed every case.
+Every trim passed its own verification at 27 C.
 
 6 Trim register
 ===============
@@ -485,9 +483,11 @@ On the tapped Rset the model bench stopped at tt with a negative V-to-I gain
 from the fit. At -40 C the ramp of y1 to -0.45 V drove z past the V-to-I's
 range: the o current jumped from 10 to 90 uA at the turn of the ramp and
 recovered only 4 us later, at -0.38 V, inside the fit. At ss, 1.62 V and
--40 C the overload starts between -0.32 and -0.35 V and lasts 10 us. The ramp
-now spans +-0.30 V and the fit +-0.28 V, which covers the largest DDTA input of
-the filter at 200 mV peak (about 0.22 V) and stays clear of the overload.
+-40 C the overload started between -0.32 and -0.35 V and lasted 10 us (before
+the repair of section 11.1). The ramp now spans +-0.30 V and the fit +-0.28 V.
+That covers the largest DDTA input that a sine of 200 mV peak gives (about
+0.22 V), not the 0.4 V that a full-scale step gives HP's z, so the model says
+nothing of steps. The ``step`` bench judges them on the transistors.
 
 8 Trim network
 ==============
@@ -661,8 +661,8 @@ moves one end further out (section 9.1).
 -------------------------------------
 
 The DDTA's y-to-o phase at the fo of each code (``ddta_io_phase``, every code
-0 to 31) spans -0.455 to +0.468 degrees at tt and reaches +0.569 degrees at
-ss (extraction) and -0.664 degrees at ff (schematic), against +-0.3. The
+0 to 31) reaches +0.485 degrees at tt, +0.594 degrees at ss and -0.684
+degrees at ff on the extraction, against +-0.3. The
 V-to-I loop's lag grows as 1/Rset squared, which a fixed lead from XC1 cannot
 follow. Three attempts: the compensation halved to 0.45 pF narrowed the spread
 over the code from 0.77 to 0.60 degrees but left 41.6 degrees of loop margin;
@@ -671,23 +671,27 @@ degrees of margin; W = 32 um loop pairs moved code 0 from -0.447 to -0.317
 degrees but gave the second operating point of section 8.4. The force tree
 at 16 um then brought code 31 from 0.398 to 0.368 degrees.
 
-9.2 Capacitance on F at ss (open)
----------------------------------
+9.2 Capacitance on F (open)
+---------------------------
 
 At ss the force tree's resistance lifts the selected tap, and the closed
 subtrees' capacitance then shows at F: 0.270 pF at code 31 on the extraction
-against 0.2 pF. The three attempts of sections 8.2 and 8.3 and the wiring
-changes of section 8.2 took it from 0.274 to 0.270 pF at ss, while tt went to
-0.197 pF.
+against 0.2 pF before the repair of section 11.1. The three attempts of
+sections 8.2 and 8.3 and the wiring changes of section 8.2 took it from 0.274
+to 0.270 pF at ss, while tt went to 0.197 pF. The PMOS loop pair of section 11.1 then added about 14 fF with its
+gate and route: 0.285 pF at ss, 0.211 pF at tt and 0.199 pF at ff.
 
 9.3 Saturation margin when hot (open)
 -------------------------------------
 
 The least Vds - Vdsat over the DDTA's saturated devices at both signal peaks
-(``saturation_margin``) is 18.1, 42.3 and 5.2 mV at ss and -40, 27 and 105 C
-on the extraction, and -91.4 mV at ff and 105 C (schematic), where the
-class-AB pull-up cascode XM9A/B leaves saturation at the low peak: at the off
-side, XM24's gate at about 0.26 V cannot hold XM8 and XM9 both saturated.
+(``saturation_margin``) is -92.3 mV at ff and 105 C and -31.7 mV at tt and
+105 C on the extraction, where the pull-up cascode XM9A/B of the V-to-I leaves
+saturation at the low peak, and -11.1 to +5.6 mV at the other corners and
+temperatures, where the Rset mirror XM24 and XM25 sits at the edge of
+saturation under the high-threshold cascodes of section 11.1 (18.1 to 42.3 mV
+at ss and tt before them). At the low peak, on the off side, XM24's gate at
+about 0.26 V cannot hold XM8 and XM9 both saturated.
 Three attempts: the XMD6 feed, the follower tail bias, wider tails and XM20,
 XM15 and XM13 took ss at -40 C from -0.6 to 22.4 mV but left ff at -92 mV;
 W = 32 um loop pairs took the ss tail from 6.3 to 41.3 mV; removing the
@@ -699,10 +703,11 @@ keeps only 4 to 5 mV at ss and 105 C.
 ---------------------------------------
 
 Under the kit's mismatch model the worst output offset over 10 samples at tt
-is 47.2 mV at AP on the schematic of the drawn DDTA against 20 mV (the
-function bench, 10 samples), and 61.1 mV on its extraction, 11.2 to 61.1 mV
-over the samples with 6 of 10 over the limit (``output_offset_mismatch``,
-``signoff sim signoff/ramuf.toml function --corner tt``). The DC of x1 and x2
+is 40.2 mV on the extraction of the DDTA with the PMOS loop pair of section
+11.1, 11.8 to 40.2 mV over the samples with 7 of 10 over 20 mV
+(``output_offset_mismatch``, ``make test``). Before that repair it was 61.1 mV
+on the extraction and 47.2 mV at AP on the schematic (the function bench, 10
+samples). The DC of x1 and x2
 is set where the o currents of xhp and xbp are zero, so at LP the V-to-I
 offsets of xhp and xbp add to the input offsets of the four DDAs on the path,
 and at AP the V-to-I offset of xbp counts twice. A 1 mV source in series with
@@ -816,3 +821,74 @@ schematic at tt the function bench trims to code 13 (12 on the extraction),
 with BP fo 79.20 kHz at 27 C and output offsets of 1.4 to 6.1 mV over -40 to
 105 C (``signoff sim signoff/ramuf.toml function --corner tt --schematic
 --samples 0``).
+
+11 Input steps
+==============
+
+11.1 V-to-I overload on a full-scale step
+-----------------------------------------
+
+A square wave of +-200 mV at 10 kHz with 10 ns edges, through 1 kohm, stopped
+the filter at ss, 1.62 V and -40 C (``step`` bench, code 2). The first falling
+edge drove x2 to the ground rail, and from the fourth edge on x1 and x2 swung
+between the rails. LP ended the sixth and eighth half periods at +292 mV
+against an input of -200 mV, and 150 us after VIN returned to VCM LP was
+489 mV, AP 459 mV and BS 196 mV from their operating points on the extraction
+(481 mV at LP on the schematic). Only RST_N cleared it.
+
+A full-scale step passes whole through HP while LP still holds the previous
+level, so xhp's z moves 0.4 V from VCM. Every other bench drove sines, which
+take a DDTA input to about 0.22 V. Pair A of the V-to-I loop (low-threshold
+NMOS, F against Z) lost its tail voltage once F and Z fell about 0.3 V below
+VCM at ss and -40 C. Pair B, on the force tree's drop, then held F near VSS
+and o jumped to about 100 uA, so the integrators ran to the rails. While a
+node sat at a rail, the pseudo-resistors between it and the MI-MOST gates that
+it drives were far from zero bias and moved the gates' charge.
+
+The ``vtoi_range`` bench ramps z of one DDTA to +-0.5 V and back at code 0,
+at 1.62 and 1.98 V, and judges the o current against its line over
+VCM +-0.42 V, HP's reach of 0.39 V with 30 mV for offsets. Before the repair
+it read 447 to 1645 % at every corner and temperature but 105 C at tt and ff
+(3.95 and 4.76 %), with the loop latched until z came back near VCM. Three
+attempts were made on the schematic, each judged by a ramp of z at tt, ss and
+ff, at both supply ends and at -40, 27 and 105 C:
+
+- Native 3.3 V NMOS (``nfet_03v3_nvt``, L = 0.9 um) for both loop pairs held
+  the low end to -0.55 V, but pair A's drains, at the low-threshold load diodes
+  (0.83 V at ss and -40 C), left the high end at +0.3 V (-16 % at +0.4 V).
+- A PMOS pair beside pair A, its tail current steered into pair A's tail so
+  that the two always shared one current, stayed within 0.2 % over +-0.5 V at
+  most corners, but at ss and 1.62 V the loop latched with F at VDD, because the
+  steered current failed with the PMOS tail's headroom.
+- The PMOS pair with its own tail, dumped to VSS by a switch on the tails' bias
+  while F and Z sit above it. With a switch of the pair's own W/L the hand-over
+  added gain to pair A near VCM - 0.3 V and bent the transfer by +3.4 % at
+  ss; taking out the F cascode of the Rset mirror for headroom lowered the
+  positive half's gain by 3 to 7 %, from the mirror's unequal drains.
+
+The third attempt was kept. The switch (XM49A to XM49D) has eight times the
+pair's W/L, so the hand-over lies below the sines' reach. The pair (pair A',
+XM48A and XM48B) is short and narrow, because at W = 16 um and L = 1 um its gate on F
+took the V-to-I loop's margin at ff to 54.98 degrees at code 31, against 59.9
+before (``vtoi_loop``). The cascodes XM26 and XM27 of the Rset mirror are
+high-threshold devices, which lift the mirror drains, so F reaches
+VCM + 0.42 V at 1.62 V and 105 C with the o current within 3.5 % of its line,
+against 4.7 % with standard-threshold cascodes (schematic, ff, code 0). In
+exchange the mirror devices sit up to 11 mV under Vdsat at the signal peaks
+at -40 and 27 C (``saturation_margin``, open, section 9.3). Pair A' folds into
+the opposite loads through XM50 and XM51, and its tail XM47 adds 4.7 uA to
+each enabled V-to-I. At VCM the switch takes the whole tail current, so the
+loop's offset and noise in normal operation stay pair A's. The layout adds
+the pair and the switch at the end of the upper row and the fold at the end of
+the lower row, and widens the V-to-I cell from 138 to 147 um, the DDTA from
+158.3 to 159.5 um.
+
+In ``make test`` on the extraction the ``step`` rows now read 0.03, 0.03 and
+0.59 dB for LP's level and 0.04, 0.00 and 12.28 mV for the outputs at rest
+(tt, ss, ff), HP's z stays within 0.39 V of VCM and x1 and x2 within 0.63 to
+1.18 V, and ``vtoi_range`` reads 1.0 to 3.5 % over the three corners and
+three temperatures. At ff and 105 C LP's level at the end of each half period
+rises by 3.0 to 3.9 mV a period while the square wave runs. The filter's
+V-to-I margin at ff is 56.1 degrees (59.0 before), the supply at tt 384.0 uA
+(374.2 before), and the worst output offset over 10 mismatch samples 40.2 mV
+(61.1 before).

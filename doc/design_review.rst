@@ -370,7 +370,7 @@ still open stand in ``signoff/pending``.
        crossings run prints ``k_ap_error_pct``.
      - Every filter row prints its code (codes 12, 2 and 27 at tt, ss and ff). ``ddta_io_phase`` at every
        code: +0.21 degrees at code 12 and -0.33 at code 2 at ss before;
-       -0.690 to +0.569 degrees over tt, ss and ff after (open, design notes, section 9.1).
+       -0.684 to +0.594 degrees over tt, ss and ff after (open, design notes, section 9.1).
    * - G2
      - Multi-finger instances in the schematic carried another current than
        the drawn single fingers: V-to-I F to Z 10.8 mV against 0.24 mV, LP
@@ -391,7 +391,7 @@ still open stand in ``signoff/pending``.
        wider loop tails and XM20. ``r5_headroom`` now covers every device
        meant to be saturated at both signal peaks, with its own row at
        50 mV.
-     - ``saturation_margin``: XM20 in triode at ss and -40 C before (0.099 V against a Vdsat of 0.145 V, schematic); after, 18.1 to 42.3 mV at ss and tt, but -91.4 mV at ff and 105 C, where the class-AB pull-up cascode XM9 leaves saturation at the low peak (open, design notes, section 9.3).
+     - ``saturation_margin``: XM20 in triode at ss and -40 C before (0.099 V against a Vdsat of 0.145 V, schematic); after, -92.3 mV at ff and 105 C and -31.7 mV at tt and 105 C, where the V-to-I's pull-up cascode XM9 leaves saturation at the low peak, and at most 5.6 mV elsewhere with the high-threshold Rset cascodes of G14 (open, design notes, section 9.3).
    * - G4
      - The PMOS segment switches took 0.53 % of Rset(0) with their wiring
        against 0.3 %, put about 2 pF on every tap and 10 pF on each TRIM
@@ -400,8 +400,8 @@ still open stand in ``signoff/pending``.
      - A tapped Rset string with force and sense trees of transmission
        gates (plan, section 3), with a differential-difference loop pair.
      - ``l5_rset`` (new row, within 0.1 % at codes 0, 12 and 31): 0.53 % with wiring before (segment switches, Magic extresist outside the sign-off); 0.0002 to 0.0006 % after.
-       ``force_tree_drop``: 3.9 to 39.8 mV over the corners, 50 mV allowed. ``vtoi_phase_margin`` at codes 0 and
-       31: 59.9 to 71.5 degrees. ``f_capacitance``: about 2 pF on every tap before; 0.186 to 0.270 pF on F after (open at ss, section 9.2).
+       ``force_tree_drop``: 3.9 to 38.3 mV over the corners, 50 mV allowed. ``vtoi_phase_margin`` at codes 0 and
+       31: 57.2 to 87.6 degrees. ``f_capacitance``: about 2 pF on every tap before; 0.199 to 0.285 pF on F after (open at ss and tt, section 9.2).
    * - G5
      - The benches picked their worst cases with their own min and max, so
        a flipped pick passed every test.
@@ -422,8 +422,8 @@ still open stand in ``signoff/pending``.
      - medium
      - ``k_ap_spread`` also on the 10 mismatch samples, and the crossings
        print ``k_ap_error_pct``.
-     - ``k_ap_mismatch``: -0.131 to +0.010 % over the 10 samples at tt
-       (``make test``). Crossings: -0.219 to +0.205 % over four crossings
+     - ``k_ap_mismatch``: -0.139 to +0.020 % over the 10 samples at tt
+       (``make test``). Crossings: -0.240 to +0.196 % over four crossings
        (``make crossings``).
    * - G8
      - The model's THD read 0.003 against 0.022 % at tt and 105 C and 0.046
@@ -431,7 +431,7 @@ still open stand in ``signoff/pending``.
      - medium
      - The floating gates' conduction and the pair's common mode in the
        model, and a row on the model's THD over the transistors'.
-     - ``model_thd_agreement`` (0.67 to 1.5): 0.81 to 1.08 over tt, ss and ff at -40, 27 and 105 C on the trimmed code (``thd`` bench in ``make test``). Attempts in the design
+     - ``model_thd_agreement`` (0.67 to 1.5): 0.82 to 1.08 over tt, ss and ff at -40, 27 and 105 C on the trimmed code (``thd`` bench in ``make test``). Attempts in the design
        notes, section 7.4.
    * - G9
      - The 200 yield draws never varied the MOS process.
@@ -453,9 +453,9 @@ still open stand in ``signoff/pending``.
      - low
      - ``output_offset_mismatch`` on 10 samples; ``make psrr`` gives VDD to
        LP and BP at 1 and 80 kHz.
-     - ``output_offset_mismatch``: 61.1 mV on the extraction of the drawn
-       DDTA (11.2 to 61.1 mV, 6 of 10 samples over) and 47.2 mV on its
-       schematic, against 20 mV (open, design notes, section 9.4). PSRR in
+     - ``output_offset_mismatch``: 40.2 mV on the extraction of the drawn
+       DDTA (11.8 to 40.2 mV, 7 of 10 samples over), against 20 mV (open,
+       design notes, section 9.4). PSRR in
        the datasheet, section 3.1.
    * - G12
      - The command benches included both the extracted and the schematic
@@ -469,6 +469,12 @@ still open stand in ``signoff/pending``.
      - low
      - Taken up with the whole macro drawn (plan, section 8.3).
      - Pending ``macro_layout``.
+   * - G14
+     - A +-200 mV input step overloads the V-to-I at ss; integrators rail.
+     - high
+     - PMOS loop pair, high-threshold Rset cascodes.
+     - ``step`` at ss: 60 dB, 489 mV before; 0.03 dB, 0.00 mV after.
+       ``vtoi_range``: 1645 % before; 3.5 % after.
 
 6 Review of the plan for the modes, the second centre and the macro
 ===================================================================

@@ -972,7 +972,7 @@ proc tree_land {key x y args} {
 
 proc draw_vtoi {} {
     global channel ends tree_ends tree_y vtoi
-    set width 138.0
+    set width 147.0
     set vss   0.5
 
     # ------------------------------------------------------------------------
@@ -1030,6 +1030,10 @@ proc draw_vtoi {} {
         sense    62.4
         VCM      63.2
         vbn_tail 64.0
+        pd_f     64.8
+        pd_z     65.6
+        dump     66.4
+        z_pair   67.2
     }
     foreach net [array names channel] {
         set channel($net) [expr {$channel($net) + $lift}]
@@ -1273,6 +1277,12 @@ proc draw_vtoi {} {
         set enable($name) [mos_row nfet_01v8 $name [advance edge 0.15 1 $overlap] $ground 0 w 0.42 l 0.15]
     }
 
+    # fold of the PMOS loop pair
+    set m50a [mos_row nfet_01v8_lvt xm50a [advance edge 1 1 0.03] $ground 0 w 4 l 1]
+    set m50b [mos_row nfet_01v8_lvt xm50b [advance edge 1 1 0.53] $ground 0 w 4 l 1]
+    set m51a [mos_row nfet_01v8_lvt xm51a [advance edge 1 1 0.53] $ground 0 w 4 l 1]
+    set m51b [mos_row nfet_01v8_lvt xm51b [advance edge 1 1 0.53] $ground 0 w 4 l 1]
+
     # lower row ties
     foreach device [list $sink(xm28a) $sink(xm29a) $sink(xm29b) $sink(xm28b) $m21 $m3a $m45 $m3b $m20 \
             $m12 $m14 $m43] {
@@ -1284,7 +1294,10 @@ proc draw_vtoi {} {
     foreach name {xm35 xm36 xm38 xm39 xm40 xm44 xm37 xm41 xm42} {
         mos_tie $enable($name)
     }
-    foreach {first last} [list $sink(xmsd0) $m15 $m43 $enable(xm40) $enable(xm44) $enable(xm42)] {
+    foreach device [list $m50a $m50b $m51a $m51b] {
+        mos_tie $device
+    }
+    foreach {first last} [list $sink(xmsd0) $m15 $m43 $enable(xm40) $enable(xm44) $m51b] {
         tie_line $first $last
     }
     # The force band leaves one way down, left of it; the enable group's VSS comes from
@@ -1314,6 +1327,15 @@ proc draw_vtoi {} {
     gate_bar $enable(xm35) [dict get $enable(xm35) x] [gate_end $enable(xm40)]
     gate_bar $enable(xm44) [dict get $enable(xm44) x] [gate_end $enable(xm34)]
     gate_bar $enable(xm37) [dict get $enable(xm37) x] [gate_end $enable(xm42)]
+
+    # fold diodes and their copies
+    foreach {diode copy net out} [list $m50a $m50b pd_f diode_z $m51a $m51b pd_z diode_fb] {
+        mos_diode $diode [gate_end $copy]
+        lassign [mos_gate $diode] x y
+        land $net $x $y
+        lassign [mos_strap $copy 1] x y
+        land $out $x $y
+    }
 
     # lower row drains
     foreach {device parity part net} [list $m30 1 far F $m31 1 far O $m17 0 full gate_n \
@@ -1372,8 +1394,8 @@ proc draw_vtoi {} {
     foreach name {xm24a xm25a xm25b xm24b xmmd1} {
         set mirror($name) [mos_row pfet_01v8_lvt $name [advance edge 2 1 0.53] $supply 1 w 16 l 2]
     }
-    set m27 [mos_row pfet_01v8     xm27 [advance edge 0.5 1 0.53] $supply 1 w 16 l 0.5]
-    set m26 [mos_row pfet_01v8     xm26 [advance edge 0.5 1 0.53] $supply 1 w 16 l 0.5]
+    set m27 [mos_row pfet_01v8_hvt xm27 [advance edge 0.5 1 0.53] $supply 1 w 16 l 0.5]
+    set m26 [mos_row pfet_01v8_hvt xm26 [advance edge 0.5 1 0.53] $supply 1 w 16 l 0.5]
     set mirror(xmmd2) [mos_row pfet_01v8_lvt xmmd2 [advance edge 2 1 0.53] $supply 1 w 16 l 2]
     set m18 [mos_row pfet_01v8_lvt xm18 [advance edge 2   4 0.53] $supply 1 w 16 l 2 nf 4]
     set mirror(xmmd3) [mos_row pfet_01v8_lvt xmmd3 [advance edge 2 1 0.53] $supply 1 w 16 l 2]
@@ -1385,6 +1407,12 @@ proc draw_vtoi {} {
     set m10 [mos_row pfet_01v8_lvt xm10 [advance edge 1   1 0.03] $supply 1 w 4 l 1]
     set m23 [mos_row pfet_01v8     xm23 [advance edge 2   1 0.03] $supply 1 w 4 l 2]
     set m46 [mos_row pfet_01v8     xm46 [advance edge 2   1 0.53] $supply 1 w 4 l 2]
+    set m47  [mos_row pfet_01v8     xm47  [advance edge 2   1 0.53] $supply 1 w 4  l 2]
+    set m48a [mos_row pfet_01v8_lvt xm48a [advance edge 0.5 1 0.03] $supply 1 w 8  l 0.5]
+    set m48b [mos_row pfet_01v8_lvt xm48b [advance edge 0.5 1 0.53] $supply 1 w 8  l 0.5]
+    foreach name {xm49a xm49b xm49c xm49d} overlap {0.03 0.53 0.53 0.53} {
+        set switch($name) [mos_row pfet_01v8_lvt $name [advance edge 0.5 1 $overlap] $supply 1 w 16 l 0.5]
+    }
 
     # XM9's outer source lies under XM8's drain.
     set edge [expr {[dict get $m8 x] + 0.79 - 1.625}]
@@ -1399,14 +1427,14 @@ proc draw_vtoi {} {
 
     # upper row ties
     foreach device [list $mirror(xm24a) $mirror(xm25a) $mirror(xm25b) $mirror(xm24b) $m18 $m8 $m4 $m6 \
-            $m10 $m23 $m46] {
+            $m10 $m23 $m46 $m47] {
         mos_tie $device
     }
     foreach name {xmmd0 xmmd1 xmmd2 xmmd3} {
         mos_dummy $mirror($name)
     }
     tie_line $m9 $m11
-    tie_line $mirror(xmmd0) $m46
+    tie_line $mirror(xmmd0) $switch(xm49d)
 
     # VDD strap, stacked off XM18's centre, which is its drain
     rect metal3 [expr {[dict get $mirror(xmmd0) x] - [dict get $mirror(xmmd0) half_width]}] [expr {$supply - 0.5}] \
@@ -1430,7 +1458,35 @@ proc draw_vtoi {} {
     gate_bar $mirror(xm24a) [dict get $mirror(xm24a) x] [gate_end $mirror(xm24b)]
     gate_bar $m8 [dict get $m8 x] [gate_end $m4]
     gate_bar $m9 [dict get $m9 x] [gate_end $m11]
-    gate_bar $m23 [dict get $m23 x] [gate_end $m46]
+    gate_bar $m23 [dict get $m23 x] [gate_end $m47]
+
+    # PMOS loop pair: F, Z on its own track, the switch on the tails' bias
+    foreach {device net} [list $m48a F $m48b z_pair $switch(xm49a) vbn_tail] {
+        lassign [mos_gate $device] x y
+        land $net $x $y
+    }
+    gate_bar $switch(xm49a) [dict get $switch(xm49a) x] [gate_end $switch(xm49d)]
+    foreach {device net} [list $m48a pd_f $m48b pd_z $switch(xm49a) dump $switch(xm49b) dump \
+            $switch(xm49c) dump $switch(xm49d) dump] {
+        lassign [mos_strap $device 1 far] x y
+        land $net $x $y
+    }
+
+    # ptail across the group's guard halves
+    mos_strap $m47 1 near
+    foreach device [list $m48a $m48b $switch(xm49a) $switch(xm49b) $switch(xm49c) $switch(xm49d)] {
+        mos_strap $device 0 near
+    }
+    set y [expr {$supply - 1.5}]
+    wire metal2 0.28 [lindex [dict get $m47 stripes] 1] $y [lindex [dict get $switch(xm49d) stripes] 0] $y
+
+    # Z's own track leaves Z's over metal4, clear of vbp_on on Z's height
+    set x 58.0
+    wire metal4 0.3 $x $channel(Z) $x $channel(z_pair)
+    via via3 $x $channel(Z)
+    via via3 $x $channel(z_pair)
+    lappend ends(Z) $x
+    lappend ends(z_pair) $x
 
     # diode_z leaves its bar beyond XM10, clear of the cascodes
     set x [expr {[dict get $m10 x] + 1.17}]
@@ -1471,7 +1527,7 @@ proc draw_vtoi {} {
     # gate end and its plate end on top heads, beside the two plates.
     set plate_size 21.2
     set half [expr {$plate_size / 2}]
-    set centre(c2) [expr {137.5 - $half - 0.93}]
+    set centre(c2) [expr {$width - 0.5 - $half - 0.93}]
     set centre(c3) [expr {$centre(c2) - $plate_size - 3.06}]
     set comp [res xrcomp [expr {$centre(c3) - $half - 5.55}] $cap_y 24 4]
     mim xc3 $centre(c3) $cap_y $plate_size $plate_size
@@ -1502,9 +1558,11 @@ proc draw_vtoi {} {
         set strip($cap) [expr {$centre($cap) + $half + 0.67}]
     }
     # The guard's stack sits on its left side, above the channel tracks that pass under the resistor.
-    set under [expr {$cap_y - 13.25}]
+    set under [expr {$cap_y - 11.4}]
     wire metal4 0.48 $strip(c3) [expr {$cap_y - $half}] $strip(c3) $vss
     via via3 $strip(c3) $vss
+    via via3 $strip(c3) $channel(dump)
+    lappend ends(dump) $strip(c3)
     set x [dict get $comp guard]
     stack $x $under 1 4
     wire metal4 0.5 $x $under $strip(c3) $under
@@ -1694,7 +1752,8 @@ set vi_x         $channel_left
 set in_x         $channel_left
 set ab_x         [expr {$in_x + 62.79 + 8.0}]
 set fo_x         [expr {$ab_x + 30.5 + 8.0}]
-set right        [expr {$fo_x + 37.0}]
+set vi_right     [expr {$vi_x + 147.0}]
+set right        [expr {max($fo_x + 37.0, $vi_right + 0.5)}]
 set top          [expr {$row + 47.08}]
 
 leaf ramuf_ddta_vtoi     $vi_x 0
@@ -1705,7 +1764,6 @@ leaf ramuf_ddta_follower $fo_x $row
 # leaf port heights
 set in_right [expr {$in_x + 62.79}]
 set ab_right [expr {$ab_x + 30.5}]
-set vi_right [expr {$vi_x + 138.0}]
 
 # ----------------------------------------------------------------------------
 # Supplies

@@ -14,6 +14,9 @@ res_high_po. One trim code scales every Rset alike, so Q does not move with it.
 The trim network is transmission gates on a tapped string: F drives the top of
 68 units, a force tree returns the selected tap to VCM, and a sense tree reads
 it for the V-to-I loop, so the switches carry no current in the sensed path.
+The loop's NMOS pair has a PMOS pair beside it for z below that pair's reach,
+so a full-scale input step, which takes HP's z 0.39 V from VCM, keeps every
+V-to-I in control.
 
 ## 1 Block diagram
 
@@ -76,25 +79,27 @@ not built yet, so neither configuration is signed off.
 | figure | value | limit | run |
 |---|---|---|---|
 | outputs matching their ideal form at the trimmed code (tt / ss / ff) | 5 / 5 / 5 of 5 | 5 | `function` |
-| BP fo and Q at the trimmed code 12, tt | 80.46 kHz, 1.008 | - | `function` |
-| BS depth (tt / ss / ff) | -52.4 / -33.6 / -44.8 dB | -30 dB | `function` |
-| worst output delay against the ideal (tt / ss / ff) | 33.4 / 64.6 / 32.5 ns | - | `function` |
+| BP fo and Q at the trimmed code 12, tt | 80.45 kHz, 1.008 | - | `function` |
+| BS depth (tt / ss / ff) | -54.1 / -33.9 / -44.1 dB | -30 dB | `function` |
+| worst output delay against the ideal (tt / ss / ff) | 33.0 / 63.4 / 33.0 ns | - | `function` |
 | worst output offset from VCM, every corner and temperature | 10.2 mV (ff, 105 C) | 20 mV | `function` |
-| worst output offset from VCM, 10 mismatch seeds at tt (unmet) | 61.1 mV | 20 mV | `function` |
-| trimmed BP fo, 27 C (tt / ss / ff) | 80.46 / 80.54 / 80.14 kHz | 77.6 to 82.4 kHz | `trim` |
+| worst output offset from VCM, 10 mismatch seeds at tt (unmet) | 40.2 mV | 20 mV | `function` |
+| LP at the end of each half period of a +-200 mV, 10 kHz square wave (tt / ss / ff) | 0.03 / 0.03 / 0.59 dB | 1 dB | `step` |
+| worst output offset 150 us after that square wave (tt / ss / ff) | 0.04 / 0.00 / 12.28 mV | 20 mV | `step` |
+| trimmed BP fo, 27 C (tt / ss / ff) | 80.45 / 80.53 / 80.13 kHz | 77.6 to 82.4 kHz | `trim` |
 | trimmed code (tt / ss / ff) | 12 / 2 / 27 | 0 to 31 | `trim` |
-| trimmed BP fo over -40 to 105 C | 76.44 (ff, 105 C) to 82.44 kHz (ss, -40 C) | 70.4 to 89.6 kHz | `trim` |
-| BP Q at the trimmed code, every corner and temperature | 1.000 to 1.023 | 0.9 to 1.1 | `trim` |
-| trimmed BP fo and Q, 10 mismatch seeds at tt | 79.66 to 80.43 kHz, 0.974 to 1.031 | as above | `trim` |
+| trimmed BP fo over -40 to 105 C | 76.41 (ff, 105 C) to 82.42 kHz (ss, -40 C) | 70.4 to 89.6 kHz | `trim` |
+| BP Q at the trimmed code, every corner and temperature | 1.000 to 1.022 | 0.9 to 1.1 | `trim` |
+| trimmed BP fo and Q, 10 mismatch seeds at tt | 79.08 to 80.64 kHz, 0.987 to 1.015 | as above | `trim` |
 | LP THD, 10 kHz, 200 mV, worst | 0.115 % (ff, 105 C) | 1 % (0.3 % stretch) | `thd` |
-| model LP THD over the transistors', every corner and temperature | 0.81 to 1.08 | 0.67 to 1.5 | `thd` |
-| LP noise, 1 to 100 kHz, 105 C (tt / ss / ff) | 100.7 / 100.7 / 106.2 uVrms | 150 uVrms | `noise` |
-| supply current, tt | 374.2 uA | 400 uA | `supply` |
-| least phase margin, DDA / follower / V-to-I | 67.1 / 64.5 / 59.0 degrees | 55 degrees | `stability` |
-| start-up settling, worst of -40 and 105 C | 12.3 us (ss, -40 C) | 1000 us | `startup` |
-| model BP fo against the transistors at the procedure's code (tt / ss / ff) | -0.10 / -0.49 / +0.17 % | 2 % | `model` |
-| model's own trimmed BP fo, 27 C (tt / ss / ff) | 80.38 / 80.15 / 80.28 kHz | 77.6 to 82.4 kHz | `model_trim` |
-| model LP noise, 105 C (tt / ss / ff) | 100.4 / 87.0 / 123.3 uVrms | 150 uVrms | `model` |
+| model LP THD over the transistors', every corner and temperature | 0.82 to 1.08 | 0.67 to 1.5 | `thd` |
+| LP noise, 1 to 100 kHz, 105 C (tt / ss / ff) | 100.4 / 100.5 / 105.8 uVrms | 150 uVrms | `noise` |
+| supply current, tt | 384.0 uA | 400 uA | `supply` |
+| least phase margin, DDA / follower / V-to-I | 67.3 / 64.5 / 56.1 degrees | 55 degrees | `stability` |
+| start-up settling, worst of -40 and 105 C | 5.5 us (ss, -40 C) | 1000 us | `startup` |
+| model BP fo against the transistors at the procedure's code (tt / ss / ff) | -0.10 / -0.51 / +0.17 % | 2 % | `model` |
+| model's own trimmed BP fo, 27 C (tt / ss / ff) | 80.37 / 80.13 / 80.27 kHz | 77.6 to 82.4 kHz | `model_trim` |
+| model LP noise, 105 C (tt / ss / ff) | 100.2 / 86.8 / 122.9 uVrms | 150 uVrms | `model` |
 | model LP THD, 10 kHz, 200 mV, worst | 0.127 % (ff, 105 C) | 1 % | `model` |
 | trim yield, 200 draws of process, MOS process and mismatch at tt | 100 % | 99 % (stretch) | `model` |
 | trim register cycles that differ from its reference model | 0 of 12,199 | 0 | `logic` |
@@ -108,18 +113,19 @@ OpenROAD flow on sky130hd, timed with a 5 % derate at the slow corner
 (ss, 1.60 V, 100 C) and the fast one (ff, 1.95 V, -40 C). The routed register
 has 72 cells, 30 of them taps, in 587 um2.
 
-The drawn DDTA measures 29,288 um2 and the bias cell 822 um2. Both pass DRC
+The drawn DDTA measures 29,511 um2 and the bias cell 822 um2. Both pass DRC
 and LVS in `signoff run signoff/ramuf_ddta.toml`, which also holds the DDTA's
 own rows on the extraction at tt, ss and ff. The table below gives them.
 
 | figure | value | limit | run |
 |---|---|---|---|
 | Rset against (37 + code) units, codes 0, 12 and 31 | 0.0002 to 0.0006 % | 0.1 % | `l5_rset` |
-| force tree drop at the largest Rset current | 3.9 to 39.8 mV (ss) | 50 mV | `l5_rset` |
-| V-to-I loop margin, codes 0 and 31 | 59.9 to 71.5 degrees | 55 degrees | `vtoi_loop` |
-| y-to-o phase at the fo of every code (unmet) | -0.690 to +0.569 degrees | 0.3 degrees | `ddta` |
-| capacitance on F, worst code (unmet at ss) | 0.186 to 0.270 pF | 0.2 pF | `ddta` |
-| least Vds - Vdsat at the signal peaks (unmet) | -91.4 mV (ff, 105 C) to 42.3 mV | 50 mV | `r5_headroom` |
+| force tree drop at the largest Rset current | 3.9 to 38.3 mV (ss) | 50 mV | `l5_rset` |
+| V-to-I loop margin, codes 0 and 31 | 57.2 to 87.6 degrees | 55 degrees | `vtoi_loop` |
+| V-to-I o current against its line over z within VCM +-0.42 V, code 0, 1.62 and 1.98 V, every temperature | 1.0 to 3.5 % | 5 % | `vtoi_range` |
+| y-to-o phase at the fo of every code (unmet) | -0.684 to +0.594 degrees | 0.3 degrees | `ddta` |
+| capacitance on F, worst code (unmet at ss and tt) | 0.199 to 0.285 pF | 0.2 pF | `ddta` |
+| least Vds - Vdsat at the signal peaks (unmet) | -92.3 mV (ff, 105 C) to 5.6 mV | 50 mV | `r5_headroom` |
 | bias cell copy error, drain at 1.4 V | +5.3 to +7.2 % | 10 % | `bias` |
 
 ## 4 Getting started
