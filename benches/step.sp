@@ -24,8 +24,8 @@ VRST rst_src 0 {vdd}
 
 .control
 save v(vin) v(vcm) v(lp) v(hp) v(bp) v(bs) v(ap) v(xdut.x1) v(xdut.x2) v(xdut.z_hp)
-* at most 100 ns a step, the thd bench's bound
-tran 20n 560u 0 100n
+* at most 250 ns a step: the figures are levels settled over 50 us
+tran 50n 560u 0 250n
 write step.raw v(vin) v(vcm) v(lp) v(hp) v(bp) v(bs) v(ap) v(xdut.x1) v(xdut.x2) v(xdut.z_hp)
 .endc
 .end

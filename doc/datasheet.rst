@@ -260,7 +260,7 @@ at each corner's own temperature unless the condition names others.
      - step
    * - worst output offset 150 us after that square wave
      - trimmed code
-     - 0.04 / 0.00 / 12.28 mV
+     - 0.04 / 0.00 / 12.35 mV
      - 20 mV
      - step
    * - trimmed code
@@ -687,8 +687,8 @@ first four are rows of ``signoff/pending``, each after three recorded attempts
   nothing of steps, which take HP's z to 0.39 V; the ``step`` bench judges
   them on the transistors.
 - After eight half periods of the +-200 mV square wave at ff and 105 C, LP
-  is 12.3 mV and AP 9.5 mV from their operating points 150 us after VIN
-  returns to VCM, and LP's level at the end of each half period rises by 3.0
+  is 12.4 mV and AP 9.6 mV from their operating points 150 us after VIN
+  returns to VCM, and LP's level at the end of each half period rises by 3.1
   to 3.9 mV a period while the square wave runs. Both are within the rows'
   limits. No longer square wave was run.
 - The model's LP noise at 105 C reads 13.6 % below the noise bench at ss and

@@ -822,6 +822,16 @@ with BP fo 79.20 kHz at 27 C and output offsets of 1.4 to 6.1 mV over -40 to
 105 C (``signoff sim signoff/ramuf.toml function --corner tt --schematic
 --samples 0``).
 
+10.6 Step time step
+-------------------
+
+The ``step`` bench first stepped at most 100 ns, as the thd bench, and took
+about 5.5 minutes a corner on the extraction, among the last rows to finish in a
+40-minute clean-clone ``.ci/run``. Its figures are levels settled over 50 us,
+so it now steps at most 250 ns. At ss and ff the rows read the same to
+0.004 dB and 0.07 mV, HP's z and x1 and x2 the same to 1 mV, and the
+transient took 1.7 against 4.5 minutes at ff.
+
 11 Input steps
 ==============
 
@@ -884,11 +894,11 @@ the lower row, and widens the V-to-I cell from 138 to 147 um, the DDTA from
 158.3 to 159.5 um.
 
 In ``make test`` on the extraction the ``step`` rows now read 0.03, 0.03 and
-0.59 dB for LP's level and 0.04, 0.00 and 12.28 mV for the outputs at rest
+0.59 dB for LP's level and 0.04, 0.00 and 12.35 mV for the outputs at rest
 (tt, ss, ff), HP's z stays within 0.39 V of VCM and x1 and x2 within 0.63 to
 1.18 V, and ``vtoi_range`` reads 1.0 to 3.5 % over the three corners and
 three temperatures. At ff and 105 C LP's level at the end of each half period
-rises by 3.0 to 3.9 mV a period while the square wave runs. The filter's
+rises by 3.1 to 3.9 mV a period while the square wave runs. The filter's
 V-to-I margin at ff is 56.1 degrees (59.0 before), the supply at tt 384.0 uA
 (374.2 before), and the worst output offset over 10 mismatch samples 40.2 mV
 (61.1 before).
