@@ -178,7 +178,7 @@ make test
 ```
 
 `.ci/run` installs the packages that these need and then runs `make test`.
-On a clean clone with 8 cores and an empty HOME it took 27 minutes, nearly
+On a clean clone with 8 cores and an empty HOME it took 37 minutes, nearly
 all of them in `signoff run signoff/ramuf.toml` (design notes, section 10).
 
 To run the function and trim benches at the crossings of process against
