@@ -674,7 +674,8 @@ first four are rows of ``signoff/pending``, each after three recorded attempts
   peaks is -92.3 mV at ff and 105 C and -31.7 mV at tt and 105 C, where the
   V-to-I's pull-up cascode leaves saturation at the low peak, and at most
   5.6 mV elsewhere, where the Rset mirror sits at the edge of saturation under
-  its high-threshold cascodes, against 50 mV (``saturation_margin``).
+  its high-threshold cascodes (the input FVF tail at ss and 105 C), against
+  50 mV (``saturation_margin``).
 - The worst output offset under mismatch exceeds 20 mV: 40.2 mV on the
   extraction of the drawn DDTA over 10 samples at tt, 7 of them over
   (``output_offset_mismatch``).

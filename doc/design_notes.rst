@@ -689,7 +689,8 @@ The least Vds - Vdsat over the DDTA's saturated devices at both signal peaks
 105 C on the extraction, where the pull-up cascode XM9A/B of the V-to-I leaves
 saturation at the low peak, and -11.1 to +5.6 mV at the other corners and
 temperatures, where the Rset mirror XM24 and XM25 sits at the edge of
-saturation under the high-threshold cascodes of section 11.1 (18.1 to 42.3 mV
+saturation under the high-threshold cascodes of section 11.1 (the input FVF
+tail XM3 sets the 5.3 mV at ss and 105 C) (18.1 to 42.3 mV
 at ss and tt before them). At the low peak, on the off side, XM24's gate at
 about 0.26 V cannot hold XM8 and XM9 both saturated.
 Three attempts: the XMD6 feed, the follower tail bias, wider tails and XM20,
