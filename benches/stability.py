@@ -30,6 +30,15 @@ BAND_STOP_HZ = 100e6
 MIN_GAIN_DB = 10
 MAX_START_LAG_DEG = 135
 
+# A follower with no pin capacitance crosses unity above 100 MHz, so its
+# band runs to the sweep's end.
+FOLLOWER_BAND_STOP_HZ = 1e9
+
+# Follower runs: one folder at each supply end, one raw at each of the
+# deck's pin capacitances, each beside the pin's 1 Mohm
+SUPPLIES = ("1.62", "1.98")
+LOADS = ("0", "0.2p", "0.5p", "1p", "2p", "5p")
+
 # V-to-I node that the loop senses, as the netlist names it inside the DDTA
 SENSE = "xvi_sense"
 
@@ -100,8 +109,8 @@ def node(plot, name):
     return plot[key]
 
 
-def margin(tag, freq, closed_loop):
-    band = (freq >= BAND_START_HZ) & (freq <= BAND_STOP_HZ)
+def margin(tag, freq, closed_loop, stop=BAND_STOP_HZ):
+    band = (freq >= BAND_START_HZ) & (freq <= stop)
     try:
         gain = follower_loop_gain(closed_loop[band])
         return phase_margin(freq[band], gain, MIN_GAIN_DB, MAX_START_LAG_DEG)
@@ -132,7 +141,8 @@ for name, pins in instances(ports).items():
     results["dda"][name] = margin(f"dda {name}", freq, z / inputs)
 
     # w follower
-    results["follower"][name] = margin(f"follower {name}", freq, node(plot, pins["w"]) / z)
+    results["follower"][name] = margin(f"follower {name}", freq, node(plot, pins["w"]) / z,
+                                       FOLLOWER_BAND_STOP_HZ)
 
     # V-to-I loop, only where o feeds a capacitor node
     if pins["o"] != "vcm":
@@ -146,8 +156,27 @@ for name, pins in instances(ports).items():
             fail(f"vtoi {name}: {exc}")
         results["vtoi"][name] = margin(f"vtoi {name}", freq, closed)
 
+# Followers over the supply ends and pin loads; each case is named
+# instance@supply/load, and the least of all sets the follower figure.
+pins_of = instances(ports)
+for supply in SUPPLIES:
+    check_operating_point(folder / f"vdd_{supply}" / "run.log")
+    for load in LOADS:
+        path = folder / f"vdd_{supply}" / f"follower_{load}.raw"
+        if not path.is_file():
+            fail(f"the follower deck left no {path}")
+        plot = read_raw(path).plot("ac")
+        freq = plot.scale.real
+        for name, pins in pins_of.items():
+            tag = f"{name}@{supply}V/{load}F"
+            closed = node(plot, pins["w"]) / node(plot, pins["z"])
+            results["follower"][tag] = margin(f"follower {tag}", freq, closed, FOLLOWER_BAND_STOP_HZ)
+
 for loop, margins in results.items():
     for name, (phase, crossing) in margins.items():
+        if "@" in name:
+            print(f"# {loop} {name}: {phase:.2f} deg at {crossing / 1e6:.2f} MHz")
+            continue
         print(f"pm_{loop}_{name}_deg = {phase:.2f}")
         print(f"ugf_{loop}_{name}_mhz = {crossing / 1e6:.4f}")
 for loop, margins in results.items():

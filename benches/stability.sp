@@ -19,5 +19,6 @@ foreach instance bs hp bp lp ap
   write stability_{$instance}.raw all
   alter @vj{$instance}[acmag] = 0
 end
+
 .endc
 .end

@@ -28,6 +28,9 @@ from ramuf.trim import (
 
 # The later .temp and .param lines override the header's own.
 TESTER = f".temp {TRIM_TEMP_C:g}\n.param vdd={TRIM_VDD:g}"
+
+# The specification's supply range
+SUPPLY_ENDS = (1.62, 1.98)
 ROW = "* row temperature and corner supply"
 
 # ----------------------------------------------------------------------------
@@ -273,15 +276,18 @@ class Bench:
     echoed: tuple[str, ...] = ()      # figures the deck prints in its log
     post: str | None = None           # script under benches/ that reads the run
     top: str = "xdut."                # where the filter's nodes sit
+    ends: "Bench | None" = None       # a deck run again at each supply end, in its own folder
 
 
 STABILITY_RAWS = tuple(f"stability_{name}.raw" for name in ("bs", "hp", "bp", "lp", "ap"))
+FOLLOWER_RAWS = tuple(f"follower_{load}.raw" for load in ("0", "0.2p", "0.5p", "1p", "2p", "5p"))
 
 BENCHES = {
     "function":  Bench("function.sp", ("function_op.raw", "function.raw"), post="function.py"),
     "thd":       Bench("thd.sp", ("thd.raw",), post="thd.py"),
     "noise":     Bench("noise.sp", echoed=("lp_noise_uvrms",), post="noise.py"),
-    "stability": Bench("stability.sp", STABILITY_RAWS, post="stability.py", top=""),
+    "stability": Bench("stability.sp", STABILITY_RAWS, post="stability.py", top="",
+                       ends=Bench("stability_follower.sp", FOLLOWER_RAWS, top="")),
     "startup":   Bench("startup.sp", ("startup_op.raw", "startup_vcm_first.raw", "startup_vcm_with.raw"),
                        post="startup.py"),
     "supply":    Bench("supply.sp", echoed=("idd_ua",), post="supply.py"),
@@ -307,7 +313,7 @@ def inline(text: str) -> str:
     return "\n".join(lines)
 
 
-def render(bench: Bench, code: int, nodesets: Nodesets) -> str:
+def render(bench: Bench, code: int, nodesets: Nodesets, conditions: str = ROW) -> str:
     """The bench's deck on this corner's header and netlist, at `code`."""
     title, _, body = (ROOT / "benches" / bench.deck).read_text().partition("\n")
     body = netlist_names(inline(body))
@@ -315,7 +321,7 @@ def render(bench: Bench, code: int, nodesets: Nodesets) -> str:
     if control is None:
         raise SystemExit(f"trimmed: {bench.deck} has no .control section")
     settings = f"\n* trimmed code\n.param code={code}\n{nodesets.lines(bench.top)}\n\n"
-    return (f"{title}\n.include {environment('SIGNOFF_HEADER')}\n{ROW}\n"
+    return (f"{title}\n.include {environment('SIGNOFF_HEADER')}\n{conditions}\n"
             f".include {environment('SIGNOFF_NETLIST')}\n"
             f"{body[:control.start()]}{settings}{body[control.start():]}\n")
 
@@ -354,6 +360,20 @@ def run_bench(name: str) -> int:
         for figure, value in read_log_values(result.log, bench.echoed).items():
             print(f"{figure} = {value:.6g}")
     sys.stdout.flush()
+
+    # The second deck at the row's temperature and each supply end, each with
+    # its own seed; from the other end's, every AC's operating point took
+    # gmin stepping.
+    if bench.ends:
+        for supply in SUPPLY_ENDS:
+            where = folder / f"vdd_{supply:g}"
+            ends = f"* row temperature and supply end\n.param vdd={supply:g}"
+            if conditions[1] == supply:
+                seed = nodesets
+            else:
+                seed = Nodesets.solve(where, code, ends, "row_op")
+            run_ngspice(render(bench.ends, code, seed, ends), where, deck_name=bench.ends.deck,
+                        log_name="run.log", raw_files=list(bench.ends.raws))
 
     # Post script on the same folder
     if bench.post:
