@@ -2,12 +2,13 @@
 * stability.inc    The filter with an injection at each y1
 * ============================================================================
 * Same DDTAs, capacitors and loads as spice/ramuf.spice and the harness, with
-* a series source at the y3 input of every DDTA, which the deck turns on one
-* at a time. The sources sit on y3, which every DDTA takes from VCM. Another
-* DDTA's input capacitor carries part of any drive on its gate back into the
-* z that feeds it, so two sources on together would spoil each other's
-* closed-loop response. The deck drives vdd, vcm_src, ibias and
-* rst_src.
+* a series source at the y3 input of every DDTA, which stability.sp turns on
+* one at a time. The sources sit on y3, which every DDTA takes from VCM.
+* Another DDTA's input capacitor carries part of any drive on its gate back
+* into the z that feeds it, so two sources on together would spoil each
+* other's DDA and V-to-I responses; the follower deck turns them all on, as
+* W/Z does not depend on what drives z. The deck drives vdd, vcm_src, ibias
+* and rst_src.
 
 .param code=12 vcm=0.9 ibias=5u
 

@@ -42,7 +42,7 @@ The features are listed below.
   within 12 % over -40 to 105 C with the same code.
 - LP noise of 100 to 106 uVrms from 1 to 100 kHz at 105 C, and LP THD at or below
   0.12 % at 10 kHz and 200 mV peak.
-- 384 uA from 1.8 V at the typical corner.
+- 372 uA from 1.8 V at the typical corner.
 - A synthesisable trim register with a lock, which the system loads from its
   non-volatile memory after every reset.
 - A Python model of the filter's errors, noise and distortion, with its
@@ -234,33 +234,33 @@ at each corner's own temperature unless the condition names others.
      - function
    * - BS depth between 0.9 and 1.1 fo
      - trimmed code
-     - -54.1 / -33.9 / -44.1 dB
+     - -54.2 / -33.9 / -44.1 dB
      - -30 dB
      - function
    * - worst output delay against the ideal
      - trimmed code
-     - 33.0 / 63.4 / 33.0 ns
+     - 49.5 / 80.1 / 50.4 ns
      - -
      - function
    * - worst output offset from VCM
      - -40, 27, 105 C
-     - 6.5 / 8.8 / 10.2 mV
+     - 6.7 / 9.1 / 9.7 mV
      - 20 mV
      - function
    * - worst output offset from VCM, mismatch (unmet)
      - tt, 10 seeds
-     - 11.8 to 40.2 mV
+     - 6.7 to 56.2 mV
      - 20 mV
      - function
    * - LP at the end of each half period against the input, +-200 mV
        square wave at 10 kHz, 10 ns edges, eight half periods
      - trimmed code
-     - 0.03 / 0.03 / 0.59 dB
+     - 0.03 / 0.03 / 0.60 dB
      - 1 dB
      - step
    * - worst output offset 150 us after that square wave
      - trimmed code
-     - 0.04 / 0.00 / 12.35 mV
+     - 0.04 / 0.00 / 12.33 mV
      - 20 mV
      - step
    * - trimmed code
@@ -285,42 +285,43 @@ at each corner's own temperature unless the condition names others.
      - trim
    * - trimmed BP fo and Q, mismatch
      - tt, 10 seeds
-     - 79.08 to 80.64 kHz, 0.987 to 1.015
+     - 79.14 to 80.40 kHz, 0.993 to 1.029
      - as above
      - trim
    * - BP fo over the AP crossing against k_ap
      - 27 C
-     - -0.07 / +0.40 / -0.37 %
+     - -0.08 / +0.42 / -0.41 %
      - +-0.5 %
      - trim
    * - BP fo over the AP crossing against k_ap, mismatch
      - tt, 10 seeds, 27 C
-     - -0.139 to +0.020 %
+     - -0.174 to -0.018 %
      - +-0.5 %
      - trim
    * - LP THD, 10 kHz, 200 mV peak
      - -40, 27, 105 C
-     - 0.026 / 0.057 / 0.115 % worst
+     - 0.027 / 0.058 / 0.115 % worst
      - 1 % (0.3 % stretch)
      - thd
    * - LP noise, 1 to 100 kHz
      - 105 C
-     - 100.4 / 100.5 / 105.8 uVrms
+     - 101.1 / 101.2 / 106.4 uVrms
      - 150 uVrms
      - noise
    * - supply current
      - 1.8 V
-     - 384.0 uA (tt)
+     - 372.5 uA (tt)
      - 400 uA
      - supply
    * - least phase margin of the five w followers
-     - -40, 27, 105 C
-     - 72.3 / 79.3 / 64.5 deg
+     - -40, 27, 105 C; 1.62 and 1.98 V; each pin at 0, 0.2, 0.5, 1, 2 and
+       5 pF beside 1 Mohm
+     - 69.1 / 75.4 / 62.8 deg
      - 55 deg
      - stability
    * - least phase margin of the five DDA loops
      - -40, 27, 105 C
-     - 74.8 / 74.4 / 67.3 deg
+     - 74.7 / 75.1 / 66.9 deg
      - 55 deg
      - stability
    * - least phase margin of the V-to-I loops of xhp and xbp
@@ -330,7 +331,7 @@ at each corner's own temperature unless the condition names others.
      - stability
    * - start-up, VDD at 90 % to every output within 20 mV
      - -40 and 105 C
-     - 2.9 / 5.5 / 1.8 us
+     - 2.9 / 5.5 / 1.9 us
      - 1000 us
      - startup
    * - floating-gate offset, VCM settling 100 us after VDD
@@ -353,11 +354,11 @@ row holds it. The table below gives the ratio of the ripple to the output.
      - 1 kHz
      - 80 kHz
    * - LP
-     - 32.8 dB
-     - 34.0 dB
+     - 32.7 dB
+     - 33.7 dB
    * - BP
-     - 65.1 dB
-     - 30.5 dB
+     - 62.8 dB
+     - 28.6 dB
 
 3.2 Trim register
 -----------------
@@ -397,9 +398,8 @@ run, which have no process corner of their own. The table below gives them.
 4 Typical curves
 ================
 
-The curves of this section come from the extracted DDTA with the PMOS loop
-pair (``make bode`` and ``make plots``, after the ``make test`` whose figures
-section 3 gives).
+The curves of this section come from the extracted DDTA (``make bode`` and
+``make plots``, after the ``make test`` whose figures section 3 gives).
 
 The Bode plot below is the function bench at tt with its trimmed code, 12, on
 the extracted DDTA (``make bode``).
@@ -458,7 +458,7 @@ The LP noise density at tt and 105 C is given below, from the noise bench's
 The production procedure (``python/ramuf/trim.py``) runs at 27 C and 1.8 V from
 reset, which gives code 16. It finds the AP -180 degree crossing on the
 unwrapped phase and multiplies it by ``k(f) = 1 + (k_ap - 1) f / 80 kHz``, with
-``k_ap = 1.0047``, the middle of the BP fo over AP crossing ratios of the
+``k_ap = 1.0069``, the middle of the BP fo over AP crossing ratios of the
 extracted filter at the three corners, to estimate BP fo, because the lag of
 xap and of the followers puts the crossing below BP fo. It
 then applies
@@ -475,8 +475,8 @@ memory. One code step moves fo by 1.5 to 2.7 %, and the codes span 0.755 to
 ---------
 
 The model's trim yield is 100 % of 200 draws at tt (``model`` bench, row
-``trim_yield``, in ``make test``): every draw trimmed to within -0.91 to
-+1.21 % of 80 kHz at 27 C, none clamped and none failed the procedure's
+``trim_yield``, in ``make test``): every draw trimmed to within -0.96 to
++1.19 % of 80 kHz at 27 C, none clamped and none failed the procedure's
 verification. Each draw is the typical model with its parameters moved by the
 one-sigma spreads below, drawn with a fixed seed and trimmed by the same Python
 procedure with the model as its die.
@@ -500,13 +500,13 @@ procedure with the model as its die.
      - 0.003 %
      - 40 arrays of four units under the kit's mismatch model, one run
    * - tracking of each DDTA input
-     - 0.00076
+     - 0.00078
      - 8 DDTA copies under the kit's mismatch model, one run
    * - first pole of each DDA
-     - 0.22 ns
+     - 0.23 ns
      - the same copies
    * - o current against z/Rset of xhp and of xbp
-     - 2.31 %
+     - 1.83 %
      - the same copies, less the Rset string's own spread
    * - MOS process, every DDTA of the die together: tracking a1 and a2
      - -0.000045
@@ -611,8 +611,7 @@ The DDTA is its extraction, as in every other bench.
 The ``model`` bench trims the transistor filter with the production procedure
 and compares BP fo at that code with the model's at the same code (row
 ``model_fo``, at most 2 %). The table below gives the figures of the model
-against the transistors, from ``make test`` on the DDTA with the PMOS loop
-pair; the thd bench runs the model at its own die, code,
+against the transistors, from ``make test``; the thd bench runs the model at its own die, code,
 temperature and supply (row ``model_thd_agreement``).
 
 .. list-table::
@@ -623,35 +622,35 @@ temperature and supply (row ``model_thd_agreement``).
      - ss
      - ff
    * - BP fo at the procedure's code, model against transistors
-     - -0.10 %
+     - -0.11 %
      - -0.51 %
-     - +0.17 %
+     - +0.16 %
    * - BP Q, model / transistors
-     - 0.998 / 1.008
+     - 0.999 / 1.008
      - 0.998 / 1.022
      - 1.003 / 1.002
    * - model's own trimmed BP fo at 27 C (row ``model_trim_fo``, ``model_trim``
        bench)
-     - 80.37 kHz
-     - 80.13 kHz
+     - 80.36 kHz
+     - 80.12 kHz
      - 80.27 kHz
    * - LP noise at 105 C, model / noise bench
-     - 100.2 / 100.4 uVrms
-     - 86.8 / 100.5 uVrms
-     - 122.9 / 105.8 uVrms
+     - 100.8 / 101.1 uVrms
+     - 87.6 / 101.2 uVrms
+     - 123.4 / 106.4 uVrms
    * - LP THD at 105 C, model in the steady state (row ``model_thd``)
      - 0.010 %
      - 0.046 %
      - 0.127 %
    * - LP THD at 105 C, model over the thd bench's window / thd bench
-     - 0.029 / 0.026 %
-     - 0.061 / 0.057 %
+     - 0.029 / 0.027 %
+     - 0.061 / 0.058 %
      - 0.112 / 0.115 %
 
 At tt and 105 C the model's noise splits into 28.5 uVrms from xbs's z, 58.8
-and 69.1 uVrms from the o currents of xhp and xbp, and 31.3 uVrms from xlp's
-follower output. At ss the model reads 13.6 % below the noise bench, and at
-ff 16.2 % above it; no row compares the two. A circuit slip moves the model
+and 69.1 uVrms from the o currents of xhp and xbp, and 33.5 uVrms from xlp's
+follower output. At ss the model reads 13.4 % below the noise bench, and at
+ff 16.0 % above it; no row compares the two. A circuit slip moves the model
 and the transistors alike, so the model also holds its own figures to the
 specification's limits (rows ``model_trim_fo``, ``model_noise`` and
 ``model_thd``).
@@ -676,8 +675,8 @@ first four are rows of ``signoff/pending``, each after three recorded attempts
   5.6 mV elsewhere, where the Rset mirror sits at the edge of saturation under
   its high-threshold cascodes (the input FVF tail at ss and 105 C), against
   50 mV (``saturation_margin``).
-- The worst output offset under mismatch exceeds 20 mV: 40.2 mV on the
-  extraction of the drawn DDTA over 10 samples at tt, 7 of them over
+- The worst output offset under mismatch exceeds 20 mV: 56.2 mV on the
+  extraction of the drawn DDTA over 10 samples at tt, 6 of them over
   (``output_offset_mismatch``).
 - The current outputs, the current input, the 40 kHz centre and the whole
   macro's layout are not built yet.
@@ -688,12 +687,12 @@ first four are rows of ``signoff/pending``, each after three recorded attempts
   nothing of steps, which take HP's z to 0.39 V; the ``step`` bench judges
   them on the transistors.
 - After eight half periods of the +-200 mV square wave at ff and 105 C, LP
-  is 12.4 mV and AP 9.6 mV from their operating points 150 us after VIN
+  is 12.3 mV and AP 9.6 mV from their operating points 150 us after VIN
   returns to VCM, and LP's level at the end of each half period rises by 3.1
   to 3.9 mV a period while the square wave runs. Both are within the rows'
   limits. No longer square wave was run.
-- The model's LP noise at 105 C reads 13.6 % below the noise bench at ss and
-  16.2 % above it at ff (section 8.3); no row compares the two.
+- The model's LP noise at 105 C reads 13.4 % below the noise bench at ss and
+  16.0 % above it at ff (section 8.3); no row compares the two.
 - Noise figures come from ``.noise``. The transistors' noise is silent in a
   transient run, and the reset switches are static in normal operation.
 - The kit's DRC deck was not run on the routed trim register, and the flow's

@@ -125,11 +125,12 @@ vcm_last bench holds the gate offset below 10 mV under that rule.
 
 The first follower's 5 pF Miller capacitor against the 5 pF pin gave about
 1.5 MHz, 95 ns from z to w at tt and 120 ns at ff and 105 C, most of the output
-delay. It is now a Miller two-stage at about 20 uA with a 0.88 pF capacitor
+delay. It became a Miller two-stage at about 20 uA with a 0.88 pF capacitor
 and a nulling resistor of about 31 kohm, 13 to 24 ns over the corners. A first
 trial with 72 kohm of nulling resistor held 71 to 78 degrees into 5 pF but fell
 to 4 degrees at tt into 0.2 pF, because above the zero the loop gain levels off
 near gm1 Rz, so the resistor was made smaller and the output device shorter.
+Section 12.1 gives the sizes that the light pin loads later set.
 
 3.2 Follower offset from a short output device
 ----------------------------------------------
@@ -295,8 +296,8 @@ names no loop uses.
 ===========
 
 ``make crossings`` ran the function and trim benches once at four corners
-outside the locked set, on the extracted DDTA with the PMOS loop pair of
-section 11.1: the slow process at 1.98 V, the fast process at 1.62 V, and
+outside the locked set, on the extracted DDTA with the follower of section
+12.1: the slow process at 1.98 V, the fast process at 1.62 V, and
 each process with the passives of the other extreme. Each runs at its process's temperature (-40 C
 for ss, 105 C for ff). Both benches trim the die at 27 C and 1.8 V and then
 measure at the corner. The table below gives the results; no case failed.
@@ -314,36 +315,36 @@ measure at the corner. The table below gives the results; no case failed.
      - k_ap error
    * - ss, 1.98 V, -40 C, high R and C
      - 5 of 5
-     - 5.3 mV
-     - 39.7 ns
+     - 5.6 mV
+     - 55.0 ns
      - 2
      - 82.23 kHz
      - 1.013
-     - +0.091 %
+     - +0.066 %
    * - ff, 1.62 V, 105 C, low R and C
      - 5 of 5
-     - 6.8 mV
-     - 32.6 ns
+     - 6.2 mV
+     - 50.9 ns
      - 27
      - 75.98 kHz
      - 1.005
-     - -0.163 %
+     - -0.166 %
    * - ss, 1.62 V, -40 C, low R and C
      - 5 of 5
-     - 8.8 mV
-     - 23.3 ns
+     - 9.1 mV
+     - 36.8 ns
      - 28
-     - 82.04 kHz
+     - 82.05 kHz
      - 1.006
-     - -0.240 %
+     - -0.288 %
    * - ff, 1.98 V, 105 C, high R and C
      - 5 of 5
-     - 10.1 mV
-     - 50.8 ns
+     - 9.7 mV
+     - 72.5 ns
      - 2
      - 75.20 kHz
      - 1.012
-     - +0.196 %
+     - +0.228 %
 
 Every trim passed its own verification at 27 C.
 
@@ -704,11 +705,14 @@ keeps only 4 to 5 mV at ss and 105 C.
 ---------------------------------------
 
 Under the kit's mismatch model the worst output offset over 10 samples at tt
-is 40.2 mV on the extraction of the DDTA with the PMOS loop pair of section
-11.1, 11.8 to 40.2 mV over the samples with 7 of 10 over 20 mV
-(``output_offset_mismatch``, ``make test``). Before that repair it was 61.1 mV
-on the extraction and 47.2 mV at AP on the schematic (the function bench, 10
-samples). The DC of x1 and x2
+is 56.2 mV on the extraction of the DDTA with the follower of section 12.1,
+6.7 to 56.2 mV over the samples with 6 of 10 over 20 mV
+(``output_offset_mismatch``, ``make test``). The follower's device list
+changed, and with it every output's offset in every sample, so these are not
+the earlier ten samples moved by the follower. With the PMOS loop pair of
+section 11.1 it was 40.2 mV (11.8 to 40.2 mV, 7 of 10 over), and before that
+repair 61.1 mV on the extraction and 47.2 mV at AP on the schematic (the
+function bench, 10 samples). The DC of x1 and x2
 is set where the o currents of xhp and xbp are zero, so at LP the V-to-I
 offsets of xhp and xbp add to the input offsets of the four DDAs on the path,
 and at AP the V-to-I offset of xbp counts twice. A 1 mV source in series with
@@ -894,7 +898,7 @@ the pair and the switch at the end of the upper row and the fold at the end of
 the lower row, and widens the V-to-I cell from 138 to 147 um, the DDTA from
 158.3 to 159.5 um.
 
-In ``make test`` on the extraction the ``step`` rows now read 0.03, 0.03 and
+In ``make test`` on that extraction the ``step`` rows read 0.03, 0.03 and
 0.59 dB for LP's level and 0.04, 0.00 and 12.35 mV for the outputs at rest
 (tt, ss, ff), HP's z stays within 0.39 V of VCM and x1 and x2 within 0.63 to
 1.18 V, and ``vtoi_range`` reads 1.0 to 3.5 % over the three corners and
@@ -903,3 +907,69 @@ rises by 3.1 to 3.9 mV a period while the square wave runs. The filter's
 V-to-I margin at ff is 56.1 degrees (59.0 before), the supply at tt 384.0 uA
 (374.2 before), and the worst output offset over 10 mismatch samples 40.2 mV
 (61.1 before).
+
+12 Pin loads
+============
+
+12.1 Follower margin under light pin loads
+------------------------------------------
+
+The stability bench loaded every pin with 5 pF and 1 Mohm at the corner's
+supply only, so neither the light end of the pins' load range (up to 5 pF and
+1 Mohm) nor ss at 1.98 V was run. With 0 to 0.5 pF beside the 1 Mohm the
+least follower margin was 20.5 degrees at ss and -40 C (xbs, 1.98 V, no
+capacitance, crossing at 164 MHz), 39.0 degrees at ss and 27 C and 40.9
+degrees at tt and -40 C (extracted, before the repair).
+
+Above the zero of the 0.88 pF Miller capacitor and its 31 kohm nulling
+resistor, the loop gain of an unloaded output levels off near
+gm1 (Rz - 1/gm2), about 1.7 at ss and -40 C, and so crosses unity only where
+the parasitic poles have taken the phase. The heavy end pulls the other way:
+at ff and 105 C the 5 pF pin pole, gm2/CL, sat at 4.7 MHz, below the loop's
+unity-gain frequency of 8.3 MHz, and only the zero held the margin there.
+gm1 Rz moves by a factor of about two between ss at -40 C and ff at 105 C.
+
+The stability bench now runs a second deck at each supply end, with 0, 0.2,
+0.5, 1, 2 and 5 pF beside the 1 Mohm on every pin, and the follower figure is
+the least margin of all of them.
+
+Three attempts were made on the schematic DDTA alone, its follower read as
+T = H / (1 - H) from W/Z. The light end is the least margin with 0.2 to 1 pF
+at ss, 1.98 V and -40 C, the heavy end the margin with 5 pF at ff, 1.62 V and
+105 C:
+
+- The nulling resistor alone, 4 x 16 to 4 x 28 um (about 16 to 27 kohm):
+  16 kohm gave 105.7 degrees at the light end and 48.2 at the heavy end,
+  19 kohm 112.6 and 52.3, 23 kohm 86.1 (0.2 pF, crossing at 85 MHz) and 56.2,
+  27 kohm 54.1 and 59.9. A Miller capacitor of 1.25 or 1.46 pF with 19 kohm
+  gave 61.7 and 65.9 degrees at the heavy end, but left the unloaded loop
+  gain within 0.5 dB of unity up to 40 MHz at the light end.
+- Cascode compensation, the Miller capacitor into the source of a PMOS
+  cascode on the mirror's output and no resistor: the local loop through the
+  cascode peaked, and with 0 to 1 pF the loop gain crossed unity two to six
+  times at ss and tt.
+- Lower gm1 and higher gm2: the tail halved to 2.5 uA (one unit), the output
+  device from four to six units of 4.5/0.5 um and the resistor to 4 x 22 um
+  (about 21 kohm). gm1 (Rz - 1/gm2) is about 0.6 at ss and -40 C, the 5 pF pin
+  pole at ff and 105 C rises to 5.2 MHz, and the loop's unity-gain frequency
+  falls to about 4.3 MHz there. The schematic read 109.4 degrees at the light
+  end and 62.6 at the heavy end.
+
+The third attempt was kept. Its price is delay: z to w takes 35.5, 35.1 and
+40.6 ns (tt; ss, 1.62 V, -40 C; ff, 1.62 V, 105 C; schematic, 5 pF) against
+19.0, 18.7 and 21.7 ns before, and each follower draws 2.5 uA less. The layout
+drops the second tail unit, shortens the resistor column, and moves the
+mirror load and its diode 1.2 um left for the six output units.
+
+The followers' delay lowers the AP crossing against BP fo. In the first
+``make test`` after the repair, BP fo over the AP crossing at 27 C read
+1.00609, 1.01109 and 1.00274 at tt, ss and ff, which left ss 0.64 % off the
+``k_ap`` of 1.0047 (``k_ap_spread``, 0.5 %). ``k_ap`` moved to 1.0069, the
+middle of the three.
+
+In ``make test`` on the extraction the least follower margin is now
+69.1 / 75.4 / 62.8 degrees (tt / ss / ff, over -40, 27 and
+105 C, both supply ends and 0 to 5 pF), each at 5 pF; with no capacitance it
+is 98.3 degrees or more. The worst output delay against the ideal is
+49.5 / 80.1 / 50.4 ns (tt / ss / ff) against 33.0 / 63.4 / 33.0 before, and the supply
+current 372.5 uA against 384.0.

@@ -422,8 +422,8 @@ still open stand in ``signoff/pending``.
      - medium
      - ``k_ap_spread`` also on the 10 mismatch samples, and the crossings
        print ``k_ap_error_pct``.
-     - ``k_ap_mismatch``: -0.139 to +0.020 % over the 10 samples at tt
-       (``make test``). Crossings: -0.240 to +0.196 % over four crossings
+     - ``k_ap_mismatch``: -0.174 to -0.018 % over the 10 samples at tt
+       (``make test``). Crossings: -0.288 to +0.228 % over four crossings
        (``make crossings``).
    * - G8
      - The model's THD read 0.003 against 0.022 % at tt and 105 C and 0.046
@@ -431,7 +431,7 @@ still open stand in ``signoff/pending``.
      - medium
      - The floating gates' conduction and the pair's common mode in the
        model, and a row on the model's THD over the transistors'.
-     - ``model_thd_agreement`` (0.67 to 1.5): 0.82 to 1.08 over tt, ss and ff at -40, 27 and 105 C on the trimmed code (``thd`` bench in ``make test``). Attempts in the design
+     - ``model_thd_agreement`` (0.67 to 1.5): 0.76 to 1.09 over tt, ss and ff at -40, 27 and 105 C on the trimmed code (``thd`` bench in ``make test``). Attempts in the design
        notes, section 7.4.
    * - G9
      - The 200 yield draws never varied the MOS process.
@@ -453,8 +453,8 @@ still open stand in ``signoff/pending``.
      - low
      - ``output_offset_mismatch`` on 10 samples; ``make psrr`` gives VDD to
        LP and BP at 1 and 80 kHz.
-     - ``output_offset_mismatch``: 40.2 mV on the extraction of the drawn
-       DDTA (11.8 to 40.2 mV, 7 of 10 samples over), against 20 mV (open,
+     - ``output_offset_mismatch``: 56.2 mV on the extraction of the drawn
+       DDTA (6.7 to 56.2 mV, 6 of 10 samples over), against 20 mV (open,
        design notes, section 9.4). PSRR in
        the datasheet, section 3.1.
    * - G12
@@ -475,6 +475,11 @@ still open stand in ``signoff/pending``.
      - PMOS loop pair, high-threshold Rset cascodes.
      - ``step`` at ss: 60 dB, 489 mV before; 0.03 dB, 0.00 mV after.
        ``vtoi_range``: 1645 % before; 3.5 % after.
+   * - G15
+     - Follower margin 20.5 degrees, unloaded pin, ss, 1.98 V, -40 C.
+     - high
+     - Tail halved, six output units, nulling resistor 21 kohm.
+     - ``stability``, 0 to 5 pF, both supplies: 20.5 before; 62.8 after.
 
 6 Review of the plan for the modes, the second centre and the macro
 ===================================================================

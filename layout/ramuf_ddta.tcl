@@ -331,7 +331,7 @@ proc draw_follower {} {
 
     # devices
     set cc  [mim xcc 11.43 10.7 21 21]
-    set rz  [res xrz 27.815 21.4 32 4]
+    set rz  [res xrz 27.815 26.4 22 4]
     set m7a [mos sky130_fd_pr__nfet_01v8     xm7a  5.93  $sinks 0 w 2   l 2]
     set m7b [mos sky130_fd_pr__nfet_01v8     xm7b  9.36  $sinks 0 w 2   l 2]
     set m7c [mos sky130_fd_pr__nfet_01v8     xm7c 12.79  $sinks 0 w 2   l 2]
@@ -339,18 +339,16 @@ proc draw_follower {} {
     set m8a [mos sky130_fd_pr__nfet_01v8     xm8a 19.65  $sinks 0 w 2   l 2]
     set m1  [mos sky130_fd_pr__nfet_01v8_lvt xm1   5.8   $pair  0 w 5   l 1   nf 4]
     set m2  [mos sky130_fd_pr__nfet_01v8_lvt xm2  12.1   $pair  0 w 5   l 1   nf 4]
-    set m3  [mos sky130_fd_pr__pfet_01v8_lvt xm3   5.8   $loads 1 w 4   l 1   nf 4]
-    set m4  [mos sky130_fd_pr__pfet_01v8_lvt xm4  12.1   $loads 1 w 4   l 1   nf 4]
-    set m6  [mos sky130_fd_pr__pfet_01v8_lvt xm6  18.415 $loads 1 w 4.5 l 0.5 nf 4]
+    set m3  [mos sky130_fd_pr__pfet_01v8_lvt xm3   4.6   $loads 1 w 4   l 1   nf 4]
+    set m4  [mos sky130_fd_pr__pfet_01v8_lvt xm4  10.9   $loads 1 w 4   l 1   nf 4]
+    set m6  [mos sky130_fd_pr__pfet_01v8_lvt xm6  17.49  $loads 1 w 4.5 l 0.5 nf 6]
 
     # Tail bias: its mirror in the corner over the Miller resistor, the tail and its diode in
-    # a column beyond it, the diode between the two tail units with their gates facing it
-    # The mirror's well keeps 4.5 from the pair's deep n-well.
+    # a column beyond it, gates facing. The mirror's well keeps 4.5 from the pair's deep n-well.
     set m10 [mos sky130_fd_pr__pfet_01v8_lvt xm10 25.8   43.925 1 w 4 l 2]
     set m9  [mos sky130_fd_pr__pfet_01v8_lvt xm9  29.23  43.925 1 w 4 l 2]
     set m5a [mos sky130_fd_pr__nfet_01v8     xm5a 34.61  5.13   0 w 8 l 2]
     set m11 [mos sky130_fd_pr__nfet_01v8     xm11 34.61  14.95  1 w 8 l 2]
-    set m5b [mos sky130_fd_pr__nfet_01v8     xm5b 34.61  24.21  0 w 8 l 2]
     set vss [dict get $m7a guard]
 
     # wells
@@ -358,7 +356,7 @@ proc draw_follower {} {
     rect nwell 0.51 36.84 20.83 46.97
 
     # sources on the body
-    foreach device [list $m1 $m2 $m3 $m4 $m6 $m7a $m7b $m7c $m8b $m9 $m10 $m5a $m11 $m5b] {
+    foreach device [list $m1 $m2 $m3 $m4 $m6 $m7a $m7b $m7c $m8b $m9 $m10 $m5a $m11] {
         mos_tie $device
     }
     mos_guard $m8a
@@ -372,10 +370,13 @@ proc draw_follower {} {
 
     # drains
     foreach {device side net} [list $m7a lower OUT $m7b lower OUT $m7c lower OUT \
-            $m1 upper mirror $m2 upper gatep $m3 upper mirror $m4 upper gatep $m6 upper OUT] {
+            $m1 upper mirror $m2 upper gatep $m3 upper mirror $m4 upper gatep] {
         lassign [mos_strap $device 1] x y
         drop $x $y $channel($side,$net)
+        lappend drops($net) $x
     }
+    lassign [mos_strap $m6 1] out_x y
+    drop $out_x $y $channel(upper,OUT)
 
     # pair body to the tail
     foreach device [list $m1 $m2] {
@@ -420,19 +421,18 @@ proc draw_follower {} {
     via via1 $feed_x [dict get $m9 gate]
     wire metal2 0.28 $feed_x $middle $feed_x [dict get $m9 gate]
 
-    # mirror output down to the three gates of the column, the diode's drain on its bar
+    # mirror output down to the two gates of the column, the diode's drain on its bar
     mos_diode $m11
-    foreach device [list $m5a $m11 $m5b] {
+    foreach device [list $m5a $m11] {
         lassign [mos_gate $device] gate_x gate_y($device)
     }
-    wire metal2 0.28 $gate_x $gate_y($m5a) $gate_x $gate_y($m5b)
+    wire metal2 0.28 $gate_x $gate_y($m5a) $gate_x $gate_y($m11)
     lassign [mos_strap $m10 1] x y
-    wire metal2 0.28 $x $y $x $gate_y($m5b)
-    wire metal2 0.28 $x $gate_y($m5b) $gate_x $gate_y($m5b)
+    wire metal2 0.28 $x $y $x $gate_y($m11)
+    wire metal2 0.28 $x $gate_y($m11) $gate_x $gate_y($m11)
 
-    # tail drains up to the tail track
-    mos_strap $m5a 1
-    lassign [mos_strap $m5b 1] tail_x
+    # tail drain up to the tail track
+    lassign [mos_strap $m5a 1] tail_x
     wire metal2 0.28 $tail_x [expr {[dict get $m5a near] + 0.1}] $tail_x $channel(lower,tail)
     via via2 $tail_x $channel(lower,tail)
 
@@ -450,9 +450,9 @@ proc draw_follower {} {
     track $channel(lower,tail)   [dict get $m1 x] $tail_x
     track $channel(upper,INN)    0.5 [lindex [dict get $m1 stripes] 0]
     track $channel(upper,INP)    0.5 [lindex [dict get $m2 stripes] 0]
-    track $channel(upper,gatep)  [lindex [dict get $m2 stripes] 3] $body1
+    track $channel(upper,gatep)  [tcl::mathfunc::min {*}$drops(gatep)] $body1
     track $channel(upper,mirror) [lindex [dict get $m3 stripes] 0] [lindex [dict get $m4 stripes] 0]
-    track $channel(upper,OUT)    [lindex [dict get $m6 stripes] 3] $strip
+    track $channel(upper,OUT)    $out_x $strip
 
     # rails
     wire metal3 1.0 2.0 $vdd 30.5 $vdd

@@ -58,11 +58,11 @@ AP_STOP_HZ           = 320e3
 AP_POINTS_PER_DECADE = 20
 
 # BP fo over AP crossing of the filter with the extracted DDTA at 27 C, at
-# each corner's trimmed code and supply (trim bench): 1.00315 at tt, 1.00816 at
-# ss and 1.00116 at ff. k_ap sits in the middle of the three, because the typical
+# each corner's trimmed code and supply (trim bench): 1.00609 at tt, 1.01109 at
+# ss and 1.00274 at ff. k_ap sits in the middle of the three, because the typical
 # die's own ratio would leave ss 0.50 % off; the closed trim switches' gate
 # capacitance adds a lead that grows as the code falls.
-K_AP           = 1.0047
+K_AP           = 1.0069
 
 
 class Die(Protocol):

@@ -80,26 +80,26 @@ not built yet, so neither configuration is signed off.
 |---|---|---|---|
 | outputs matching their ideal form at the trimmed code (tt / ss / ff) | 5 / 5 / 5 of 5 | 5 | `function` |
 | BP fo and Q at the trimmed code 12, tt | 80.45 kHz, 1.008 | - | `function` |
-| BS depth (tt / ss / ff) | -54.1 / -33.9 / -44.1 dB | -30 dB | `function` |
-| worst output delay against the ideal (tt / ss / ff) | 33.0 / 63.4 / 33.0 ns | - | `function` |
-| worst output offset from VCM, every corner and temperature | 10.2 mV (ff, 105 C) | 20 mV | `function` |
-| worst output offset from VCM, 10 mismatch seeds at tt (unmet) | 40.2 mV | 20 mV | `function` |
-| LP at the end of each half period of a +-200 mV, 10 kHz square wave (tt / ss / ff) | 0.03 / 0.03 / 0.59 dB | 1 dB | `step` |
-| worst output offset 150 us after that square wave (tt / ss / ff) | 0.04 / 0.00 / 12.35 mV | 20 mV | `step` |
+| BS depth (tt / ss / ff) | -54.2 / -33.9 / -44.1 dB | -30 dB | `function` |
+| worst output delay against the ideal (tt / ss / ff) | 49.5 / 80.1 / 50.4 ns | - | `function` |
+| worst output offset from VCM, every corner and temperature | 9.7 mV (ff, 105 C) | 20 mV | `function` |
+| worst output offset from VCM, 10 mismatch seeds at tt (unmet) | 56.2 mV | 20 mV | `function` |
+| LP at the end of each half period of a +-200 mV, 10 kHz square wave (tt / ss / ff) | 0.03 / 0.03 / 0.60 dB | 1 dB | `step` |
+| worst output offset 150 us after that square wave (tt / ss / ff) | 0.04 / 0.00 / 12.33 mV | 20 mV | `step` |
 | trimmed BP fo, 27 C (tt / ss / ff) | 80.45 / 80.53 / 80.13 kHz | 77.6 to 82.4 kHz | `trim` |
 | trimmed code (tt / ss / ff) | 12 / 2 / 27 | 0 to 31 | `trim` |
 | trimmed BP fo over -40 to 105 C | 76.41 (ff, 105 C) to 82.42 kHz (ss, -40 C) | 70.4 to 89.6 kHz | `trim` |
 | BP Q at the trimmed code, every corner and temperature | 1.000 to 1.022 | 0.9 to 1.1 | `trim` |
-| trimmed BP fo and Q, 10 mismatch seeds at tt | 79.08 to 80.64 kHz, 0.987 to 1.015 | as above | `trim` |
+| trimmed BP fo and Q, 10 mismatch seeds at tt | 79.14 to 80.40 kHz, 0.993 to 1.029 | as above | `trim` |
 | LP THD, 10 kHz, 200 mV, worst | 0.115 % (ff, 105 C) | 1 % (0.3 % stretch) | `thd` |
-| model LP THD over the transistors', every corner and temperature | 0.82 to 1.08 | 0.67 to 1.5 | `thd` |
-| LP noise, 1 to 100 kHz, 105 C (tt / ss / ff) | 100.4 / 100.5 / 105.8 uVrms | 150 uVrms | `noise` |
-| supply current, tt | 384.0 uA | 400 uA | `supply` |
-| least phase margin, DDA / follower / V-to-I | 67.3 / 64.5 / 56.1 degrees | 55 degrees | `stability` |
+| model LP THD over the transistors', every corner and temperature | 0.76 to 1.09 | 0.67 to 1.5 | `thd` |
+| LP noise, 1 to 100 kHz, 105 C (tt / ss / ff) | 101.1 / 101.2 / 106.4 uVrms | 150 uVrms | `noise` |
+| supply current, tt | 372.5 uA | 400 uA | `supply` |
+| least phase margin, DDA / follower (pins at 0 to 5 pF, 1.62 and 1.98 V) / V-to-I | 66.9 / 62.8 / 56.1 degrees | 55 degrees | `stability` |
 | start-up settling, worst of -40 and 105 C | 5.5 us (ss, -40 C) | 1000 us | `startup` |
-| model BP fo against the transistors at the procedure's code (tt / ss / ff) | -0.10 / -0.51 / +0.17 % | 2 % | `model` |
-| model's own trimmed BP fo, 27 C (tt / ss / ff) | 80.37 / 80.13 / 80.27 kHz | 77.6 to 82.4 kHz | `model_trim` |
-| model LP noise, 105 C (tt / ss / ff) | 100.2 / 86.8 / 122.9 uVrms | 150 uVrms | `model` |
+| model BP fo against the transistors at the procedure's code (tt / ss / ff) | -0.11 / -0.51 / +0.16 % | 2 % | `model` |
+| model's own trimmed BP fo, 27 C (tt / ss / ff) | 80.36 / 80.12 / 80.27 kHz | 77.6 to 82.4 kHz | `model_trim` |
+| model LP noise, 105 C (tt / ss / ff) | 100.8 / 87.6 / 123.4 uVrms | 150 uVrms | `model` |
 | model LP THD, 10 kHz, 200 mV, worst | 0.127 % (ff, 105 C) | 1 % | `model` |
 | trim yield, 200 draws of process, MOS process and mismatch at tt | 100 % | 99 % (stretch) | `model` |
 | trim register cycles that differ from its reference model | 0 of 12,199 | 0 | `logic` |
