@@ -428,21 +428,21 @@ The sweep gave the values below.
    * - amplitude, frequency
      - LP THD, model
    * - 50 mV, 10 kHz
-     - 0.0026 %
+     - 0.0028 %
    * - 100 mV, 10 kHz
-     - 0.0053 %
+     - 0.0057 %
    * - 150 mV, 10 kHz
-     - 0.0082 %
+     - 0.0088 %
    * - 200 mV, 10 kHz
-     - 0.0115 % (thd bench, transistors: 0.0109 %)
+     - 0.0122 % (thd bench, transistors: 0.0117 %)
    * - 250 mV, 10 kHz
-     - 0.0155 %
+     - 0.0163 %
    * - 200 mV, 1 kHz
-     - 0.0116 %
+     - 0.0123 %
    * - 200 mV, 20 kHz
-     - 0.0112 %
+     - 0.0119 %
    * - 200 mV, 40 kHz
-     - 0.0096 %
+     - 0.0102 %
 
 The LP noise density at tt and 105 C is given below, from the noise bench's
 ``.noise`` run on the extracted filter and from the model (``make plots``).
