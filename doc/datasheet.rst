@@ -258,7 +258,7 @@ at each corner's own temperature unless the condition names others.
      - 0.03 / 0.03 / 0.60 dB
      - 1 dB
      - step
-   * - worst output offset 150 us after that square wave
+   * - worst output offset 150 us after those eight half periods
      - trimmed code
      - 0.04 / 0.00 / 12.33 mV
      - 20 mV
@@ -690,7 +690,9 @@ first four are rows of ``signoff/pending``, each after three recorded attempts
   is 12.3 mV and AP 9.6 mV from their operating points 150 us after VIN
   returns to VCM, and LP's level at the end of each half period rises by 3.1
   to 3.9 mV a period while the square wave runs. Both are within the rows'
-  limits. No longer square wave was run.
+  limits after eight half periods. A longer square wave at ff, 105 C and
+  1.98 V keeps moving LP and AP, so that LP's level then misses 1 dB and both
+  outputs end more than 20 mV from their operating points.
 - The model's LP noise at 105 C reads 13.4 % below the noise bench at ss and
   16.0 % above it at ff (section 8.3); no row compares the two.
 - Noise figures come from ``.noise``. The transistors' noise is silent in a

@@ -84,8 +84,8 @@ not built yet, so neither configuration is signed off.
 | worst output delay against the ideal (tt / ss / ff) | 49.5 / 80.1 / 50.4 ns | - | `function` |
 | worst output offset from VCM, every corner and temperature | 9.7 mV (ff, 105 C) | 20 mV | `function` |
 | worst output offset from VCM, 10 mismatch seeds at tt (unmet) | 56.2 mV | 20 mV | `function` |
-| LP at the end of each half period of a +-200 mV, 10 kHz square wave (tt / ss / ff) | 0.03 / 0.03 / 0.60 dB | 1 dB | `step` |
-| worst output offset 150 us after that square wave (tt / ss / ff) | 0.04 / 0.00 / 12.33 mV | 20 mV | `step` |
+| LP at the end of each of eight half periods of a +-200 mV, 10 kHz square wave (tt / ss / ff) | 0.03 / 0.03 / 0.60 dB | 1 dB | `step` |
+| worst output offset 150 us after those eight half periods (tt / ss / ff) | 0.04 / 0.00 / 12.33 mV | 20 mV | `step` |
 | trimmed BP fo, 27 C (tt / ss / ff) | 80.45 / 80.53 / 80.13 kHz | 77.6 to 82.4 kHz | `trim` |
 | trimmed code (tt / ss / ff) | 12 / 2 / 27 | 0 to 31 | `trim` |
 | trimmed BP fo over -40 to 105 C | 76.41 (ff, 105 C) to 82.42 kHz (ss, -40 C) | 70.4 to 89.6 kHz | `trim` |
