@@ -180,9 +180,9 @@ make test
 `.ci/run` installs the packages that these need and then runs `make test`.
 On a clean clone with 8 cores and an empty HOME it took 37 minutes before
 the stability bench swept the pin loads, nearly all of them in `signoff run
-signoff/ramuf.toml` (design notes, section 10); with the sweep, the clean-clone
-run of this revision took over 65 minutes on a machine that ran the THD bench
-1.7 times slower than before.
+signoff/ramuf.toml` (design notes, section 10); with the sweep, a clean-clone
+run of the follower repair's revision took 5,572 s, about 93 minutes, well
+above the 30-minute aim.
 
 To run the function and trim benches at the crossings of process against
 supply and passives, outside CI, with the results in `build/crossings.log`:
