@@ -180,9 +180,10 @@ make test
 `.ci/run` installs the packages that these need and then runs `make test`.
 On a clean clone with 8 cores and an empty HOME it took 37 minutes before
 the stability bench swept the pin loads, nearly all of them in `signoff run
-signoff/ramuf.toml` (design notes, section 10). With the sweep, two
-clean-clone runs of the same circuit and benches took 32 minutes (1,687 s of
-filter rows) on one machine and 93 minutes on another, against an aim of 30.
+signoff/ramuf.toml` (design notes, section 10). With the sweep, clean-clone
+`.ci/run`s of this circuit and these benches took 32 and 33 minutes (1,687 and
+1,782 s of filter rows) on one machine and 93 minutes on another, against an
+aim of 30.
 
 To run the function and trim benches at the crossings of process against
 supply and passives, outside CI, with the results in `build/crossings.log`:
